@@ -1,0 +1,87 @@
+"""Decks for the command benches: the corner's header, the cells' netlist, our levels, and one ngspice run."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|could not find", re.I | re.M)
+
+
+class SimulationError(Exception):
+    """ngspice failed, or said something that makes its results worthless."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run the bench through signoff (signoff sim signoff/pll.toml BENCH)")
+    return value
+
+
+def folder():
+    path = Path(environment("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner():
+    """The corner's name, supply, temperature and coil Q as the run was given them."""
+    return {"name": environment("SIGNOFF_CORNER"), "vdd": float(environment("SIGNOFF_VDD")),
+            "temp": float(environment("SIGNOFF_TEMP")), "coil_q": float(os.environ.get("SIGNOFF_COIL_Q", "11"))}
+
+
+def level(name):
+    """A file of ours that the decks include: a level above the leaf cells, or a behavioural view."""
+    path = ROOT / name
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return path
+
+
+def deck(name, body, includes=()):
+    """Write a deck into the run folder and return its path."""
+    lines = [f"* {name}", f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{environment("SIGNOFF_NETLIST")}"']
+    lines += [f'.include "{level(part)}"' for part in includes]
+    path = folder() / f"{name}.sp"
+    path.write_text("\n".join(lines + [body.strip(), ".end", ""]))
+    return path
+
+
+def run(path, minutes=30):
+    """Run one deck in batch mode and return its log, with CPU seconds added. Any error raises."""
+    log = path.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERRORS.search(text):
+        found = ERRORS.search(text)
+        raise SimulationError(f"{path.name}: ngspice exit {done.returncode}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
+    return text, cpu
+
+
+def measures(text):
+    """The values of .meas lines in a log, by lower-case name. A failed measure is an error."""
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", text)
+    if failed:
+        raise SimulationError(f"measure {failed[0][0] or failed[0][1]} failed")
+    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*(?:$|\s)", text)}
+
+
+def figure(name, value):
+    """A figure for signoff: the only lines a bench prints on standard output."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)

@@ -1,0 +1,1 @@
+"""Waveform measurements shared by the PLL benches."""
