@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,4 +83,7 @@ def figure(name, value):
 
 
 def say(text):
-    print(text, file=sys.stderr, flush=True)
+    """A progress line for bench.log in the run folder. Sign-off reads standard output and standard error alike
+    for figures and errors, so nothing else may go there."""
+    with open(folder() / "bench.log", "a") as log:
+        log.write(text.rstrip() + "\n")

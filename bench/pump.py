@@ -1,0 +1,199 @@
+"""Detector, pump and filter held in lock, then a two-point oscillator gain run."""
+
+import sys
+
+from bench.ngspice import SimulationError, corner, deck, figure, folder, measures, run, say
+from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
+from meas.wave import MeasureError, differential_crossings, frequency, read_wrdata
+
+REFERENCE = 187.5e6
+PERIOD = 1 / REFERENCE
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+SOURCE_OHMS = 100
+CYCLES = 12
+MEASURED_CYCLES = 6
+OFFSETS = (-10e-12, 10e-12)
+CODE = 8
+
+# Band 16 with four segments high is the start-up code of the control logic, near 6 GHz at typical.
+BAND = 16
+SEGMENTS = 4
+CONTROLS = (0.55, 0.65)
+VCO_STOP = 8e-9
+VCO_SETTLED = 4e-9
+TANK_LOAD = "20f"
+
+BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
+DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=0.72p ad=0.48p ps=6.6u pd=4.4u"
+
+
+def loads(*currents):
+    """Bias outputs that the deck does not use each flow into a diode, as into their own blocks."""
+    return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
+
+
+def code_sources(vdd):
+    bits = [(CODE >> bit) & 1 for bit in range(4)]
+    return "\n".join(f"Vicp{bit} icp{bit} 0 {vdd * value}" for bit, value in enumerate(bits))
+
+
+def pump_current(vdd):
+    """Up and down currents into vctrl held at 0.6 V, and the filter resistor."""
+    body = f"""
+Vsupply vdd 0 {vdd}
+{BIAS}
+{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
+{code_sources(vdd)}
+Vfallback fallback 0 0
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vhold vctrl 0 0.6
+Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
+
+* filter resistor alone, 0.2 V across it
+Vpreset preset 0 0
+Vfilter filter 0 0.7
+Vzero xlpf.zero 0 0.5
+Xlpf filter preset fallback vdd 0 lpf
+.control
+op
+let up_current = i(vhold)
+let resistor = 0.2 / (-i(vfilter))
+print up_current resistor
+alter vup 0
+alter vupb {vdd}
+alter vdn {vdd}
+alter vdnb 0
+op
+let down_current = -i(vhold)
+print down_current
+.endc
+"""
+    text, _ = run(deck("pump_current", body))
+    values = measures(text)
+    try:
+        return values["up_current"], values["down_current"], values["resistor"]
+    except KeyError as missing:
+        raise SimulationError(f"pump_current printed no {missing}") from None
+
+
+def lock_deck(vdd, offsets, name):
+    """One transient per offset of the feedback edge, each written to its own file."""
+    stop = FIRST_EDGE + CYCLES * PERIOD
+    runs = []
+    for index, offset in enumerate(offsets):
+        if index:
+            runs += [f"alterparam offset={offset:.6g}", "reset"]
+        runs += [f"tran 2p {stop:.6g} 0 5p",
+                 f"wrdata {name}_{index}.txt v(ref) v(fb) v(upb) v(dn) v(vctrl) v(xlpf.zero)"]
+    high = PERIOD / 2 - EDGE
+    body = f"""
+.param offset={offsets[0]:.6g}
+Vsupply vdd 0 {vdd}
+{BIAS}
+{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
+{code_sources(vdd)}
+Vfallback fallback 0 0
+Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+Venable pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
+Vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
+Rref ref_source ref {SOURCE_OHMS}
+Vfb fb_source 0 pulse(0 {vdd} {{{FIRST_EDGE:.6g}+offset}} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
+Rfb fb_source fb {SOURCE_OHMS}
+Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
+Xlpf vctrl preset fallback vdd 0 lpf
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+"""
+    path = deck(name, body)
+    run(path)
+    return [read_wrdata(folder() / f"{name}_{index}.txt") for index in range(len(offsets))]
+
+
+def charge_step(wave, vdd):
+    """Change of the filter's zero node per reference cycle (V), over the last cycles."""
+    edges = edge_times(wave["time"], wave["v(ref)"], vdd / 2, CYCLES)
+    return step_per_cycle(wave["time"], wave["v(xlpf.zero)"], edges, MEASURED_CYCLES)
+
+
+def oscillator_gain(vdd):
+    """Frequencies at the two control voltages in one band, and the gain between them."""
+    bands = "\n".join(f"Vband{bit} band{bit} 0 {vdd * ((BAND >> bit) & 1)}" for bit in range(5))
+    segments = "\n".join(f"Vseg{index} seg{index} 0 {vdd * (index < SEGMENTS)}" for index in range(7))
+    body = f"""
+.param control={CONTROLS[0]}
+Vsupply vdd 0 {vdd}
+{BIAS}
+{loads("ib_cp", "ib_div", "ib_c2c", "ib_out", "ib_cmp")}
+{bands}
+{segments}
+Vfallback fallback 0 0
+Vtune tune 0 {{control}}
+Rtune tune vctrl 30k
+Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
+* divider and buffer inputs on the tank
+Cload_p outp 0 {TANK_LOAD}
+Cload_n outn 0 {TANK_LOAD}
+Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {VCO_STOP:.6g} 0 3.3p
+wrdata oscillator_0.txt v(outp) v(outn)
+alterparam control={CONTROLS[1]}
+reset
+tran 1p {VCO_STOP:.6g} 0 3.3p
+wrdata oscillator_1.txt v(outp) v(outn)
+.endc
+"""
+    run(deck("oscillator", body, includes=("spice/coil.spice", "spice/vco.spice")))
+    frequencies = []
+    for index in range(2):
+        wave = read_wrdata(folder() / f"oscillator_{index}.txt")
+        settled = wave["time"] >= VCO_SETTLED
+        edges = differential_crossings(wave["time"][settled], wave["v(outp)"][settled], wave["v(outn)"][settled])
+        frequencies.append(frequency(edges, least=10))
+    return frequencies, gain(frequencies, CONTROLS)
+
+
+def main():
+    vdd = corner()["vdd"]
+
+    up, down, resistor = pump_current(vdd)
+    icp = (up + down) / 2
+    say(f"pump at 0.6 V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, "
+        f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
+    figure("icp_r_v", icp * resistor)
+
+    waves = lock_deck(vdd, OFFSETS, "offsets")
+    steps = [charge_step(wave, vdd) for wave in waves]
+    balance = balance_offset(OFFSETS, steps)
+    say("zero-node step per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {s * 1e3:+.4f} mV" for o, s in zip(OFFSETS, steps)))
+    figure("static_phase_error_ps", balance * 1e12)
+
+    (locked,) = lock_deck(vdd, (round(balance, 13),), "locked")
+    start = FIRST_EDGE + (CYCLES - MEASURED_CYCLES) * PERIOD
+    figure("overlap_ps", overlap(locked["time"], locked["v(upb)"], locked["v(dn)"], vdd / 2, start) * 1e12)
+    ripple = fundamental(locked["time"], locked["v(vctrl)"], REFERENCE, MEASURED_CYCLES)
+    say(f"in lock: ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV, step per cycle "
+        f"{charge_step(locked, vdd) * 1e6:+.2f} uV")
+
+    frequencies, kvco = oscillator_gain(vdd)
+    say(f"oscillator band {BAND}, {SEGMENTS} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
+        f"{frequencies[1] / 1e9:.4f} GHz at {CONTROLS[1]} V, {kvco / 1e6:.2f} MHz/V")
+    figure("spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as problem:
+        say(f"pump bench failed: {problem}")
+        sys.exit(1)

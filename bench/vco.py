@@ -1,0 +1,160 @@
+"""Oscillator tuning over bands, segment codes and the control window, on the real bias, divider and buffer."""
+
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from bench.ngspice import ROOT, SimulationError, corner, deck, figure, folder, run, say
+from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
+from meas.wave import MeasureError, read_wrdata
+
+BANDS = 32
+CODES = 8
+WINDOW = (0.45, 0.75)
+THRESHOLDS = (0.42, 0.78)
+CENTRE = 0.6
+GAIN_SWEEP = (0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85)
+GAIN_CODE = 4
+FALLBACK_SWEEP = (0.55, 0.65)
+TARGET = 6.0e9
+
+STOP = 4e-9
+SETTLED = 2e-9
+STEP = 3.3e-12
+WORKERS = 2
+
+# Bench side of the block: code and control sources with their source resistance, and the loop filter's C2.
+SOURCES = """
+Vsupply vdd 0 {vdd}
+.param band=16 segments=4 control=0.6 follow=0
+""" + "\n".join(
+    f"Vband{bit} band{bit}_source 0 {{vdd * (floor(band / {2 ** bit}) - 2 * floor(band / {2 ** (bit + 1)}))}}\n"
+    f"Rband{bit} band{bit}_source band{bit} 1k" for bit in range(5)) + "\n" + "\n".join(
+    f"Vseg{bit} seg{bit}_source 0 {{segments > {bit} ? vdd : 0}}\n"
+    f"Rseg{bit} seg{bit}_source seg{bit} 1k" for bit in range(7)) + """
+Vfallback fallback_source 0 {follow * vdd}
+Rfallback fallback_source fallback 1k
+Vtune tune 0 {control}
+Rtune tune vctrl 30k
+XCtune vctrl 0 cap_cmim w=15.3u l=15.3u m=1
+"""
+
+CIRCUIT = """
+Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias
+XMload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
+
+* tank loads: the divider's first stage and the output buffer
+Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
+Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
+XCdivided divided 0 cap_cmim w=2.6u l=2.6u m=1
+Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
+Clane_p clock_p 0 100f
+Clane_n clock_n 0 100f
+
+* start from a small imbalance
+.ic v(outp)=0.55 v(outn)=0.45
+.options method=trap
+"""
+
+
+def batch_deck(name, cases):
+    """One deck that runs each case in turn and writes its tank waveform."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1"]
+    for index, (band, segments, control, follow) in enumerate(cases):
+        lines += [f"alterparam band={band}", f"alterparam segments={segments}", f"alterparam control={control}",
+                  f"alterparam follow={follow}", "reset", f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+                  f"wrdata {name}_{index}.txt v(outp) v(outn)", "destroy all"]
+    lines.append(".endc")
+    return deck(name, SOURCES + CIRCUIT + "\n".join(lines), includes=("spice/coil.spice", "spice/vco.spice"))
+
+
+def simulate(cases, name):
+    """Frequencies of every case, keyed by case, from WORKERS decks run side by side."""
+    cases = list(dict.fromkeys(cases))
+    shares = [cases[worker::WORKERS] for worker in range(WORKERS)]
+    paths = [batch_deck(f"{name}{worker}", share) for worker, share in enumerate(shares) if share]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        cpu = sum(seconds for _, seconds in pool.map(run, paths))
+    say(f"{name}: {len(cases)} runs, {cpu:.0f} s of CPU")
+    results = {}
+    for worker, share in enumerate(shares):
+        for index, case in enumerate(share):
+            wave = read_wrdata(folder() / f"{name}{worker}_{index}.txt")
+            try:
+                results[case] = settled_frequency(wave["time"], wave["v(outp)"], wave["v(outn)"], SETTLED)
+            except MeasureError as problem:
+                raise MeasureError(f"band {case[0]}, {case[1]} segments, {case[2]} V, fallback {case[3]}: {problem}")
+    return results
+
+
+def main():
+    settings = corner()
+    say(f"corner {settings['name']}: {settings['vdd']} V, {settings['temp']} C, coil Q {settings['coil_q']}")
+    table = {}
+
+    # Band ends
+    ends = [(band, 0, WINDOW[0], 0) for band in range(BANDS)] + [(band, CODES - 1, WINDOW[1], 0) for band in range(BANDS)]
+    table.update(simulate(ends, "ends"))
+    lowest = [table[(band, 0, WINDOW[0], 0)] for band in range(BANDS)]
+    highest = [table[(band, CODES - 1, WINDOW[1], 0)] for band in range(BANDS)]
+    overlap, worst_band = band_overlap(lowest, highest)
+    say(f"least overlap between bands {worst_band} and {worst_band + 1}")
+
+    # Codes, gain and fallback in the band nearest the target
+    middle = min(range(BANDS), key=lambda band: abs((lowest[band] + highest[band]) / 2 - TARGET))
+    neighbour = middle - 1 if TARGET < (lowest[middle] + highest[middle]) / 2 else middle + 1
+    neighbour = min(max(neighbour, 0), BANDS - 1)
+    detail = [(middle, code, control, 0) for code in range(CODES) for control in (THRESHOLDS[0], CENTRE, THRESHOLDS[1])]
+    detail += [(middle, GAIN_CODE, control, 0) for control in GAIN_SWEEP]
+    detail += [(middle, GAIN_CODE, control, 1) for control in FALLBACK_SWEEP]
+    detail += [(neighbour, code, CENTRE, 0) for code in range(CODES)]
+    table.update(simulate(detail, "detail"))
+
+    sweep = [table[(middle, GAIN_CODE, control, 0)] for control in GAIN_SWEEP]
+    peak = peak_gain_control(GAIN_SWEEP, sweep)
+    kvco = gain_at(GAIN_SWEEP, sweep, CENTRE)
+    fallback = [table[(middle, GAIN_CODE, control, 1)] for control in FALLBACK_SWEEP]
+    fallback_kvco = (fallback[1] - fallback[0]) / (FALLBACK_SWEEP[1] - FALLBACK_SWEEP[0])
+    ratio, worst_code = code_overlap([table[(middle, code, THRESHOLDS[0], 0)] for code in range(CODES)],
+                                     [table[(middle, code, THRESHOLDS[1], 0)] for code in range(CODES)],
+                                     [table[(middle, code, CENTRE, 0)] for code in range(CODES)])
+    say(f"band {middle}: least code overlap at {worst_code} segments")
+    centred = {(band, code): table[(band, code, CENTRE, 0)] for band in (middle, neighbour) for code in range(CODES)}
+    band, segments = nearest_code(centred, TARGET)
+    say(f"6 GHz nearest {CENTRE} V: band {band}, {segments} segments, {centred[(band, segments)] / 1e9:.4f} GHz")
+
+    with open(folder() / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "segments", "vctrl", "fallback", "frequency_hz"])
+        for key in sorted(table):
+            writer.writerow([*key, f"{table[key]:.6e}"])
+
+    window = [value for (_, _, control, follow), value in table.items()
+              if follow == 0 and WINDOW[0] <= control <= WINDOW[1]]
+    figure("fmin_ghz", min(window) / 1e9)
+    figure("fmax_ghz", max(window) / 1e9)
+    figure("overlap_pct", overlap)
+    figure("peak_gain_vctrl", peak)
+    figure("code_overlap", ratio)
+    figure("kvco_mhz_v", kvco / 1e6)
+    figure("fallback_kvco_mhz_v", fallback_kvco / 1e6)
+    figure("band_at_6ghz", band)
+    figure("seg_at_6ghz", segments)
+
+    # The divider's own range search lives with the divider.
+    if not (ROOT / "bench" / "divrange.py").is_file():
+        raise SimulationError("divider range not measured: bench/divrange.py is missing")
+    from bench import divrange
+    divider_low, divider_high = divrange.measure()
+    figure("div_fmin_ghz", divider_low)
+    figure("div_fmax_ghz", divider_high)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as problem:
+        say(f"vco bench failed: {problem}")
+        sys.exit(1)

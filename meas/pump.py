@@ -1,0 +1,115 @@
+"""Pump measurements: net charge per reference cycle, static phase error, overlap, ripple and spur."""
+
+import math
+
+import numpy as np
+
+from meas.wave import MeasureError, crossings
+
+
+def step_per_cycle(time, value, edges, cycles):
+    """Mean change of value from one edge to the next over the last `cycles` edge intervals.
+
+    The value is sampled at the edge times, so a ripple that repeats every cycle cancels.
+    """
+    time, value, edges = np.asarray(time, float), np.asarray(value, float), np.asarray(edges, float)
+    if cycles < 1:
+        raise MeasureError("at least one cycle is needed")
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} edges, {cycles + 1} needed for {cycles} cycles")
+    inside = edges[(edges >= time[0]) & (edges <= time[-1])]
+    if len(inside) < cycles + 1:
+        raise MeasureError(f"only {len(inside)} edges lie inside the waveform")
+    samples = np.interp(inside[-(cycles + 1):], time, value)
+    return (samples[-1] - samples[0]) / cycles
+
+
+def balance_offset(offsets, steps):
+    """The offset at which the step per cycle is zero, from a straight-line fit of step against offset.
+
+    A later feedback edge (larger offset) must give a larger step, since the up pulse then outlasts the
+    down pulse; a fit that falls instead means the detector or pump is wired the wrong way round.
+    """
+    offsets, steps = np.asarray(offsets, float), np.asarray(steps, float)
+    if len(offsets) != len(steps) or len(offsets) < 2:
+        raise MeasureError("at least two offsets, each with its step, are needed")
+    if len(set(offsets.tolist())) < 2:
+        raise MeasureError("the offsets must differ")
+    if not np.all(np.isfinite(steps)):
+        raise MeasureError("a step is not finite")
+    slope, intercept = np.polyfit(offsets, steps, 1)
+    if slope <= 0:
+        raise MeasureError(f"the step falls as the feedback edge comes later (slope {slope:.3g}): wrong sign")
+    zero = -intercept / slope
+    span = offsets.max() - offsets.min()
+    if zero < offsets.min() - 2 * span or zero > offsets.max() + 2 * span:
+        raise MeasureError(f"balance at {zero:.3g} lies far outside the offsets run, so the fit cannot be trusted")
+    return zero
+
+
+def overlap(time, up_on, down_on, level, start=None):
+    """Mean time per pulse that both pump switches are driven on.
+
+    up_on is the active-low up drive (upb) and down_on the active-high down drive (dn), both crossing
+    `level`. Only pulses that begin after `start` count.
+    """
+    time = np.asarray(time, float)
+    up = np.asarray(up_on, float) < level
+    down = np.asarray(down_on, float) > level
+    both = up & down
+    begin = time[1:][both[1:] & ~both[:-1]]
+    end = time[1:][~both[1:] & both[:-1]]
+    if start is not None:
+        begin = begin[begin >= start]
+    widths = []
+    for first in begin:
+        later = end[end > first]
+        if len(later):
+            widths.append(later[0] - first)
+    if not widths:
+        raise MeasureError("the up and down switches are never on together")
+    return float(np.mean(widths))
+
+
+def fundamental(time, value, frequency, cycles):
+    """Amplitude of the component at `frequency` over the last `cycles` whole periods, linear trend removed."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if frequency <= 0 or cycles < 1:
+        raise MeasureError("frequency and cycles must be positive")
+    period = 1 / frequency
+    if time[-1] - time[0] < cycles * period:
+        raise MeasureError(f"the waveform is shorter than {cycles} periods")
+    points = 256 * cycles
+    grid = time[-1] - cycles * period + np.arange(points) * (cycles * period / points)
+    samples = np.interp(grid, time, value)
+    samples = samples - np.polyval(np.polyfit(grid, samples, 1), grid)
+    phase = np.exp(-2j * math.pi * frequency * grid)
+    return float(2 * abs(np.mean(samples * phase)))
+
+
+def spur_dbc(kvco, ripple, reference):
+    """Narrowband FM sideband of a control ripple of amplitude `ripple` (V) at `reference` (Hz), kvco in Hz/V."""
+    if kvco <= 0 or reference <= 0:
+        raise MeasureError(f"kvco {kvco:.3g} Hz/V and reference {reference:.3g} Hz must be positive")
+    if ripple <= 0:
+        raise MeasureError("the ripple amplitude must be positive")
+    return 20 * math.log10(kvco * ripple / (2 * reference))
+
+
+def gain(frequencies, controls):
+    """Oscillator gain (Hz/V) from two points; it must rise with the control voltage."""
+    (f_low, f_high), (v_low, v_high) = frequencies, controls
+    if v_high == v_low:
+        raise MeasureError("the two control voltages are the same")
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if kvco <= 0:
+        raise MeasureError(f"the frequency falls as the control voltage rises ({kvco:.3g} Hz/V)")
+    return kvco
+
+
+def edge_times(time, value, level, least):
+    """Rising crossings of `level`, at least `least` of them."""
+    edges = crossings(time, value, level, "rise")
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} rising edges, {least} needed")
+    return edges

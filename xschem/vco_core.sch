@@ -1,0 +1,87 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {opin.sym} -600 -400 0 0 {name=p1 lab=outp}
+C {opin.sym} -600 -370 0 0 {name=p2 lab=outn}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -600 -310 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 170 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} -420 200 0 0 {name=l7 lab=ibias}
+C {lab_pin.sym} -380 230 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} -380 200 0 0 {name=l9 lab=vss}
+T {MNB: 50 uA diode, long for matching} -360 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MNM l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -180 170 0 0 {name=l10 lab=pd}
+C {lab_pin.sym} -220 200 0 0 {name=l11 lab=ibias}
+C {lab_pin.sym} -180 230 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -180 200 0 0 {name=l13 lab=vss}
+T {MNM: copies 50 uA, same as MNB} -160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MPD l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -180 -70 0 0 {name=l14 lab=pd}
+C {lab_pin.sym} -220 -100 0 0 {name=l15 lab=pd}
+C {lab_pin.sym} -180 -130 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} -180 -100 0 0 {name=l17 lab=vdd}
+T {MPD: tail reference, 6 um fingers as MPT} -160 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RF w=0.5u l=48.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l18 lab=pd}
+C {lab_pin.sym} 0 -70 0 0 {name=l19 lab=tg}
+T {RF: 25 kOhm gate filter} 20 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 -100 0 0 {name=CF model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 150 -130 0 0 {name=l20 lab=tg}
+C {lab_pin.sym} 150 -70 0 0 {name=l21 lab=vdd}
+T {CF: 3.8 pF to vdd, 1.7 MHz with RF} 170 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPT l=0.3u w=720u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X as=138.6p ad=136.8p ps=778.2u pd=765.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 -270 0 0 {name=l22 lab=vt}
+C {lab_pin.sym} 280 -300 0 0 {name=l23 lab=tg}
+C {lab_pin.sym} 320 -330 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 320 -300 0 0 {name=l25 lab=vdd}
+T {MPT: 60 x MPD for 3 mA, 0.2 V headroom} 340 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l26 lab=vt}
+C {lab_pin.sym} 600 -270 0 0 {name=l27 lab=vss}
+T {CT: 2 pF tail filter, 7 Ohm at 12 GHz} 620 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=24.92p ad=24.32p ps=156.9u pd=152.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 30 0 0 {name=l28 lab=outp}
+C {lab_pin.sym} 280 0 0 0 {name=l29 lab=outn}
+C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=vt}
+C {lab_pin.sym} 320 0 0 0 {name=l31 lab=vt}
+T {MP1: gm and headroom at 1.5 mA, well tied to vt} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=24.92p ad=24.32p ps=156.9u pd=152.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 30 0 0 {name=l32 lab=outn}
+C {lab_pin.sym} 580 0 0 0 {name=l33 lab=outp}
+C {lab_pin.sym} 620 -30 0 0 {name=l34 lab=vt}
+C {lab_pin.sym} 620 0 0 0 {name=l35 lab=vt}
+T {MP2: as MP1} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X as=9.72p ad=9.12p ps=61.72u pd=57.12u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 270 0 0 {name=l36 lab=outp}
+C {lab_pin.sym} 280 300 0 0 {name=l37 lab=outn}
+C {lab_pin.sym} 320 330 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 320 300 0 0 {name=l39 lab=vss}
+T {MN1: start-up gm over 3x tank loss} 340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X as=9.72p ad=9.12p ps=61.72u pd=57.12u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 270 0 0 {name=l40 lab=outn}
+C {lab_pin.sym} 580 300 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 620 330 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l43 lab=vss}
+T {MN2: as MN1} 640 280 0 0 0.2 0.2 {}
+C {capa.sym} 900 0 0 0 {name=Cwire_outp m=1 value=8f}
+C {lab_pin.sym} 900 -30 0 0 {name=l44 lab=outp}
+C {lab_pin.sym} 900 30 0 0 {name=l45 lab=vss}
+T {Cwire_outp: 100 um tank strap} 920 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1000 0 0 0 {name=Cwire_outn m=1 value=8f}
+C {lab_pin.sym} 1000 -30 0 0 {name=l46 lab=outn}
+C {lab_pin.sym} 1000 30 0 0 {name=l47 lab=vss}
+T {Cwire_outn: 100 um tank strap} 1020 -10 0 0 0.2 0.2 {}
