@@ -2,8 +2,12 @@
 * The phase integrator sits here because only the bank sees vctrl and the codes. Use it with
 * vco_core_behav, whose view carries no oscillation of its own.
 .subckt vco_bank_behav outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback
-+ ibias vdd vss top=6.70g band_step=0.0174 segment_step=0.00435 centre=0.6 width=0.15 reference=6g
-+ amplitude=0.9 common=0.5 segment_load=30f
++ ibias vdd vss top=6.7042g band_step=0.015489 segment_step=0.0034231 tracking_step=0.0040197 centre=0.54215
++ width=0.56309 reference=6g amplitude=1.05 common=0.5 segment_load=30f
+
+* The tuning defaults fit 16 typical transistor runs of the oscillator level with the bias block, div_cml and
+* outbuf on the tank (bands 0 to 31, vctrl 0.3 to 0.9 V), weighted to band 16: within 0.3 MHz on band 16 and
+* 2 MHz elsewhere.
 
 * bias diode and control-side loads
 Bdiode ibias vss I = 1.25m*pow(max(v(ibias,vss) - 0.35, 0), 2)
@@ -26,8 +30,10 @@ Bshare share vss V = 0.5 - 0.5*tanh((v(vctrl,vss) - centre)/width)/tanh(0.15/wid
 
 * tank capacitance relative to band 31 with every segment at its least, and the frequency in GHz
 Bcapacitance capacitance vss V = 1 + band_step*(31 - v(band,vss))
-+ + segment_step*((1 - v(mode,vss))*(7 - v(count,vss) + v(share,vss)) + v(mode,vss)*8*v(share,vss))
-Bfrequency frequency vss V = 1e-9*top/sqrt(v(capacitance,vss))
++ + (1 - v(mode,vss))*(segment_step*(7 - v(count,vss)) + tracking_step*v(share,vss))
++ + v(mode,vss)*(7*segment_step + tracking_step)*v(share,vss)
+* The floor on the capacitance only matters during operating-point iterations, where the node can swing wide.
+Bfrequency frequency vss V = 1e-9*top/sqrt(max(v(capacitance,vss), 0.25))
 
 * phase integrator
 * The capacitor holds only the phase offset from a fixed reference frequency, in cycles, so it

@@ -15,9 +15,9 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Codes at 6.000 GHz nearest vctrl 0.6 V at typical, from the behavioural oscillator's tuning formula
-# (band 18 with 3 segments high gives 6.003 GHz at 0.6 V)
-BAND = 18
+# Codes at 6.000 GHz nearest vctrl 0.6 V at typical, from short transistor runs of the oscillator level with
+# the bias block, div_cml and outbuf on the tank (band 16 with 3 segments high: 6.0031 GHz at 0.6 V)
+BAND = 16
 SEGMENTS = 3
 PUMP_CODE = 8
 
@@ -30,8 +30,8 @@ PHASE_STEP = 50e-12
 TMAX = 3.3e-12
 
 # Start-up before the release, settling after it, and the hold over which the figures are taken
-START = 150e-9
-SETTLE = 1.2e-6
+START = 100e-9
+SETTLE = 0.8e-6
 HOLD_CYCLES = 10
 SETTLED_BAND = 5e-12
 
@@ -160,8 +160,9 @@ def main():
     # start-up run with the detector held reset
     first_delay = 1e-9
     path = deck("loop_start", cell_file, vdd, first_delay, 0, START + 2.2 * PERIOD, False, transistor_vco)
-    run(path)
+    _, cpu = run(path)
     data = read_wrdata(folder() / "loop_start.txt")
+    say(f"start-up run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step")
     feedback = edges(data, "v(fb)", vdd)
     running = feedback[feedback > START / 2]
     say(f"free-running oscillator before the release: {32 * frequency(running) / 1e9:.5f} GHz")
@@ -174,8 +175,10 @@ def main():
     # closed loop from the release
     stop = release + SETTLE + (HOLD_CYCLES + 0.5) * PERIOD
     path = deck("loop", cell_file, vdd, delay, release, stop, True, transistor_vco)
-    run(path, minutes=60)
+    _, cpu = run(path, minutes=60)
     data = read_wrdata(folder() / "loop.txt")
+    say(f"loop run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step, "
+        f"{cpu / data['time'][-1] * 1e-6:.0f} s a simulated microsecond")
     times, offsets = measure.step_offsets(edges(data, "v(xpll.ref)", vdd), edges(data, "v(fb)", vdd), release)
     say(f"first offset after the release {offsets[0] * 1e12:.2f} ps (set {PHASE_STEP * 1e12:.0f} ps)")
     settled = measure.settling_time(times, offsets, SETTLED_BAND)

@@ -13,13 +13,13 @@ CODES = 8
 WINDOW = (0.45, 0.75)
 THRESHOLDS = (0.42, 0.78)
 CENTRE = 0.6
-GAIN_SWEEP = (0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85)
+GAIN_SWEEP = (0.35, 0.42, 0.5, 0.6, 0.7, 0.78, 0.85)
 GAIN_CODE = 4
 FALLBACK_SWEEP = (0.55, 0.65)
 TARGET = 6.0e9
 
-STOP = 4e-9
-SETTLED = 2e-9
+STOP = 3.2e-9
+SETTLED = 1.4e-9
 STEP = 3.3e-12
 WORKERS = 2
 
@@ -48,13 +48,13 @@ Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5
 * tank loads: the divider's first stage and the output buffer
 Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
 Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-XCdivided divided 0 cap_cmim w=2.6u l=2.6u m=1
+Xtoggle divided toggled vdd 0 tspc_div2
 Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
 Clane_p clock_p 0 100f
 Clane_n clock_n 0 100f
 
 * start from a small imbalance
-.ic v(outp)=0.55 v(outn)=0.45
+.ic v(outp)=0.515 v(outn)=0.485
 .options method=trap
 """
 

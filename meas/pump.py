@@ -82,7 +82,12 @@ def fundamental(time, value, frequency, cycles):
     points = 256 * cycles
     grid = time[-1] - cycles * period + np.arange(points) * (cycles * period / points)
     samples = np.interp(grid, time, value)
-    samples = samples - np.polyval(np.polyfit(grid, samples, 1), grid)
+
+    # The trend comes from the first and last period's means, which a periodic ripple cannot bias,
+    # unlike a least-squares line.
+    means = samples.reshape(cycles, 256).mean(axis=1)
+    slope = (means[-1] - means[0]) / ((cycles - 1) * period) if cycles > 1 else 0.0
+    samples = samples - slope * (grid - grid[0])
     phase = np.exp(-2j * math.pi * frequency * grid)
     return float(2 * abs(np.mean(samples * phase)))
 

@@ -59,16 +59,20 @@ def slopes(controls, frequencies):
 
 
 def peak_gain_control(controls, frequencies):
-    """Control voltage of the largest df/dv, refined by a parabola through the peak and its neighbours."""
+    """Control voltage of the largest df/dv: the inflection of a cubic fitted to the whole sweep.
+
+    Under a large tank swing the gain curve is broad and flat, so a peak picked from neighbouring points
+    follows the last digits of the frequencies. The fit uses every point instead.
+    """
     middle, gain = slopes(controls, frequencies)
-    peak = int(np.argmax(gain))
-    if peak == 0 or peak == len(gain) - 1:
-        raise MeasureError(f"largest gain at the sweep's end ({middle[peak]:.3g} V): widen the sweep")
-    left, centre, right = gain[peak - 1:peak + 2]
-    curvature = left - 2 * centre + right
-    offset = 0.0 if curvature == 0 else 0.5 * (left - right) / curvature
-    spacing = (middle[peak + 1] - middle[peak - 1]) / 2
-    return float(middle[peak] + offset * spacing)
+    controls = np.asarray(controls, float)
+    cubic = np.polyfit(controls - controls.mean(), np.asarray(frequencies, float), 3)
+    if cubic[0] >= 0:
+        raise MeasureError("the gain has no maximum inside the sweep (cubic term is not negative)")
+    peak = controls.mean() - cubic[1] / (3 * cubic[0])
+    if not controls[0] < peak < controls[-1]:
+        raise MeasureError(f"largest gain at {peak:.3g} V, outside the sweep: widen the sweep")
+    return float(peak)
 
 
 def gain_at(controls, frequencies, at):

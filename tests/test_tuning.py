@@ -92,10 +92,22 @@ def test_peak_gain_control_finds_the_steepest_point(centre):
     assert peak_gain_control(controls, s_curve(centre, controls)) == pytest.approx(centre, abs=0.01)
 
 
-def test_peak_gain_control_refuses_a_peak_at_the_end():
+def test_peak_gain_control_ignores_small_wobbles():
     controls = np.arange(0.35, 0.851, 0.05)
-    with pytest.raises(MeasureError, match="end"):
-        peak_gain_control(controls, s_curve(0.95, controls))
+    wobble = 0.2e6 * np.array([1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1])
+    assert peak_gain_control(controls, s_curve(0.6, controls, width=0.2) + wobble) == pytest.approx(0.6, abs=0.02)
+
+
+def test_peak_gain_control_refuses_a_peak_outside_the_sweep():
+    controls = np.arange(0.35, 0.851, 0.05)
+    with pytest.raises(MeasureError, match="outside"):
+        peak_gain_control(controls, 6e9 - 1e9 * (controls - 1.0) ** 3)
+
+
+def test_peak_gain_control_refuses_a_gain_minimum():
+    controls = np.arange(0.35, 0.851, 0.05)
+    with pytest.raises(MeasureError, match="no maximum"):
+        peak_gain_control(controls, 6e9 + 1e9 * (controls - 0.6) ** 3)
 
 
 def test_peak_gain_control_refuses_an_unsorted_sweep():

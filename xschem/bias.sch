@@ -31,7 +31,7 @@ T {K=4 copies of MN1} 470 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RB w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=sr}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=vss}
-T {sets the core current} 850 -60 0 0 0.2 0.2 {}
+T {8.4 k, sets the 10 uA core} 850 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
@@ -49,7 +49,7 @@ T {unit mirror, 10 uA} 1670 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CPB model=cap_cmim w=15e-6 l=15e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 2000 30 0 1 {name=l20 lab=pb}
-T {holds the mirror gate to vdd} 2050 -60 0 0 0.2 0.2 {}
+T {0.34 pF, holds the mirror gate to vdd} 2050 -60 0 0 0.2 0.2 {}
 C {capa.sym} 0 300 0 0 {name=Cwire_pb m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 270 0 1 {name=l21 lab=pb}
 C {lab_pin.sym} 0 330 0 1 {name=l22 lab=vss}
@@ -140,26 +140,26 @@ T {OTA tail, 10 uA} 870 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RD1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1200 930 0 1 {name=l70 lab=half}
-T {divider, 6 uA} 1250 840 0 0 0.2 0.2 {}
+T {100 k, 6 uA divider} 1250 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=RD2 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 870 0 1 {name=l71 lab=half}
 C {lab_pin.sym} 1600 930 0 1 {name=l72 lab=vss}
-T {divider, 6 uA} 1650 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RF w=0.5e-6 l=778e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 k, 6 uA divider} 1650 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=RF w=0.5e-6 l=3114e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 870 0 1 {name=l73 lab=half}
 C {lab_pin.sym} 2000 930 0 1 {name=l74 lab=vref}
-T {filter, 450 k with RD1||RD2} 2050 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CF model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+T {1.6 M, carries no DC current} 2050 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l75 lab=vref}
 C {lab_pin.sym} 0 1230 0 1 {name=l76 lab=vss}
-T {8 pF, 44 kHz corner} 50 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MT1 l=1.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u
+T {2 pF, 48 kHz corner with RF} 50 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MT1 l=3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1170 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 380 1200 0 1 {name=l78 lab=pb}
+C {lab_pin.sym} 380 1200 0 1 {name=l78 lab=gp}
 C {lab_pin.sym} 420 1230 0 1 {name=l79 lab=timer}
 C {lab_pin.sym} 420 1200 0 1 {name=l80 lab=vdd}
-T {about 0.7 uA timer charge} 470 1140 0 0 0.2 0.2 {}
+T {0.3 uA from vref_i, flat over temperature} 470 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MT2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 1170 0 1 {name=l81 lab=timer}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 780 1200 0 1 {name=l82 lab=start}
 C {lab_pin.sym} 820 1230 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 1200 0 1 {name=l84 lab=vss}
 T {holds the timer until the core runs} 870 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CT model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CT model=cap_cmim w=32e-6 l=32e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l85 lab=timer}
 C {lab_pin.sym} 1200 1230 0 1 {name=l86 lab=vss}
-T {1 pF, about 0.9 us} 1250 1140 0 0 0.2 0.2 {}
+T {1.5 pF, about 2 us} 1250 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MI1P l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1170 0 1 {name=l87 lab=vdd}
@@ -199,137 +199,87 @@ C {lab_pin.sym} 380 1500 0 1 {name=l100 lab=fast}
 C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l102 lab=vss}
 T {minimum inverter} 470 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MI3P l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MGN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 1470 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 780 1500 0 1 {name=l104 lab=timer}
-C {lab_pin.sym} 820 1530 0 1 {name=l105 lab=hold}
-C {lab_pin.sym} 820 1500 0 1 {name=l106 lab=vdd}
-T {strong pull-up, high threshold} 870 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MI3N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 1220 1470 0 1 {name=l103 lab=vref}
+C {lab_pin.sym} 1180 1500 0 1 {name=l104 lab=fast}
+C {lab_pin.sym} 1220 1530 0 1 {name=l105 lab=half}
+C {lab_pin.sym} 1220 1500 0 1 {name=l106 lab=vss}
+T {bypasses RF during start-up} 1270 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 1470 0 1 {name=l107 lab=hold}
-C {lab_pin.sym} 1180 1500 0 1 {name=l108 lab=timer}
-C {lab_pin.sym} 1220 1530 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 1220 1500 0 1 {name=l110 lab=vss}
-T {weak pull-down, high threshold} 1270 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {lab_pin.sym} 1620 1470 0 1 {name=l107 lab=half}
+C {lab_pin.sym} 1580 1500 0 1 {name=l108 lab=fastb}
+C {lab_pin.sym} 1620 1530 0 1 {name=l109 lab=vref}
+C {lab_pin.sym} 1620 1500 0 1 {name=l110 lab=vdd}
+T {bypasses RF during start-up} 1670 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 1470 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 1580 1500 0 1 {name=l112 lab=hold}
-C {lab_pin.sym} 1620 1530 0 1 {name=l113 lab=holdb}
-C {lab_pin.sym} 1620 1500 0 1 {name=l114 lab=vdd}
-T {minimum inverter} 1670 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 2020 1470 0 1 {name=l111 lab=da}
+C {lab_pin.sym} 1980 1500 0 1 {name=l112 lab=vr}
+C {lab_pin.sym} 2020 1530 0 1 {name=l113 lab=tail}
+C {lab_pin.sym} 2020 1500 0 1 {name=l114 lab=vss}
+T {weak inversion input pair} 2070 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 1470 0 1 {name=l115 lab=holdb}
-C {lab_pin.sym} 1980 1500 0 1 {name=l116 lab=hold}
-C {lab_pin.sym} 2020 1530 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 2020 1500 0 1 {name=l118 lab=vss}
-T {minimum inverter} 2070 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MFP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
+C {lab_pin.sym} 20 1770 0 1 {name=l115 lab=gp}
+C {lab_pin.sym} -20 1800 0 1 {name=l116 lab=vref}
+C {lab_pin.sym} 20 1830 0 1 {name=l117 lab=tail}
+C {lab_pin.sym} 20 1800 0 1 {name=l118 lab=vss}
+T {weak inversion input pair} 70 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MLA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1770 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 380 1800 0 1 {name=l120 lab=holdb}
-C {lab_pin.sym} 420 1830 0 1 {name=l121 lab=ftop}
+C {lab_pin.sym} 380 1800 0 1 {name=l120 lab=da}
+C {lab_pin.sym} 420 1830 0 1 {name=l121 lab=da}
 C {lab_pin.sym} 420 1800 0 1 {name=l122 lab=vdd}
-T {off after start-up, about 100 ohm} 470 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RD3 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1770 0 1 {name=l123 lab=ftop}
-C {lab_pin.sym} 800 1830 0 1 {name=l124 lab=hfast}
-T {10 k, precharge divider} 850 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RD4 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1770 0 1 {name=l125 lab=hfast}
-C {lab_pin.sym} 1200 1830 0 1 {name=l126 lab=fbot}
-T {10 k, precharge divider} 1250 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MFN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
+T {OTA load} 470 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MLB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 1770 0 1 {name=l127 lab=fbot}
-C {lab_pin.sym} 1580 1800 0 1 {name=l128 lab=hold}
-C {lab_pin.sym} 1620 1830 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 1620 1800 0 1 {name=l130 lab=vss}
-T {off after start-up, about 100 ohm} 1670 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 820 1770 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 780 1800 0 1 {name=l124 lab=da}
+C {lab_pin.sym} 820 1830 0 1 {name=l125 lab=gp}
+C {lab_pin.sym} 820 1800 0 1 {name=l126 lab=vdd}
+T {OTA load} 870 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CC model=cap_cmim w=25e-6 l=25e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1200 1770 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1200 1830 0 1 {name=l128 lab=gp}
+T {dominant pole, about 1 pF} 1250 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=MPS l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2020 1770 0 1 {name=l131 lab=vref}
-C {lab_pin.sym} 1980 1800 0 1 {name=l132 lab=fast}
-C {lab_pin.sym} 2020 1830 0 1 {name=l133 lab=hfast}
-C {lab_pin.sym} 2020 1800 0 1 {name=l134 lab=vss}
-T {bypasses the filter during start-up} 2070 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 1620 1770 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 1 {name=l130 lab=gp}
+C {lab_pin.sym} 1620 1830 0 1 {name=l131 lab=vr}
+C {lab_pin.sym} 1620 1800 0 1 {name=l132 lab=vdd}
+T {pass device, 50 uA} 1670 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=RM w=1e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1770 0 1 {name=l133 lab=vr}
+C {lab_pin.sym} 2000 1830 0 1 {name=l134 lab=vss}
+T {12 k, same width as the filter resistor} 2050 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MO_vco l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2070 0 1 {name=l135 lab=hfast}
-C {lab_pin.sym} -20 2100 0 1 {name=l136 lab=fastb}
-C {lab_pin.sym} 20 2130 0 1 {name=l137 lab=vref}
+C {lab_pin.sym} 20 2070 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} -20 2100 0 1 {name=l136 lab=gp}
+C {lab_pin.sym} 20 2130 0 1 {name=l137 lab=ib_vco}
 C {lab_pin.sym} 20 2100 0 1 {name=l138 lab=vdd}
-T {bypasses the filter during start-up} 70 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {copy of MPS, 50 uA} 70 2040 0 0 0.2 0.2 {}
+C {capa.sym} 400 2100 0 0 {name=Cwire_ib_vco m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 400 2070 0 1 {name=l139 lab=ib_vco}
+C {lab_pin.sym} 400 2130 0 1 {name=l140 lab=vss}
+T {route to the consumer} 450 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MO_cp l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 2070 0 1 {name=l139 lab=da}
-C {lab_pin.sym} 380 2100 0 1 {name=l140 lab=vr}
-C {lab_pin.sym} 420 2130 0 1 {name=l141 lab=tail}
-C {lab_pin.sym} 420 2100 0 1 {name=l142 lab=vss}
-T {weak inversion input pair} 470 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 2070 0 1 {name=l143 lab=gp}
-C {lab_pin.sym} 780 2100 0 1 {name=l144 lab=vref}
-C {lab_pin.sym} 820 2130 0 1 {name=l145 lab=tail}
-C {lab_pin.sym} 820 2100 0 1 {name=l146 lab=vss}
-T {weak inversion input pair} 870 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MLA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 2070 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 1180 2100 0 1 {name=l148 lab=da}
-C {lab_pin.sym} 1220 2130 0 1 {name=l149 lab=da}
-C {lab_pin.sym} 1220 2100 0 1 {name=l150 lab=vdd}
-T {OTA load} 1270 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MLB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2070 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 1580 2100 0 1 {name=l152 lab=da}
-C {lab_pin.sym} 1620 2130 0 1 {name=l153 lab=gp}
-C {lab_pin.sym} 1620 2100 0 1 {name=l154 lab=vdd}
-T {OTA load} 1670 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CC model=cap_cmim w=25e-6 l=25e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 2000 2070 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 2000 2130 0 1 {name=l156 lab=gp}
-T {dominant pole, about 1 pF} 2050 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPS l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2370 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} -20 2400 0 1 {name=l158 lab=gp}
-C {lab_pin.sym} 20 2430 0 1 {name=l159 lab=vr}
-C {lab_pin.sym} 20 2400 0 1 {name=l160 lab=vdd}
-T {pass device, 50 uA} 70 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RM w=1e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 2370 0 1 {name=l161 lab=vr}
-C {lab_pin.sym} 400 2430 0 1 {name=l162 lab=vss}
-T {12 k, same width as the filter resistor} 450 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=MO_vco l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 820 2370 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 780 2400 0 1 {name=l164 lab=gp}
-C {lab_pin.sym} 820 2430 0 1 {name=l165 lab=ib_vco}
-C {lab_pin.sym} 820 2400 0 1 {name=l166 lab=vdd}
-T {copy of MPS, 50 uA} 870 2340 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2400 0 0 {name=Cwire_ib_vco m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 2370 0 1 {name=l167 lab=ib_vco}
-C {lab_pin.sym} 1200 2430 0 1 {name=l168 lab=vss}
-T {route to the consumer} 1250 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MO_cp l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.4p ad=4.4p ps=26.2u pd=26.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 2370 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 1580 2400 0 1 {name=l170 lab=gp}
-C {lab_pin.sym} 1620 2430 0 1 {name=l171 lab=ib_cp}
-C {lab_pin.sym} 1620 2400 0 1 {name=l172 lab=vdd}
-T {copy of MPS, 50 uA} 1670 2340 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2400 0 0 {name=Cwire_ib_cp m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 2370 0 1 {name=l173 lab=ib_cp}
-C {lab_pin.sym} 2000 2430 0 1 {name=l174 lab=vss}
-T {route to the consumer} 2050 2340 0 0 0.2 0.2 {}
-C {capa.sym} 0 2700 0 0 {name=Cwire_gp m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2670 0 1 {name=l175 lab=gp}
-C {lab_pin.sym} 0 2730 0 1 {name=l176 lab=vss}
-T {mirror gate run} 50 2640 0 0 0.2 0.2 {}
-T {The precharge divider switches off after the bypass (higher inverter threshold), so the bypass never sees it collapse} 0 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2070 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 780 2100 0 1 {name=l142 lab=gp}
+C {lab_pin.sym} 820 2130 0 1 {name=l143 lab=ib_cp}
+C {lab_pin.sym} 820 2100 0 1 {name=l144 lab=vdd}
+T {copy of MPS, 50 uA} 870 2040 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2100 0 0 {name=Cwire_ib_cp m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 2070 0 1 {name=l145 lab=ib_cp}
+C {lab_pin.sym} 1200 2130 0 1 {name=l146 lab=vss}
+T {route to the consumer} 1250 2040 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2100 0 0 {name=Cwire_gp m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 2070 0 1 {name=l147 lab=gp}
+C {lab_pin.sym} 1600 2130 0 1 {name=l148 lab=vss}
+T {mirror gate run} 1650 2040 0 0 0.2 0.2 {}
+T {Both ends of the bypass sit at the same voltage once it opens, so it leaks nothing into vref even at 125 C} 800 1500 0 0 0.2 0.2 {}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 1580 170 0 1 {name=l17 lab=code}
 C {lab_pin.sym} 1540 200 0 0 {name=l18 lab=icp0}
 C {lab_pin.sym} 1580 230 0 1 {name=l19 lab=leg0}
 C {lab_pin.sym} 1580 200 0 1 {name=l20 lab=vss}
-T {code switch, 20 mV drop} 1620 140 0 0 0.2 0.2 {}
+T {code switch, drop small against the leg} 1620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=Mcode1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.4p ad=1.2p ps=17.2u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 170 0 1 {name=l21 lab=leg_mid1}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 560 390 0 1 {name=l29 lab=code}
 C {lab_pin.sym} 520 420 0 0 {name=l30 lab=icp1}
 C {lab_pin.sym} 560 450 0 1 {name=l31 lab=leg1}
 C {lab_pin.sym} 560 420 0 1 {name=l32 lab=vss}
-T {code switch, 20 mV drop} 600 360 0 0 0.2 0.2 {}
+T {code switch, drop small against the leg} 600 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 420 0 0 {name=Mcode2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.6p ad=2.4p ps=25.8u pd=17.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 390 0 1 {name=l33 lab=leg_mid2}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1580 390 0 1 {name=l41 lab=code}
 C {lab_pin.sym} 1540 420 0 0 {name=l42 lab=icp2}
 C {lab_pin.sym} 1580 450 0 1 {name=l43 lab=leg2}
 C {lab_pin.sym} 1580 420 0 1 {name=l44 lab=vss}
-T {code switch, 20 mV drop} 1620 360 0 0 0.2 0.2 {}
+T {code switch, drop small against the leg} 1620 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 420 0 0 {name=Mcode3 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=6p ad=4.8p ps=43u pd=34.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 390 0 1 {name=l45 lab=leg_mid3}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 560 610 0 1 {name=l53 lab=code}
 C {lab_pin.sym} 520 640 0 0 {name=l54 lab=icp3}
 C {lab_pin.sym} 560 670 0 1 {name=l55 lab=leg3}
 C {lab_pin.sym} 560 640 0 1 {name=l56 lab=vss}
-T {code switch, 20 mV drop} 600 580 0 0 0.2 0.2 {}
+T {code switch, drop small against the leg} 600 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 640 0 0 {name=Mcode l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6p ad=4.8p ps=43u pd=34.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 670 0 1 {name=l57 lab=code}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1580 670 0 1 {name=l65 lab=unit}
 C {lab_pin.sym} 1540 640 0 0 {name=l66 lab=fallback}
 C {lab_pin.sym} 1580 610 0 1 {name=l67 lab=normal}
 C {lab_pin.sym} 1580 640 0 1 {name=l68 lab=vdd}
-T {on when fallback is low, 30 mV drop} 1620 580 0 0 0.2 0.2 {}
+T {on when fallback is low, small drop} 1620 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 640 0 0 {name=Mslow l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 670 0 1 {name=l69 lab=slow}
@@ -165,27 +165,27 @@ C {lab_pin.sym} 860 860 0 0 {name=l82 lab=fallback}
 C {lab_pin.sym} 900 830 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 900 860 0 1 {name=l84 lab=vdd}
 T {local inverter, static} 940 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 860 0 0 {name=Munit l=1u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=2.7p ps=19.8u pd=19.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 860 0 0 {name=Munit l=2u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X as=5.4p ad=5.4p ps=37.8u pd=37.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 830 0 1 {name=l85 lab=unit}
 C {lab_pin.sym} 1200 860 0 0 {name=l86 lab=unit}
 C {lab_pin.sym} 1240 890 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1240 860 0 1 {name=l88 lab=vss}
 T {100 uA diode, 20 uA a finger, long for low output conductance} 1280 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Msink l=1u w=66u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X as=10.8p ad=9.9p ps=79.2u pd=72.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Msink l=2u w=126u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X as=19.8p ad=19.8p ps=138.6u pd=138.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 830 0 1 {name=l89 lab=sink}
 C {lab_pin.sym} 1540 860 0 0 {name=l90 lab=unit}
 C {lab_pin.sym} 1580 890 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1580 860 0 1 {name=l92 lab=vss}
-T {22 fingers, 420 uA, 0.12 V overdrive} 1620 800 0 0 0.2 0.2 {}
+T {21 fingers, 420 uA, saturated above 0.2 V} 1620 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 860 0 0 {name=Mdn l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=1.8p ps=19.8u pd=13.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 830 0 1 {name=l93 lab=vctrl}
 C {lab_pin.sym} 1880 860 0 0 {name=l94 lab=dn}
 C {lab_pin.sym} 1920 890 0 1 {name=l95 lab=sink}
 C {lab_pin.sym} 1920 860 0 1 {name=l96 lab=vss}
-T {0.1 V drop at 420 uA} 1960 800 0 0 0.2 0.2 {}
+T {0.15 V drop at 420 uA, compliance to 0.3 V} 1960 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1080 0 0 {name=Mdn_dump l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=1.8p ps=19.8u pd=13.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1050 0 1 {name=l97 lab=dump}
@@ -193,20 +193,20 @@ C {lab_pin.sym} 180 1080 0 0 {name=l98 lab=dnb}
 C {lab_pin.sym} 220 1110 0 1 {name=l99 lab=sink}
 C {lab_pin.sym} 220 1080 0 1 {name=l100 lab=vss}
 T {same as the output switch} 260 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 1080 0 0 {name=Msource l=0.4u w=66u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X as=10.8p ad=9.9p ps=79.2u pd=72.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1080 0 0 {name=Msource l=0.8u w=126u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X as=19.8p ad=19.8p ps=138.6u pd=138.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1110 0 1 {name=l101 lab=source}
 C {lab_pin.sym} 520 1080 0 0 {name=l102 lab=pgate}
 C {lab_pin.sym} 560 1050 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 560 1080 0 1 {name=l104 lab=vdd}
-T {22 fingers, 420 uA, 0.2 V headroom} 600 1020 0 0 0.2 0.2 {}
+T {21 fingers, 420 uA, saturated above 0.24 V} 600 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1080 0 0 {name=Mup l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.5p ad=3p ps=31.8u pd=21.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1110 0 1 {name=l105 lab=vctrl}
 C {lab_pin.sym} 860 1080 0 0 {name=l106 lab=upb}
 C {lab_pin.sym} 900 1050 0 1 {name=l107 lab=source}
 C {lab_pin.sym} 900 1080 0 1 {name=l108 lab=vdd}
-T {0.1 V drop at 420 uA} 940 1020 0 0 0.2 0.2 {}
+T {0.18 V drop at 420 uA, compliance to 0.9 V} 940 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1080 0 0 {name=Mup_dump l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.5p ad=3p ps=31.8u pd=21.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 1110 0 1 {name=l109 lab=dump}
@@ -214,34 +214,34 @@ C {lab_pin.sym} 1200 1080 0 0 {name=l110 lab=up}
 C {lab_pin.sym} 1240 1050 0 1 {name=l111 lab=source}
 C {lab_pin.sym} 1240 1080 0 1 {name=l112 lab=vdd}
 T {same as the output switch} 1280 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=Mrep_source l=0.4u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=2.7p ad=2.7p ps=19.8u pd=19.8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=Mrep_source l=0.8u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=10.8p ad=9p ps=75.6u pd=63u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1110 0 1 {name=l113 lab=rep_source}
 C {lab_pin.sym} 1540 1080 0 0 {name=l114 lab=pgate}
 C {lab_pin.sym} 1580 1050 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1580 1080 0 1 {name=l116 lab=vdd}
-T {5 of the source's 22 fingers} 1620 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1080 0 0 {name=Mrep_up l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.35p ad=1.35p ps=9.6u pd=9.6u
+T {10 of the source's 21 fingers, for matching} 1620 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1080 0 0 {name=Mrep_up l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.88p ad=1.44p ps=20.4u pd=10.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1110 0 1 {name=l117 lab=rep}
 C {lab_pin.sym} 1880 1080 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1920 1050 0 1 {name=l119 lab=rep_source}
 C {lab_pin.sym} 1920 1080 0 1 {name=l120 lab=vdd}
 T {on, like the up switch} 1960 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mrep_dn l=0.13u w=2.727u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.8182p ad=0.8182p ps=6.055u pd=6.055u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mrep_dn l=0.13u w=5.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.74p ad=0.87p ps=12.8u pd=6.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1270 0 1 {name=l121 lab=rep}
 C {lab_pin.sym} 180 1300 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 220 1330 0 1 {name=l123 lab=rep_sink}
 C {lab_pin.sym} 220 1300 0 1 {name=l124 lab=vss}
 T {on, like the down switch} 260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1300 0 0 {name=Mrep_sink l=1u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=2.7p ps=19.8u pd=19.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1300 0 0 {name=Mrep_sink l=2u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=10.8p ad=9p ps=75.6u pd=63u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1270 0 1 {name=l125 lab=rep_sink}
 C {lab_pin.sym} 520 1300 0 0 {name=l126 lab=unit}
 C {lab_pin.sym} 560 1330 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 560 1300 0 1 {name=l128 lab=vss}
-T {5 of the sink's 22 fingers} 600 1240 0 0 0.2 0.2 {}
+T {10 of the sink's 21 fingers, for matching} 600 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1300 0 0 {name=Meq_tail l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1270 0 1 {name=l129 lab=eq_tail}
@@ -255,14 +255,14 @@ C {lab_pin.sym} 1240 1270 0 1 {name=l133 lab=eq_mirror}
 C {lab_pin.sym} 1200 1300 0 0 {name=l134 lab=rep}
 C {lab_pin.sym} 1240 1330 0 1 {name=l135 lab=eq_tail}
 C {lab_pin.sym} 1240 1300 0 1 {name=l136 lab=vss}
-T {low Vgs for input down to 0.4 V} 1280 1240 0 0 0.2 0.2 {}
+T {works with inputs down to 0.4 V} 1280 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=Meq_ctrl l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1270 0 1 {name=l137 lab=pgate}
 C {lab_pin.sym} 1540 1300 0 0 {name=l138 lab=vctrl}
 C {lab_pin.sym} 1580 1330 0 1 {name=l139 lab=eq_tail}
 C {lab_pin.sym} 1580 1300 0 1 {name=l140 lab=vss}
-T {low Vgs for input down to 0.4 V} 1620 1240 0 0 0.2 0.2 {}
+T {works with inputs down to 0.4 V} 1620 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1300 0 0 {name=Meq_load l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1330 0 1 {name=l141 lab=eq_mirror}
@@ -288,34 +288,34 @@ C {lab_pin.sym} 860 1520 0 0 {name=l152 lab=ibias}
 C {lab_pin.sym} 900 1550 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 900 1520 0 1 {name=l154 lab=vss}
 T {25 uA tail} 940 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1520 0 0 {name=Mdump_ctrl l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1520 0 0 {name=Mdump_ctrl l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.8p ad=1.2p ps=13.8u pd=9.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 1490 0 1 {name=l155 lab=dump_mirror}
 C {lab_pin.sym} 1200 1520 0 0 {name=l156 lab=vctrl}
 C {lab_pin.sym} 1240 1550 0 1 {name=l157 lab=dump_tail}
 C {lab_pin.sym} 1240 1520 0 1 {name=l158 lab=vss}
-T {same pair as the equaliser} 1280 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1520 0 0 {name=Mdump_fb l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
+T {8 um2 keeps the offset near 1 mV} 1280 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1520 0 0 {name=Mdump_fb l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.8p ad=1.2p ps=13.8u pd=9.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1490 0 1 {name=l159 lab=dump}
 C {lab_pin.sym} 1540 1520 0 0 {name=l160 lab=dump}
 C {lab_pin.sym} 1580 1550 0 1 {name=l161 lab=dump_tail}
 C {lab_pin.sym} 1580 1520 0 1 {name=l162 lab=vss}
-T {same pair as the equaliser} 1620 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1520 0 0 {name=Mdump_load l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
+T {8 um2 keeps the offset near 1 mV} 1620 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1520 0 0 {name=Mdump_load l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1550 0 1 {name=l163 lab=dump_mirror}
 C {lab_pin.sym} 1880 1520 0 0 {name=l164 lab=dump_mirror}
 C {lab_pin.sym} 1920 1490 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1920 1520 0 1 {name=l166 lab=vdd}
-T {mirror load} 1960 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1740 0 0 {name=Mdump_out l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
+T {mirror load, 4 um2} 1960 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1740 0 0 {name=Mdump_out l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1770 0 1 {name=l167 lab=dump}
 C {lab_pin.sym} 180 1740 0 0 {name=l168 lab=dump_mirror}
 C {lab_pin.sym} 220 1710 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 220 1740 0 1 {name=l170 lab=vdd}
-T {mirror load} 260 1680 0 0 0.2 0.2 {}
+T {mirror load, 4 um2} 260 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 1740 0 0 {name=Cdump model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 1710 0 1 {name=l171 lab=dump}
 C {lab_pin.sym} 540 1770 0 1 {name=l172 lab=vss}

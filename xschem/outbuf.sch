@@ -28,14 +28,14 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RGN w=0.5e-6 l=39e-6 model=rppd body=vss
 C {lab_pin.sym} 1200 -30 0 1 {name=l7 lab=vcm}
 C {lab_pin.sym} 1200 30 0 1 {name=l8 lab=gaten}
 T {20 k, corner far below 6 GHz} 1250 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RB1 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RB1 w=0.5e-6 l=58.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1600 30 0 1 {name=l10 lab=vcm}
-T {40 k, sets 2/3 of vdd} 1650 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RB2 w=0.5e-6 l=155.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30 k, sets 3/4 of vdd} 1650 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RB2 w=0.5e-6 l=174.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} 2000 30 0 1 {name=l12 lab=vss}
-T {80 k, 0.8 V at 1.2 V} 2050 -60 0 0 0.2 0.2 {}
+T {90 k, 0.9 V keeps the tail saturated} 2050 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l13 lab=vcm}
 C {lab_pin.sym} 0 330 0 1 {name=l14 lab=vss}
@@ -62,22 +62,22 @@ C {lab_pin.sym} 2020 270 0 1 {name=l23 lab=outn}
 C {lab_pin.sym} 1980 300 0 1 {name=l24 lab=gatep}
 C {lab_pin.sym} 2020 330 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 2020 300 0 1 {name=l26 lab=vss}
-T {32 um: 50 fF on the tank} 2070 240 0 0 0.2 0.2 {}
+T {32 um: 53 fF on the tank} 2070 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=6.68p ad=6.08p ps=42.68u pd=38.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} -20 600 0 1 {name=l28 lab=gaten}
 C {lab_pin.sym} 20 630 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vss}
-T {32 um: 50 fF on the tank} 70 540 0 0 0.2 0.2 {}
+T {32 um: 53 fF on the tank} 70 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RLP w=8e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 400 630 0 1 {name=l32 lab=outp}
-T {93 ohm, 0.4 V swing per side} 450 540 0 0 0.2 0.2 {}
+T {93 ohm, 0.5 V swing per side} 450 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RLN w=8e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 800 630 0 1 {name=l34 lab=outn}
-T {93 ohm, 0.4 V swing per side} 850 540 0 0 0.2 0.2 {}
+T {93 ohm, 0.5 V swing per side} 850 540 0 0 0.2 0.2 {}
 C {capa.sym} 1200 600 0 0 {name=Cwire_outp m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 570 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1200 630 0 1 {name=l36 lab=vss}

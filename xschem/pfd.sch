@@ -34,14 +34,14 @@ C {lab_pin.sym} 900 170 0 1 {name=l9 lab=pre_up}
 C {lab_pin.sym} 860 200 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 900 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 900 200 0 1 {name=l12 lab=vss}
-T {reset discharge in 30 ps} 940 140 0 0 0.2 0.2 {}
+T {reset discharge, one stage of the overlap} 940 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 200 0 0 {name=Mu3p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.8p ad=1.8p ps=12.6u pd=12.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 230 0 1 {name=l13 lab=eval_up}
 C {lab_pin.sym} 1200 200 0 0 {name=l14 lab=pre_up}
 C {lab_pin.sym} 1240 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1240 200 0 1 {name=l16 lab=vdd}
-T {pulls eval high on reset in 30 ps} 1280 140 0 0 0.2 0.2 {}
+T {pulls eval high on reset, one stage of the overlap} 1280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=Mu2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 170 0 1 {name=l17 lab=eval_up}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1540 420 0 0 {name=l42 lab=qb_up}
 C {lab_pin.sym} 1580 450 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 420 0 1 {name=l44 lab=vss}
 T {fast fall: both PMOS switches on at the crossing} 1620 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 420 0 0 {name=Muop l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 420 0 0 {name=Muop l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.36p ad=0.36p ps=3u pd=3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 450 0 1 {name=l45 lab=up}
 C {lab_pin.sym} 1880 420 0 0 {name=l46 lab=qb_up}
@@ -104,14 +104,14 @@ C {lab_pin.sym} 220 610 0 1 {name=l49 lab=pass_up}
 C {lab_pin.sym} 180 640 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 220 670 0 1 {name=l51 lab=q_up}
 C {lab_pin.sym} 220 640 0 1 {name=l52 lab=vss}
-T {pass gate matches one inverter delay} 260 580 0 0 0.2 0.2 {}
+T {pass gate stands for one inverter delay} 260 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 640 0 0 {name=Mutp l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.84p ad=0.84p ps=6.2u pd=6.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 670 0 1 {name=l53 lab=pass_up}
 C {lab_pin.sym} 520 640 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 560 610 0 1 {name=l55 lab=q_up}
 C {lab_pin.sym} 560 640 0 1 {name=l56 lab=vdd}
-T {pass gate matches one inverter delay} 600 580 0 0 0.2 0.2 {}
+T {pass gate stands for one inverter delay} 600 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 640 0 0 {name=Mubn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.9p ad=0.9p ps=6.6u pd=6.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 610 0 1 {name=l57 lab=upb}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 860 640 0 0 {name=l58 lab=pass_up}
 C {lab_pin.sym} 900 670 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 900 640 0 1 {name=l60 lab=vss}
 T {fast fall: both PMOS switches on at the crossing} 940 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 640 0 0 {name=Mubp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 640 0 0 {name=Mubp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.36p ad=0.36p ps=3u pd=3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 670 0 1 {name=l61 lab=upb}
 C {lab_pin.sym} 1200 640 0 0 {name=l62 lab=pass_up}
@@ -146,14 +146,14 @@ C {lab_pin.sym} 220 830 0 1 {name=l73 lab=pre_dn}
 C {lab_pin.sym} 180 860 0 0 {name=l74 lab=rst}
 C {lab_pin.sym} 220 890 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 220 860 0 1 {name=l76 lab=vss}
-T {reset discharge in 30 ps} 260 800 0 0 0.2 0.2 {}
+T {reset discharge, one stage of the overlap} 260 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 860 0 0 {name=Md3p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.8p ad=1.8p ps=12.6u pd=12.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 890 0 1 {name=l77 lab=eval_dn}
 C {lab_pin.sym} 520 860 0 0 {name=l78 lab=pre_dn}
 C {lab_pin.sym} 560 830 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 560 860 0 1 {name=l80 lab=vdd}
-T {pulls eval high on reset in 30 ps} 600 800 0 0 0.2 0.2 {}
+T {pulls eval high on reset, one stage of the overlap} 600 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 860 0 0 {name=Md2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 830 0 1 {name=l81 lab=eval_dn}
@@ -182,20 +182,20 @@ C {lab_pin.sym} 1880 860 0 0 {name=l94 lab=eval_dn}
 C {lab_pin.sym} 1920 830 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1920 860 0 1 {name=l96 lab=vdd}
 T {drives the NAND and both output paths} 1960 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1080 0 0 {name=Mdan l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.42p ad=0.42p ps=3.4u pd=3.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1080 0 0 {name=Mdan l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.21p ad=0.21p ps=2u pd=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1050 0 1 {name=l97 lab=qb_dn}
 C {lab_pin.sym} 180 1080 0 0 {name=l98 lab=q_dn}
 C {lab_pin.sym} 220 1110 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 220 1080 0 1 {name=l100 lab=vss}
-T {drives the output stage} 260 1020 0 0 0.2 0.2 {}
+T {weak NMOS delays the down start to balance the pump charge} 260 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 1080 0 0 {name=Mdap l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.84p ad=0.84p ps=6.2u pd=6.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1110 0 1 {name=l101 lab=qb_dn}
 C {lab_pin.sym} 520 1080 0 0 {name=l102 lab=q_dn}
 C {lab_pin.sym} 560 1050 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 560 1080 0 1 {name=l104 lab=vdd}
-T {drives the output stage} 600 1020 0 0 0.2 0.2 {}
+T {weak NMOS delays the down start to balance the pump charge} 600 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1080 0 0 {name=Mdon l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1050 0 1 {name=l105 lab=dn}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 860 1080 0 0 {name=l106 lab=qb_dn}
 C {lab_pin.sym} 900 1110 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 900 1080 0 1 {name=l108 lab=vss}
 T {fast rise: both NMOS switches on at the crossing} 940 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1080 0 0 {name=Mdop l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1080 0 0 {name=Mdop l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.8p ad=1.8p ps=12.6u pd=12.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 1110 0 1 {name=l109 lab=dn}
 C {lab_pin.sym} 1200 1080 0 0 {name=l110 lab=qb_dn}
@@ -216,14 +216,14 @@ C {lab_pin.sym} 1580 1050 0 1 {name=l113 lab=pass_dn}
 C {lab_pin.sym} 1540 1080 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1580 1110 0 1 {name=l115 lab=q_dn}
 C {lab_pin.sym} 1580 1080 0 1 {name=l116 lab=vss}
-T {pass gate matches one inverter delay} 1620 1020 0 0 0.2 0.2 {}
+T {pass gate stands for one inverter delay} 1620 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1080 0 0 {name=Mdtp l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.84p ad=0.84p ps=6.2u pd=6.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1110 0 1 {name=l117 lab=pass_dn}
 C {lab_pin.sym} 1880 1080 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1920 1050 0 1 {name=l119 lab=q_dn}
 C {lab_pin.sym} 1920 1080 0 1 {name=l120 lab=vdd}
-T {pass gate matches one inverter delay} 1960 1020 0 0 0.2 0.2 {}
+T {pass gate stands for one inverter delay} 1960 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mdbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1270 0 1 {name=l121 lab=dnb}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 180 1300 0 0 {name=l122 lab=pass_dn}
 C {lab_pin.sym} 220 1330 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 220 1300 0 1 {name=l124 lab=vss}
 T {fast rise: both NMOS switches on at the crossing} 260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 1300 0 0 {name=Mdbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1300 0 0 {name=Mdbp l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.8p ad=1.8p ps=12.6u pd=12.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1330 0 1 {name=l125 lab=dnb}
 C {lab_pin.sym} 520 1300 0 0 {name=l126 lab=pass_dn}
@@ -258,14 +258,14 @@ C {lab_pin.sym} 1580 1270 0 1 {name=l137 lab=both_b}
 C {lab_pin.sym} 1540 1300 0 0 {name=l138 lab=q_up}
 C {lab_pin.sym} 1580 1330 0 1 {name=l139 lab=both_mid}
 C {lab_pin.sym} 1580 1300 0 1 {name=l140 lab=vss}
-T {stack of two, pulls down in 30 ps} 1620 1240 0 0 0.2 0.2 {}
+T {stack of two, first stage of the overlap} 1620 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1300 0 0 {name=Mr2n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.8p ad=1.8p ps=12.6u pd=12.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1270 0 1 {name=l141 lab=both_mid}
 C {lab_pin.sym} 1880 1300 0 0 {name=l142 lab=q_dn}
 C {lab_pin.sym} 1920 1330 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1920 1300 0 1 {name=l144 lab=vss}
-T {stack of two, pulls down in 30 ps} 1960 1240 0 0 0.2 0.2 {}
+T {stack of two, first stage of the overlap} 1960 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1520 0 0 {name=Mr3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1490 0 1 {name=l145 lab=both_b}

@@ -44,7 +44,7 @@ C {lab_pin.sym} 320 -270 0 0 {name=l22 lab=vt}
 C {lab_pin.sym} 280 -300 0 0 {name=l23 lab=tg}
 C {lab_pin.sym} 320 -330 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 320 -300 0 0 {name=l25 lab=vdd}
-T {MPT: 60 x MPD for 3 mA, 0.2 V headroom} 340 -320 0 0 0.2 0.2 {}
+T {MPT: 60 x MPD for 3 mA} 340 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l26 lab=vt}
 C {lab_pin.sym} 600 -270 0 0 {name=l27 lab=vss}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l28 lab=outp}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=vt}
 C {lab_pin.sym} 320 0 0 0 {name=l31 lab=vt}
-T {MP1: gm and headroom at 1.5 mA, well tied to vt} 340 -20 0 0 0.2 0.2 {}
+T {MP1: wide for low Vsg at 1.5 mA, well on vt} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=24.92p ad=24.32p ps=156.9u pd=152.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 30 0 0 {name=l32 lab=outn}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l36 lab=outp}
 C {lab_pin.sym} 280 300 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 320 330 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l39 lab=vss}
-T {MN1: start-up gm over 3x tank loss} 340 280 0 0 0.2 0.2 {}
+T {MN1: tank common mode near 0.5 V at 1.5 mA} 340 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X as=9.72p ad=9.12p ps=61.72u pd=57.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 270 0 0 {name=l40 lab=outn}

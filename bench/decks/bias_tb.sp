@@ -41,12 +41,14 @@ meas tran ib_out_ua avg i(v.xout.vsense) from=10u to=12u
 meas tran ib_cmp_ua avg i(v.xcmp.vsense) from=10u to=12u
 meas tran ib_bank_ua avg i(v.xbank.vsense) from=10u to=12u
 meas tran supply_ua avg i(vramp) from=10u to=12u
+meas tran start_node avg v(xbias.start) from=10u to=12u
 
 * settling: last crossing of 99 % of the value at 10 to 12 us
 let level_cp = 0.99 * ib_cp_ua
 let level_div = 0.99 * ib_div_ua
 meas tran settle_cp_us when i(v.xcp.vsense)=level_cp cross=last
 meas tran settle_div_us when i(v.xdiv.vsense)=level_div cross=last
+meas tran bypass_open when v(xbias.fast)=0.5 fall=1
 meas tran peak_cp_ua max i(v.xcp.vsense) from=1u to=12u
 meas tran peak_div_ua max i(v.xdiv.vsense) from=1u to=12u
 
@@ -72,8 +74,10 @@ let ib_cmp_ua = ib_cmp_ua * 1e6
 let ib_bank_ua = ib_bank_ua * 1e6
 let settle_cp_us = settle_cp_us * 1e6
 let settle_div_us = settle_div_us * 1e6
+let bypass_open_us = bypass_open * 1e6
+let start_node_mv = start_node * 1e3
 print vdd_v ib_vco_ua ib_cp_ua ib_div_ua ib_c2c_ua ib_out_ua ib_cmp_ua ib_bank_ua
-print r_filter_kohm icp_r_over_vdd power_uw settle_cp_us settle_div_us overshoot_cp_pct overshoot_div_pct
-print ripple_cp_pct ripple_div_pct
+print r_filter_kohm icp_r_over_vdd power_uw bypass_open_us settle_cp_us settle_div_us overshoot_cp_pct overshoot_div_pct
+print ripple_cp_pct ripple_div_pct start_node_mv
 .endc
 .end

@@ -1,0 +1,12 @@
+* Feedback divider by 32, and by 64 for the band counter
+.subckt divider inp inn fb cnt_clk ib_div ib_c2c vdd vss
+Xprescaler inp inn half_p half_n ib_div vdd vss div_cml
+Xconverter half_p half_n by2 ib_c2c vdd vss cml2cmos
+
+* TSPC chain
+Xstage1 by2 by4 vdd vss tspc_div2
+Xstage2 by4 by8 vdd vss tspc_div2
+Xstage3 by8 by16 vdd vss tspc_div2
+Xstage4 by16 fb vdd vss tspc_div2
+Xcounter fb cnt_clk vdd vss tspc_div2
+.ends divider

@@ -1,0 +1,144 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
+from meas.wave import MeasureError, read_wrdata
+
+PERIOD = 1 / 187.5e6
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def ramp_with_ripple(step, cycles=12, points=400):
+    time = np.arange(cycles * points + 1) * (PERIOD / points)
+    ripple = 3e-3 * np.sin(2 * np.pi * time / PERIOD) + 1e-3 * np.cos(4 * np.pi * time / PERIOD)
+    return time, 0.6 + step * time / PERIOD + ripple
+
+
+def test_step_per_cycle_of_a_ramp_under_ripple():
+    time, value = ramp_with_ripple(-0.4e-3)
+    edges = np.arange(13) * PERIOD
+    assert step_per_cycle(time, value, edges, 6) == pytest.approx(-0.4e-3, rel=1e-6)
+
+
+def test_step_per_cycle_needs_enough_edges():
+    time, value = ramp_with_ripple(1e-3)
+    with pytest.raises(MeasureError):
+        step_per_cycle(time, value, np.arange(4) * PERIOD, 6)
+    with pytest.raises(MeasureError):
+        step_per_cycle(time, value, np.arange(20, 40) * PERIOD, 6)
+
+
+def test_balance_offset_in_either_order():
+    offsets = [-10e-12, 10e-12, 30e-12]
+    steps = [0.046e-3 * (offset * 1e12 - 7) for offset in offsets]
+    assert balance_offset(offsets, steps) == pytest.approx(7e-12, abs=1e-16)
+    assert balance_offset(offsets[::-1], steps[::-1]) == pytest.approx(7e-12, abs=1e-16)
+    late = [0.046e-3 * (offset * 1e12 + 4) for offset in offsets]
+    assert balance_offset(offsets, late) == pytest.approx(-4e-12, abs=1e-16)
+
+
+def test_balance_offset_rejects_a_falling_fit():
+    with pytest.raises(MeasureError):
+        balance_offset([-10e-12, 10e-12], [0.4e-3, -0.4e-3])
+
+
+def test_balance_offset_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        balance_offset([10e-12], [0.1e-3])
+    with pytest.raises(MeasureError):
+        balance_offset([10e-12, 10e-12], [0.1e-3, 0.2e-3])
+    with pytest.raises(MeasureError):
+        balance_offset([-10e-12, 10e-12], [float("nan"), 0.2e-3])
+    with pytest.raises(MeasureError):
+        balance_offset([-10e-12, 10e-12], [0.5e-3, 0.50001e-3])
+
+
+def pulses(low_from, low_to, high_from, high_to, cycles=4):
+    """An active-low up drive and an active-high down drive, repeating each reference period."""
+    time = np.arange(0, cycles * PERIOD, 1e-12)
+    phase = np.mod(time, PERIOD)
+    up_on = np.where((phase >= low_from) & (phase < low_to), 0.0, 1.2)
+    down_on = np.where((phase >= high_from) & (phase < high_to), 1.2, 0.0)
+    return time, up_on, down_on
+
+
+def test_overlap_of_known_pulses():
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    assert overlap(time, up_on, down_on, 0.6) == pytest.approx(0.20e-9, abs=2e-12)
+
+
+def test_overlap_reads_the_up_drive_as_active_low():
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    assert overlap(time, 1.2 - up_on, down_on, 0.6) == pytest.approx(0.05e-9, abs=2e-12)
+
+
+def test_overlap_counts_only_pulses_after_the_start():
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    up_on[time < PERIOD] = 1.2
+    assert overlap(time, up_on, down_on, 0.6, start=PERIOD) == pytest.approx(0.20e-9, abs=2e-12)
+
+
+def test_overlap_fails_without_common_time():
+    time, up_on, down_on = pulses(1.0e-9, 1.2e-9, 2.0e-9, 2.2e-9)
+    with pytest.raises(MeasureError):
+        overlap(time, up_on, down_on, 0.6)
+
+
+def test_fundamental_of_a_known_ripple():
+    time = np.arange(0, 10 * PERIOD, 2e-12)
+    value = 0.6 + 1e-3 * time / PERIOD + 2e-3 * np.sin(2 * np.pi * time / PERIOD + 0.3) \
+        + 5e-3 * np.sin(4 * np.pi * time / PERIOD)
+    assert fundamental(time, value, 187.5e6, 6) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_other_harmonics():
+    time = np.arange(0, 10 * PERIOD, 2e-12)
+    value = 5e-3 * np.sin(4 * np.pi * time / PERIOD)
+    assert fundamental(time, value, 187.5e6, 6) < 1e-6
+
+
+def test_fundamental_needs_whole_periods():
+    time = np.arange(0, 3 * PERIOD, 2e-12)
+    with pytest.raises(MeasureError):
+        fundamental(time, np.sin(2 * np.pi * time / PERIOD), 187.5e6, 6)
+
+
+def test_spur_of_a_known_ripple():
+    assert spur_dbc(30e6, 0.5e-3, 187.5e6) == pytest.approx(20 * math.log10(4e-5), abs=1e-9)
+    assert spur_dbc(30e6, 1e-3, 187.5e6) - spur_dbc(30e6, 0.5e-3, 187.5e6) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_spur_rejects_bad_input():
+    for kvco, ripple in ((0.0, 1e-3), (30e6, 0.0), (-30e6, 1e-3)):
+        with pytest.raises(MeasureError):
+            spur_dbc(kvco, ripple, 187.5e6)
+
+
+def test_gain_of_two_points():
+    assert gain((6.000e9, 6.003e9), (0.55, 0.65)) == pytest.approx(30e6, rel=1e-9)
+    assert gain((6.003e9, 6.000e9), (0.65, 0.55)) == pytest.approx(30e6, rel=1e-9)
+
+
+def test_gain_rejects_a_falling_or_flat_curve():
+    with pytest.raises(MeasureError):
+        gain((6.003e9, 6.000e9), (0.55, 0.65))
+    with pytest.raises(MeasureError):
+        gain((6.0e9, 6.1e9), (0.6, 0.6))
+
+
+def test_edge_times_need_enough_edges():
+    time = np.arange(0, 3 * PERIOD, 2e-12)
+    clock = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.2, 0.0)
+    assert len(edge_times(time, clock, 0.6, 2)) == 2
+    with pytest.raises(MeasureError):
+        edge_times(time, clock, 0.6, 12)
+
+
+def test_garbled_lock_waveform_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "pump_lock_garbled.txt")
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "pump_lock_missing.txt")
