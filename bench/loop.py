@@ -16,9 +16,9 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
 # Codes at 6.000 GHz nearest vctrl 0.6 V at typical, from short transistor runs of the oscillator level with
-# the bias block, div_cml and outbuf on the tank (band 16 with 3 segments high: 6.0031 GHz at 0.6 V)
+# the bias block, div_cml and outbuf on the tank (band 16 with 4 segments high: 5.9972 GHz at 0.6 V)
 BAND = 16
-SEGMENTS = 3
+SEGMENTS = 4
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
@@ -94,7 +94,7 @@ def cells(behavioural):
     return path
 
 
-def deck(name, cell_file, vdd, delay, release, stop, enable, transistor_vco):
+def deck(name, cell_file, vdd, delay, release, stop, enable):
     """A loop deck. With enable false the detector stays reset and preset stays on for the whole run."""
     bits = {f"band{k}": (BAND >> k) & 1 for k in range(5)}
     bits.update({f"seg{k}": int(k < SEGMENTS) for k in range(7)})
@@ -107,7 +107,6 @@ def deck(name, cell_file, vdd, delay, release, stop, enable, transistor_vco):
     else:
         preset, detector = f"dc {vdd}", "dc 0"
     includes = [environment("SIGNOFF_HEADER"), str(cell_file)] + [str(level(part)) for part in LEVELS]
-    kick = ".ic v(xpll.tank_p)=0.55 v(xpll.tank_n)=0.45" if transistor_vco else ""
     text = f"""* {name}
 {chr(10).join(f'.include "{path}"' for path in includes)}
 .options method=trap
@@ -126,7 +125,6 @@ Cload_n clk_out_n 0 {LOAD}
 
 Xpll ref_in clk_out_p clk_out_n fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4 seg0 seg1
 + seg2 seg3 seg4 seg5 seg6 fallback icp0 icp1 icp2 icp3 preset pfd_en vdd 0 pll
-{kick}
 
 .save v(xpll.ref) v(fb) v(vctrl) i(vsupply)
 .tran 1p {stop:.6e} 0 {TMAX}
@@ -155,11 +153,10 @@ def main():
     vdd = corner()["vdd"]
     say(f"loop at {corner()['name']}, behavioural: {', '.join(behavioural) or 'none'}")
     cell_file = cells(behavioural)
-    transistor_vco = "vco_bank" not in behavioural
 
     # start-up run with the detector held reset
     first_delay = 1e-9
-    path = deck("loop_start", cell_file, vdd, first_delay, 0, START + 2.2 * PERIOD, False, transistor_vco)
+    path = deck("loop_start", cell_file, vdd, first_delay, 0, START + 2.2 * PERIOD, False)
     _, cpu = run(path)
     data = read_wrdata(folder() / "loop_start.txt")
     say(f"start-up run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step")
@@ -174,16 +171,18 @@ def main():
 
     # closed loop from the release
     stop = release + SETTLE + (HOLD_CYCLES + 0.5) * PERIOD
-    path = deck("loop", cell_file, vdd, delay, release, stop, True, transistor_vco)
+    path = deck("loop", cell_file, vdd, delay, release, stop, True)
     _, cpu = run(path, minutes=60)
     data = read_wrdata(folder() / "loop.txt")
     say(f"loop run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step, "
         f"{cpu / data['time'][-1] * 1e-6:.0f} s a simulated microsecond")
     times, offsets = measure.step_offsets(edges(data, "v(xpll.ref)", vdd), edges(data, "v(fb)", vdd), release)
     say(f"first offset after the release {offsets[0] * 1e12:.2f} ps (set {PHASE_STEP * 1e12:.0f} ps)")
-    settled = measure.settling_time(times, offsets, SETTLED_BAND)
-    say("settled within {:.0f} ps at {}".format(SETTLED_BAND * 1e12, "never" if settled is None else
-                                                f"{(settled - release) * 1e6:.3f} us after the release"))
+    final = np.mean(offsets[-HOLD_CYCLES:])
+    settled = measure.settling_time(times, offsets - final, SETTLED_BAND)
+    say("settled within {:.0f} ps of the final {:.2f} ps at {}".format(
+        SETTLED_BAND * 1e12, final * 1e12,
+        "the end only" if settled is None else f"{(settled - release) * 1e6:.3f} us after the release"))
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
     hold = times[-HOLD_CYCLES]

@@ -16,16 +16,17 @@ MEASURED_CYCLES = 6
 OFFSETS = (-10e-12, 10e-12)
 CODE = 8
 
-# Band 16 with four segments high is the start-up code of the control logic, near 6 GHz at typical.
-BAND = 16
-SEGMENTS = 4
+# Band and segment codes of the loop bench
+BAND = 15
+SEGMENTS = 3
 CONTROLS = (0.55, 0.65)
 VCO_STOP = 8e-9
 VCO_SETTLED = 4e-9
+# estimated divider and buffer input capacitance on each side of the tank
 TANK_LOAD = "20f"
 
 BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
-DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=0.72p ad=0.48p ps=6.6u pd=4.4u"
+DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
 
 
 def loads(*currents):
@@ -138,7 +139,6 @@ Vfallback fallback 0 0
 Vtune tune 0 {{control}}
 Rtune tune vctrl 30k
 Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
-* divider and buffer inputs on the tank
 Cload_p outp 0 {TANK_LOAD}
 Cload_n outn 0 {TANK_LOAD}
 Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
@@ -174,16 +174,22 @@ def main():
 
     waves = lock_deck(vdd, OFFSETS, "offsets")
     steps = [charge_step(wave, vdd) for wave in waves]
-    balance = balance_offset(OFFSETS, steps)
+    estimate = round(balance_offset(OFFSETS, steps), 13)
     say("zero-node step per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {s * 1e3:+.4f} mV" for o, s in zip(OFFSETS, steps)))
+
+    # The charge is not quite linear in the offset, so the locked run's own step refines the estimate
+    # against the offset on the other side of zero.
+    (locked,) = lock_deck(vdd, (estimate,), "locked")
+    residual = charge_step(locked, vdd)
+    other = 0 if (steps[0] > 0) != (residual > 0) else 1
+    balance = balance_offset((estimate, OFFSETS[other]), (residual, steps[other])) if residual else estimate
+    say(f"in lock at {estimate * 1e12:+.2f} ps: step per cycle {residual * 1e6:+.2f} uV, balance {balance * 1e12:+.2f} ps")
     figure("static_phase_error_ps", balance * 1e12)
 
-    (locked,) = lock_deck(vdd, (round(balance, 13),), "locked")
     start = FIRST_EDGE + (CYCLES - MEASURED_CYCLES) * PERIOD
     figure("overlap_ps", overlap(locked["time"], locked["v(upb)"], locked["v(dn)"], vdd / 2, start) * 1e12)
     ripple = fundamental(locked["time"], locked["v(vctrl)"], REFERENCE, MEASURED_CYCLES)
-    say(f"in lock: ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV, step per cycle "
-        f"{charge_step(locked, vdd) * 1e6:+.2f} uV")
+    say(f"ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV")
 
     frequencies, kvco = oscillator_gain(vdd)
     say(f"oscillator band {BAND}, {SEGMENTS} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "

@@ -137,13 +137,13 @@ C {lab_pin.sym} 1540 640 0 0 {name=l66 lab=fallback}
 C {lab_pin.sym} 1580 610 0 1 {name=l67 lab=normal}
 C {lab_pin.sym} 1580 640 0 1 {name=l68 lab=vdd}
 T {on when fallback is low, small drop} 1620 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 640 0 0 {name=Mslow l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.2p ad=1.2p ps=8.6u pd=8.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 640 0 0 {name=Mslow l=1u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=7.4u pd=7.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 670 0 1 {name=l69 lab=slow}
 C {lab_pin.sym} 1880 640 0 0 {name=l70 lab=code}
 C {lab_pin.sym} 1920 610 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1920 640 0 1 {name=l72 lab=vdd}
-T {1:8 copy for the fallback mode} 1960 580 0 0 0.2 0.2 {}
+T {1:8 in fallback, narrower than a finger to offset the sinks at low current} 1960 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 860 0 0 {name=Mslow_key l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 890 0 1 {name=l73 lab=unit}

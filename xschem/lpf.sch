@@ -21,11 +21,11 @@ T {8 pF} 600 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=Cpole model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 170 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 880 230 0 1 {name=l6 lab=vss}
-T {40 fF, the loads on vctrl already exceed the C2 of the plan} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1220 200 0 0 {name=Cmode model=cap_cmim w=16.6e-6 l=16.6e-6 m=1 spiceprefix=X}
+T {40 fF, the loads on vctrl already exceed 0.36 pF} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1220 200 0 0 {name=Cmode model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l7 lab=mode}
 C {lab_pin.sym} 1220 230 0 1 {name=l8 lab=vss}
-T {0.42 pF, the seven segment control sides that fallback adds} 1280 140 0 0 0.2 0.2 {}
+T {0.30 pF, the seven segment control sides that fallback adds} 1280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=Mmode_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 170 0 1 {name=l9 lab=mode}

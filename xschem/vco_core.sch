@@ -49,28 +49,28 @@ C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 
 C {lab_pin.sym} 600 -330 0 0 {name=l26 lab=vt}
 C {lab_pin.sym} 600 -270 0 0 {name=l27 lab=vss}
 T {CT: 2 pF tail filter, 7 Ohm at 12 GHz} 620 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=24.92p ad=24.32p ps=156.9u pd=152.3u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X as=37.08p ad=36.48p ps=233.1u pd=228.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 30 0 0 {name=l28 lab=outp}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=vt}
 C {lab_pin.sym} 320 0 0 0 {name=l31 lab=vt}
-T {MP1: wide for low Vsg at 1.5 mA, well on vt} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X as=24.92p ad=24.32p ps=156.9u pd=152.3u
+T {MP1: low Vsg so the core starts at ss, -40 C, 1.14 V; well on vt} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X as=37.08p ad=36.48p ps=233.1u pd=228.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 30 0 0 {name=l32 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 620 -30 0 0 {name=l34 lab=vt}
 C {lab_pin.sym} 620 0 0 0 {name=l35 lab=vt}
 T {MP2: as MP1} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X as=9.72p ad=9.12p ps=61.72u pd=57.12u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN1 l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X as=14.28p ad=13.68p ps=90.28u pd=85.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 270 0 0 {name=l36 lab=outp}
 C {lab_pin.sym} 280 300 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 320 330 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l39 lab=vss}
-T {MN1: tank common mode near 0.5 V at 1.5 mA} 340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X as=9.72p ad=9.12p ps=61.72u pd=57.12u
+T {MN1: low Vgs so the core starts at ss, -40 C, 1.14 V} 340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2 l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X as=14.28p ad=13.68p ps=90.28u pd=85.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 270 0 0 {name=l40 lab=outn}
 C {lab_pin.sym} 580 300 0 0 {name=l41 lab=outp}
