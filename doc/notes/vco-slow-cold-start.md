@@ -10,3 +10,6 @@ Both pairs are now 1.5 times wider (72 um and 192 um), which lowers each Vgs at 
 oscillates in band 0 at 5.416 GHz with 0.88 V peak differential. The pairs add about 0.12 pF across the tank, so the
 fixed tank capacitor was removed, the coil went from 0.95 to 0.935 nH, and the bank's unit capacitors and switches
 grew by 8% to keep the tuning ratio. A core twice as wide also started, but put band 31 below 6.2 GHz.
+
+With the wider pairs the core draws 2.86 mA at typical, 2.41 mA at slow and 3.43 mA at fast (band 16, three
+segments, vctrl 0.6 V, real bias, divider and buffer on the tank).
