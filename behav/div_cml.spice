@@ -2,8 +2,10 @@
 .subckt div_cml_behav inp inn outp outn ibias vdd vss gain=3 settle=6p swing=0.4 tail=2m
 
 * input pins and bias diode
-Cinp inp vss 8f
-Cinn inn vss 8f
+* The pin capacitance is the transistor divider's differential input load at 6 GHz, 49 fF a side, so that
+* a transistor oscillator sees the same tank.
+Cinp inp vss 49f
+Cinn inn vss 49f
 Bdiode ibias vss I = 1.25m*pow(max(v(ibias,vss) - 0.35, 0), 2)
 Rleak ibias vss 100meg
 

@@ -2,8 +2,10 @@
 .subckt outbuf_behav inp inn outp outn ibias vdd vss tail=6m load=100
 
 * input pins and bias diode
-Cinp inp vss 10f
-Cinn inn vss 10f
+* The pin capacitance is the transistor buffer's differential input load at 6 GHz, 53 fF a side, so that
+* a transistor oscillator sees the same tank.
+Cinp inp vss 53f
+Cinn inn vss 53f
 Bdiode ibias vss I = 1.25m*pow(max(v(ibias,vss) - 0.35, 0), 2)
 Rleak ibias vss 100meg
 

@@ -2,11 +2,11 @@
 * The phase integrator sits here because only the bank sees vctrl and the codes. Use it with
 * vco_core_behav, whose view carries no oscillation of its own.
 .subckt vco_bank_behav outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback
-+ ibias vdd vss top=6.7072g band_step=0.016012 segment_step=0.0032773 tracking_step=0.0038884 centre=0.50992
-+ width=0.54586 reference=6g amplitude=1.03 common=0.5 segment_load=30f
++ ibias vdd vss top=6.6941g band_step=0.015955 segment_step=0.003306 tracking_step=0.0038422 centre=0.57457
++ width=0.47844 reference=6g amplitude=1.03 common=0.5 segment_load=30f
 
-* The tuning defaults fit 20 typical transistor runs of the oscillator level with the bias block, div_cml and
-* outbuf on the tank (bands 0 to 31, vctrl 0.3 to 0.9 V), weighted to band 16: within 0.22 MHz on band 16 and
+* The tuning defaults fit 16 typical transistor runs of the oscillator level with the bias block, div_cml and
+* outbuf on the tank (bands 0 to 31, vctrl 0.3 to 0.9 V), weighted to band 16: within 0.21 MHz on band 16 and
 * 1.8 MHz elsewhere.
 
 * bias diode and control-side loads

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from bench.ngspice import ROOT, SimulationError, corner, environment, figure, folder, level, run, say
+from bench.ngspice import SimulationError, corner, environment, figure, folder, level, run, say
 from meas import loop as measure
 from meas.wave import MeasureError, crossings, frequency, read_wrdata
 
@@ -15,10 +15,12 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Codes at 6.000 GHz nearest vctrl 0.6 V at typical, from short transistor runs of the oscillator level with
-# the bias block, div_cml and outbuf on the tank (band 16 with 4 segments high: 5.9972 GHz at 0.6 V)
+# Codes at 6.000 GHz nearest vctrl 0.6 V at typical. Short transistor runs of the oscillator level with the
+# bias block, div_cml and outbuf on the tank gave 6.0014 GHz for band 16 with 6 segments high and 5.9934 GHz
+# with 5. The whole transistor loop on 6 segments locked at vctrl 0.42 V, about 6 MHz faster than those runs,
+# so the bench takes 5.
 BAND = 16
-SEGMENTS = 4
+SEGMENTS = 5
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
@@ -30,8 +32,10 @@ PHASE_STEP = 50e-12
 TMAX = 3.3e-12
 
 # Start-up before the release, settling after it, and the hold over which the figures are taken
+# The behavioural loop settles within 5 ps in 0.4 to 0.6 us, and the transistor loop within 5 ps of its final
+# offset in 0.82 to 0.86 us. At 3 ms a step, as some transistor runs cost, 1 us would take nearly 30 minutes.
 START = 100e-9
-SETTLE = 0.8e-6
+SETTLE = 0.9e-6
 HOLD_CYCLES = 10
 SETTLED_BAND = 5e-12
 
@@ -185,9 +189,9 @@ def main():
         "the end only" if settled is None else f"{(settled - release) * 1e6:.3f} us after the release"))
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
-    hold = times[-HOLD_CYCLES]
+    hold = times[-HOLD_CYCLES - 1]
     error = measure.phase_error(offsets, HOLD_CYCLES)
-    power = measure.average_power(data["time"], data["i(vsupply)"], vdd, hold, data["time"][-1])
+    power = measure.average_power(data["time"], data["i(vsupply)"], vdd, hold, times[-1])
     steps = len(data["time"])
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(part.ru_utime + part.ru_stime for part in usage)

@@ -1,0 +1,13 @@
+# The transistor loop locks about 0.2 V lower in vctrl than its open-loop frequency predicts
+
+On band 16 with six segments high, the start-up run (detector held reset, preset on) ran at 5.9963 GHz with
+vctrl at 0.593 V, and the oscillator's own slope is about 31 MHz/V. The loop should then lock near 0.66 V.
+The closed loop locked at 0.40 to 0.42 V instead. Over the settle the feedback frequency follows
+6.0004 GHz + 19 MHz/V x (vctrl - 0.451 V), which puts the open-loop point 6.8 MHz low, and the shift
+appears within the first 20 ns after the release. An earlier full run on band 16 with four segments
+showed the same sign (locked at 0.73 V against 0.91 V predicted).
+
+Both the preset switch and the detector change state at the release, and the pump then puts a ripple of
+about 0.1 V peak to peak on vctrl every reference cycle. Which of these moves the tank was not found. The
+bench picks its codes with this offset taken into account (see the code constants in bench/loop.py), and
+the model will not reproduce the transistor loop's start until the cause is known.
