@@ -30,8 +30,13 @@ schematics:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-vco pump loop: netlists
+vco pump: netlists
 	signoff sim signoff/pll.toml $@ --corner tt
+
+# the lock transient plot comes from the run folder that signoff sim leaves
+loop: netlists
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) -m bench.plot_loop
 
 signoff: netlists
 	signoff run signoff/pll.toml

@@ -15,12 +15,12 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Codes at 6.000 GHz nearest vctrl 0.6 V at typical. Short transistor runs of the oscillator level with the
-# bias block, div_cml and outbuf on the tank gave 6.0014 GHz for band 16 with 6 segments high and 5.9934 GHz
-# with 5. The whole transistor loop on 6 segments locked at vctrl 0.42 V, about 6 MHz faster than those runs,
-# so the bench takes 5.
-BAND = 16
-SEGMENTS = 5
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner. At typical, short transistor runs of the
+# oscillator level with the bias block, div_cml and outbuf on the tank gave 6.0014 GHz for band 16 with 6
+# segments high and 5.9934 GHz with 5. The whole transistor loop on 6 segments locked at vctrl 0.42 V, about
+# 6 MHz faster than those runs, so typical takes 5. Slow and fast take the vco bench's band_at_6ghz and
+# seg_at_6ghz at those corners (16, 0 and 20, 4), less the same one segment where there is one to take.
+CODES = {"tt": (16, 5), "slow": (16, 0), "fast": (20, 3)}
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
@@ -98,10 +98,19 @@ def cells(behavioural):
     return path
 
 
+def codes():
+    """The preset band and segment count of this corner."""
+    name = corner()["name"]
+    if name not in CODES:
+        raise SimulationError(f"no preset codes for corner {name}")
+    return CODES[name]
+
+
 def deck(name, cell_file, vdd, delay, release, stop, enable):
     """A loop deck. With enable false the detector stays reset and preset stays on for the whole run."""
-    bits = {f"band{k}": (BAND >> k) & 1 for k in range(5)}
-    bits.update({f"seg{k}": int(k < SEGMENTS) for k in range(7)})
+    band, segments = codes()
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"seg{k}": int(k < segments) for k in range(7)})
     bits.update({f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)})
     bits["fallback"] = 0
     codes = "\n".join(f"V{net} {net} 0 {vdd * bit:g}" for net, bit in bits.items())
@@ -155,7 +164,7 @@ def main():
     arguments = parser.parse_args()
     behavioural = chosen(arguments.behavioural)
     vdd = corner()["vdd"]
-    say(f"loop at {corner()['name']}, behavioural: {', '.join(behavioural) or 'none'}")
+    say(f"loop at {corner()['name']}, band and segments {codes()}, behavioural: {', '.join(behavioural) or 'none'}")
     cell_file = cells(behavioural)
 
     # start-up run with the detector held reset

@@ -7,6 +7,9 @@ Xconverter half_p half_n by2 ib_c2c vdd vss cml2cmos
 Xstage1 by2 by4 vdd vss tspc_div2
 Xstage2 by4 by8 vdd vss tspc_div2
 Xstage3 by8 by16 vdd vss tspc_div2
-Xstage4 by16 fb vdd vss tspc_div2
+Xstage4 by16 by32 vdd vss tspc_div2
+
+* feedback buffer, the same cell and load as the reference side
+Xbuffer by32 fb vdd vss refbuf
 Xcounter fb cnt_clk vdd vss tspc_div2
 .ends divider

@@ -24,6 +24,7 @@ code 8. The figures are those that `bench/loop.py` prints. Runs named "scratch" 
 | all but outbuf, vcomp, refbuf (scratch) | 16, 6 | 0.9 us | 134 | 1157 | 424800 | vctrl at 1.09 V, see loop-tank-loads.md |
 | none (signoff loop_behav, oscillator refitted) | 16, 5 | 0.9 us | 2.70 | 211 | 405160 | settled to -2.4 ps at 0.59 us, vctrl 0.83 V |
 | all twelve (signoff loop) | 16, 5 | 0.9 us | 25.5 | 941 | 401990 | static -23.5 ps at vctrl 0.54 V, power_mw 14.32 |
+| all twelve, feedback buffered by refbuf (signoff loop) | 16, 5 | 0.9 us | 6.96 | 942 | 399954 | settled at +6.7 ps 0.80 us after the release, power_mw 14.32 |
 
 The first divider-chain step was stopped halfway, because the oscillator netlists changed under it. The
 scratch runs from 20:12 on used the netlists of 20:06 but no `rshunt` option, which sign-off has since
@@ -58,3 +59,6 @@ The first offset after the release is 56.3 to 56.5 ps on transistors against the
 start-up run. The start-up run holds the detector reset, and the detector's inputs load the feedback and
 reference lines differently once it runs. With behavioural receiver and dividers the first offset is 49.2 to
 50.2 ps.
+
+The standing offset of the full transistor runs came from the slow feedback edge described in
+loop-feedback-buffer.md. With the feedback buffered like the reference, the loop meets the 25 ps row.
