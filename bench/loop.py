@@ -98,7 +98,7 @@ def cells(behavioural):
     return path
 
 
-def codes():
+def preset_codes():
     """The preset band and segment count of this corner."""
     name = corner()["name"]
     if name not in CODES:
@@ -108,7 +108,7 @@ def codes():
 
 def deck(name, cell_file, vdd, delay, release, stop, enable):
     """A loop deck. With enable false the detector stays reset and preset stays on for the whole run."""
-    band, segments = codes()
+    band, segments = preset_codes()
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"seg{k}": int(k < segments) for k in range(7)})
     bits.update({f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)})
@@ -164,7 +164,7 @@ def main():
     arguments = parser.parse_args()
     behavioural = chosen(arguments.behavioural)
     vdd = corner()["vdd"]
-    say(f"loop at {corner()['name']}, band and segments {codes()}, behavioural: {', '.join(behavioural) or 'none'}")
+    say(f"loop at {corner()['name']}, band and segments {preset_codes()}, behavioural: {', '.join(behavioural) or 'none'}")
     cell_file = cells(behavioural)
 
     # start-up run with the detector held reset

@@ -11,3 +11,11 @@ Both the preset switch and the detector change state at the release, and the pum
 about 0.1 V peak to peak on vctrl every reference cycle. Which of these moves the tank was not found. The
 bench picks its codes with this offset taken into account (see the code constants in bench/loop.py), and
 the model will not reproduce the transistor loop's start until the cause is known.
+
+Part of the shift is the oscillator's own slow start. An open-loop run of the oscillator level with the bias
+block, the divider and the buffer on the tank, band 16 with six segments high and vctrl held at 0.592 V by a
+source, ran at 6.0023 GHz over 50 to 150 ns and settled at 6.0048 GHz after about 450 ns (a scratch deck on
+the netlists of 20:40). The taps and the replica reference are filtered at 0.8 MHz and take that long to
+recover from the charge that the segments draw as the swing builds up. That accounts for about 2.5 MHz of the
+6.8 MHz. The vco bench measures its frequencies a few nanoseconds after start-up, so its band_at_6ghz and
+seg_at_6ghz carry the same bias.
