@@ -21,28 +21,33 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - Each segment is AC-coupled to the tank through cap_cmim of at least five times its largest capacitance,
        and its gates are biased through rppd from a replica at 0.6 V plus one Vgs.
-     - ``vco`` bench prints ``peak_gain_vctrl`` at each corner (target 0.5 to 0.7 V).
+     - ``vco`` bench, ``peak_gain_vctrl``: 0.575 V at tt, 0.568 V at slow, 0.571 V at fast (sign-off run f956394). The
+       replica sits on a 0.675 V tap rather than 0.6 V to get there. Outside CI, the slow-cold crossing gives
+       0.35 V, a miss that stays open.
    * - DR-2
      - Any corner, 6.000 GHz between two adjacent segment codes. A segment switched rail to rail moves more than
        the tracking segment sweeps in the window, so half of all targets find no code.
      - Serious
      - Segments 1 to 7 switch between filtered taps at 0.45 and 0.75 V, the window's ends; comparators sit at
        0.42 and 0.78 V.
-     - ``vco`` bench prints ``code_overlap`` (tracking sweep between thresholds over one code step, at least 1.2).
+     - ``vco`` bench, ``code_overlap``: 1.32 at tt, 1.44 at slow, 1.21 at fast (sign-off run f956394). The tracking segment is
+       7/6 of a switched one to reach this, so the fallback gain is 7.2 to 7.9 times, not 8.
    * - DR-3
      - Slow and fast corners with Kvco fixed. A beta-multiplier pump current makes Icp·R vary 1.8 to 2.9 times.
      - Serious
      - The pump unit and the oscillator tail take vref_i, a filtered fraction of vdd across an rppd matched to the
        filter resistor; C1/C2 of 20 to 25.
-     - ``pump`` bench prints ``icp_r_v`` at each corner. Bandwidth and margin come from the loop model, which is
-       not built yet.
+     - ``pump`` bench, ``icp_r_v`` over 30 samples: 12.5 to 13.0 V at tt, 11.5 to 12.0 V at slow, 13.6 to
+       14.2 V at fast (sign-off run f956394), so -8% and +10% against the plan's ±7%. C1/C2 is about 15, not 22, because the
+       varactor control sides load vctrl more than planned. Bandwidth and margin wait for the loop model.
    * - DR-4
      - Slow corner under mismatch. A detector of kit flip-flops overlaps 0.45 to 0.5 ns, and 6% mismatch gives
        27 to 34 ps of static phase error.
      - Serious
      - Own resettable flip-flops with an inverter-chain reset delay (100 to 250 ps overlap) and an up/down
        equalising loop in the pump.
-     - ``pump`` bench prints ``overlap_ps``; the row static_phase_error runs 30 samples at three corners.
+     - ``pump`` bench, ``overlap_ps``: 155 to 175 ps at tt, 220 to 240 ps at slow, 115 to 130 ps at fast; the
+       static_phase_error row (30 samples, 3 sigma) is met at all three corners (sign-off run f956394).
    * - DR-5
      - Cold start ending two bands off. One count of fvco/64 over 256 cycles exceeds a band step, and two band moves
        take 20.4 us.
@@ -66,28 +71,35 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - The loop bench starts with a 50 ps phase error; the model's pump will follow the measured current against
        vctrl.
-     - ``loop`` bench (50 ps start). ``model_error_pct`` waits for the model.
+     - ``loop`` bench starts 50 ps off (49.8 ps measured at tt) and settles inside the pump's compliance, to
+       6.96 ps at tt (sign-off run f956394). ``model_error_pct`` waits for the model.
    * - DR-9
      - Slow corner, whole transistor loop; a few hundred PSP devices may need 18 to 36 minutes.
      - Serious
      - The 50 ps start shortens the settle; the loop bench prints its CPU time; a corner over 30 minutes takes the
        two-run path.
-     - ``loop`` bench prints ``cpu_s`` and ``steps``.
+     - ``loop`` bench prints ``cpu_s`` and ``steps``: 947 s at tt, 708 s at slow and 977 s at fast for 0.9 us
+       of settling (sign-off run f956394), so no corner needs the two-run path yet.
    * - DR-10
      - div_cml and outbuf fed straight from a 0.45 to 0.55 V tank lose their tail headroom.
      - Moderate
      - Both inputs are AC-coupled and biased near 0.75 V, and their load counts in the tank.
-     - ``vco`` bench loads the tank with the real div_cml and outbuf.
+     - ``vco`` bench loads the tank with the real div_cml and outbuf. The buffer's inputs sit at 0.9 V rather
+       than 0.75 V to keep its tail in saturation.
    * - DR-11
      - In fallback the seven extra segment control sides add 0.16 to 0.32 pF to a 0.4 pF C2.
      - Moderate
      - Every load on vctrl counts in C2, and a matching cap_cmim is switched in during segmented mode.
-     - lpf schematic carries the switched capacitor; C2 as seen at vctrl waits for the model bench.
+     - lpf schematic carries a 0.30 pF capacitor switched in during segmented mode. An AC run of the leaves gave
+       C2 seen at vctrl of 0.53 pF segmented and 0.52 pF fallback at tt (doc/notes, pump control load). The
+       model bench will print it.
    * - DR-12
      - The search probes up to 7.2 GHz at fast; a CML divider past its range free-runs and gives a false count.
      - Moderate
      - div_cml 5.1 to 7.2 GHz and cml2cmos to 3.6 GHz at every corner.
-     - ``vco`` bench prints ``div_fmin_ghz`` and ``div_fmax_ghz``.
+     - ``vco`` bench, ``div_fmax_ghz``: 11.4 GHz at tt, 9.1 at slow, 9.5 at fast; ``div_fmin_ghz`` is 1 GHz at
+       all three, the bottom of the search grid (sign-off run f956394). The converter was redesigned so the slow-cold crossing
+       reaches 7.5 GHz.
    * - DR-13
      - No cnt_clk hangs the count handshake; the register port samples unsynchronised data.
      - Moderate

@@ -3,7 +3,7 @@
 The loop was closed on behavioural views first, and the leaves were then moved to transistors in groups as
 their netlists landed. Every run below is at the typical corner (tt, 1.2 V, 27 C) with fallback 0 and pump
 code 8. The figures are those that `bench/loop.py` prints. Runs named "scratch" used the same bench code from
-`/work/scratch/loop` with the project's netlists and levels of that moment. Runs named "signoff" are
+a working folder outside the repository with the project's netlists and levels of that moment. Runs named "signoff" are
 `signoff sim signoff/pll.toml loop --corner tt` or `... loop_behav --corner tt` from the project root.
 
 ## Runs
