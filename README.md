@@ -10,7 +10,7 @@ eighth of the full varactor's. Every analog block is a transistor-level xschem s
 ref_in ─► refbuf ─┬──────────────► pfd ─ up/dn ─► cp ─► lpf ── vctrl ──┬─► vco_bank ─┐
                   │                 ▲              ▲                    │   vco_core ◄┤ coil (pi model)
                   └─► tspc_div2     │             bias ─► vcomp         │             ├─► outbuf ─► clk_out_p/n
-                      clk_ctl       fb ◄─ tspc_div2 ×4 ◄─ cml2cmos ◄─ div_cml ◄─────────┘
+                      clk_ctl       fb ◄─ refbuf ◄─ tspc_div2 ×4 ◄─ cml2cmos ◄─ div_cml ◄┘
                                     └─► tspc_div2 ─► cnt_clk (fvco/64)
 ```
 
