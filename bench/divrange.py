@@ -1,14 +1,13 @@
 """Input frequency range of div_cml and cml2cmos, loaded by a tspc_div2, on the real bias block."""
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from bench.ngspice import SimulationError, corner, deck, environment, figure, run, say
+from bench.ngspice import SimulationError, corner, deck, environment, figure, guarded, run, say
 from meas.divide import bisect_edge, division, phasor
-from meas.wave import MeasureError, read_wrdata
+from meas.wave import read_wrdata
 
 GRID_GHZ = np.round(np.arange(1.0, 14.0001, 0.05), 3)
 NOMINAL_GHZ = 6.0
@@ -152,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as problem:
-        say(f"divrange bench failed: {problem}")
-        sys.exit(1)
+    guarded(main, "divrange")

@@ -3,13 +3,12 @@
 import argparse
 import re
 import resource
-import sys
 
 import numpy as np
 
-from bench.ngspice import SimulationError, corner, environment, figure, folder, level, run, say
+from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, run, say
 from meas import loop as measure
-from meas.wave import MeasureError, crossings, frequency, read_wrdata
+from meas.wave import crossings, frequency, read_wrdata
 
 LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "outbuf", "vcomp",
           "refbuf")
@@ -216,8 +215,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as failure:
-        say(f"loop bench failed: {failure}")
-        sys.exit(1)
+    guarded(main, "loop")

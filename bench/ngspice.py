@@ -4,7 +4,10 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from meas.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -87,3 +90,12 @@ def say(text):
     for figures and errors, so nothing else may go there."""
     with open(folder() / "bench.log", "a") as log:
         log.write(text.rstrip() + "\n")
+
+
+def guarded(main, name):
+    """Run a bench's main; a failed simulation or measurement goes to bench.log and exits 1."""
+    try:
+        main()
+    except (SimulationError, MeasureError) as problem:
+        say(f"{name} bench failed: {problem}")
+        sys.exit(1)

@@ -1,10 +1,9 @@
 """Detector, pump and filter held in lock, then a two-point oscillator gain run."""
 
-import sys
 
-from bench.ngspice import SimulationError, corner, deck, figure, folder, measures, run, say
+from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
 from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
-from meas.wave import MeasureError, differential_crossings, frequency, read_wrdata
+from meas.wave import differential_crossings, frequency, read_wrdata
 
 REFERENCE = 187.5e6
 PERIOD = 1 / REFERENCE
@@ -198,8 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as problem:
-        say(f"pump bench failed: {problem}")
-        sys.exit(1)
+    guarded(main, "pump")

@@ -1,10 +1,9 @@
 """Oscillator tuning over bands, segment codes and the control window, on the real bias, divider and buffer."""
 
 import csv
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from bench.ngspice import ROOT, SimulationError, corner, deck, figure, folder, run, say
+from bench.ngspice import ROOT, SimulationError, corner, deck, figure, folder, guarded, run, say
 from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
 from meas.wave import MeasureError, read_wrdata
 
@@ -153,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as problem:
-        say(f"vco bench failed: {problem}")
-        sys.exit(1)
+    guarded(main, "vco")

@@ -62,3 +62,7 @@ reference lines differently once it runs. With behavioural receiver and dividers
 
 The standing offset of the full transistor runs came from the slow feedback edge described in
 loop-feedback-buffer.md. With the feedback buffered like the reference, the loop meets the 25 ps row.
+
+The first clean-clone sign-off run of the loop stopped at every corner on a fault of the bench itself: a local
+string named like the new preset-code function hid that function, so Python raised UnboundLocalError before
+any simulation. The function was renamed and the second run (f956394) gave the figures in the README.
