@@ -7,7 +7,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists schematics test loop vco pump signoff clean
+.PHONY: all netlists schematics test loop loop-whole vco pump signoff clean
 
 all: netlists
 
@@ -33,10 +33,14 @@ test: netlists
 vco pump: netlists
 	signoff sim signoff/pll.toml $@ --corner tt
 
-# the lock transient plot comes from the run folder that signoff sim leaves
+# the lock transient plot comes from the run folder that signoff sim leaves: the settling run of the two runs
 loop: netlists
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m bench.plot_loop
+
+# the whole transistor loop in one run, outside CI: over an hour at typical on an 8-core machine of 2026
+loop-whole: netlists
+	signoff sim signoff/pll.toml loop_whole --corner tt
 
 signoff: netlists
 	signoff run signoff/pll.toml

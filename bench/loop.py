@@ -6,37 +6,65 @@ import resource
 
 import numpy as np
 
-from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, run, say
+from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, measures, run, say
+from bench.oscillator import frequencies as oscillator_frequencies
 from meas import loop as measure
-from meas.wave import crossings, frequency, read_wrdata
+from meas.wave import crossings, read_wrdata
 
 LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "outbuf", "vcomp",
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner. At typical, short transistor runs of the
-# oscillator level with the bias block, div_cml and outbuf on the tank gave 6.0014 GHz for band 16 with 6
-# segments high and 5.9934 GHz with 5. The whole transistor loop on 6 segments locked at vctrl 0.42 V, about
-# 6 MHz faster than those runs, so typical takes 5. Slow and fast take the vco bench's band_at_6ghz and
-# seg_at_6ghz at those corners (16, 0 and 20, 4), less the same one segment where there is one to take.
-CODES = {"tt": (16, 5), "slow": (16, 0), "fast": (20, 3)}
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the oscillator as the settling run's
+# fit sees it: transistor runs of the oscillator level with its real loads, 3 to 6 ns after start-up. Those fits
+# (scratch runs of the fit at each corner, commit 2c3fe2c netlists) put 6 GHz at 0.506 V for band 16 with 7
+# segments at typical (0.783 V with 6), at 0.496 V for 16 with 0 at slow, and at 0.697 V for 20 with 5 at fast
+# (out of reach with 4). The settled oscillator runs about 11 MHz faster than these fits (doc/notes, the
+# oscillator's drift after start-up), so the transistor run in lock starts a little fast on the same codes.
+CODES = {"tt": (16, 7), "slow": (16, 0), "fast": (20, 5)}
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
+DIVISION = 32
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 50e-12
 SOURCE_OHMS = 50
 LOAD = 100e-15
 PHASE_STEP = 50e-12
 TMAX = 3.3e-12
+FIRST_DELAY = 1e-9
+# Rising feedback edges over which the free-running feedback period is taken before the step: from 43 ns,
+# once the divider runs steadily, to 85 ns
+PERIOD_EDGES = (8, 16)
+# The first offset after the release must be the step within this much, or the step was placed wrongly
+STEP_TOLERANCE = 5e-12
 
-# Start-up before the release, settling after it, and the hold over which the figures are taken
+# Start-up before the release, settling after it, and the hold over which the figures are taken.
 # The behavioural loop settles within 5 ps in 0.4 to 0.6 us, and the transistor loop within 5 ps of its final
-# offset in 0.82 to 0.86 us. At 3 ms a step, as some transistor runs cost, 1 us would take nearly 30 minutes.
+# offset in 0.82 to 0.86 us. The whole transistor loop costs 3.5 to 8 ms a step on this machine, so one run of
+# 1.1 us takes over an hour a corner (doc/notes, the loop bench past its time-out), and two runs serve in its
+# place as the specification allows: the settling run on the oscillator and divider fitted at the corner, and
+# ten reference cycles on transistors started in lock.
 START = 100e-9
 SETTLE = 0.9e-6
 HOLD_CYCLES = 10
 SETTLED_BAND = 5e-12
+SAVED = ["v(xpll.ref)", "v(fb)", "v(vctrl)", "i(vsupply)"]
+
+# The fit: transistor runs of the oscillator level at the preset codes, over the comparators' window
+FIT_CONTROLS = (0.45, 0.6, 0.75)
+FIT_CENTRE = 0.6
+# The settling run has no 6 GHz node, so its steps follow the detector and pump; the fitted feedback runs
+# steadily from the operating point, so a short start serves.
+SETTLING_START = 30e-9
+SETTLING_TMAX = 10e-12
+SETTLING_PERIOD_EDGES = (2, 5)
+# The run in lock starts from the operating point like the whole loop and releases with no step
+LOCKED_START = 60e-9
+LOCKED_PERIOD_EDGES = (4, 9)
+LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(xpll.xlpf.zero)"]
+# Least spread of the offsets in lock over which the pump's correction has a sign
+LEAST_SPREAD = 2e-12
 
 
 def chosen(argument):
@@ -105,30 +133,42 @@ def preset_codes():
     return CODES[name]
 
 
-def deck(name, cell_file, vdd, delay, release, stop, enable):
-    """A loop deck. With enable false the detector stays reset and preset stays on for the whole run."""
+class Run:
+    """One loop run: the level it simulates, the files it includes, and its timing."""
+
+    def __init__(self, name, top, includes, start, step, after, tmax, period_edges, saved, params=""):
+        self.name, self.top, self.includes, self.start, self.step = name, top, includes, start, step
+        self.after, self.tmax, self.period_edges, self.saved, self.params = after, tmax, period_edges, saved, params
+
+
+def deck(run_, vdd):
+    """A loop deck, one ngspice run. With the detector held reset and preset on, the run stops at its start; the
+    control script then takes the feedback edge that the step is to lead, moves the reference source so that its
+    edge at the detector comes the step before that feedback edge, sets the release half a reference period
+    earlier, and resumes for the time after the release."""
     band, segments = preset_codes()
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"seg{k}": int(k < segments) for k in range(7)})
     bits.update({f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)})
     bits["fallback"] = 0
     codes = "\n".join(f"V{net} {net} 0 {vdd * bit:g}" for net, bit in bits.items())
-    if enable:
-        preset = f"pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)"
-        detector = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})"
-    else:
-        preset, detector = f"dc {vdd}", "dc 0"
-    includes = [environment("SIGNOFF_HEADER"), str(cell_file)] + [str(level(part)) for part in LEVELS]
-    text = f"""* {name}
-{chr(10).join(f'.include "{path}"' for path in includes)}
+    high = PERIOD / 2 - EDGE
+    half = vdd / 2
+    first, last = run_.period_edges
+    stop = run_.start + 1.5 * PERIOD + run_.after
+    saved = " ".join(run_.saved)
+    # A release at 1 s is a placeholder that the control script moves before the run resumes.
+    text = f"""* {run_.name}
+{chr(10).join(f'.include "{path}"' for path in run_.includes)}
 .options method=trap
+{run_.params}
 
 * supply, reference and controls
 Vsupply vdd 0 {vdd}
-Vreference reference 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.9e})
+Vreference reference 0 pulse(0 {vdd} {FIRST_DELAY:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.9e})
 Rreference reference ref_in {SOURCE_OHMS}
-Vpreset preset 0 {preset}
-Vpfd_en pfd_en 0 {detector}
+Vpreset preset 0 pwl(0 {vdd} 1 {vdd} 1.0001 0)
+Vpfd_en pfd_en 0 pwl(0 0 1 0 1.0001 {vdd})
 {codes}
 
 * loads
@@ -136,60 +176,61 @@ Cload_p clk_out_p 0 {LOAD}
 Cload_n clk_out_n 0 {LOAD}
 
 Xpll ref_in clk_out_p clk_out_n fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4 seg0 seg1
-+ seg2 seg3 seg4 seg5 seg6 fallback icp0 icp1 icp2 icp3 preset pfd_en vdd 0 pll
++ seg2 seg3 seg4 seg5 seg6 fallback icp0 icp1 icp2 icp3 preset pfd_en vdd 0 {run_.top}
 
-.save v(xpll.ref) v(fb) v(vctrl) i(vsupply)
-.tran 1p {stop:.6e} 0 {TMAX}
+.save {saved}
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata {name}.txt v(xpll.ref) v(fb) v(vctrl) i(vsupply)
+stop when time = {run_.start:.6e}
+tran 1p {stop:.6e} 0 {run_.tmax:.3g}
+
+* feedback period over rising edges {first} to {last}, and the last feedback and reference edges
+meas tran fb_span trig v(fb) val={half:g} rise={first} targ v(fb) val={half:g} rise={last}
+meas tran fb_last when v(fb)={half:g} rise=last
+meas tran ref_last when v(xpll.ref)={half:g} rise=last
+let fb_period = fb_span / {last - first}
+let target = fb_last + fb_period * ceil(({run_.start:.6e} + {PERIOD / 2 + run_.step:.6e} - fb_last) / fb_period)
+let release = target - {run_.step + PERIOD / 2:.6e}
+let release_end = release + 100p
+let shift = target - {run_.step:.6e} - ref_last
+let delay = {FIRST_DELAY:.6e} + shift - {PERIOD:.9e} * floor(shift / {PERIOD:.9e})
+print fb_period target release delay
+alter @vreference[pulse] = [ 0 {vdd} $&delay {EDGE} {EDGE} {high:.6e} {PERIOD:.9e} ]
+alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]
+alter @vpfd_en[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
+resume
+wrdata {run_.name}.txt {saved}
 .endc
 .end
 """
-    path = folder() / f"{name}.sp"
+    path = folder() / f"{run_.name}.sp"
     path.write_text(text)
     return path
 
 
-def edges(data, vector, vdd):
-    return crossings(data["time"], data[vector], vdd / 2, "rise")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="none", help="'all', 'none' or leaves separated by commas")
-    arguments = parser.parse_args()
-    behavioural = chosen(arguments.behavioural)
-    vdd = corner()["vdd"]
-    say(f"loop at {corner()['name']}, band and segments {preset_codes()}, behavioural: {', '.join(behavioural) or 'none'}")
-    cell_file = cells(behavioural)
-
-    # start-up run with the detector held reset
-    first_delay = 1e-9
-    path = deck("loop_start", cell_file, vdd, first_delay, 0, START + 2.2 * PERIOD, False)
-    _, cpu = run(path)
-    data = read_wrdata(folder() / "loop_start.txt")
-    say(f"start-up run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step")
-    feedback = edges(data, "v(fb)", vdd)
-    running = feedback[feedback > START / 2]
-    say(f"free-running oscillator before the release: {32 * frequency(running) / 1e9:.5f} GHz")
-    target, release = measure.release_plan(feedback, START, PERIOD, PHASE_STEP)
-    delay = measure.reference_delay(first_delay, edges(data, "v(xpll.ref)", vdd), target - PHASE_STEP, PERIOD)
-    say(f"release at {release * 1e9:.4f} ns, reference source delay {delay * 1e12:.2f} ps, "
-        f"feedback edge at {target * 1e9:.4f} ns")
-    (folder() / "release.txt").write_text(f"{release:.9e}\n")
-
-    # closed loop from the release
-    stop = release + SETTLE + (HOLD_CYCLES + 0.5) * PERIOD
-    path = deck("loop", cell_file, vdd, delay, release, stop, True)
-    _, cpu = run(path, minutes=60)
-    data = read_wrdata(folder() / "loop.txt")
-    say(f"loop run: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step, "
+def simulate(run_, vdd):
+    """Run one loop deck; return its waveforms, its release time and its CPU seconds."""
+    text, cpu = run(deck(run_, vdd), minutes=90)
+    plan = measures(text)
+    missing = [name for name in ("fb_period", "target", "release", "delay") if name not in plan]
+    if missing:
+        raise SimulationError(f"{run_.name} printed no {', '.join(missing)}")
+    release = plan["release"]
+    say(f"{run_.name}: free-running oscillator before the release {DIVISION / plan['fb_period'] / 1e9:.5f} GHz, "
+        f"release at {release * 1e9:.4f} ns, reference source delay {plan['delay'] * 1e12:.2f} ps, "
+        f"feedback edge at {plan['target'] * 1e9:.4f} ns")
+    data = read_wrdata(folder() / f"{run_.name}.txt")
+    say(f"{run_.name}: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step, "
         f"{cpu / data['time'][-1] * 1e-6:.0f} s a simulated microsecond")
+    return data, release, cpu
+
+
+def settling(data, release, vdd):
+    """Offsets after the release, the settling report, and the phase error over the hold."""
     times, offsets = measure.step_offsets(edges(data, "v(xpll.ref)", vdd), edges(data, "v(fb)", vdd), release)
     say(f"first offset after the release {offsets[0] * 1e12:.2f} ps (set {PHASE_STEP * 1e12:.0f} ps)")
+    measure.check_step(offsets[0], PHASE_STEP, STEP_TOLERANCE)
     final = np.mean(offsets[-HOLD_CYCLES:])
     settled = measure.settling_time(times, offsets - final, SETTLED_BAND)
     say("settled within {:.0f} ps of the final {:.2f} ps at {}".format(
@@ -197,17 +238,86 @@ def main():
         "the end only" if settled is None else f"{(settled - release) * 1e6:.3f} us after the release"))
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
+    (folder() / "release.txt").write_text(f"{release:.9e}\n")
     hold = times[-HOLD_CYCLES - 1]
-    error = measure.phase_error(offsets, HOLD_CYCLES)
-    power = measure.average_power(data["time"], data["i(vsupply)"], vdd, hold, times[-1])
-    steps = len(data["time"])
+    say(f"vctrl over the hold {np.mean(data['v(vctrl)'][data['time'] >= hold]):.4f} V")
+    return times, measure.phase_error(offsets, HOLD_CYCLES)
+
+
+def edges(data, vector, vdd):
+    return crossings(data["time"], data[vector], vdd / 2, "rise")
+
+
+def whole(behavioural, vdd):
+    """The whole loop in one run, transistors but for the behavioural leaves named: phase error and power."""
+    cell_file = cells(behavioural)
+    includes = [environment("SIGNOFF_HEADER"), str(cell_file)] + [str(level(part)) for part in LEVELS]
+    data, release, _ = simulate(Run("loop", "pll", includes, START, PHASE_STEP, SETTLE + (HOLD_CYCLES + 0.5) * PERIOD,
+                                    TMAX, PERIOD_EDGES, SAVED), vdd)
+    times, error = settling(data, release, vdd)
+    power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[-HOLD_CYCLES - 1], times[-1])
+    return error, None if behavioural else power, len(data["time"])
+
+
+def two_runs(vdd):
+    """The settling run on the fitted oscillator and divider, then ten reference cycles on transistors started in
+    lock, which must show 32 oscillator cycles a feedback cycle and a pump correction of the right sign."""
+    band, segments = preset_codes()
+    found = oscillator_frequencies(vdd, band, segments, FIT_CONTROLS, "fit")
+    f0, k1, k2 = measure.tuning_fit(FIT_CONTROLS, found, FIT_CENTRE)
+    say(f"fit at band {band}, {segments} segments: " + ", ".join(f"{f / 1e9:.5f} GHz at {v} V" for v, f in
+        zip(FIT_CONTROLS, found)) + f"; f0 {f0 / 1e9:.5f} GHz, {k1 / 1e6:.2f} MHz/V, {k2 / 1e6:.2f} MHz/V2")
+    cell_file = cells([])
+    header = environment("SIGNOFF_HEADER")
+    params = f".param fit_f0={f0:.9e} fit_k1={k1:.6e} fit_k2={k2:.6e}"
+    fitted = [header, str(cell_file), str(level("behav/oscillator_fit.spice")), str(level("spice/pll_fitted.spice"))]
+    data, release, _ = simulate(Run("settling", "pll_fitted", fitted, SETTLING_START, PHASE_STEP,
+                                    SETTLE + (HOLD_CYCLES + 0.5) * PERIOD, SETTLING_TMAX, SETTLING_PERIOD_EDGES,
+                                    SAVED, params), vdd)
+    _, error = settling(data, release, vdd)
+
+    includes = [header, str(cell_file)] + [str(level(part)) for part in LEVELS]
+    data, release, _ = simulate(Run("locked", "pll", includes, LOCKED_START, 0, (HOLD_CYCLES + 0.5) * PERIOD, TMAX,
+                                    LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED), vdd)
+    reference = edges(data, "v(xpll.ref)", vdd)
+    feedback = edges(data, "v(fb)", vdd)
+    times, offsets = measure.step_offsets(reference, feedback, release)
+    after = feedback[feedback > release - PERIOD / 2]
+    tank = crossings(data["time"], data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0, "rise")
+    counts = measure.cycle_counts(tank, after)
+    say(f"locked: oscillator cycles a feedback cycle {', '.join(map(str, counts))}")
+    if set(counts) != {DIVISION}:
+        raise SimulationError(f"the transistor loop in lock counts {sorted(set(counts))} oscillator cycles a feedback "
+                              f"cycle, not {DIVISION}")
+    filter_node = np.interp(times, data["time"], data["v(xpll.xlpf.zero)"])
+    slope = measure.correction_slope(offsets[:-1], np.diff(filter_node), LEAST_SPREAD)
+    say(f"locked: offsets {offsets.min() * 1e12:+.2f} to {offsets.max() * 1e12:+.2f} ps, filter step "
+        f"{slope * 1e-6:+.3f} uV a ps of offset")
+    power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[0], times[-1])
+    figure("locked_count", counts[0])
+    figure("correction_uv_per_ps", slope * 1e-6)
+    return error, power, len(data["time"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--whole", action="store_true", help="one run of the whole loop instead of the two runs")
+    parser.add_argument("--behavioural", default="none",
+                        help="with --whole: 'all', 'none' or leaves separated by commas, simulated as behavioural views")
+    arguments = parser.parse_args()
+    behavioural = chosen(arguments.behavioural)
+    if behavioural and not arguments.whole:
+        raise SystemExit("--behavioural goes with --whole")
+    vdd = corner()["vdd"]
+    say(f"loop at {corner()['name']}, band and segments {preset_codes()}, "
+        + (f"one whole run, behavioural: {', '.join(behavioural) or 'none'}" if arguments.whole else "two runs"))
+    error, power, steps = whole(behavioural, vdd) if arguments.whole else two_runs(vdd)
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(part.ru_utime + part.ru_stime for part in usage)
-    say(f"vctrl over the hold {np.mean(data['v(vctrl)'][data['time'] >= hold]):.4f} V")
 
     figure("phase_error_ps", error * 1e12)
-    if behavioural:
-        say(f"power {power * 1e3:.3f} mW is not printed: behavioural views draw no real supply current")
+    if power is None:
+        say("power is not printed: behavioural views draw no real supply current")
     else:
         figure("power_mw", power * 1e3)
     figure("cpu_s", cpu)

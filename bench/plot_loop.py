@@ -19,12 +19,16 @@ def main():
     parser.add_argument("run", nargs="?", default=ROOT / "build/signoff/pll.sim.loop/spec/loop/tt", type=Path,
                         help="run folder of the loop bench")
     parser.add_argument("--output", default=ROOT / "doc/loop_lock_tt.png", type=Path)
-    parser.add_argument("--title", default="Closed loop on transistors, typical corner")
+    parser.add_argument("--title", default="Settling run on the fitted oscillator and divider, typical corner")
     arguments = parser.parse_args()
 
     offsets = np.loadtxt(arguments.run / "loop_offsets.txt")
     release = float((arguments.run / "release.txt").read_text())
-    data = read_wrdata(arguments.run / "loop.txt")
+    # the two runs' settling run, or the whole loop's one run
+    waves = [arguments.run / name for name in ("settling.txt", "loop.txt") if (arguments.run / name).is_file()]
+    if not waves:
+        raise SystemExit(f"{arguments.run} holds neither settling.txt nor loop.txt")
+    data = read_wrdata(waves[0])
     keep = slice(None, None, max(1, len(data["time"]) // 4000))
     time, vctrl = data["time"][keep] - release, data["v(vctrl)"][keep]
 

@@ -1,36 +1,28 @@
 """Detector, pump and filter held in lock, then a two-point oscillator gain run."""
 
 
+from bench.loop import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
+from bench.oscillator import BIAS, frequencies as oscillator_frequencies, loads
 from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
-from meas.wave import differential_crossings, frequency, read_wrdata
+from meas.wave import read_wrdata
 
 REFERENCE = 187.5e6
 PERIOD = 1 / REFERENCE
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
 SOURCE_OHMS = 100
-CYCLES = 12
-MEASURED_CYCLES = 6
+# The step per cycle settles within 1 uV (0.02 ps) after four cycles; the last four are measured.
+CYCLES = 8
+MEASURED_CYCLES = 4
 OFFSETS = (-10e-12, 10e-12)
 CODE = 8
+# Step limits: the two bracketing runs only estimate the balance, and at 10 ps their step per cycle reads
+# 7 uV low, which moves the refined balance by under 0.01 ps; the locked run keeps 5 ps.
+BRACKET_STEP = 10e-12
+LOCKED_STEP = 5e-12
 
-# Band and segment codes of the loop bench
-BAND = 15
-SEGMENTS = 3
 CONTROLS = (0.55, 0.65)
-VCO_STOP = 8e-9
-VCO_SETTLED = 4e-9
-# estimated divider and buffer input capacitance on each side of the tank
-TANK_LOAD = "20f"
-
-BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
-DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
-
-
-def loads(*currents):
-    """Bias outputs that the deck does not use each flow into a diode, as into their own blocks."""
-    return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
 
 
 def code_sources(vdd):
@@ -80,14 +72,14 @@ print down_current
         raise SimulationError(f"pump_current printed no {missing}") from None
 
 
-def lock_deck(vdd, offsets, name):
+def lock_deck(vdd, offsets, name, step):
     """One transient per offset of the feedback edge, each written to its own file."""
     stop = FIRST_EDGE + CYCLES * PERIOD
     runs = []
     for index, offset in enumerate(offsets):
         if index:
             runs += [f"alterparam offset={offset:.6g}", "reset"]
-        runs += [f"tran 2p {stop:.6g} 0 5p",
+        runs += [f"tran 2p {stop:.6g} 0 {step:.3g}",
                  f"wrdata {name}_{index}.txt v(ref) v(fb) v(upb) v(dn) v(vctrl) v(xlpf.zero)"]
     high = PERIOD / 2 - EDGE
     body = f"""
@@ -123,45 +115,6 @@ def charge_step(wave, vdd):
     return step_per_cycle(wave["time"], wave["v(xlpf.zero)"], edges, MEASURED_CYCLES)
 
 
-def oscillator_gain(vdd):
-    """Frequencies at the two control voltages in one band, and the gain between them."""
-    bands = "\n".join(f"Vband{bit} band{bit} 0 {vdd * ((BAND >> bit) & 1)}" for bit in range(5))
-    segments = "\n".join(f"Vseg{index} seg{index} 0 {vdd * (index < SEGMENTS)}" for index in range(7))
-    body = f"""
-.param control={CONTROLS[0]}
-Vsupply vdd 0 {vdd}
-{BIAS}
-{loads("ib_cp", "ib_div", "ib_c2c", "ib_out", "ib_cmp")}
-{bands}
-{segments}
-Vfallback fallback 0 0
-Vtune tune 0 {{control}}
-Rtune tune vctrl 30k
-Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
-Cload_p outp 0 {TANK_LOAD}
-Cload_n outn 0 {TANK_LOAD}
-Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {VCO_STOP:.6g} 0 3.3p
-wrdata oscillator_0.txt v(outp) v(outn)
-alterparam control={CONTROLS[1]}
-reset
-tran 1p {VCO_STOP:.6g} 0 3.3p
-wrdata oscillator_1.txt v(outp) v(outn)
-.endc
-"""
-    run(deck("oscillator", body, includes=("spice/coil.spice", "spice/vco.spice")))
-    frequencies = []
-    for index in range(2):
-        wave = read_wrdata(folder() / f"oscillator_{index}.txt")
-        settled = wave["time"] >= VCO_SETTLED
-        edges = differential_crossings(wave["time"][settled], wave["v(outp)"][settled], wave["v(outn)"][settled])
-        frequencies.append(frequency(edges, least=10))
-    return frequencies, gain(frequencies, CONTROLS)
-
-
 def main():
     vdd = corner()["vdd"]
 
@@ -171,14 +124,14 @@ def main():
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
     figure("icp_r_v", icp * resistor)
 
-    waves = lock_deck(vdd, OFFSETS, "offsets")
+    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP)
     steps = [charge_step(wave, vdd) for wave in waves]
     estimate = round(balance_offset(OFFSETS, steps), 13)
     say("zero-node step per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {s * 1e3:+.4f} mV" for o, s in zip(OFFSETS, steps)))
 
     # The charge is not quite linear in the offset, so the locked run's own step refines the estimate
     # against the offset on the other side of zero.
-    (locked,) = lock_deck(vdd, (estimate,), "locked")
+    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_STEP)
     residual = charge_step(locked, vdd)
     other = 0 if (steps[0] > 0) != (residual > 0) else 1
     balance = balance_offset((estimate, OFFSETS[other]), (residual, steps[other])) if residual else estimate
@@ -190,8 +143,10 @@ def main():
     ripple = fundamental(locked["time"], locked["v(vctrl)"], REFERENCE, MEASURED_CYCLES)
     say(f"ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV")
 
-    frequencies, kvco = oscillator_gain(vdd)
-    say(f"oscillator band {BAND}, {SEGMENTS} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
+    band, segments = preset_codes()
+    frequencies = oscillator_frequencies(vdd, band, segments, CONTROLS)
+    kvco = gain(frequencies, CONTROLS)
+    say(f"oscillator band {band}, {segments} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
         f"{frequencies[1] / 1e9:.4f} GHz at {CONTROLS[1]} V, {kvco / 1e6:.2f} MHz/V")
     figure("spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
 

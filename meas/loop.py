@@ -5,34 +5,17 @@ import numpy as np
 from meas.wave import MeasureError, phase_offsets
 
 
-def release_plan(feedback_edges, earliest, period, lead):
-    """The feedback edge that the first reference edge after the release is to lead, and the release time.
+def check_step(first_offset, step, tolerance):
+    """The first offset after the release must be the phase step that the bench set, within tolerance.
 
-    The release comes half a reference period before that reference edge, so that no other reference
-    edge falls between the release and the step.
+    A later feedback edge gives a positive offset; a step of the wrong sign or size means that the reference
+    was moved onto the wrong feedback edge.
     """
-    edges = np.asarray(feedback_edges, float)
-    if period <= 0 or lead <= 0 or lead >= period / 2:
-        raise MeasureError(f"a lead of {lead * 1e12:.3g} ps in a period of {period * 1e9:.3g} ns makes no step")
-    later = edges[edges >= earliest + period / 2 + lead]
-    if len(later) == 0:
-        raise MeasureError(f"no feedback edge after {(earliest + period / 2 + lead) * 1e9:.4g} ns in the start-up run")
-    target = later[0]
-    return target, target - lead - period / 2
-
-
-def reference_delay(source_delay, detector_edges, target, period):
-    """Source delay, within one period, that moves the detector's reference edges onto target.
-
-    detector_edges are the reference edges at the detector from a run with source_delay; the receiver's
-    own delay is kept, as only the source moves.
-    """
-    edges = np.asarray(detector_edges, float)
-    if len(edges) == 0:
-        raise MeasureError("no reference edge at the detector in the start-up run")
-    if period <= 0:
-        raise MeasureError("the reference period must be positive")
-    return (source_delay + target - edges[-1]) % period
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    if not abs(first_offset - step) <= tolerance:
+        raise MeasureError(f"the first offset after the release is {first_offset * 1e12:.2f} ps, "
+                           f"not the {step * 1e12:.0f} ps step within {tolerance * 1e12:.0f} ps")
 
 
 def step_offsets(reference_edges, feedback_edges, release):
@@ -77,3 +60,52 @@ def average_power(time, supply_current, vdd, start, stop):
     span = np.concatenate(([start], time[inside], [stop]))
     power = -vdd * np.interp(span, time, current)
     return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(span)) / (stop - start))
+
+
+def tuning_fit(controls, frequencies, centre):
+    """Frequency against control voltage as f0 + k1 (v - centre) + k2 (v - centre)^2, from three or more points.
+
+    The frequency must rise with the control voltage at the centre.
+    """
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if len(controls) != len(frequencies) or len(controls) < 3:
+        raise MeasureError("a tuning fit needs three or more control voltages, each with its frequency")
+    if len(set(controls.tolist())) < 3:
+        raise MeasureError("a tuning fit needs three different control voltages")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise MeasureError("a frequency is not a positive number")
+    k2, k1, f0 = np.polyfit(controls - centre, frequencies, 2)
+    if k1 <= 0:
+        raise MeasureError(f"the frequency falls as the control voltage rises ({k1:.3g} Hz/V at {centre} V)")
+    return float(f0), float(k1), float(k2)
+
+
+def cycle_counts(oscillator_edges, feedback_edges):
+    """Oscillator edges from each feedback edge up to the next, for every pair of feedback edges."""
+    oscillator, feedback = np.asarray(oscillator_edges, float), np.asarray(feedback_edges, float)
+    if len(feedback) < 2:
+        raise MeasureError(f"{len(feedback)} feedback edges, two or more needed")
+    if len(oscillator) == 0 or oscillator[0] > feedback[0] or oscillator[-1] < feedback[-1]:
+        raise MeasureError("the oscillator edges do not span the feedback edges")
+    return [int(np.count_nonzero((oscillator >= start) & (oscillator < stop)))
+            for start, stop in zip(feedback[:-1], feedback[1:])]
+
+
+def correction_slope(offsets, steps, least_spread):
+    """Slope of the filter's step per cycle against the offset (feedback minus reference) of that cycle.
+
+    A later feedback edge must bring a rising step, as the pump then pushes the oscillator faster. Offsets that
+    spread less than least_spread leave the sign undecided, which is a failure, not a pass.
+    """
+    offsets, steps = np.asarray(offsets, float), np.asarray(steps, float)
+    if len(offsets) != len(steps) or len(offsets) < 3:
+        raise MeasureError("the correction needs three or more cycles, each with its offset and step")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(steps))):
+        raise MeasureError("an offset or step is not finite")
+    if np.ptp(offsets) < least_spread:
+        raise MeasureError(f"the offsets spread {np.ptp(offsets) * 1e12:.3g} ps, under {least_spread * 1e12:.3g} ps, "
+                           "so the correction's sign is undecided")
+    slope = float(np.polyfit(offsets, steps, 1)[0])
+    if slope <= 0:
+        raise MeasureError(f"the filter steps fall as the feedback edge comes later ({slope:.3g} V/s): wrong sign")
+    return slope

@@ -1,50 +1,24 @@
 import numpy as np
 import pytest
 
-from meas.loop import average_power, phase_error, reference_delay, release_plan, settling_time, step_offsets
+from meas.loop import (average_power, check_step, correction_slope, cycle_counts, phase_error, settling_time,
+                       step_offsets, tuning_fit)
 from meas.wave import MeasureError
 
 PERIOD = 1 / 187.5e6
 
 
-def test_release_plan_picks_the_first_edge_with_room_for_the_release():
-    feedback = 100e-9 + np.arange(5) * PERIOD
-    target, release = release_plan(feedback, 101e-9, PERIOD, 50e-12)
-    assert target == pytest.approx(feedback[1])
-    assert release == pytest.approx(feedback[1] - 50e-12 - PERIOD / 2)
-    assert release > 101e-9
+def test_check_step_accepts_the_set_step():
+    check_step(52e-12, 50e-12, 5e-12)
+    check_step(46e-12, 50e-12, 5e-12)
 
 
-def test_release_plan_fails_without_a_late_enough_edge():
+def test_check_step_rejects_a_wrong_sign_size_or_edge():
+    for offset in (-50e-12, 25e-12, 100e-12, 50e-12 + PERIOD, float("nan")):
+        with pytest.raises(MeasureError):
+            check_step(offset, 50e-12, 5e-12)
     with pytest.raises(MeasureError):
-        release_plan(np.array([100e-9, 105e-9]), 104e-9, PERIOD, 50e-12)
-    with pytest.raises(MeasureError):
-        release_plan(np.array([]), 0, PERIOD, 50e-12)
-    with pytest.raises(MeasureError):
-        release_plan(np.array([1e-9]), 0, PERIOD, PERIOD)
-
-
-def test_reference_delay_moves_an_edge_onto_the_target():
-    receiver = 35e-12
-    detector = 1e-9 + receiver + np.arange(30) * PERIOD
-    target = 120e-9 - 50e-12
-    delay = reference_delay(1e-9, detector, target, PERIOD)
-    moved = delay + receiver + np.arange(30) * PERIOD
-    assert np.min(np.abs(moved - target)) == pytest.approx(0, abs=1e-15)
-    assert 0 <= delay < PERIOD
-
-
-def test_reference_delay_sign_of_the_shift():
-    detector = np.array([10e-9, 10e-9 + PERIOD])
-    later = reference_delay(1e-9, detector, 10e-9 + PERIOD + 100e-12, PERIOD)
-    earlier = reference_delay(1e-9, detector, 10e-9 + PERIOD - 100e-12, PERIOD)
-    assert later == pytest.approx(1.1e-9)
-    assert earlier == pytest.approx(0.9e-9)
-
-
-def test_reference_delay_fails_without_edges():
-    with pytest.raises(MeasureError):
-        reference_delay(1e-9, [], 10e-9, PERIOD)
+        check_step(50e-12, 50e-12, 0)
 
 
 def test_step_offsets_keep_only_edges_after_the_release():
@@ -123,3 +97,59 @@ def test_behavioural_leaves_leave_the_netlist():
     assert ".subckt cp" in kept and ".subckt lpf" in kept
     assert "pfd" not in kept.lower() and "X1" not in kept
     assert without(text, set()) == text
+
+
+def test_tuning_fit_of_a_known_parabola_in_any_order():
+    controls = [0.45, 0.6, 0.75]
+    frequencies = [6e9 + 30e6 * (v - 0.6) - 40e6 * (v - 0.6) ** 2 for v in controls]
+    f0, k1, k2 = tuning_fit(controls, frequencies, 0.6)
+    assert f0 == pytest.approx(6e9, abs=1)
+    assert k1 == pytest.approx(30e6, rel=1e-6)
+    assert k2 == pytest.approx(-40e6, rel=1e-6)
+    assert tuning_fit(controls[::-1], frequencies[::-1], 0.6) == pytest.approx((f0, k1, k2))
+
+
+def test_tuning_fit_rejects_a_falling_curve_and_bad_input():
+    with pytest.raises(MeasureError):
+        tuning_fit([0.45, 0.6, 0.75], [6.01e9, 6.0e9, 5.99e9], 0.6)
+    with pytest.raises(MeasureError):
+        tuning_fit([0.45, 0.6], [6.0e9, 6.01e9], 0.6)
+    with pytest.raises(MeasureError):
+        tuning_fit([0.45, 0.45, 0.75], [6.0e9, 6.0e9, 6.01e9], 0.6)
+    with pytest.raises(MeasureError):
+        tuning_fit([0.45, 0.6, 0.75], [6.0e9, float("nan"), 6.01e9], 0.6)
+
+
+def test_cycle_counts_of_a_known_divider():
+    oscillator = np.arange(200) / 6e9
+    feedback = oscillator[5:190:32]
+    assert cycle_counts(oscillator, feedback) == [32] * (len(feedback) - 1)
+    assert cycle_counts(oscillator, oscillator[5:190:31]) == [31] * 5
+
+
+def test_cycle_counts_fail_without_enough_edges():
+    oscillator = np.arange(200) / 6e9
+    with pytest.raises(MeasureError):
+        cycle_counts(oscillator, oscillator[5:6])
+    with pytest.raises(MeasureError):
+        cycle_counts(oscillator[50:], oscillator[5:190:32])
+    with pytest.raises(MeasureError):
+        cycle_counts([], oscillator[5:190:32])
+
+
+def test_correction_slope_sign_in_either_order():
+    offsets = np.array([-8e-12, -3e-12, 2e-12, 6e-12, 11e-12])
+    steps = 46e-6 / 1e-12 * (offsets + 1e-12)
+    assert correction_slope(offsets, steps, 2e-12) == pytest.approx(46e6)
+    assert correction_slope(offsets[::-1], steps[::-1], 2e-12) == pytest.approx(46e6)
+    with pytest.raises(MeasureError):
+        correction_slope(offsets, -steps, 2e-12)
+
+
+def test_correction_slope_undecided_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        correction_slope([1e-12, 1.5e-12, 2e-12], [1e-6, 2e-6, 3e-6], 2e-12)
+    with pytest.raises(MeasureError):
+        correction_slope([1e-12, 5e-12], [1e-6, 2e-6], 2e-12)
+    with pytest.raises(MeasureError):
+        correction_slope([1e-12, 5e-12, float("nan")], [1e-6, 2e-6, 3e-6], 2e-12)
