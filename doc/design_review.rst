@@ -71,15 +71,21 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - The loop bench starts with a 50 ps phase error; the model's pump will follow the measured current against
        vctrl.
-     - ``loop`` bench starts 50 ps off (49.8 ps measured at tt) and settles inside the pump's compliance, to
-       6.96 ps at tt (sign-off run f956394). ``model_error_pct`` waits for the model.
+     - ``loop`` bench: the settling run starts 50 ps off (50.08 ps measured at tt) and settles within 5 ps of its
+       final offset 0.57 to 0.62 us after the release at the three corners (``signoff sim`` runs of the two-run
+       bench on 2026-12-22). ``model_error_pct`` waits for the model.
    * - DR-9
      - Slow corner, whole transistor loop; a few hundred PSP devices may need 18 to 36 minutes.
      - Serious
      - The 50 ps start shortens the settle; the loop bench prints its CPU time; a corner over 30 minutes takes the
        two-run path.
-     - ``loop`` bench prints ``cpu_s`` and ``steps``: 947 s at tt, 708 s at slow and 977 s at fast for 0.9 us
-       of settling (sign-off run f956394), so no corner needs the two-run path yet.
+     - The case held on this machine: the whole transistor loop costs 3.5 to 9 ms a step, and one run at fast had
+       not finished after 60 minutes of one core (doc/notes, the loop bench past its time-out). The ``loop``
+       bench now takes the two-run path at every corner: a settling run on a phase model of the oscillator and
+       divider fitted to three transistor runs of the oscillator level at that corner, and ten reference cycles
+       of the whole transistor loop started in lock, which must count 32 and correct with the right sign. It
+       prints ``cpu_s``: 649 s at tt and 660 s at fast in ``signoff sim`` runs. The whole loop in one run is the
+       bench ``loop_whole``, outside CI.
    * - DR-10
      - div_cml and outbuf fed straight from a 0.45 to 0.55 V tank lose their tail headroom.
      - Moderate
@@ -111,3 +117,78 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Moderate
      - The budget counts 0.53 ps, and taps and gate bias are filtered to -28 dB at 25 MHz.
      - Not built yet: the ripple bench.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave six more cases. Each was checked
+against what is built, by the shortest run that shows it where a run serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Locked at the top segment code, the die cools and the oscillator falls 20 MHz. Segmented vctrl reaches
+       about ±19 MHz (31.7 MHz/V at tt), so the loop slips cycles about 10 MHz off, yet a 64-cycle window, one
+       count of which is 94 MHz, still reads 63 or 64: lock stays set and calibration never reruns. Fallback has no
+       tracking and fails the same way.
+     - Serious
+     - In both modes, vctrl outside the thresholds for a set time with no tracking step left clears lock and
+       reruns calibration.
+     - Not built yet: the rule is in the control logic's description in ``signoff/pending``, with a logic-bench
+       case that drifts past the end code.
+   * - SR-2
+     - The plan's 2 us RC on each segment line also slows calibration (0.8 us a step moves a line 33%) and, in
+       fallback, puts an 80 kHz pole in seven of the eight segments.
+     - Serious
+     - The bank as built has no RC on the segment lines: each line is switched by transmission gates between the
+       two filtered taps or, in fallback, to vctrl itself, so calibration and fallback see no such pole. The other
+       side of the case stays: with no slew, a tracking step moves the oscillator by a whole segment step at once
+       inside a locked loop.
+     - A scratch run of the oscillator level at typical switched one segment at 300 ns: the oscillator moved
+       6.8 MHz within 5 ns (doc/notes, the oscillator's drift after start-up). The slewed tracking step is still
+       open and listed in ``signoff/pending`` (tracking_slew).
+   * - SR-3
+     - vref_i is filtered below 100 kHz, so it has not settled when a 1 us start-up ends, and the lock-time row,
+       run on a model fed by settled block benches, does not see it.
+     - Serious
+     - The bias block shorts its filter resistor through a transmission gate until a timer opens it (doc/notes,
+       bias filter start).
+     - A 1 us supply ramp on the bias block (the design deck bench/decks/bias_tb.sp) puts ib_cp within 1% of its
+       final value 1.31 us after the ramp starts at tt, 1.43 us at slow and 1.23 us at fast, and opens the bypass
+       at 2.06, 2.38 and 1.66 us. The model's cold start is not built yet; its description in ``signoff/pending``
+       takes these settling times.
+   * - SR-4
+     - The count request reaches cnt_clk through one two-flop synchroniser, so the gate spans whole cnt_clk
+       cycles and counting both edges gives only even counts. A request that lands on the sampling edge reads 62,
+       64 or 66 in lock, and two windows off by 2 clear lock.
+     - Serious
+     - The gate is synchronised separately on each edge of cnt_clk, with one counter per edge, and the counts are
+       added.
+     - Not built yet: the rule is in the control logic's description, with a logic-bench case that puts the
+       request edges on the sampling point with random synchroniser resolution.
+   * - SR-5
+     - The dividers run freely while the detector is held reset, so the phase error at release can be most of a
+       reference cycle. At 18 MHz of pull that takes over 1.6 us to remove, longer than the 1.0 us of
+       acquisition, and vc_hi then sends the segment search the wrong way.
+     - Serious
+     - The feedback divider restarts aligned to a reference edge when the detector is enabled and after each
+       segment step; the lock-time sweep covers the initial divider phase.
+     - Not built yet: the divider cells have no restart input, and the logic and model are not written. Listed
+       in ``signoff/pending`` (divider_restart) and in the control logic's and the model's descriptions.
+   * - SR-6
+     - Segmented bandwidth is computed at 0.6 V, the steepest point of the varactor curve, but calibration accepts
+       vctrl anywhere from 0.42 to 0.78 V, where the gain is lower; a part calibrated near 0.78 V can fall under
+       2 MHz while the row prints 2.1 MHz.
+     - Moderate
+     - The model computes bandwidth and phase margin over the whole 0.42 to 0.78 V window in both modes and
+       reports the worst, and the ±25% gain budget takes that spread.
+     - The case holds: the ``vco`` bench at typical (``signoff sim`` on the netlists of commit 2c3fe2c) gives
+       27.8 MHz/V at 0.42 V and 27.1 MHz/V at 0.78 V against 31.7 MHz/V at 0.6 V, 12 to 15% lower. The model is
+       not built yet; the rule is in its description in ``signoff/pending``.

@@ -13,7 +13,7 @@ a working folder outside the repository with the project's netlists and levels o
 | none (scratch) | 18, 3 | 0.3 us | 17.5 | 147 | 193270 | still settling at the end |
 | pfd, cp, lpf (scratch) | 18, 3 | 0.3 us | 5.3 | 175 | 155133 | still settling at the end |
 | none (scratch) | 18, 3 | 1.5 us | 0.19 | 419 | 649109 | settled within 5 ps at 0.52 us |
-| vco_core, vco_bank, bias, pfd, cp, lpf (scratch) | 18, 3 | 0.05 us | 1681 | 204 | 66910 | no lock, see loop-vco-codes.md |
+| vco_core, vco_bank, bias, pfd, cp, lpf (scratch) | 18, 3 | 0.05 us | 1681 | 204 | 66910 | no lock, see the note on the loop codes that missed 6 GHz |
 | none (signoff loop_behav) | 15, 3 | 1.0 us | 0.33 | 301 | 461407 | settled at 0.52 us |
 | vco_core, vco_bank, bias, pfd, cp, lpf (scratch) | 15, 3 | 1.0 us | 3.27 | 1191 | 480791 | settled at 0.55 us, 2.17 ms a step |
 | pfd, cp, lpf (scratch) | 16, 3 | 0.8 us | 9.14 | 276 | 293111 | settled to a static +9 ps |
@@ -21,7 +21,7 @@ a working folder outside the repository with the project's netlists and levels o
 | none (signoff loop_behav) | 16, 4 | 0.8 us | 0.60 | 245 | 366098 | settled at 0.38 us |
 | all twelve (signoff loop) | 16, 4 | 0.8 us | 27.3 | 1290 | 374350 | still drifting at the end, power_mw 14.30 |
 | all twelve (scratch) | 16, 6 | 0.9 us | 32.4 | 1302 | 401756 | static -30 ps at vctrl 0.42 V, power_mw 14.37 |
-| all but outbuf, vcomp, refbuf (scratch) | 16, 6 | 0.9 us | 134 | 1157 | 424800 | vctrl at 1.09 V, see loop-tank-loads.md |
+| all but outbuf, vcomp, refbuf (scratch) | 16, 6 | 0.9 us | 134 | 1157 | 424800 | vctrl at 1.09 V, see the note on the behavioural tank loads |
 | none (signoff loop_behav, oscillator refitted) | 16, 5 | 0.9 us | 2.70 | 211 | 405160 | settled to -2.4 ps at 0.59 us, vctrl 0.83 V |
 | all twelve (signoff loop) | 16, 5 | 0.9 us | 25.5 | 941 | 401990 | static -23.5 ps at vctrl 0.54 V, power_mw 14.32 |
 | all twelve, feedback buffered by refbuf (signoff loop) | 16, 5 | 0.9 us | 6.96 | 942 | 399954 | settled at +6.7 ps 0.80 us after the release, power_mw 14.32 |
@@ -60,8 +60,8 @@ start-up run. The start-up run holds the detector reset, and the detector's inpu
 reference lines differently once it runs. With behavioural receiver and dividers the first offset is 49.2 to
 50.2 ps.
 
-The standing offset of the full transistor runs came from the slow feedback edge described in
-loop-feedback-buffer.md. With the feedback buffered like the reference, the loop meets the 25 ps row.
+The standing offset of the full transistor runs came from the slow feedback edge described in the
+note on the loop that settled 24 ps off. With the feedback buffered like the reference, the loop meets the 25 ps row.
 
 The first clean-clone sign-off run of the loop stopped at every corner on a fault of the bench itself: a local
 string named like the new preset-code function hid that function, so Python raised UnboundLocalError before

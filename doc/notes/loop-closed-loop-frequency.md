@@ -19,3 +19,8 @@ the netlists of 20:40). The taps and the replica reference are filtered at 0.8 M
 recover from the charge that the segments draw as the swing builds up. That accounts for about 2.5 MHz of the
 6.8 MHz. The vco bench measures its frequencies a few nanoseconds after start-up, so its band_at_6ghz and
 seg_at_6ghz carry the same bias.
+
+Later (2026-12-22): a 900 ns open-loop run found the oscillator itself drifting upwards by about 11 MHz over the
+first microsecond after start-up, as its varactor gate bias and tail gate filters recover (see the note on the
+oscillator's drift after start-up). That drift is most of this offset. The loop bench's settling run now uses
+an oscillator fitted 3 to 6 ns after start-up, so its preset codes follow that fit.

@@ -13,6 +13,6 @@ parameters are fitted to the same runs.
 
 The oscillator netlists changed four times during bring-up, and each change moved the codes. The bench
 ends on band 16 with five segments high, which short oscillator runs put at 5.9934 GHz at 0.6 V. The
-closed loop on transistors runs about 6 MHz faster than those runs (loop-closed-loop-frequency.md), and
+closed loop on transistors runs about 6 MHz faster than those runs (see the note on the loop locking 0.2 V low), and
 on these codes it locked at vctrl 0.54 V. The codes must be picked again from the vco bench's
 band_at_6ghz and seg_at_6ghz whenever the oscillator changes.
