@@ -15,12 +15,12 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the oscillator as the settling run's
-# fit sees it: transistor runs of the oscillator level with its real loads, 3 to 6 ns after start-up. Those fits
-# (scratch runs of the fit at each corner, commit 2c3fe2c netlists) put 6 GHz at 0.506 V for band 16 with 7
-# segments at typical (0.783 V with 6), at 0.496 V for 16 with 0 at slow, and at 0.697 V for 20 with 5 at fast
-# (out of reach with 4). The settled oscillator runs about 11 MHz faster than these fits (doc/notes, the
-# oscillator's drift after start-up), so the transistor run in lock starts a little fast on the same codes.
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the oscillator as the settling run's fit
+# sees it: transistor runs of the oscillator level with its real loads, 3 to 6 ns after start-up. Those fits
+# (scratch runs of the fit at each corner, commit 2c3fe2c netlists) put 6 GHz at 0.506 V for band 16 with 7 segments
+# at typical (0.783 V with 6), at 0.496 V for 16 with 0 at slow, and at 0.697 V for 20 with 5 at fast (out of reach
+# with 4). The settled oscillator runs about 11 MHz faster than these fits (doc/notes, the oscillator's drift after
+# start-up), so the transistor run in lock starts fast on the same codes (6.0088 GHz at typical).
 CODES = {"tt": (16, 7), "slow": (16, 0), "fast": (20, 5)}
 PUMP_CODE = 8
 
@@ -39,12 +39,12 @@ PERIOD_EDGES = (8, 16)
 # The first offset after the release must be the step within this much, or the step was placed wrongly
 STEP_TOLERANCE = 5e-12
 
-# Start-up before the release, settling after it, and the hold over which the figures are taken.
-# The behavioural loop settles within 5 ps in 0.4 to 0.6 us, and the transistor loop within 5 ps of its final
-# offset in 0.82 to 0.86 us. The whole transistor loop costs 3.5 to 8 ms a step on this machine, so one run of
-# 1.1 us takes over an hour a corner (doc/notes, the loop bench past its time-out), and two runs serve in its
-# place as the specification allows: the settling run on the oscillator and divider fitted at the corner, and
-# ten reference cycles on transistors started in lock.
+# Start-up before the release, settling after it, and the hold over which the figures are taken. The behavioural
+# loop settles within 5 ps in 0.4 to 0.6 us, and the transistor loop within 5 ps of its final offset in 0.82 to 0.86
+# us. The whole transistor loop costs 8 to 9 ms a step on this machine, and one run of 1.1 us had not finished after
+# an hour at fast (doc/notes, the loop bench past its time-out), so two runs serve in its place as the specification
+# allows: the settling run on the oscillator and divider fitted at the corner, and ten reference cycles on
+# transistors started in lock.
 START = 100e-9
 SETTLE = 0.9e-6
 HOLD_CYCLES = 10

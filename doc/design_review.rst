@@ -21,7 +21,7 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - Each segment is AC-coupled to the tank through cap_cmim of at least five times its largest capacitance,
        and its gates are biased through rppd from a replica at 0.6 V plus one Vgs.
-     - ``vco`` bench, ``peak_gain_vctrl``: 0.575 V at tt, 0.568 V at slow, 0.571 V at fast (sign-off run f956394). The
+     - ``vco`` bench, ``peak_gain_vctrl``: 0.575 V at tt, 0.568 V at slow, 0.571 V at fast (sign-off runs f956394 and 1b80b7e alike). The
        replica sits on a 0.675 V tap rather than 0.6 V to get there. Outside CI, the slow-cold crossing gives
        0.35 V, a miss that stays open.
    * - DR-2
@@ -30,15 +30,16 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - Segments 1 to 7 switch between filtered taps at 0.45 and 0.75 V, the window's ends; comparators sit at
        0.42 and 0.78 V.
-     - ``vco`` bench, ``code_overlap``: 1.32 at tt, 1.44 at slow, 1.21 at fast (sign-off run f956394). The tracking segment is
+     - ``vco`` bench, ``code_overlap``: 1.32 at tt, 1.44 at slow, 1.21 at fast (sign-off runs f956394 and 1b80b7e alike). The tracking segment is
        7/6 of a switched one to reach this, so the fallback gain is 7.2 to 7.9 times, not 8.
    * - DR-3
      - Slow and fast corners with Kvco fixed. A beta-multiplier pump current makes Icp·R vary 1.8 to 2.9 times.
      - Serious
      - The pump unit and the oscillator tail take vref_i, a filtered fraction of vdd across an rppd matched to the
        filter resistor; C1/C2 of 20 to 25.
-     - ``pump`` bench, ``icp_r_v`` over 30 samples: 12.5 to 13.0 V at tt, 11.5 to 12.0 V at slow, 13.6 to
-       14.2 V at fast (sign-off run f956394), so -8% and +10% against the plan's ±7%. C1/C2 is about 15, not 22, because the
+     - ``pump`` bench, ``icp_r_v`` over 30 samples: 12.46 to 12.99 V at tt, 11.52 to 11.98 V at slow, 13.65 to
+       14.25 V at fast (sign-off run 1b80b7e); the means at slow and fast are -8% and +10% from typical's, against
+       the plan's ±7%. C1/C2 is about 15, not 22, because the
        varactor control sides load vctrl more than planned. Bandwidth and margin wait for the loop model.
    * - DR-4
      - Slow corner under mismatch. A detector of kit flip-flops overlaps 0.45 to 0.5 ns, and 6% mismatch gives
@@ -46,8 +47,9 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Serious
      - Own resettable flip-flops with an inverter-chain reset delay (100 to 250 ps overlap) and an up/down
        equalising loop in the pump.
-     - ``pump`` bench, ``overlap_ps``: 155 to 175 ps at tt, 220 to 240 ps at slow, 115 to 130 ps at fast; the
-       static_phase_error row (30 samples, 3 sigma) is met at all three corners (sign-off run f956394).
+     - ``pump`` bench, ``overlap_ps``: 155 to 175 ps at tt, 220 to 240 ps at slow, 120 to 130 ps at fast; the
+       static_phase_error row (30 samples, 3 sigma) is met at all three corners, worst -12.95 ps at slow (sign-off
+       run 1b80b7e).
    * - DR-5
      - Cold start ending two bands off. One count of fvco/64 over 256 cycles exceeds a band step, and two band moves
        take 20.4 us.
@@ -72,20 +74,20 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - The loop bench starts with a 50 ps phase error; the model's pump will follow the measured current against
        vctrl.
      - ``loop`` bench: the settling run starts 50 ps off (50.08 ps measured at tt) and settles within 5 ps of its
-       final offset 0.57 to 0.62 us after the release at the three corners (``signoff sim`` runs of the two-run
-       bench on 2026-12-22). ``model_error_pct`` waits for the model.
+       final offset 0.57 to 0.62 us after the release at the three corners, to 1.00 ps at tt and 2.57 ps at
+       worst (sign-off run 1b80b7e). ``model_error_pct`` waits for the model.
    * - DR-9
      - Slow corner, whole transistor loop; a few hundred PSP devices may need 18 to 36 minutes.
      - Serious
      - The 50 ps start shortens the settle; the loop bench prints its CPU time; a corner over 30 minutes takes the
        two-run path.
-     - The case held on this machine: the whole transistor loop costs 3.5 to 9 ms a step, and one run at fast had
+     - The case held on this machine: the whole transistor loop costs 8 to 9 ms a step, and one run at fast had
        not finished after 60 minutes of one core (doc/notes, the loop bench past its time-out). The ``loop``
        bench now takes the two-run path at every corner: a settling run on a phase model of the oscillator and
        divider fitted to three transistor runs of the oscillator level at that corner, and ten reference cycles
        of the whole transistor loop started in lock, which must count 32 and correct with the right sign. It
-       prints ``cpu_s``: 649 s at tt and 660 s at fast in ``signoff sim`` runs. The whole loop in one run is the
-       bench ``loop_whole``, outside CI.
+       prints ``cpu_s``: 652 s at tt, 590 s at slow and 696 s at fast (sign-off run 1b80b7e). The whole loop in
+       one run is the bench ``loop_whole``, outside CI.
    * - DR-10
      - div_cml and outbuf fed straight from a 0.45 to 0.55 V tank lose their tail headroom.
      - Moderate
@@ -104,7 +106,7 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
      - Moderate
      - div_cml 5.1 to 7.2 GHz and cml2cmos to 3.6 GHz at every corner.
      - ``vco`` bench, ``div_fmax_ghz``: 11.4 GHz at tt, 9.1 at slow, 9.5 at fast; ``div_fmin_ghz`` is 1 GHz at
-       all three, the bottom of the search grid (sign-off run f956394). The converter was redesigned so the slow-cold crossing
+       all three, the bottom of the search grid (sign-off runs f956394 and 1b80b7e alike). The converter was redesigned so the slow-cold crossing
        reaches 7.5 GHz.
    * - DR-13
      - No cnt_clk hangs the count handshake; the register port samples unsynchronised data.

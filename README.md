@@ -16,24 +16,30 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-Every figure below comes from the schematics (no layout is extracted yet) in sign-off run f956394: `signoff run
-signoff/pll.toml` from a clean clone through `.ci/run` on 2026-12-21, at the typical (tt, 1.2 V, 27 C), slow
-(ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12)
-corners. The verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`.
+Every figure below comes from the schematics (no layout is extracted yet) in sign-off run 1b80b7e: `signoff run
+signoff/pll.toml` from a clean clone of commit 1b80b7e through `.ci/run` on 2026-12-22, at the typical (tt,
+1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case
+passives, coil Q 12) corners. The verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
+whole run took 25.5 minutes on 8 cores.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Lowest oscillator frequency (vco bench) | at most 5.85 GHz | 5.421 GHz | tt | met |
 | Highest oscillator frequency (vco bench) | at least 6.15 GHz | 6.445 GHz | fast | met |
 | Overlap of adjacent bands (vco bench) | at least 30% of a step | 43.2% | slow | met |
-| Static phase error, 3 sigma of 30 samples (pump bench) | within ±25 ps | -13.3 ps | slow | met |
-| Reference spur, 30 samples (pump bench) | at most -42 dBc | -79.9 dBc | slow | met |
-| Lock on transistors, typical (loop bench) | at most 25 ps | 6.96 ps | tt | met |
-| Lock on transistors, every corner (loop bench) | at most 25 ps | 29.3 ps | fast | open: not settled at fast |
-| Power of the locked loop on transistors (loop bench) | at most 36 mW | 14.3 mW | tt | met |
+| Static phase error, 3 sigma of 30 samples (pump bench) | within ±25 ps | -12.95 ps | slow | met |
+| Reference spur, 30 samples (pump bench) | at most -42 dBc | -78.7 dBc | slow | met |
+| Lock, typical (loop bench, two runs) | at most 25 ps | 1.00 ps | tt | met |
+| Lock, every corner (loop bench, two runs) | at most 25 ps | 2.57 ps | slow | met |
+| Power of the locked loop on transistors (loop bench, run in lock) | at most 36 mW | 14.46 mW | tt | met |
 | Bandwidth, phase margin, lock time, model agreement | | | | open: the loop model is not built |
 | Random jitter, supply jitter | | | | open: the jitter and ripple benches are not built |
 | Logic bench, reset test, slack, route violations | | | | open: the control logic is not built |
+
+The lock rows come from the loop bench's settling run, in which the oscillator and divider are a phase model
+fitted at the corner to transistor runs of the oscillator level, and every other block is transistors; the
+whole transistor loop runs only ten reference cycles in lock (see How it is built). The power row comes from
+that run in lock.
 
 Figures that the benches print beside the rows, from the same run:
 
@@ -42,29 +48,33 @@ Figures that the benches print beside the rows, from the same run:
 | vctrl of peak oscillator gain (V) | 0.575 | 0.568 | 0.571 |
 | Tracking sweep over one segment step in the window | 1.32 | 1.44 | 1.21 |
 | Kvco at 0.6 V, segmented / fallback (MHz/V) | 31.7 / 237 | 32.9 / 236 | 30.7 / 244 |
-| Band and segment count nearest 6 GHz at 0.6 V | 16, 6 | 16, 0 | 20, 4 |
+| Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 16, 6 | 16, 0 | 20, 4 |
 | Highest divider input, div_cml and cml2cmos (GHz) | 11.4 | 9.1 | 9.5 |
-| Detector up/down overlap over 30 samples (ps) | 155 to 175 | 220 to 240 | 115 to 130 |
-| Icp·R over 30 samples (V) | 12.5 to 13.0 | 11.5 to 12.0 | 13.6 to 14.2 |
-| Loop: phase error (ps) / power (mW) / CPU (s) | 6.96 / 14.3 / 947 | 3.64 / 12.5 / 708 | 29.3 / 16.8 / 977 |
+| Detector up/down overlap over 30 samples (ps) | 155 to 175 | 220 to 240 | 120 to 130 |
+| Icp·R over 30 samples (V) | 12.46 to 12.99 | 11.52 to 11.98 | 13.65 to 14.25 |
+| Loop preset codes, band and segments | 16, 7 | 16, 0 | 20, 5 |
+| Settling run: phase error (ps) / settled within 5 ps after (us) / vctrl (V) | 1.00 / 0.589 / 0.505 | 2.57 / 0.616 / 0.495 | 2.38 / 0.568 / 0.697 |
+| Run in lock: cycles a feedback cycle / power (mW) | 32 / 14.46 | 32 / 12.58 | 32 / 16.86 |
+| Loop bench CPU, both runs and the fit (s) | 652 | 590 | 696 |
 
 The divider's lowest working input reads 1 GHz at every corner because that is the bottom of its search
-grid. The loop runs used band 16 with 5 segments at tt, 16 with 0 at slow and 20 with 3 at fast; at fast the
-loop started 13.5 MHz low and was still settling at the end of the run (vctrl 0.84 V).
+grid. The vco bench measures 1.4 to 3.2 ns after start-up, while the oscillator is still drifting upwards
+(doc/notes, the oscillator's drift after start-up), so its band and segment count at 6 GHz differ from the
+loop's preset codes, which follow the settling run's own fit at 3 to 6 ns.
 
 ![Lock transient at typical](doc/loop_lock_tt.png)
 
 ![Tuning curves at typical](doc/vco_tuning_tt.png)
 
-Both plots come from the typical runs of sign-off run f956394 (`bench/plot_loop.py` and
-`bench/plot_tuning.py` on their run folders).
+Both plots come from the typical runs of sign-off run 1b80b7e (`bench/plot_loop.py` on the loop bench's run
+folder, which draws the settling run, and `bench/plot_tuning.py` on the vco bench's tuning table).
 
 ## Quick start
 
 Two commands, from a fresh clone on a machine with the kit and the EDA tools:
 
 ```
-make loop    # netlists, then the whole transistor loop at typical, and its lock-transient plot
+make loop    # netlists, then the loop bench's two runs at typical, and the lock-transient plot
 make test    # netlists, then the tests of the measurement scripts and the netlists' ports
 ```
 
@@ -87,23 +97,47 @@ under `build/netlist/`. The levels above the leaves (`spice/vco.spice`, `spice/d
 `spice/pll.spice`) are hand-written and only instantiate leaves. The coil is a pi model (`spice/coil.spice`)
 whose series loss follows the corner's coil Q, because the kit has no inductor model.
 
-The loop bench presets the band and segment codes of its corner, holds vctrl at the preset voltage with the
-detector reset while the oscillator and bias start, and then releases the loop with the reference 50 ps ahead
-of the feedback edge. The release point is found from a short start-up run of the same deck. It runs 0.9 us
-after the release and takes the largest reference-to-feedback offset at the detector inputs over the last ten
-reference cycles. Both detector inputs come from a refbuf cell with the same load, so the offset measured at
-half supply is the one that the detector sees.
+The whole transistor loop costs 8 to 9 ms a step in ngspice on this project's 8-core machine, and one run of the
+1.1 us that it needs to settle had not finished after an hour of one core at the fast corner. The loop bench
+therefore takes, at every corner, the two runs that the specification allows where the whole loop would take
+over 30 minutes a corner:
+
+- **Settling run.** The detector, pump, filter, comparators, bias and both refbuf cells are transistors; the
+  oscillator and divider are one phase model (`behav/oscillator_fit.spice`, wired in `spice/pll_fitted.spice`)
+  whose frequency is a quadratic in vctrl, fitted to three transistor runs of the oscillator level with its real
+  loads at the corner's preset codes. The detector is held reset while preset holds vctrl; the run then stops,
+  moves the reference so that its edge at the detector leads a feedback edge by 50 ps, releases, settles for
+  0.9 us and takes the largest reference-to-feedback offset over the last ten reference cycles.
+- **Run in lock.** The whole transistor loop, released with no step 60 ns after the operating point, for ten
+  reference cycles. It must count 32 oscillator cycles in every feedback cycle and show the filter's step per
+  cycle rising with the offset (the pump correcting the right way), or the bench fails. The loop's power comes
+  from this run.
+
+Both detector inputs come from a refbuf cell with the same load, so the offset measured at half supply is the
+one that the detector sees. The whole loop in one run is the bench `loop_whole` (`make loop-whole`), outside CI.
 
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan and
 what covers each finding is in `doc/design_review.rst`.
+
+## Known problems
+
+- The oscillator drifts upwards by about 11 MHz over the first microsecond after start-up, while its varactor
+  gate bias and its tail gate filter recover from the start of oscillation. The vco bench and the loop's fit
+  measure it within a few nanoseconds of start-up, so they read it low, and the loop's run in lock starts about
+  9 MHz fast at typical on the fit's codes. A start-up bypass of those filters is the way on (doc/notes, the
+  oscillator's drift after start-up).
+- The whole transistor loop does not fit in the specification's 30 minutes of one core a corner, so the lock
+  rows stand on the settling run with the fitted oscillator and divider.
+- A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz; the feedback
+  divider has no restart input. Both are listed in `signoff/pending` with the design review's second review.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file, and in xschem/gen/ the device lists that draw them |
-| spice/ | the levels above the leaves (vco, divider, pll) and the coil's pi model |
-| behav/ | behavioural views of the leaves, with the same ports, for bring-up and the loop model |
+| spice/ | the levels above the leaves (vco, divider, pll, and pll_fitted for the loop's settling run) and the coil's pi model |
+| behav/ | behavioural views of the leaves, with the same ports, for bring-up and the loop model, and the fitted phase model of the oscillator and divider |
 | bench/ | the command benches that sign-off runs (vco, pump, loop) and their plots |
 | meas/ | measurement code shared by the benches, with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked rows and the open items |

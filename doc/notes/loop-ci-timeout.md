@@ -31,3 +31,7 @@ Fix: the two runs that the specification allows where the whole loop would take 
 - The pump bench, which runs 90 times, measures four cycles after four of settling instead of six after six,
   and its two bracketing runs use a 10 ps step limit; at typical one sample went from 76 s to 46 s of CPU with
   the static phase error 0.06 ps apart.
+
+In sign-off run 1b80b7e (`.ci/run` from a clean clone on 8 cores) the loop bench took 652 s of CPU at tt, 590 s
+at slow and 696 s at fast, of which the run in lock was 427, 367 and 469 s and the settling run about 195 s, and
+the whole sign-off took 25.5 minutes.
