@@ -7,7 +7,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists schematics test loop loop-whole vco pump signoff clean
+.PHONY: all netlists schematics test loop loop-whole crossings vco pump signoff clean
 
 all: netlists
 
@@ -41,6 +41,12 @@ loop: netlists
 # the whole transistor loop in one run, outside CI: over an hour at typical on an 8-core machine of 2026
 loop-whole: netlists
 	signoff sim signoff/pll.toml loop_whole --corner tt
+
+# the oscillator and pump benches at the crossings outside the locked corners, without mismatch: slow-cold
+# (ss, 1.14 V, -40 C) and fast-hot at the low supply (ff, 1.14 V, 125 C); the results are in doc/notes
+crossings: netlists
+	signoff sim signoff/pll.toml vco pump --corner slow --at temp=-40 --samples 0 --out build/signoff/slow_cold
+	signoff sim signoff/pll.toml vco pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/signoff/fast_hot
 
 signoff: netlists
 	signoff run signoff/pll.toml

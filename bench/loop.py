@@ -3,6 +3,7 @@
 import argparse
 import re
 import resource
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -133,12 +134,21 @@ def preset_codes():
     return CODES[name]
 
 
+@dataclass
 class Run:
-    """One loop run: the level it simulates, the files it includes, and its timing."""
+    """One loop run: the level it simulates, the files it includes, its start, phase step and time after the
+    release, its step limit, the feedback edges that give the free-running period, and the vectors it saves."""
 
-    def __init__(self, name, top, includes, start, step, after, tmax, period_edges, saved, params=""):
-        self.name, self.top, self.includes, self.start, self.step = name, top, includes, start, step
-        self.after, self.tmax, self.period_edges, self.saved, self.params = after, tmax, period_edges, saved, params
+    name: str
+    top: str
+    includes: list
+    start: float
+    step: float
+    after: float
+    tmax: float
+    period_edges: tuple
+    saved: list
+    params: str = ""
 
 
 def deck(run_, vdd):
@@ -210,7 +220,7 @@ wrdata {run_.name}.txt {saved}
 
 
 def simulate(run_, vdd):
-    """Run one loop deck; return its waveforms, its release time and its CPU seconds."""
+    """Run one loop deck; return its waveforms and its release time."""
     text, cpu = run(deck(run_, vdd), minutes=90)
     plan = measures(text)
     missing = [name for name in ("fb_period", "target", "release", "delay") if name not in plan]
@@ -223,7 +233,7 @@ def simulate(run_, vdd):
     data = read_wrdata(folder() / f"{run_.name}.txt")
     say(f"{run_.name}: {len(data['time'])} steps, {cpu:.1f} s CPU, {cpu / len(data['time']) * 1e3:.3f} ms a step, "
         f"{cpu / data['time'][-1] * 1e-6:.0f} s a simulated microsecond")
-    return data, release, cpu
+    return data, release
 
 
 def settling(data, release, vdd):
@@ -252,7 +262,7 @@ def whole(behavioural, vdd):
     """The whole loop in one run, transistors but for the behavioural leaves named: phase error and power."""
     cell_file = cells(behavioural)
     includes = [environment("SIGNOFF_HEADER"), str(cell_file)] + [str(level(part)) for part in LEVELS]
-    data, release, _ = simulate(Run("loop", "pll", includes, START, PHASE_STEP, SETTLE + (HOLD_CYCLES + 0.5) * PERIOD,
+    data, release = simulate(Run("loop", "pll", includes, START, PHASE_STEP, SETTLE + (HOLD_CYCLES + 0.5) * PERIOD,
                                     TMAX, PERIOD_EDGES, SAVED), vdd)
     times, error = settling(data, release, vdd)
     power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[-HOLD_CYCLES - 1], times[-1])
@@ -271,17 +281,19 @@ def two_runs(vdd):
     header = environment("SIGNOFF_HEADER")
     params = f".param fit_f0={f0:.9e} fit_k1={k1:.6e} fit_k2={k2:.6e}"
     fitted = [header, str(cell_file), str(level("behav/oscillator_fit.spice")), str(level("spice/pll_fitted.spice"))]
-    data, release, _ = simulate(Run("settling", "pll_fitted", fitted, SETTLING_START, PHASE_STEP,
+    data, release = simulate(Run("settling", "pll_fitted", fitted, SETTLING_START, PHASE_STEP,
                                     SETTLE + (HOLD_CYCLES + 0.5) * PERIOD, SETTLING_TMAX, SETTLING_PERIOD_EDGES,
                                     SAVED, params), vdd)
     _, error = settling(data, release, vdd)
 
     includes = [header, str(cell_file)] + [str(level(part)) for part in LEVELS]
-    data, release, _ = simulate(Run("locked", "pll", includes, LOCKED_START, 0, (HOLD_CYCLES + 0.5) * PERIOD, TMAX,
+    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, 0, (HOLD_CYCLES + 0.5) * PERIOD, TMAX,
                                     LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED), vdd)
     reference = edges(data, "v(xpll.ref)", vdd)
     feedback = edges(data, "v(fb)", vdd)
     times, offsets = measure.step_offsets(reference, feedback, release)
+    say(f"locked: first offset after the release {offsets[0] * 1e12:.2f} ps (set 0 ps)")
+    measure.check_step(offsets[0], 0, STEP_TOLERANCE)
     after = feedback[feedback > release - PERIOD / 2]
     tank = crossings(data["time"], data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0, "rise")
     counts = measure.cycle_counts(tank, after)

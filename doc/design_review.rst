@@ -39,7 +39,7 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
        filter resistor; C1/C2 of 20 to 25.
      - ``pump`` bench, ``icp_r_v`` over 30 samples: 12.46 to 12.99 V at tt, 11.52 to 11.98 V at slow, 13.65 to
        14.25 V at fast (sign-off run 1b80b7e); the means at slow and fast are -8% and +10% from typical's, against
-       the plan's ±7%. C1/C2 is about 15, not 22, because the
+       the plan's ±7%. At the slow-cold crossing it is 11.02 V, 13% under typical (doc/notes, crossing runs). C1/C2 is about 15, not 22, because the
        varactor control sides load vctrl more than planned. Bandwidth and margin wait for the loop model.
    * - DR-4
      - Slow corner under mismatch. A detector of kit flip-flops overlaps 0.45 to 0.5 ns, and 6% mismatch gives
