@@ -16,7 +16,8 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-Every figure below comes from the schematics (no layout is extracted yet) in sign-off run 1b80b7e: `signoff run
+Every figure below comes from the schematics (no layout is extracted yet), the lock rows with the oscillator and
+divider as a phase model fitted to those schematics (see below), in sign-off run 1b80b7e: `signoff run
 signoff/pll.toml` from a clean clone of commit 1b80b7e through `.ci/run` on 2026-12-22, at the typical (tt,
 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case
 passives, coil Q 12) corners. The verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
