@@ -21,7 +21,8 @@ LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/p
 # (scratch runs of the fit at each corner, commit 2c3fe2c netlists) put 6 GHz at 0.506 V for band 16 with 7 segments
 # at typical (0.783 V with 6), at 0.496 V for 16 with 0 at slow, and at 0.697 V for 20 with 5 at fast (out of reach
 # with 4). The settled oscillator runs about 11 MHz faster than these fits (doc/notes, the oscillator's drift after
-# start-up), so the transistor run in lock starts fast on the same codes (6.0088 GHz at typical).
+# start-up), so the transistor run in lock starts fast on the same codes (6.0088 GHz at typical), and the whole
+# transistor loop in one run (loop_whole) did not lock on them at typical.
 CODES = {"tt": (16, 7), "slow": (16, 0), "fast": (20, 5)}
 PUMP_CODE = 8
 

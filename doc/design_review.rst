@@ -87,7 +87,9 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
        divider fitted to three transistor runs of the oscillator level at that corner, and ten reference cycles
        of the whole transistor loop started in lock, which must count 32 and correct with the right sign. It
        prints ``cpu_s``: 652 s at tt, 590 s at slow and 696 s at fast (sign-off run 1b80b7e). The whole loop in
-       one run is the bench ``loop_whole``, outside CI.
+       one run is the bench ``loop_whole``, outside CI: at tt it took 3773 s of CPU and did not lock on the
+       settling run's codes, because the settled oscillator runs about 11 MHz faster than the fit (listed as
+       oscillator_drift in ``signoff/pending``).
    * - DR-10
      - div_cml and outbuf fed straight from a 0.45 to 0.55 V tank lose their tail headroom.
      - Moderate

@@ -21,7 +21,8 @@ divider as a phase model fitted to those schematics (see below), in sign-off run
 signoff/pll.toml` from a clean clone of commit 1b80b7e through `.ci/run` on 2026-12-22, at the typical (tt,
 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case
 passives, coil Q 12) corners. The verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
-whole run took 25.5 minutes on 8 cores.
+whole run took 25.5 minutes on 8 cores. A second clean-clone run on commit c7c7da6, whose changes after 1b80b7e
+are a check in the loop bench, a make target and documents, gave the same figures in 29.5 minutes.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -125,7 +126,10 @@ what covers each finding is in `doc/design_review.rst`.
 - The oscillator drifts upwards by about 11 MHz over the first microsecond after start-up, while its varactor
   gate bias and its tail gate filter recover from the start of oscillation. The vco bench and the loop's fit
   measure it within a few nanoseconds of start-up, so they read it low, and the loop's run in lock starts about
-  9 MHz fast at typical on the fit's codes. A start-up bypass of those filters is the way on (doc/notes, the
+  9 MHz fast at typical on the fit's codes. On those same codes the whole transistor loop at typical
+  (`make loop-whole`, 3773 s of CPU) did not lock: vctrl ran down to 0.05 V and the feedback slipped about 7.5 ps
+  a cycle. The lock rows are met on the settling run, whose fitted oscillator has no drift; they do not show
+  that the whole loop acquires on these codes. A start-up bypass of those filters is the way on (doc/notes, the
   oscillator's drift after start-up).
 - The whole transistor loop does not fit in the specification's 30 minutes of one core a corner, so the lock
   rows stand on the settling run with the fitted oscillator and divider.

@@ -35,3 +35,7 @@ Fix: the two runs that the specification allows where the whole loop would take 
 In sign-off run 1b80b7e (`.ci/run` from a clean clone on 8 cores) the loop bench took 652 s of CPU at tt, 590 s
 at slow and 696 s at fast, of which the run in lock was 427, 367 and 469 s and the settling run about 195 s, and
 the whole sign-off took 25.5 minutes.
+
+The whole loop in one run at typical (`make loop-whole`, on the loop bench's preset codes) later took 3773 s of
+CPU for 1.1 us (401815 steps, 9.4 ms a step, 3546 s a simulated microsecond), and did not lock on those codes
+(see the note on the oscillator's drift after start-up).

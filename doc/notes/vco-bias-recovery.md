@@ -43,3 +43,13 @@ in the bias block, so that both settle within the start-up step, and then the be
 
 The segment step itself moved the oscillator by 6.8 MHz within 5 ns, with no slew (design review, second
 review SR-2).
+
+The whole transistor loop shows it. `make loop-whole` at typical on the loop bench's preset codes (band 16,
+7 segments, picked from the settling run's fit at 3 to 6 ns) ran 1.1 us in 3773 s of CPU (401815 steps,
+9.4 ms a step) on commit a089935's netlists. The oscillator ran at 6.0106 GHz just before the release, 10.6 MHz
+fast, vctrl ran down to 0.05 V, and the feedback slipped by about 7.5 ps a reference cycle to the end (-1277 ps
+after 0.95 us): no lock. On those codes the settled oscillator is beyond the segment's reach, while the fit,
+taken before the drift, puts 6 GHz at 0.506 V, where the settling run locks. The earlier whole-loop run on
+band 16 with 5 segments, on which the fit cannot reach 6 GHz, locked at about 0.49 V. So until the drift is
+fixed, the two runs and the whole loop need different codes, and the settling run does not stand for the whole
+loop's acquisition.
