@@ -127,7 +127,7 @@ what covers each finding is in `doc/design_review.rst`.
   gate bias and its tail gate filter recover from the start of oscillation. The vco bench and the loop's fit
   measure it within a few nanoseconds of start-up, so they read it low, and the loop's run in lock starts about
   9 MHz fast at typical on the fit's codes. On those same codes the whole transistor loop at typical
-  (`make loop-whole`, 3773 s of CPU) did not lock: vctrl ran down to 0.05 V and the feedback slipped about 7.5 ps
+  (`make loop-whole` on commit a089935, 3773 s of CPU) did not lock: vctrl ran down to 0.05 V and the feedback slipped about 7.5 ps
   a cycle. The lock rows are met on the settling run, whose fitted oscillator has no drift; they do not show
   that the whole loop acquires on these codes. A start-up bypass of those filters is the way on (doc/notes, the
   oscillator's drift after start-up).
