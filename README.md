@@ -92,9 +92,8 @@ is listed in `signoff/pending`, which also holds every part of the specification
 
 ## How it is built
 
-Each leaf block is an xschem schematic in `xschem/`, drawn from a device list in `xschem/gen/` by a short
-placement script (`make schematics`), with the reason for each size beside the device, junction areas on every
-transistor and estimated wire loads as `Cwire_*` capacitors. `make netlists` turns the schematics into SPICE
+Each leaf block is an xschem schematic in `xschem/`, edited in xschem, with the reason for each size beside the
+device, junction areas on every transistor and estimated wire loads as `Cwire_*` capacitors. `make netlists` turns the schematics into SPICE
 under `build/netlist/`. The levels above the leaves (`spice/vco.spice`, `spice/divider.spice`,
 `spice/pll.spice`) are hand-written and only instantiate leaves. The coil is a pi model (`spice/coil.spice`)
 whose series loss follows the corner's coil Q, because the kit has no inductor model.
@@ -140,7 +139,7 @@ what covers each finding is in `doc/design_review.rst`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file, and in xschem/gen/ the device lists that draw them |
+| xschem/ | leaf schematics, one block a file |
 | spice/ | the levels above the leaves (vco, divider, pll, and pll_fitted for the loop's settling run) and the coil's pi model |
 | behav/ | behavioural views of the leaves, with the same ports, for bring-up and the loop model, and the fitted phase model of the oscillator and divider |
 | bench/ | the command benches that sign-off runs (vco, pump, loop) and their plots |
