@@ -2,7 +2,7 @@
 * The phase integrator sits here because only the bank sees vctrl and the codes. Use it with
 * vco_core_behav, whose view carries no oscillation of its own.
 .subckt vco_bank_behav outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback
-+ ibias vdd vss top=6.6941g band_step=0.015955 segment_step=0.003306 tracking_step=0.0038422 centre=0.57457
++ slew startup ibias vdd vss top=6.6941g band_step=0.015955 segment_step=0.003306 tracking_step=0.0038422 centre=0.57457
 + width=0.47844 reference=6g amplitude=1.03 common=0.5 segment_load=30f
 
 * The tuning defaults fit 16 typical transistor runs of the oscillator level with the bias block, div_cml and

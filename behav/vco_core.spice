@@ -1,5 +1,5 @@
 * Oscillator core: bias diode and supply current only, the oscillation is in vco_bank_behav
-.subckt vco_core_behav outp outn ibias vdd vss tail=3m
+.subckt vco_core_behav outp outn ibias startup vdd vss tail=3m
 
 * bias diode
 Bdiode ibias vss I = 1.25m*pow(max(v(ibias,vss) - 0.35, 0), 2)

@@ -45,7 +45,7 @@ Rtank_n source_n inn {ohm}
 
 Xdivider inp inn divided_p divided_n ib_div vdd_divider 0 div_cml
 Xconverter divided_p divided_n converted ib_c2c vdd_converter 0 cml2cmos
-Xload converted quarter vdd_load 0 tspc_div2
+Xload converted 0 quarter vdd_load 0 tspc_div2
 
 * The divider's balanced state is an equilibrium that only noise leaves, so start it unbalanced.
 .ic v(divided_p)={high} v(divided_n)={low}

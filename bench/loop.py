@@ -161,7 +161,7 @@ def deck(run_, vdd):
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"seg{k}": int(k < segments) for k in range(7)})
     bits.update({f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)})
-    bits["fallback"] = 0
+    bits.update(fallback=0, slew=0, startup=0, restart=0)
     codes = "\n".join(f"V{net} {net} 0 {vdd * bit:g}" for net, bit in bits.items())
     high = PERIOD / 2 - EDGE
     half = vdd / 2
@@ -187,7 +187,7 @@ Cload_p clk_out_p 0 {LOAD}
 Cload_n clk_out_n 0 {LOAD}
 
 Xpll ref_in clk_out_p clk_out_n fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4 seg0 seg1
-+ seg2 seg3 seg4 seg5 seg6 fallback icp0 icp1 icp2 icp3 preset pfd_en vdd 0 {run_.top}
++ seg2 seg3 seg4 seg5 seg6 fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart vdd 0 {run_.top}
 
 .save {saved}
 .control

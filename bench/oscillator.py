@@ -35,9 +35,11 @@ Vsupply vdd 0 {vdd}
 {band_sources}
 {segment_sources}
 Vfallback fallback 0 0
+Vslew slew 0 0
+Vstartup startup 0 0
 Vtune tune 0 {{control}}
 Rtune tune vctrl 30k
-Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
+Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
 * the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
 Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
 Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos

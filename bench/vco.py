@@ -33,6 +33,8 @@ Vsupply vdd 0 {vdd}
     f"Rseg{bit} seg{bit}_source seg{bit} 1k" for bit in range(7)) + """
 Vfallback fallback_source 0 {follow * vdd}
 Rfallback fallback_source fallback 1k
+Vslew slew 0 0
+Vstartup startup 0 0
 Vtune tune 0 {control}
 Rtune tune vctrl 30k
 XCtune vctrl 0 cap_cmim w=15.3u l=15.3u m=1
@@ -42,12 +44,12 @@ CIRCUIT = """
 Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias
 XMload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ib_vco ib_bank vdd 0 vco
+Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
 
 * tank loads: the divider's first stage and the output buffer
 Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
 Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-Xtoggle divided toggled vdd 0 tspc_div2
+Xtoggle divided 0 toggled vdd 0 tspc_div2
 Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
 Clane_p clock_p 0 100f
 Clane_n clock_n 0 100f

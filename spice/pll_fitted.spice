@@ -2,11 +2,11 @@
 * phase model of the oscillator and divider. The ports are those of pll, and fit_f0, fit_k1 and fit_k2 come from
 * the bench's own transistor runs of the oscillator level at the same corner.
 .subckt pll_fitted ref_in clk_out_p clk_out_n fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback icp0 icp1 icp2 icp3 preset pfd_en vdd vss
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart vdd vss
 
 * reference and control clock
 Xrefbuf ref_in ref vdd vss refbuf
-Xcontrol_clock ref clk_ctl vdd vss tspc_div2
+Xcontrol_clock ref vss clk_ctl vdd vss tspc_div2
 
 * detector, pump, filter and window comparators
 Xpfd ref fb pfd_en up upb dn dnb vdd vss pfd

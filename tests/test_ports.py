@@ -7,11 +7,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
-    "vco_core": "outp outn ibias vdd vss",
-    "vco_bank": "outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback ibias vdd vss",
+    "vco_core": "outp outn ibias startup vdd vss",
+    "vco_bank": "outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ibias vdd vss",
     "div_cml": "inp inn outp outn ibias vdd vss",
     "cml2cmos": "inp inn out ibias vdd vss",
-    "tspc_div2": "clk out vdd vss",
+    "tspc_div2": "clk restart out vdd vss",
     "pfd": "ref fb pfd_en up upb dn dnb vdd vss",
     "cp": "up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ibias vdd vss",
     "lpf": "vctrl preset fallback vdd vss",

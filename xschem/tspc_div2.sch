@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=clk}
+C {ipin.sym} -200 20 0 0 {name=p5 lab=restart}
 C {opin.sym} -200 40 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vss}

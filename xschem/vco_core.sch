@@ -7,6 +7,7 @@ E {}
 C {opin.sym} -600 -400 0 0 {name=p1 lab=outp}
 C {opin.sym} -600 -370 0 0 {name=p2 lab=outn}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=startup}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -18,7 +18,7 @@ Xbuffer ref_in ref vdd_buffer 0 refbuf
 
 * loads: the detector's reference input and the control-clock divider
 Xpfd ref ref vdd up upb dn dnb vdd 0 pfd
-Xdivider ref clk_ctl vdd 0 tspc_div2
+Xdivider ref 0 clk_ctl vdd 0 tspc_div2
 
 .control
 set num_threads=1
