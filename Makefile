@@ -7,7 +7,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists test loop loop-whole crossings vco pump signoff clean
+.PHONY: all netlists test loop loop-whole crossings vco pump model jitter ripple logic signoff clean
 
 all: netlists
 
@@ -24,8 +24,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-vco pump: netlists
+vco pump model jitter ripple: netlists
 	signoff sim signoff/pll.toml $@ --corner tt
+
+# the logic bench has no corner
+logic:
+	signoff sim signoff/pll.toml logic --corner tt
 
 # the lock transient plot comes from the run folder that signoff sim leaves: the settling run of the two runs
 loop: netlists

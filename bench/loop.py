@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, measures, run, say
-from bench.oscillator import frequencies as oscillator_frequencies
+from bench.oscillator import STARTUP_HOLD
 from meas import loop as measure
 from meas.wave import crossings, read_wrdata
 
@@ -16,14 +16,10 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
-# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the oscillator as the settling run's fit
-# sees it: transistor runs of the oscillator level with its real loads, 3 to 6 ns after start-up. Those fits
-# (scratch runs of the fit at each corner, commit 2c3fe2c netlists) put 6 GHz at 0.506 V for band 16 with 7 segments
-# at typical (0.783 V with 6), at 0.496 V for 16 with 0 at slow, and at 0.697 V for 20 with 5 at fast (out of reach
-# with 4). The settled oscillator runs about 11 MHz faster than these fits (doc/notes, the oscillator's drift after
-# start-up), so the transistor run in lock starts fast on the same codes (6.0088 GHz at typical), and the whole
-# transistor loop in one run (loop_whole) did not lock on them at typical.
-CODES = {"tt": (16, 7), "slow": (16, 0), "fast": (20, 5)}
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
+# bench.oscillator's settled schedule on the working tree of 2026-12-22 put 6 GHz near 0.68 V for band 16 with 5
+# segments at typical, near 0.64 V for band 15 with 5 at slow and near 0.58 V for band 20 with 4 at fast.
+CODES = {"tt": (16, 5), "slow": (15, 5), "fast": (20, 4)}
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
@@ -53,20 +49,28 @@ HOLD_CYCLES = 10
 SETTLED_BAND = 5e-12
 SAVED = ["v(xpll.ref)", "v(fb)", "v(vctrl)", "i(vsupply)"]
 
-# The fit: transistor runs of the oscillator level at the preset codes, over the comparators' window
-FIT_CONTROLS = (0.45, 0.6, 0.75)
+# The fit: the model's settled runs of the oscillator level at the preset codes, over the comparators' window
 FIT_CENTRE = 0.6
 # The settling run has no 6 GHz node, so its steps follow the detector and pump; the fitted feedback runs
 # steadily from the operating point, so a short start serves.
 SETTLING_START = 30e-9
 SETTLING_TMAX = 10e-12
 SETTLING_PERIOD_EDGES = (2, 5)
-# The run in lock starts from the operating point like the whole loop and releases with no step
-LOCKED_START = 60e-9
-LOCKED_PERIOD_EDGES = (4, 9)
-LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(xpll.xlpf.zero)"]
-# Least spread of the offsets in lock over which the pump's correction has a sign
+# The run in lock starts with vctrl and the filter's zero node at the settling run's final values and the
+# feedback divider held in restart. It is released 6 ps off lock, feedback late, because a loop that holds lock
+# spreads its offsets under the 2 ps over which the pump's correction has a sign; 6 ps decays by about 3 ps in
+# ten cycles through the proportional path.
+LOCKED_START = 80e-9
+LOCKED_PERIOD_EDGES = (6, 10)
+LOCKED_STEP = 6e-12
+LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)"]
 LEAST_SPREAD = 2e-12
+FILTER_ZERO = "v(xpll.xlpf.zero)"
+
+# The oscillator's start-up bypass is held for the first stretch of every transistor run, as the control logic
+# holds it through its start-up step and as the fit holds it, and the feedback divider is released from restart
+# once the oscillator runs
+RESTART_HOLD = 20e-9
 
 
 def chosen(argument):
@@ -150,6 +154,8 @@ class Run:
     period_edges: tuple
     saved: list
     params: str = ""
+    preset: bool = True
+    hold: dict = None
 
 
 def deck(run_, vdd):
@@ -161,13 +167,21 @@ def deck(run_, vdd):
     bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
     bits.update({f"seg{k}": int(k < segments) for k in range(7)})
     bits.update({f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)})
-    bits.update(fallback=0, slew=0, startup=0, restart=0)
+    bits.update(fallback=0, slew=0)
     codes = "\n".join(f"V{net} {net} 0 {vdd * bit:g}" for net, bit in bits.items())
+    codes += f"\nVstartup startup 0 pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + 100e-12:.4g} 0)"
+    codes += f"\nVrestart restart 0 pwl(0 {vdd} {RESTART_HOLD:.4g} {vdd} {RESTART_HOLD + 100e-12:.4g} 0)"
     high = PERIOD / 2 - EDGE
     half = vdd / 2
     first, last = run_.period_edges
     stop = run_.start + 1.5 * PERIOD + run_.after
     saved = " ".join(run_.saved)
+    # Nodes that the bench holds until the start, as an initial condition that survives the transient operating
+    # point, which ngspice falls back to here and which ignores .ic
+    held = run_.hold or {}
+    holds = "\n".join(f"Vhold{k} hold{k} 0 {value:.6f}\nRhold{k} {node} hold{k} 10" for k, (node, value) in
+                       enumerate(held.items()))
+    freed = "\n".join(f"alter @rhold{k}[resistance] = 1e12" for k in range(len(held)))
     # A release at 1 s is a placeholder that the control script moves before the run resumes.
     text = f"""* {run_.name}
 {chr(10).join(f'.include "{path}"' for path in run_.includes)}
@@ -178,9 +192,11 @@ def deck(run_, vdd):
 Vsupply vdd 0 {vdd}
 Vreference reference 0 pulse(0 {vdd} {FIRST_DELAY:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD:.9e})
 Rreference reference ref_in {SOURCE_OHMS}
-Vpreset preset 0 pwl(0 {vdd} 1 {vdd} 1.0001 0)
+Vpreset preset 0 {f"pwl(0 {vdd} 1 {vdd} 1.0001 0)" if run_.preset else 0}
 Vpfd_en pfd_en 0 pwl(0 0 1 0 1.0001 {vdd})
 {codes}
+
+{holds}
 
 * loads
 Cload_p clk_out_p 0 {LOAD}
@@ -207,8 +223,9 @@ let release_end = release + 100p
 let shift = target - {run_.step:.6e} - ref_last
 let delay = {FIRST_DELAY:.6e} + shift - {PERIOD:.9e} * floor(shift / {PERIOD:.9e})
 print fb_period target release delay
+{freed}
 alter @vreference[pulse] = [ 0 {vdd} $&delay {EDGE} {EDGE} {high:.6e} {PERIOD:.9e} ]
-alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]
+{f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]" if run_.preset else ""}
 alter @vpfd_en[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
 resume
 wrdata {run_.name}.txt {saved}
@@ -250,9 +267,10 @@ def settling(data, release, vdd):
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
     (folder() / "release.txt").write_text(f"{release:.9e}\n")
-    hold = times[-HOLD_CYCLES - 1]
-    say(f"vctrl over the hold {np.mean(data['v(vctrl)'][data['time'] >= hold]):.4f} V")
-    return times, measure.phase_error(offsets, HOLD_CYCLES)
+    held = data["time"] >= times[-HOLD_CYCLES - 1]
+    final = {name: float(np.mean(data[name][held])) for name in ("v(vctrl)", FILTER_ZERO) if name in data}
+    say("over the hold: " + ", ".join(f"{name} {value:.4f} V" for name, value in final.items()))
+    return times - release, offsets, measure.phase_error(offsets, HOLD_CYCLES), final
 
 
 def edges(data, vector, vdd):
@@ -265,7 +283,8 @@ def whole(behavioural, vdd):
     includes = [environment("SIGNOFF_HEADER"), str(cell_file)] + [str(level(part)) for part in LEVELS]
     data, release = simulate(Run("loop", "pll", includes, START, PHASE_STEP, SETTLE + (HOLD_CYCLES + 0.5) * PERIOD,
                                     TMAX, PERIOD_EDGES, SAVED), vdd)
-    times, error = settling(data, release, vdd)
+    times, _, error, _ = settling(data, release, vdd)
+    times = times + release
     power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[-HOLD_CYCLES - 1], times[-1])
     return error, None if behavioural else power, len(data["time"])
 
@@ -274,27 +293,44 @@ def two_runs(vdd):
     """The settling run on the fitted oscillator and divider, then ten reference cycles on transistors started in
     lock, which must show 32 oscillator cycles a feedback cycle and a pump correction of the right sign."""
     band, segments = preset_codes()
-    found = oscillator_frequencies(vdd, band, segments, FIT_CONTROLS, "fit")
-    f0, k1, k2 = measure.tuning_fit(FIT_CONTROLS, found, FIT_CENTRE)
+
+    # block measurements at the corner, whose settled oscillator runs also give the settling run its fit
+    from bench.model import measure_blocks, phase_step
+    parameters, pieces = measure_blocks(band, segments, full=False)
+    tuned = sorted((point[2], point[4]) for point in pieces["points"]
+                   if point[:2] == (band, segments) and not point[3])
+    controls, found = [control for control, _ in tuned], [value for _, value in tuned]
+    f0, k1, k2 = measure.tuning_fit(controls, found, FIT_CENTRE)
     say(f"fit at band {band}, {segments} segments: " + ", ".join(f"{f / 1e9:.5f} GHz at {v} V" for v, f in
-        zip(FIT_CONTROLS, found)) + f"; f0 {f0 / 1e9:.5f} GHz, {k1 / 1e6:.2f} MHz/V, {k2 / 1e6:.2f} MHz/V2")
+        zip(controls, found)) + f"; f0 {f0 / 1e9:.5f} GHz, {k1 / 1e6:.2f} MHz/V, {k2 / 1e6:.2f} MHz/V2")
     cell_file = cells([])
     header = environment("SIGNOFF_HEADER")
     params = f".param fit_f0={f0:.9e} fit_k1={k1:.6e} fit_k2={k2:.6e}"
     fitted = [header, str(cell_file), str(level("behav/oscillator_fit.spice")), str(level("spice/pll_fitted.spice"))]
     data, release = simulate(Run("settling", "pll_fitted", fitted, SETTLING_START, PHASE_STEP,
                                     SETTLE + (HOLD_CYCLES + 0.5) * PERIOD, SETTLING_TMAX, SETTLING_PERIOD_EDGES,
-                                    SAVED, params), vdd)
-    _, error = settling(data, release, vdd)
+                                    SAVED + [FILTER_ZERO], params), vdd)
+    after, offsets, settling_error, final = settling(data, release, vdd)
+
+    # the model from the same state: the same codes, vctrl released from preset and the same step
+    model_times, model_offsets = phase_step(parameters, band, segments, step=PHASE_STEP,
+                                            after=SETTLE + (HOLD_CYCLES + 0.5) * PERIOD)
+    np.savetxt(folder() / "model_offsets.txt", np.column_stack([model_times, model_offsets]),
+               header="time_after_release_s offset_s")
+    model_error = measure.trajectory_gap(after, offsets, model_times, model_offsets, PHASE_STEP)
+    say(f"model against the settling run: largest gap {model_error:.2f}% of the {PHASE_STEP * 1e12:.0f} ps step")
 
     includes = [header, str(cell_file)] + [str(level(part)) for part in LEVELS]
-    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, 0, (HOLD_CYCLES + 0.5) * PERIOD, TMAX,
-                                    LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED), vdd)
+    start_state = {"vctrl": final["v(vctrl)"], FILTER_ZERO[2:-1]: final[FILTER_ZERO]}
+    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, LOCKED_STEP, (HOLD_CYCLES + 0.5) * PERIOD,
+                                    TMAX, LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED + [FILTER_ZERO], preset=False,
+                                    hold=start_state), vdd)
     reference = edges(data, "v(xpll.ref)", vdd)
     feedback = edges(data, "v(fb)", vdd)
     times, offsets = measure.step_offsets(reference, feedback, release)
-    say(f"locked: first offset after the release {offsets[0] * 1e12:.2f} ps (set 0 ps)")
-    measure.check_step(offsets[0], 0, STEP_TOLERANCE)
+    say(f"locked: vctrl at the release {np.interp(release, data['time'], data['v(vctrl)']):.4f} V, first offset "
+        f"{offsets[0] * 1e12:.2f} ps (set {LOCKED_STEP * 1e12:.0f} ps)")
+    measure.check_step(offsets[0], LOCKED_STEP, STEP_TOLERANCE)
     after = feedback[feedback > release - PERIOD / 2]
     tank = crossings(data["time"], data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0, "rise")
     counts = measure.cycle_counts(tank, after)
@@ -302,14 +338,18 @@ def two_runs(vdd):
     if set(counts) != {DIVISION}:
         raise SimulationError(f"the transistor loop in lock counts {sorted(set(counts))} oscillator cycles a feedback "
                               f"cycle, not {DIVISION}")
-    filter_node = np.interp(times, data["time"], data["v(xpll.xlpf.zero)"])
+    filter_node = np.interp(times, data["time"], data[FILTER_ZERO])
     slope = measure.correction_slope(offsets[:-1], np.diff(filter_node), LEAST_SPREAD)
     say(f"locked: offsets {offsets.min() * 1e12:+.2f} to {offsets.max() * 1e12:+.2f} ps, filter step "
         f"{slope * 1e-6:+.3f} uV a ps of offset")
     power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[0], times[-1])
+    locked_error = measure.phase_error(offsets, HOLD_CYCLES)
     figure("locked_count", counts[0])
     figure("correction_uv_per_ps", slope * 1e-6)
-    return error, power, len(data["time"])
+    figure("settling_phase_error_ps", settling_error * 1e12)
+    figure("locked_phase_error_ps", locked_error * 1e12)
+    figure("model_error_pct", model_error)
+    return max(settling_error, locked_error), power, len(data["time"])
 
 
 def main():

@@ -1,16 +1,37 @@
-"""The transistor oscillator level on its real loads, run at a few control voltages on one set of codes."""
+"""The transistor oscillator level on its real loads, settled, at a list of codes and control voltages.
 
-from bench.ngspice import deck, folder, run
-from meas.wave import differential_crossings, frequency, read_wrdata
+One run serves a whole list: the start-up bypass is held as the control logic holds it, the oscillator then runs
+on its own filters, and the codes, fallback and control voltage move from point to point. The filtered bias nodes
+move over hundreds of nanoseconds once the bypass is released, so over a point's 20 ns they stay where the settled
+oscillator keeps them (doc/notes, the oscillator's drift after start-up).
+"""
+
+import numpy as np
+
+from bench.ngspice import deck, folder, run, say
+from meas.tuning import settled_frequency
+from meas.wave import MeasureError, read_wrdata
 
 BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
 DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
 
-# Frequencies over 3 to 6 ns after the kick; 4 to 8 ns gave a gain 1.2% lower at typical. The oscillator is
-# still drifting upwards then (doc/notes, the oscillator's drift after start-up).
-STOP = 6e-9
-SETTLED = 3e-9
+# Start-up bypass held for the first 50 ns; the first point starts 10 ns after its release. Each point then
+# lasts 20 ns: its code lines step at its start and vctrl ramps to its value over 10 ns, because each varactor's
+# gate sits behind 40 kOhm and its coupling capacitor (6 ns) and a step on its control line kicks it by a seventh
+# of the step; 7 ns later that kick has decayed to a few mV, and the last 3 ns (18 cycles) are measured. 50 steps
+# a cycle.
+STARTUP_HOLD = 50e-9
+FIRST = 60e-9
+DWELL = 20e-9
+RAMP = 10e-9
+# A band step also moves the bias of the switches' drains and sources, behind 21 kOhm and the band capacitors, and
+# the swing takes about 40 ns to settle within 3%
+BAND_DWELL = 50e-9
+MEASURED = 3e-9
 STEP = 3.3e-12
+EDGE = 100e-12
+# vctrl is driven through 100 ohm into the loop filter, so over a point it sits within a few mV of its source
+CONTROL_TOLERANCE = 5e-3
 
 
 def loads(*currents):
@@ -18,46 +39,95 @@ def loads(*currents):
     return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
 
 
-def frequencies(vdd, band, segments, controls, name="oscillator"):
-    """Oscillator frequency at each control voltage, in segmented mode, with vctrl held by a source through 30 k."""
-    band_sources = "\n".join(f"Vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5))
-    segment_sources = "\n".join(f"Vseg{index} seg{index} 0 {vdd * (index < segments)}" for index in range(7))
-    runs = []
-    for index, control in enumerate(controls):
-        if index:
-            runs += [f"alterparam control={control}", "reset"]
-        runs += [f"tran 1p {STOP:.6g} 0 {STEP:.3g}", f"wrdata {name}_{index}.txt v(outp) v(outn)"]
+def schedule(points):
+    """Start and end of each point: the first starts at FIRST and each lasts DWELL, or BAND_DWELL after a band step."""
+    starts, ends = [], []
+    for index, point in enumerate(points):
+        start = ends[-1] if ends else FIRST
+        long = index and point[0] != points[index - 1][0]
+        starts.append(start)
+        ends.append(start + (BAND_DWELL if long else DWELL))
+    return starts, ends
+
+
+def staircase(values, starts, rise=EDGE):
+    """A PWL list that holds values[0] to the second point's start and moves to each later value over rise from
+    the start of its point."""
+    pairs = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        pairs += [(starts[index], values[index - 1]), (starts[index] + rise, values[index])]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
+
+
+def settled(vdd, points, name="oscillator"):
+    """Settled oscillator frequency at each point (band, segments, control, fallback), all in one run."""
+    points = [tuple(point) for point in points]
+    if not points:
+        raise MeasureError("no oscillator points to run")
+    starts, ends = schedule(points)
+    lines = []
+    for bit in range(5):
+        values = [vdd * ((band >> bit) & 1) for band, _, _, _ in points]
+        lines.append(f"Vband{bit} band{bit}_source 0 pwl({staircase(values, starts)})\nRband{bit} band{bit}_source band{bit} 1k")
+    for index in range(7):
+        values = [vdd * (index < segments) for _, segments, _, _ in points]
+        lines.append(f"Vseg{index} seg{index}_source 0 pwl({staircase(values, starts)})\nRseg{index} seg{index}_source seg{index} 1k")
+    values = [vdd * bool(fallback) for _, _, _, fallback in points]
+    lines.append(f"Vfallback fallback_source 0 pwl({staircase(values, starts)})\nRfallback fallback_source fallback 1k")
+    lines.append(f"Vtune tune 0 pwl({staircase([control for _, _, control, _ in points], starts, RAMP)})")
+    stop = ends[-1]
     body = f"""
-.param control={controls[0]}
 Vsupply vdd 0 {vdd}
 {BIAS}
-{loads("ib_cp", "ib_cmp")}
-{band_sources}
-{segment_sources}
-Vfallback fallback 0 0
+{loads("ib_cp")}
+{chr(10).join(lines)}
 Vslew slew 0 0
-Vstartup startup 0 0
-Vtune tune 0 {{control}}
-Rtune tune vctrl 30k
+Vpreset preset 0 0
+Vstartup startup 0 pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + EDGE:.4g} 0)
+* vctrl as the loop loads it: the loop filter and the window comparators, driven through 100 ohm
+Rtune tune vctrl 100
+Xfilter vctrl preset fallback vdd 0 lpf
+Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
 Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
 * the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
 Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
 Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
+Xtoggle divided 0 toggled vdd 0 tspc_div2
 Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
 Clane_p clock_p 0 100f
 Clane_n clock_n 0 100f
 Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
+.save v(outp) v(outn) v(vctrl)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(runs)}
+tran {STEP:.3g} {stop:.6g} {FIRST - 1e-9:.6g} {STEP:.3g}
+wrdata {name}.txt v(outp) v(outn) v(vctrl)
 .endc
 """
     run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
+    wave = read_wrdata(folder() / f"{name}.txt")
     found = []
-    for index in range(len(controls)):
-        wave = read_wrdata(folder() / f"{name}_{index}.txt")
-        settled = wave["time"] >= SETTLED
-        edges = differential_crossings(wave["time"][settled], wave["v(outp)"][settled], wave["v(outn)"][settled])
-        found.append(frequency(edges, least=10))
+    for index, (band, segments, control, fallback) in enumerate(points):
+        end = ends[index]
+        window = (wave["time"] >= end - MEASURED) & (wave["time"] <= end)
+        label = f"band {band}, {segments} segments, {control} V{', fallback' if fallback else ''}"
+        if np.count_nonzero(window) < 4:
+            raise MeasureError(f"{name}: no samples for {label}")
+        held = float(np.mean(wave["v(vctrl)"][window]))
+        if abs(held - control) > CONTROL_TOLERANCE:
+            raise MeasureError(f"{name}: vctrl sat at {held:.4f} V for {label}")
+        try:
+            value = settled_frequency(wave["time"][window], wave["v(outp)"][window], wave["v(outn)"][window],
+                                      end - MEASURED)
+        except MeasureError as problem:
+            raise MeasureError(f"{name}, {label}: {problem}") from None
+        say(f"{name}: {label} (vctrl {held:.4f} V): {value / 1e9:.5f} GHz")
+        found.append(value)
     return found
+
+
+def frequencies(vdd, band, segments, controls, name="oscillator"):
+    """Settled oscillator frequency at each control voltage on one set of codes, in segmented mode."""
+    return settled(vdd, [(band, segments, control, 0) for control in controls], name)

@@ -145,8 +145,9 @@ against what is built, by the shortest run that shows it where a run serves.
      - Serious
      - In both modes, vctrl outside the thresholds for a set time with no tracking step left clears lock and
        reruns calibration.
-     - Not built yet: the rule is in the control logic's description in ``signoff/pending``, with a logic-bench
-       case that drifts past the end code.
+     - ``logic`` bench, case ``logic_drift_past_end`` (tests/cases): the oscillator drifts past the top code,
+       lock clears and calibration reruns; ``logic_drift_fallback`` does the same in fallback. Both pass in the
+       typical run of the ``logic`` bench on the working tree of 2026-12-22 (14 cases, no failure).
    * - SR-2
      - The plan's 2 us RC on each segment line also slows calibration (0.8 us a step moves a line 33%) and, in
        fallback, puts an 80 kHz pole in seven of the eight segments.
@@ -166,8 +167,8 @@ against what is built, by the shortest run that shows it where a run serves.
        bias filter start).
      - A 1 us supply ramp on the bias block (the design deck bench/decks/bias_tb.sp) puts ib_cp within 1% of its
        final value 1.31 us after the ramp starts at tt, 1.43 us at slow and 1.23 us at fast, and opens the bypass
-       at 2.06, 2.38 and 1.66 us. The model's cold start is not built yet; its description in ``signoff/pending``
-       takes these settling times.
+       at 2.06, 2.38 and 1.66 us. The ``model`` bench measures the same settling from its own ramp deck at each
+       corner (``bias_settled_us``, 1.32 us at tt) and starts its lock-time runs from that ramp.
    * - SR-4
      - The count request reaches cnt_clk through one two-flop synchroniser, so the gate spans whole cnt_clk
        cycles and counting both edges gives only even counts. A request that lands on the sampling edge reads 62,
@@ -175,8 +176,9 @@ against what is built, by the shortest run that shows it where a run serves.
      - Serious
      - The gate is synchronised separately on each edge of cnt_clk, with one counter per edge, and the counts are
        added.
-     - Not built yet: the rule is in the control logic's description, with a logic-bench case that puts the
-       request edges on the sampling point with random synchroniser resolution.
+     - ``rtl/pll_ctrl_counter.sv`` synchronises the gate on each edge with its own counter and adds the counts.
+       ``logic`` bench, case ``logic_count_on_sampling_edge``: request edges on the sampling point with the
+       synchronisers resolving at random from a fixed seed; it passes in the same run.
    * - SR-5
      - The dividers run freely while the detector is held reset, so the phase error at release can be most of a
        reference cycle. At 18 MHz of pull that takes over 1.6 us to remove, longer than the 1.0 us of
@@ -184,8 +186,12 @@ against what is built, by the shortest run that shows it where a run serves.
      - Serious
      - The feedback divider restarts aligned to a reference edge when the detector is enabled and after each
        segment step; the lock-time sweep covers the initial divider phase.
-     - Not built yet: the divider cells have no restart input, and the logic and model are not written. Listed
-       in ``signoff/pending`` (divider_restart) and in the control logic's and the model's descriptions.
+     - Each tspc_div2 has a restart input (doc/notes, feedback divider restart). The deck
+       bench/decks/divider_restart_tb.sp at tt, released from eight phases of the first stage, gives the first
+       feedback edge 34.2 to 36.0 input cycles after restart falls. The loop bench's run in lock holds restart for
+       its first 20 ns. ``logic`` bench, case ``logic_divider_phase`` sweeps the initial divider phase, and the
+       ``model`` bench's lock time is the worst of five cold starts, each from its own start position in the
+       band table and its own initial divider phase.
    * - SR-6
      - Segmented bandwidth is computed at 0.6 V, the steepest point of the varactor curve, but calibration accepts
        vctrl anywhere from 0.42 to 0.78 V, where the gain is lower; a part calibrated near 0.78 V can fall under
@@ -194,5 +200,6 @@ against what is built, by the shortest run that shows it where a run serves.
      - The model computes bandwidth and phase margin over the whole 0.42 to 0.78 V window in both modes and
        reports the worst, and the ±25% gain budget takes that spread.
      - The case holds: the ``vco`` bench at typical (``signoff sim`` on the netlists of commit 2c3fe2c) gives
-       27.8 MHz/V at 0.42 V and 27.1 MHz/V at 0.78 V against 31.7 MHz/V at 0.6 V, 12 to 15% lower. The model is
-       not built yet; the rule is in its description in ``signoff/pending``.
+       27.8 MHz/V at 0.42 V and 27.1 MHz/V at 0.78 V against 31.7 MHz/V at 0.6 V, 12 to 15% lower. The
+       ``model`` bench fits its gain over 0.42 to 0.78 V and prints the worst bandwidth and phase margin over that
+       window in each mode.

@@ -109,3 +109,27 @@ def correction_slope(offsets, steps, least_spread):
     if slope <= 0:
         raise MeasureError(f"the filter steps fall as the feedback edge comes later ({slope:.3g} V/s): wrong sign")
     return slope
+
+
+def trajectory_gap(times, offsets, model_times, model_offsets, step):
+    """Largest gap between a phase-error trajectory and the model's after the same step, in percent of the step.
+
+    Times are reference edges after the release; the model's offsets are interpolated at the run's edges, so the
+    model's edges must span them.
+    """
+    times, offsets = np.asarray(times, float), np.asarray(offsets, float)
+    model_times, model_offsets = np.asarray(model_times, float), np.asarray(model_offsets, float)
+    if len(times) != len(offsets) or len(model_times) != len(model_offsets) or len(times) < 2 or len(model_times) < 2:
+        raise MeasureError("each trajectory needs two or more edge times, each with its offset")
+    if not all(np.all(np.isfinite(values)) for values in (times, offsets, model_times, model_offsets)):
+        raise MeasureError("a time or offset is not finite")
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    if np.any(np.diff(model_times) <= 0):
+        raise MeasureError("the model's edge times do not rise")
+    slack = 0.5 * np.min(np.diff(model_times))
+    if times[0] < model_times[0] - slack or times[-1] > model_times[-1] + slack:
+        raise MeasureError(f"the model's edges ({model_times[0] * 1e9:.3g} to {model_times[-1] * 1e9:.3g} ns) do not "
+                           f"span the run's ({times[0] * 1e9:.3g} to {times[-1] * 1e9:.3g} ns)")
+    gap = np.abs(offsets - np.interp(times, model_times, model_offsets))
+    return float(100 * np.max(gap) / step)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas.loop import (average_power, check_step, correction_slope, cycle_counts, phase_error, settling_time,
-                       step_offsets, tuning_fit)
+                       step_offsets, trajectory_gap, tuning_fit)
 from meas.wave import MeasureError
 
 PERIOD = 1 / 187.5e6
@@ -153,3 +153,37 @@ def test_correction_slope_undecided_or_garbled_fails():
         correction_slope([1e-12, 5e-12], [1e-6, 2e-6], 2e-12)
     with pytest.raises(MeasureError):
         correction_slope([1e-12, 5e-12, float("nan")], [1e-6, 2e-6, 3e-6], 2e-12)
+
+
+def test_trajectory_gap_in_percent_of_the_step():
+    times = np.arange(100) * PERIOD
+    model = 50e-12 * np.exp(-times / 100e-9)
+    assert trajectory_gap(times, model + 5e-12, times, model, 50e-12) == pytest.approx(10)
+    assert trajectory_gap(times, model + 5e-12, times, model, 25e-12) == pytest.approx(20)
+    assert trajectory_gap(times, model - 5e-12, times, model, 50e-12) == pytest.approx(10)
+
+
+def test_trajectory_gap_takes_the_largest_in_either_order():
+    times = np.arange(50) * PERIOD
+    model = np.zeros(50)
+    early, late = model.copy(), model.copy()
+    early[3], early[40] = 8e-12, 2e-12
+    late[3], late[40] = 2e-12, 8e-12
+    assert trajectory_gap(times, early, times, model, 40e-12) == pytest.approx(20)
+    assert trajectory_gap(times, late, times, model, 40e-12) == pytest.approx(20)
+
+
+def test_trajectory_gap_interpolates_the_model_between_its_edges():
+    times = np.arange(20) * PERIOD
+    model_times = np.arange(0, 21, 2) * PERIOD
+    assert trajectory_gap(times, times * 1e-3, model_times, model_times * 1e-3, 50e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_trajectory_gap_fails_on_short_garbled_or_unspanned_input():
+    times = np.arange(20) * PERIOD
+    offsets = np.zeros(20)
+    for args in ((times, offsets, times[:10], offsets[:10], 50e-12), (times, offsets[:5], times, offsets, 50e-12),
+                 (times, offsets, times, offsets, 0), (times, offsets * np.nan, times, offsets, 50e-12),
+                 (times[:1], offsets[:1], times, offsets, 50e-12), (times, offsets, times[::-1], offsets, 50e-12)):
+        with pytest.raises(MeasureError):
+            trajectory_gap(*args)

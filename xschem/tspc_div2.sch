@@ -103,3 +103,62 @@ C {capa.sym} 1460 480 0 0 {name=Cwire_out value=2f m=1}
 C {lab_pin.sym} 1460 450 0 1 {name=l51 lab=out}
 C {lab_pin.sym} 1460 510 0 1 {name=l52 lab=vss}
 T {20 um to the next stage} 1420 530 0 0 0.2 0.2 {}
+T {restart high holds out high; the first rising out edge after release comes on the 16th clk edge of a chain of four} -200 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=Minvert_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 670 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 120 700 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=Minvert_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.18u pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 830 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 120 800 0 1 {name=l56 lab=vss}
+N 80 700 80 750 {lab=restart}
+N 80 750 80 800 {lab=restart}
+C {lab_pin.sym} 80 750 0 0 {name=l57 lab=restart}
+N 120 730 120 750 {lab=restart_b}
+N 120 750 120 770 {lab=restart_b}
+N 120 750 400 750 {lab=restart_b}
+N 400 700 400 750 {lab=restart_b}
+N 400 750 400 800 {lab=restart_b}
+N 400 700 420 700 {lab=restart_b}
+N 400 800 420 800 {lab=restart_b}
+C {lab_pin.sym} 400 750 0 0 {name=l58 lab=restart_b}
+T {restart's own inverter, a light load on the logic's line} 40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 700 0 0 {name=Mdelay_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 460 670 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 460 700 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 800 0 0 {name=Mdelay_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.18u pd=1.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 460 830 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 460 800 0 1 {name=l62 lab=vss}
+N 460 730 460 750 {lab=restart_late}
+N 460 750 460 770 {lab=restart_late}
+N 460 750 760 750 {lab=restart_late}
+C {lab_pin.sym} 460 750 0 1 {name=l90 lab=restart_late}
+T {releases first one gate after second, so the two never fight} 380 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 750 0 0 {name=Mhold_first l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 720 0 1 {name=l63 lab=first}
+C {lab_pin.sym} 800 780 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 800 750 0 1 {name=l65 lab=vss}
+T {beats the two 2 um PMOS in series, first under 0.25 V} 740 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 750 0 0 {name=Mhold_second l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=0.98u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1100 750 0 0 {name=l66 lab=restart_b}
+C {lab_pin.sym} 1140 720 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1140 750 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1140 780 0 1 {name=l69 lab=second}
+T {no fight while first is low, small to keep second fast} 1080 850 0 0 0.2 0.2 {}
+C {capa.sym} 100 960 0 0 {name=Cwire_restart value=1f m=1}
+C {lab_pin.sym} 100 930 0 1 {name=l70 lab=restart}
+C {lab_pin.sym} 100 990 0 1 {name=l71 lab=vss}
+T {local} 60 1010 0 0 0.2 0.2 {}
+C {capa.sym} 440 960 0 0 {name=Cwire_restart_b value=0.5f m=1}
+C {lab_pin.sym} 440 930 0 1 {name=l72 lab=restart_b}
+C {lab_pin.sym} 440 990 0 1 {name=l73 lab=vss}
+T {local} 400 1010 0 0 0.2 0.2 {}
+C {capa.sym} 780 960 0 0 {name=Cwire_restart_late value=0.5f m=1}
+C {lab_pin.sym} 780 930 0 1 {name=l74 lab=restart_late}
+C {lab_pin.sym} 780 990 0 1 {name=l75 lab=vss}
+T {local} 740 1010 0 0 0.2 0.2 {}

@@ -86,3 +86,40 @@ C {capa.sym} 1000 0 0 0 {name=Cwire_outn m=1 value=8f}
 C {lab_pin.sym} 1000 -30 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 1000 30 0 0 {name=l47 lab=vss}
 T {Cwire_outn: 100 um tank strap} 1020 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 500 0 0 {name=MPSI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 470 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} -380 500 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} -460 500 0 0 {name=l50 lab=startup}
+N -460 500 -420 500 {lab=startup}
+T {MPSI: startup_n for the bypass gates, DC only} -360 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 650 0 0 {name=MNSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 680 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} -380 650 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} -460 650 0 0 {name=l53 lab=startup}
+N -460 650 -420 650 {lab=startup}
+N -380 530 -380 575 {lab=startup_n}
+N -380 575 -380 620 {lab=startup_n}
+C {lab_pin.sym} -380 575 0 1 {name=l54 lab=startup_n}
+T {MNSI: as MPSI} -360 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MNBY l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 500 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 50 500 0 0 {name=l56 lab=startup}
+N 50 500 80 500 {lab=startup}
+T {MNBY: shorts RF while startup is high, so tg settles within 20 ns of the swing; no DC across it when it opens} 140 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPBY l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 500 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 250 500 0 0 {name=l58 lab=startup_n}
+N 250 500 280 500 {lab=startup_n}
+T {MPBY: as MNBY, for tg near 0.65 V where MNBY alone is weak} 340 520 0 0 0.2 0.2 {}
+N 120 470 120 440 {lab=pd}
+N 120 440 320 440 {lab=pd}
+N 320 440 320 470 {lab=pd}
+C {lab_pin.sym} 120 440 0 0 {name=l59 lab=pd}
+N 120 530 120 560 {lab=tg}
+N 120 560 320 560 {lab=tg}
+N 320 560 320 530 {lab=tg}
+C {lab_pin.sym} 120 560 0 0 {name=l60 lab=tg}

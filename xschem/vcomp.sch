@@ -11,14 +11,14 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 T {Window comparators on vctrl} -400 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vf}
-T {50 k, isolates vctrl} 50 -60 0 0 0.2 0.2 {}
+T {160 k: 8 ns with the input gates, filters the pump's spikes} 50 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=2.5e-6 l=2.5e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 lab=vf}
 C {lab_pin.sym} 400 30 0 1 {name=l4 lab=vss}
-T {10 fF, keeps the vctrl load small} 450 -60 0 0 0.2 0.2 {}
+T {10 fF floor; more would load vctrl} 450 40 0 0 0.2 0.2 {}
 C {capa.sym} 800 0 0 0 {name=Cwire_vctrl m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} 800 -30 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 800 30 0 1 {name=l6 lab=vss}

@@ -1,0 +1,419 @@
+"""Model bench: the blocks measured at the corner, then the loop model's bandwidth, phase margin and lock time."""
+
+import math
+import re
+import resource
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import oscillator, rtl
+from bench.loop import PUMP_CODE, preset_codes
+from bench.ngspice import ERRORS, ROOT, SimulationError, corner, figure, folder, guarded, measures, run, say
+from meas import model as measure
+from meas.loop import check_step, step_offsets
+from meas.pump import overlap
+from meas.wave import MeasureError, crossings, read_wrdata
+from model import loop
+from model.build import osdi
+
+DECKS = ROOT / "bench" / "decks"
+# ngspice only warns when a model card names a parameter that the compiled oscillator lacks
+IGNORED = re.compile(r"unrecognized parameter|model issue", re.I)
+REFERENCE_HZ = 187.5e6
+PERIOD = 1 / REFERENCE_HZ
+DIVISION = 32
+SEGMENTS = 7
+
+# Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
+# middle in fallback, one segment step, and the bands within three of the loop's band at 0.6 V.
+SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
+FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
+TABLE_CONTROL = 0.6
+TABLE_REACH = 3
+WINDOW = np.linspace(0.42, 0.78, 7)
+
+# The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
+# capacitor's switch shows; C2 seen at vctrl over 1 to 30 MHz, the loop's crossover to ten times the bandwidth.
+FILTER_BAND = (1e5, 1e7)
+SHUNT_BAND = (1e6, 3e7)
+BANDWIDTH_LIMITS = (2e6, 4e6)
+
+# Bias settling: within 1% of the value over 10 to 12 us
+BIAS_FRACTION = 0.01
+BIAS_FINAL = 10e-6
+BIAS_LEVELS = (0.05, 0.3, 0.6, 0.8, 0.9, 0.95, 0.97, 0.99)
+
+# Lock-time cases: the oscillator as measured, and detuned so that 6 GHz lies next to one band from either end
+# of the band table and half-way there, each with the divider starting at its own phase. Two run at a time, each
+# in its own folder.
+LOCK_BANDS = (None, 1, 8, 24, 30)
+LOCK_PHASES = (0.1, 0.3, 0.5, 0.7, 0.9)
+LOCK_STOP = 25e-6
+SIMULTANEOUS = 2
+LOCK_MINUTES = 10
+
+
+def fill(name, values, target=None):
+    """A deck from bench/decks with the named .param values replaced, written into the run folder."""
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in values.items():
+        pattern = re.compile(rf"(?m)^(\.param\b.*?\s){re.escape(key)}=\S+")
+        if not pattern.search(text):
+            raise SimulationError(f"{name}.sp has no .param {key}")
+        text = pattern.sub(lambda match: f"{match[1]}{key}={value:.9g}" if isinstance(value, float)
+                           else f"{match[1]}{key}={value}", text, count=1)
+    path = Path(target or folder()) / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def code_bits(band, segments, code=PUMP_CODE):
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    bits.update({f"seg{k}": int(k < segments) for k in range(SEGMENTS)})
+    bits.update({f"icp{k}": (code >> k) & 1 for k in range(4)})
+    return bits
+
+
+# Block measurements
+
+def pump():
+    """Up and down current tables against vctrl at the loop's code, in both modes."""
+    run(fill("model_pump", {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}))
+    tables = {}
+    for mode in ("segmented", "fallback"):
+        up = measure.read_table(folder() / f"pump_up_{mode}.txt", "v-sweep")
+        down = measure.read_table(folder() / f"pump_down_{mode}.txt", "v-sweep")
+        if not np.allclose(up["v-sweep"], down["v-sweep"]):
+            raise MeasureError("the up and down sweeps of the pump differ in vctrl")
+        tables[mode] = measure.pump_table(up["v-sweep"], up["i(vhold)"], -down["i(vhold)"])
+        grid, up_current, down_current = tables[mode]
+        say(f"pump, {mode}, code {PUMP_CODE}: " + ", ".join(
+            f"{v:.1f} V {u * 1e6:.1f}/{d * 1e6:.1f} uA" for v, u, d in zip(grid, up_current, down_current)))
+    return tables
+
+
+def filter_and_loads(band, segments):
+    """R and C1 of the lpf cell, C2 seen at vctrl in both modes, and the pole of the fallback segment lines."""
+    run(fill("model_filter", code_bits(band, segments)))
+    segmented = measure.read_table(folder() / "filter_segmented.txt", "frequency")
+    fallback = measure.read_table(folder() / "filter_fallback.txt", "frequency")
+    frequencies = segmented["frequency"]
+
+    def admittance(table, source):
+        return -(table[f"real(i({source}))"] + 1j * table[f"imag(i({source}))"])
+
+    inside = (frequencies >= FILTER_BAND[0]) & (frequencies <= FILTER_BAND[1])
+    r, c1, _ = measure.filter_fit(frequencies[inside], admittance(segmented, "vfilter")[inside])
+    c2 = {}
+    for mode, table in (("segmented", segmented), ("fallback", fallback)):
+        c2[mode], spread = measure.shunt_capacitance(frequencies, admittance(table, "vcontrol"), r, c1, *SHUNT_BAND)
+        say(f"C2 seen at vctrl, {mode}: {c2[mode] * 1e15:.1f} fF (spread {spread * 1e15:.1f} fF over "
+            f"{SHUNT_BAND[0] / 1e6:.0f} to {SHUNT_BAND[1] / 1e6:.0f} MHz)")
+    line = fallback["real(v(xvco.xbank.ctl1))"] + 1j * fallback["imag(v(xvco.xbank.ctl1))"]
+    pole = measure.line_pole(frequencies, line)
+    say(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF; fallback segment line pole "
+        + ("beyond 1 GHz" if math.isinf(pole) else f"{pole / 1e6:.0f} MHz"))
+    return r, c1, c2, pole
+
+
+def detector():
+    """Buffer delay, detector delay to the pump's switches, and the time both switches are on."""
+    run(fill("model_pfd", {}))
+    wave = read_wrdata(folder() / "pfd_timing.txt")
+    half = corner()["vdd"] / 2
+    time = wave["time"]
+    reference_in, reference, feedback = (crossings(time, wave[name], half) for name in ("v(ref_in)", "v(ref)", "v(fb)"))
+    buffer = measure.edge_delay(reference_in, reference)
+    up = measure.edge_delay(reference, crossings(time, wave["v(upb)"], half, "fall"))
+    down = measure.edge_delay(feedback, crossings(time, wave["v(dn)"], half, "rise"))
+    both = overlap(time, wave["v(upb)"], wave["v(dn)"], half, reference[1])
+    say(f"detector: buffer {buffer * 1e12:.1f} ps, reference to up {up * 1e12:.1f} ps, feedback to down "
+        f"{down * 1e12:.1f} ps, overlap {both * 1e12:.1f} ps")
+    return buffer, (up + down) / 2, both
+
+
+def bias():
+    """The pump's bias current after a supply ramp from 0: its settling time and a pwl of it."""
+    run(fill("model_bias", {}))
+    wave = read_wrdata(folder() / "bias_settling.txt")
+    time, current = wave["time"], np.abs(wave["i(v.xcp.vsense)"])
+    settled, final = measure.settling(time, current, BIAS_FRACTION, BIAS_FINAL)
+    vco_settled, _ = measure.settling(time, np.abs(wave["i(v.xvco.vsense)"]), BIAS_FRACTION, BIAS_FINAL)
+    times = [0.0] + [float(time[np.argmax(current >= level * final)]) for level in BIAS_LEVELS]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the pump's bias current does not rise through its levels in order")
+    times.append(max(settled, times[-1]) * 1.1)
+    shares = [0.0] + list(BIAS_LEVELS) + [1.0]
+    say(f"bias: ib_cp {final * 1e6:.2f} uA, within 1% from {settled * 1e6:.3f} us, ib_vco from "
+        f"{vco_settled * 1e6:.3f} us after the ramp starts")
+    return settled, times, shares
+
+
+def comparators():
+    """The window comparators' thresholds (the middle of each hysteresis loop) and their mean hysteresis."""
+    run(fill("model_vcomp", {}))
+    half = corner()["vdd"] / 2
+    rising = measure.read_table(folder() / "vcomp_rising.txt", "v-sweep")
+    falling = measure.read_table(folder() / "vcomp_falling.txt", "v-sweep")
+    high_on = measure.trip(rising["v-sweep"], rising["v(vc_hi)"], half, "rise")
+    high_off = measure.trip(falling["v-sweep"], falling["v(vc_hi)"], half, "fall")
+    low_off = measure.trip(rising["v-sweep"], rising["v(vc_lo)"], half, "fall")
+    low_on = measure.trip(falling["v-sweep"], falling["v(vc_lo)"], half, "rise")
+    if not (low_on < low_off < high_off < high_on):
+        raise MeasureError(f"the comparators' trip points are out of order: vc_lo {low_on:.4f}/{low_off:.4f} V, "
+                           f"vc_hi {high_off:.4f}/{high_on:.4f} V")
+    say(f"comparators: vc_hi {high_off:.4f} to {high_on:.4f} V, vc_lo {low_on:.4f} to {low_off:.4f} V")
+    return (high_on + high_off) / 2, (low_on + low_off) / 2, ((high_on - high_off) + (low_off - low_on)) / 2
+
+
+def filter_operating_points():
+    """From the filter run's operating points: the bank's taps and the preset's level, as fractions of the
+    supply, and the preset's resistance."""
+    values = measures(Path(folder() / "model_filter.log").read_text())
+    try:
+        supply = values["supply_level"]
+        found = (values["tap_low"] / supply, values["tap_high"] / supply, values["preset_volts"] / supply,
+                 values["preset_resistance"])
+    except KeyError as missing:
+        raise SimulationError(f"model_filter printed no {missing}") from None
+    if not found[3] > 0:
+        raise MeasureError(f"the preset's resistance reads {found[3]:.3g} ohm")
+    return found
+
+
+def tuning(band, segments, full=True):
+    """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
+    full, the fallback runs are left out and one neighbouring band stands for the table."""
+    vdd = corner()["vdd"]
+    other = segments - 1 if segments else segments + 1
+    neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
+    if not full:
+        neighbours = neighbours[:1]
+    # one settled run over every point: the loop's codes over the window, the neighbouring segment count, fallback
+    # (with full), then the neighbouring bands in order
+    wanted = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
+    if full:
+        wanted += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
+    wanted += [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
+    found = oscillator.settled(vdd, wanted, "tuning")
+    points = [(*point, value) for point, value in zip(wanted, found)]
+    for point in points:
+        say(f"oscillator band {point[0]}, {point[1]} segments, {point[2]:.2f} V"
+            f"{' fallback' if point[3] else ''}: {point[4] / 1e9:.5f} GHz")
+    low, high, _, _ = filter_operating_points()
+    fit = measure.tuning_fit(points, band, vdd, low, high)
+    for point in points:
+        say(f"  fit at band {point[0]}, {point[1]} segments, {point[2]:.2f} V{' fallback' if point[3] else ''}: "
+            f"{(fit.frequency(*point[:4]) - point[4]) / 1e6:+.3f} MHz")
+    say(f"tuning fit: {fit.cap_band * 100:.3f}% a band, segment {fit.cap_segment:.5f}, tracking {fit.cap_track:.5f}, "
+        f"shapes {fit.square:.3f} and {fit.segment_square:.3f}; taps {low:.3f} and {high:.3f} of the supply")
+    gains = {}
+    for mode, controls, fallback in (("segmented", SEGMENTED_CONTROLS, False), ("fallback", FALLBACK_CONTROLS, True)):
+        found = [point[4] for point in points if point[0] == band and point[1] == segments and point[3] == fallback]
+        if not found:
+            continue
+        gains[mode] = measure.gain_curve(controls, found, WINDOW)
+        say(f"Kvco {mode}: " + ", ".join(f"{g / 1e6:.1f}" for g in gains[mode]) + " MHz/V at "
+            + ", ".join(f"{v:.2f}" for v in WINDOW) + " V")
+    return fit, gains, points
+
+
+def measure_blocks(band, segments, full=True):
+    """Every block measurement the model takes, at this corner: a dict of pll_model parameters, and the pieces
+    that the loop's equations use. Without full, the oscillator is measured for segmented runs at these codes
+    alone (see tuning)."""
+    vdd = corner()["vdd"]
+    tables = pump()
+    r, c1, c2, pole = filter_and_loads(band, segments)
+    buffer, delay, both = detector()
+    settled, times, shares = bias()
+    high, low, hysteresis = comparators()
+    _, _, preset_level, preset_resistance = filter_operating_points()
+    say(f"preset: {preset_level:.4f} of the supply through {preset_resistance / 1e3:.2f} kOhm")
+    fit, gains, points = tuning(band, segments, full)
+
+    parameters = fit.parameters()
+    parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
+                      overlap=both, buffer_delay=buffer, preset_level=preset_level,
+                      preset_resistance=preset_resistance, vc_high=high, vc_low=low,
+                      hysteresis=hysteresis)
+    for mode, prefix in (("segmented", ""), ("fallback", "f")):
+        grid, up, down = tables[mode]
+        model_grid = np.round(np.arange(0.1, 1.101, 0.1), 6)
+        if not np.allclose(grid, model_grid):
+            raise MeasureError("the pump table is not on the model's 0.1 to 1.1 V grid")
+        parameters.update({f"{prefix}up{k}": float(value) for k, value in enumerate(up)})
+        parameters.update({f"{prefix}dn{k}": float(value) for k, value in enumerate(down)})
+    parameters.update({f"bias_t{k}": float(value) for k, value in enumerate(times)})
+    parameters.update({f"bias_i{k}": float(value) for k, value in enumerate(shares)})
+    pieces = {"tables": tables, "r": r, "c1": c1, "c2": c2, "pole": pole, "delay": delay, "fit": fit, "gains": gains,
+              "bias_settled": settled, "vdd": vdd, "points": points}
+    return parameters, pieces
+
+
+def write_measured(parameters, target):
+    """measured.spice: pll_measured (the bias as measured from the supply ramp) and pll_settled (bias settled from
+    time 0), both pll_model with this corner's parameters."""
+    ports = ("ref_in fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 "
+             "seg5 seg6 fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart detune vdd vss")
+    words = [f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
+             for name, value in sorted(parameters.items())]
+    lines = [f"* pll_model with the parameters measured by the model bench at corner {corner()['name']}"]
+    for name, settled in (("pll_measured", False), ("pll_settled", True)):
+        extra = " ".join(f"bias_t{k}={k * 1e-9:.3g} bias_i{k}=1" for k in range(10)) if settled else ""
+        lines += [f".subckt {name} {ports} phase0=0.3 edge_step=0.5p",
+                  f"Xmodel {ports} pll_model phase0={{phase0}} edge_step={{edge_step}}"]
+        body = words if not settled else [word for word in words if not word.startswith("bias_")]
+        body += extra.split()
+        for start in range(0, len(body), 8):
+            lines.append("+ " + " ".join(body[start:start + 8]))
+        lines.append(".ends")
+    path = Path(target) / "measured.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Loop equations over the window
+
+def loops_over_window(pieces, mode):
+    """Loop operating points across the comparator window in one mode, with the measured gains. In fallback the
+    gain beyond the tracking segment's reaches vctrl through the segment lines' pole."""
+    grid, up, down = pieces["tables"][mode]
+    points = []
+    for index, vctrl in enumerate(WINDOW):
+        icp = (np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
+        kvco = pieces["gains"][mode][index]
+        lagged = kvco - pieces["gains"]["segmented"][index] if mode == "fallback" else 0.0
+        points.append((vctrl, loop.Loop(icp=float(icp), r=pieces["r"], c1=pieces["c1"], c2=pieces["c2"][mode],
+                                        kvco=float(kvco), division=DIVISION, delay=PERIOD / 2 + pieces["delay"],
+                                        kvco_lagged=float(max(lagged, 0.0)), kvco_pole=pieces["pole"])))
+    return points
+
+
+def loop_figures(pieces):
+    for mode, prefix in (("segmented", ""), ("fallback", "fallback_")):
+        points = loops_over_window(pieces, mode)
+        for vctrl, point in points:
+            say(f"{mode} at {vctrl:.2f} V: Icp {point.icp * 1e6:.1f} uA, Kvco {point.kvco / 1e6:.2f} MHz/V, "
+                f"bandwidth {loop.bandwidth(point) / 1e6:.3f} MHz, margin {loop.phase_margin(point):.2f} deg")
+        width, margin, narrow, least = loop.worst([point for _, point in points], *BANDWIDTH_LIMITS)
+        say(f"{mode}: worst bandwidth at {points[narrow][0]:.2f} V, least margin at {points[least][0]:.2f} V")
+        figure(f"{prefix}bandwidth_mhz", width / 1e6)
+        figure(f"{prefix}phase_margin_deg", margin)
+
+
+# Phase step from a state, for the loop bench
+
+def phase_step(parameters, band, segments, vctrl=None, step=50e-12, after=1.0e-6, start=30e-9, name="model_step"):
+    """The model released from preset at the given codes, with the reference edge at the detector leading a
+    feedback edge by step. parameters are pll_model's (from measure_blocks at this corner); preset holds vctrl at
+    the lpf cell's measured preset level, or at vctrl (V) if given. Returns the reference edge times after the
+    release less the release time, and the offsets (feedback minus reference) at them."""
+    work = folder() / name
+    work.mkdir(parents=True, exist_ok=True)
+    osdi(work)
+    if vctrl is not None:
+        parameters = {**parameters, "preset_level": vctrl / corner()["vdd"]}
+    write_measured(parameters, work)
+    bits = code_bits(band, segments)
+    values = {key: bits[key] for key in bits if not key.startswith("icp")}
+    values.update(vdd=corner()["vdd"], step=step, after=after, start=start)
+    path = fill("model_step", values, work)
+    text, cpu = run(path, minutes=10)
+    if IGNORED.search(text):
+        raise SimulationError(f"{name}: ngspice ignored a model parameter; see {path.with_suffix('.log')}")
+    plan = measures(text)
+    if "release" not in plan:
+        raise SimulationError(f"{name} printed no release time")
+    wave = read_wrdata(work / "model_step.txt")
+    half = corner()["vdd"] / 2
+    reference = crossings(wave["time"], wave["v(xloop.xmodel.ref)"], half)
+    feedback = crossings(wave["time"], wave["v(fb)"], half)
+    times, offsets = step_offsets(reference, feedback, plan["release"])
+    check_step(offsets[0], step, 5e-12)
+    say(f"{name}: {len(wave['time'])} steps, {cpu:.1f} s CPU, first offset {offsets[0] * 1e12:.2f} ps, last "
+        f"{offsets[-1] * 1e12:.2f} ps, vctrl at the end {wave['v(vctrl)'][-1]:.4f} V")
+    return times - plan["release"], offsets
+
+
+# Lock time
+
+def lock_cases(fit):
+    """Detune, divider phase and a name for each cold start. A detuned case puts 6 GHz half-way between its band
+    and the next with four segments at 0.6 V, where a count window cannot tell the two bands apart, so the start
+    band (16) lies as far from 6 GHz as this corner's table allows and the segments have to take up the rest."""
+    cases = []
+    for target, phase in zip(LOCK_BANDS, LOCK_PHASES):
+        detune = 0.0
+        if target is not None:
+            between = (fit.frequency(target, 4, 0.6) + fit.frequency(target + 1, 4, 0.6)) / 2
+            detune = DIVISION * REFERENCE_HZ / between - 1
+        cases.append((f"lock_{'measured' if target is None else f'band{target}'}", detune, phase))
+    say("lock cases, start band 16 at: " + ", ".join(
+        f"{fit.frequency(16, 4, 0.6) * (1 + detune) / 1e9:.4f} GHz ({name}, detune {detune:+.4f}, phase {phase})"
+        for name, detune, phase in cases))
+    return cases
+
+
+def lock_run(parameters, name, detune, phase, program, compiled):
+    """One cold start in its own folder; returns its lock time. A run that does not lock, or sets cal_fail,
+    fails."""
+    work = folder() / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    shutil.copy(program, work / program.name)
+    shutil.copy(compiled, work / "oscillator.osdi")
+    write_measured(parameters, work)
+    path = fill("model_lock", {"vdd": corner()["vdd"], "detune": detune, "phase0": phase, "stop": LOCK_STOP}, work)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                              timeout=LOCK_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name} ran past {LOCK_MINUTES} minutes") from None
+    text = done.stdout + done.stderr
+    (work / "model_lock.log").write_text(text)
+    found = ERRORS.search(text) or IGNORED.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}" + (f", '{found.group(0)}'" if found else ""))
+    wave = read_wrdata(work / "model_lock.txt")
+    locked = measure.lock_time(wave["time"], wave["lock_bit"], 0.5)
+    if np.any(wave["cal_fail_bit"] > 0.5):
+        raise MeasureError(f"{name}: cal_fail was set")
+    end = wave["time"] >= locked
+    say(f"{name}: lock at {locked * 1e6:.3f} us, band {int(wave['band'][-1])}, {int(wave['segments'][-1])} "
+        f"segments, vctrl {wave['control'][-1]:.3f} V, {wave['frequency'][-1]:.5f} GHz; held "
+        f"{(wave['time'][-1] - locked) * 1e6:.2f} us after, lock low at {np.count_nonzero(wave['lock_bit'][end] < 0.5)} "
+        "samples")
+    return locked
+
+
+def lock_time(parameters, fit):
+    program, compiled = rtl.build(folder()), osdi(folder())
+    runs = lock_cases(fit)
+    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
+        times = list(pool.map(lambda item: lock_run(parameters, *item, program, compiled), runs))
+    worst = int(np.argmax(times))
+    say(f"worst lock time {times[worst] * 1e6:.3f} us in {runs[worst][0]}")
+    return times[worst]
+
+
+def main():
+    vdd = corner()["vdd"]
+    band, segments = preset_codes()
+    say(f"model at {corner()['name']}, {vdd} V, loop codes band {band}, {segments} segments")
+    parameters, pieces = measure_blocks(band, segments)
+    write_measured(parameters, folder())
+    loop_figures(pieces)
+    figure("bias_settled_us", pieces["bias_settled"] * 1e6)
+    figure("lock_time_us", lock_time(parameters, pieces["fit"]) * 1e6)
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
+
+
+if __name__ == "__main__":
+    guarded(main, "model")

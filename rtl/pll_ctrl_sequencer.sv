@@ -1,0 +1,474 @@
+`timescale 1ns / 1ps
+
+// Calibration and lock sequencer on clk_ctl. After start-up it searches the band by five count windows with
+// the control voltage preset, closes the loop, and then searches the segment count on the window comparators
+// (in fallback mode it trims the band instead), moving the band by one when the search ends outside. A short
+// count window sets lock, and while locked the windows keep running as the watch and the comparators step the
+// segment count to track drift. A calibration that cannot end in_window the window leaves the loop closed on the
+// last code tried and sets cal_fail.
+module pll_ctrl_sequencer #(
+    parameter int STARTUP_MIN = 24,
+    parameter int STARTUP_MAX = 94,
+    parameter int ACTIVITY_EDGES = 4,
+    parameter int PRESET_WAIT = 32,
+    parameter int FIRST_SETTLE = 10,
+    parameter int BAND_SETTLE = 5,
+    parameter int RESTART_HOLD = 2,
+    parameter int ACQUIRE_WAIT = 94,
+    parameter int SEGMENT_WAIT = 72,
+    parameter int TRIM_WAIT = 94,
+    parameter int TRACK_PERSIST = 16,
+    parameter int INSIDE_SETTLE = 64,
+    parameter int TRACK_WAIT = 384,
+    parameter int OUTSIDE_LIMIT = 512,
+    parameter int BAND_SEGMENTS = 4,
+    parameter int BAND_MOVES = 1,
+    parameter int TRIM_MOVES = 2
+) (
+    input  logic       clock,
+    input  logic       reset_n,
+
+    input  logic       vc_high,
+    input  logic       vc_low,
+    input  logic       activity,
+
+    output logic       window_start,
+    output logic       window_long,
+    output logic       window_abort,
+    input  logic       window_done,
+    input  logic       window_timeout,
+    input  logic [9:0] window_count,
+
+    input  logic       mode_request,
+    input  logic       tracking_enable,
+    input  logic       recalibrate,
+    output logic       lock,
+    output logic       cal_fail,
+    output logic       out_of_range_event,
+
+    output logic [4:0] band,
+    output logic [2:0] segments,
+    output logic       fallback,
+    output logic       slew,
+    output logic       startup,
+    output logic       preset,
+    output logic       pfd_enable,
+    output logic       restart
+);
+
+    typedef enum logic [3:0] {
+        STARTUP, PREPARE, SEARCH_WAIT, SEARCH_COUNT, EDGE_WAIT, EDGE_COUNT, RESTART, SETTLE, DECIDE,
+        LOCK_COUNT, LOCKED, FAILED
+    } state_t;
+
+    localparam logic [9:0] LONG_TARGET = 10'd256;
+    localparam logic [9:0] SHORT_TARGET = 10'd64;
+
+    state_t     state;
+    state_t     after_settle;
+    logic [9:0] timer;
+    logic [9:0] settle_cycles;
+    logic [2:0] activity_edges;
+    logic       activity_seen;
+    logic [2:0] bit_index;
+    logic [3:0] low_bound;
+    logic [3:0] high_bound;
+    logic [1:0] moves;
+    logic       last_error;
+    logic       failed_on_timeout;
+    logic       reference_valid;
+    logic [9:0] reference;
+    logic [4:0] high_run;
+    logic [4:0] low_run;
+    logic [6:0] inside_run;
+    logic [8:0] step_timer;
+    logic [9:0] outside_timer;
+
+    logic       in_window;
+    logic       short_error;
+    logic       drift_error;
+    logic       step_up;
+    logic       step_down;
+    logic       kept;
+    logic [4:0] searched_band;
+    logic [3:0] raised_low;
+    logic [3:0] lowered_high;
+    logic [2:0] middle_up;
+    logic [2:0] middle_down;
+
+    assign in_window = !vc_high && !vc_low;
+    assign short_error = window_count <= SHORT_TARGET - 10'd2 || window_count >= SHORT_TARGET + 10'd2;
+    // Against the reference in cal_fail we allow two counts, because a free-running oscillator quantises
+    // separately on each edge and can read two apart from one window to the next.
+    assign drift_error = window_count + 10'd3 <= reference || window_count >= reference + 10'd3;
+    assign step_up = !fallback && tracking_enable && segments != 3'd7 && high_run == 5'(TRACK_PERSIST);
+    assign step_down = !fallback && tracking_enable && segments != 3'd0 && low_run == 5'(TRACK_PERSIST);
+    assign kept = window_count <= LONG_TARGET;
+    assign searched_band = kept ? band : band & ~(5'd1 << bit_index);
+
+    // next trial of the segment search, the upper middle of the bounds that remain
+    assign raised_low = {1'b0, segments} + 4'd1;
+    assign lowered_high = {1'b0, segments} - 4'd1;
+    assign middle_up = 3'((raised_low + high_bound + 4'd1) >> 1);
+    assign middle_down = 3'((low_bound + lowered_high + 4'd1) >> 1);
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state              <= STARTUP;
+            after_settle       <= DECIDE;
+            timer              <= '0;
+            settle_cycles      <= '0;
+            activity_edges     <= '0;
+            activity_seen      <= 1'b0;
+            bit_index          <= 3'd4;
+            low_bound          <= 4'd0;
+            high_bound         <= 4'd7;
+            moves              <= '0;
+            last_error         <= 1'b0;
+            failed_on_timeout  <= 1'b0;
+            reference_valid    <= 1'b0;
+            reference          <= '0;
+            high_run           <= '0;
+            low_run            <= '0;
+            inside_run         <= '0;
+            step_timer         <= '0;
+            outside_timer      <= '0;
+            window_start       <= 1'b0;
+            window_long        <= 1'b0;
+            window_abort       <= 1'b0;
+            lock               <= 1'b0;
+            cal_fail           <= 1'b0;
+            out_of_range_event <= 1'b0;
+            band               <= 5'd16;
+            segments           <= 3'd4;
+            fallback           <= 1'b0;
+            slew               <= 1'b0;
+            startup            <= 1'b1;
+            preset             <= 1'b1;
+            pfd_enable         <= 1'b0;
+            restart            <= 1'b0;
+        end else begin
+            window_start       <= 1'b0;
+            window_abort       <= 1'b0;
+            out_of_range_event <= 1'b0;
+            activity_seen      <= activity;
+
+            // how long each comparator, or neither, has held
+            if (!vc_high) high_run <= '0;
+            else if (high_run != 5'(TRACK_PERSIST)) high_run <= high_run + 5'd1;
+            if (!vc_low) low_run <= '0;
+            else if (low_run != 5'(TRACK_PERSIST)) low_run <= low_run + 5'd1;
+            if (!in_window) inside_run <= '0;
+            else if (inside_run != 7'(INSIDE_SETTLE)) inside_run <= inside_run + 7'd1;
+
+            if (state == STARTUP) begin
+                // start-up: ends on seen counter activity, or at its limit
+                if (activity != activity_seen && activity_edges != 3'(ACTIVITY_EDGES)) activity_edges <= activity_edges + 3'd1;
+                timer <= timer + 10'd1;
+                if ((activity_edges == 3'(ACTIVITY_EDGES) && timer >= 10'(STARTUP_MIN)) || timer == 10'(STARTUP_MAX)) begin
+                    startup   <= 1'b0;
+                    fallback  <= mode_request;
+                    bit_index <= 3'd4;
+                    timer     <= 10'(FIRST_SETTLE - 1);
+                    state     <= SEARCH_WAIT;
+                end
+
+            end else if (recalibrate && state != PREPARE) begin
+                window_abort <= 1'b1;
+                lock         <= 1'b0;
+                cal_fail     <= 1'b0;
+                slew         <= 1'b0;
+                preset       <= 1'b1;
+                pfd_enable   <= 1'b0;
+                restart      <= 1'b0;
+                band         <= 5'd16;
+                segments     <= 3'd4;
+                timer        <= 10'(PRESET_WAIT - 1);
+                state        <= PREPARE;
+
+            end else begin
+                case (state)
+                    // recalibration: preset and start codes, then the band search in the mode now written
+                    PREPARE:
+                        if (timer == 0) begin
+                            fallback  <= mode_request;
+                            bit_index <= 3'd4;
+                            timer     <= 10'(BAND_SETTLE - 1);
+                            state     <= SEARCH_WAIT;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+
+                    // band search, one bit a window, ties kept on the faster band
+                    SEARCH_WAIT:
+                        if (timer == 0) begin
+                            window_start <= 1'b1;
+                            window_long  <= 1'b1;
+                            state        <= SEARCH_COUNT;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+
+                    SEARCH_COUNT:
+                        if (window_timeout) begin
+                            cal_fail          <= 1'b1;
+                            failed_on_timeout <= 1'b1;
+                            preset            <= 1'b0;
+                            pfd_enable        <= 1'b0;
+                            restart           <= 1'b1;
+                            timer             <= 10'(RESTART_HOLD - 1);
+                            settle_cycles     <= 10'(ACQUIRE_WAIT - 1);
+                            after_settle      <= FAILED;
+                            state             <= RESTART;
+                        end else if (window_done) begin
+                            band <= searched_band;
+                            if (bit_index != 0) begin
+                                band[bit_index - 3'd1] <= 1'b1;
+                                bit_index              <= bit_index - 3'd1;
+                                timer                  <= 10'(BAND_SETTLE - 1);
+                                state                  <= SEARCH_WAIT;
+                            end else if (searched_band == 5'd0) begin
+                                // band 0 was never counted, and out_of_range needs its count
+                                timer <= 10'(BAND_SETTLE - 1);
+                                state <= EDGE_WAIT;
+                            end else begin
+                                if (searched_band == 5'd31 && window_count + 10'd1 < LONG_TARGET) out_of_range_event <= 1'b1;
+                                preset        <= 1'b0;
+                                pfd_enable    <= 1'b0;
+                                restart       <= 1'b1;
+                                moves         <= '0;
+                                low_bound     <= 4'd0;
+                                high_bound    <= 4'd7;
+                                timer         <= 10'(RESTART_HOLD - 1);
+                                settle_cycles <= 10'(ACQUIRE_WAIT - 1);
+                                after_settle  <= DECIDE;
+                                state         <= RESTART;
+                            end
+                        end
+
+                    EDGE_WAIT:
+                        if (timer == 0) begin
+                            window_start <= 1'b1;
+                            window_long  <= 1'b1;
+                            state        <= EDGE_COUNT;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+
+                    EDGE_COUNT:
+                        if (window_timeout || window_done) begin
+                            if (window_timeout) begin
+                                cal_fail          <= 1'b1;
+                                failed_on_timeout <= 1'b1;
+                                after_settle      <= FAILED;
+                            end else begin
+                                if (window_count > LONG_TARGET + 10'd1) out_of_range_event <= 1'b1;
+                                after_settle <= DECIDE;
+                            end
+                            preset        <= 1'b0;
+                            pfd_enable    <= 1'b0;
+                            restart       <= 1'b1;
+                            moves         <= '0;
+                            low_bound     <= 4'd0;
+                            high_bound    <= 4'd7;
+                            timer         <= 10'(RESTART_HOLD - 1);
+                            settle_cycles <= 10'(ACQUIRE_WAIT - 1);
+                            state         <= RESTART;
+                        end
+
+                    // feedback divider restart, released on a clk_ctl edge with the detector
+                    RESTART:
+                        if (timer == 0) begin
+                            restart    <= 1'b0;
+                            pfd_enable <= 1'b1;
+                            timer      <= settle_cycles;
+                            state      <= SETTLE;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+
+                    SETTLE:
+                        if (timer == 0) begin
+                            if (after_settle == FAILED) begin
+                                last_error      <= 1'b0;
+                                reference_valid <= 1'b0;
+                                window_start    <= 1'b1;
+                                window_long     <= 1'b0;
+                            end
+                            state <= after_settle;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+
+                    // segment search, or the band trim of fallback mode
+                    DECIDE:
+                        if (in_window) begin
+                            last_error   <= 1'b0;
+                            window_start <= 1'b1;
+                            window_long  <= 1'b0;
+                            state        <= LOCK_COUNT;
+                        end else if (!fallback && vc_high && {1'b0, segments} != high_bound) begin
+                            low_bound <= raised_low;
+                            segments  <= middle_up;
+                            pfd_enable    <= 1'b0;
+                            restart       <= 1'b1;
+                            timer         <= 10'(RESTART_HOLD - 1);
+                            settle_cycles <= 10'(SEGMENT_WAIT - 1);
+                            after_settle  <= DECIDE;
+                            state         <= RESTART;
+                        end else if (!fallback && vc_low && {1'b0, segments} != low_bound) begin
+                            high_bound <= lowered_high;
+                            segments   <= middle_down;
+                            pfd_enable    <= 1'b0;
+                            restart       <= 1'b1;
+                            timer         <= 10'(RESTART_HOLD - 1);
+                            settle_cycles <= 10'(SEGMENT_WAIT - 1);
+                            after_settle  <= DECIDE;
+                            state         <= RESTART;
+                        end else if (moves == 2'(fallback ? TRIM_MOVES : BAND_MOVES)
+                                     || (vc_high && band == 5'd31) || (vc_low && band == 5'd0)) begin
+                            // the last move failed too: the loop stays closed on this code
+                            cal_fail          <= 1'b1;
+                            failed_on_timeout <= 1'b0;
+                            reference_valid   <= 1'b0;
+                            last_error        <= 1'b0;
+                            window_start      <= 1'b1;
+                            window_long       <= 1'b0;
+                            state             <= FAILED;
+                        end else begin
+                            // band move, restarting on the segment count nearest the old frequency
+                            moves      <= moves + 2'd1;
+                            low_bound  <= 4'd0;
+                            high_bound <= 4'd7;
+                            if (vc_high) begin
+                                band <= band + 5'd1;
+                                if (!fallback) segments <= segments >= 3'(BAND_SEGMENTS) ? segments - 3'(BAND_SEGMENTS) : 3'd0;
+                            end else begin
+                                band <= band - 5'd1;
+                                if (!fallback) segments <= segments <= 3'(7 - BAND_SEGMENTS) ? segments + 3'(BAND_SEGMENTS) : 3'd7;
+                            end
+                            pfd_enable    <= 1'b0;
+                            restart       <= 1'b1;
+                            timer         <= 10'(RESTART_HOLD - 1);
+                            settle_cycles <= 10'((fallback ? TRIM_WAIT : ACQUIRE_WAIT) - 1);
+                            after_settle  <= DECIDE;
+                            state         <= RESTART;
+                        end
+
+                    // lock window
+                    LOCK_COUNT:
+                        if (window_timeout) begin
+                            cal_fail          <= 1'b1;
+                            failed_on_timeout <= 1'b1;
+                            reference_valid   <= 1'b0;
+                            last_error        <= 1'b0;
+                            window_start      <= 1'b1;
+                            window_long       <= 1'b0;
+                            state             <= FAILED;
+                        end else if (window_done) begin
+                            if (short_error && last_error) begin
+                                timer  <= 10'(PRESET_WAIT - 1);
+                                preset <= 1'b1;
+                                pfd_enable <= 1'b0;
+                                band   <= 5'd16;
+                                segments <= 3'd4;
+                                state  <= PREPARE;
+                            end else if (short_error) begin
+                                last_error   <= 1'b1;
+                                window_start <= 1'b1;
+                                window_long  <= 1'b0;
+                            end else if (!in_window) begin
+                                state <= DECIDE;
+                            end else begin
+                                lock          <= 1'b1;
+                                slew          <= !fallback;
+                                last_error    <= 1'b0;
+                                step_timer    <= '0;
+                                outside_timer <= '0;
+                                window_start  <= 1'b1;
+                                window_long   <= 1'b0;
+                                state         <= LOCKED;
+                            end
+                        end
+
+                    // locked: the watch windows run back to back, and the comparators track drift
+                    LOCKED: begin
+                        // A cycle slip sweeps vctrl through the window for a few tens of nanoseconds, so
+                        // only a settled stay inside clears the time spent outside with no step left.
+                        if (step_timer != 0) step_timer <= step_timer - 9'd1;
+                        if (inside_run == 7'(INSIDE_SETTLE)) begin
+                            outside_timer <= '0;
+                        end else if (step_timer == 0 && (step_up || step_down)) begin
+                            segments      <= step_up ? segments + 3'd1 : segments - 3'd1;
+                            step_timer    <= 9'(TRACK_WAIT);
+                            outside_timer <= '0;
+                        end else if (step_timer == 0 && !in_window) begin
+                            outside_timer <= outside_timer + 10'd1;
+                        end
+
+                        if (window_timeout) begin
+                            lock              <= 1'b0;
+                            slew              <= 1'b0;
+                            cal_fail          <= 1'b1;
+                            failed_on_timeout <= 1'b1;
+                            reference_valid   <= 1'b0;
+                            last_error        <= 1'b0;
+                            window_start      <= 1'b1;
+                            window_long       <= 1'b0;
+                            state             <= FAILED;
+                        end else if ((window_done && short_error && last_error) || outside_timer == 10'(OUTSIDE_LIMIT)) begin
+                            // two count errors in a row, or vctrl outside with no step left: recalibrate
+                            window_abort <= 1'b1;
+                            lock         <= 1'b0;
+                            slew         <= 1'b0;
+                            preset       <= 1'b1;
+                            pfd_enable   <= 1'b0;
+                            band         <= 5'd16;
+                            segments     <= 3'd4;
+                            timer        <= 10'(PRESET_WAIT - 1);
+                            state        <= PREPARE;
+                        end else if (window_done) begin
+                            last_error   <= short_error;
+                            window_start <= 1'b1;
+                            window_long  <= 1'b0;
+                        end
+                    end
+
+                    // calibration failed: the loop stays closed until recalibrate or a count error
+                    FAILED:
+                        if (window_done) begin
+                            if (failed_on_timeout || (reference_valid && drift_error)) begin
+                                if (last_error) begin
+                                    cal_fail   <= 1'b0;
+                                    preset     <= 1'b1;
+                                    pfd_enable <= 1'b0;
+                                    band       <= 5'd16;
+                                    segments   <= 3'd4;
+                                    timer      <= 10'(PRESET_WAIT - 1);
+                                    state      <= PREPARE;
+                                end else begin
+                                    last_error   <= 1'b1;
+                                    window_start <= 1'b1;
+                                    window_long  <= 1'b0;
+                                end
+                            end else begin
+                                if (!reference_valid) reference <= window_count;
+                                reference_valid <= 1'b1;
+                                last_error      <= 1'b0;
+                                window_start    <= 1'b1;
+                                window_long     <= 1'b0;
+                            end
+                        end else if (window_timeout) begin
+                            last_error   <= 1'b0;
+                            window_start <= 1'b1;
+                            window_long  <= 1'b0;
+                        end
+
+                    default:
+                        state <= PREPARE;
+                endcase
+            end
+        end
+    end
+
+endmodule

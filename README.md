@@ -82,6 +82,65 @@ make test    # netlists, then the tests of the measurement scripts and the netli
 
 `make vco` and `make pump` run the other benches at typical, and `make signoff` runs the whole sign-off.
 
+## Ports
+
+The IP is the analog macro `pll` (spice/pll.spice, with the leaves in xschem/) and its control logic `pll_ctrl`
+(rtl/), which sit side by side and are wired as the table shows.
+
+| Port of pll | Direction | Connects to | Function |
+|---|---|---|---|
+| ref_in | in | reference pad | 187.5 MHz CMOS reference |
+| clk_out_p, clk_out_n | out | link lanes | 6.000 GHz differential clock, 100 fF a side |
+| clk_ctl | out | pll_ctrl clk_ctl | reference divided by two, the logic's clock |
+| cnt_clk | out | pll_ctrl cnt_clk | oscillator divided by 64, counted on both edges during calibration |
+| vc_hi, vc_lo | out | pll_ctrl | window comparators on vctrl, thresholds near 0.65 and 0.35 of vdd |
+| fb | out | test | feedback clock at the detector |
+| vctrl | analog | test | control voltage |
+| band0 to band4 | in | pll_ctrl band | capacitor bank code |
+| seg0 to seg6 | in | pll_ctrl seg | thermometer code of the parked varactor segments |
+| fallback | in | pll_ctrl fallback | every segment follows vctrl, pump at an eighth |
+| slew | in | pll_ctrl slew | tracking slew of the segment lines (not built in the bank yet) |
+| startup | in | pll_ctrl startup | bypasses the oscillator's bias filters while high |
+| icp0 to icp3 | in | pll_ctrl icp | pump current code, 8 nominal |
+| preset | in | pll_ctrl preset | holds vctrl at half the supply |
+| pfd_en | in | pll_ctrl pfd_en | releases the detector from reset |
+| restart | in | pll_ctrl restart | holds the feedback divider in restart |
+| vdd, vss | supply | | 1.2 V ±5% |
+
+| Port of pll_ctrl | Direction | Function |
+|---|---|---|
+| rst_n | in | asynchronous reset, released synchronously in each clock domain |
+| cfg_we, cfg_addr[1:0], cfg_wdata[7:0] | in | register write; the strobe is synchronised, so address and data are held four clk_ctl cycles |
+| cfg_rdata[7:0] | out | register read, combinational from cfg_addr |
+| lock, out_of_range, cal_fail | out | status, also in the status register |
+
+| Register | Address | Bits |
+|---|---|---|
+| control | 0 | 0 mode (fallback), 1 recalibrate (strobe), 2 tracking enable (1 after reset) |
+| pump | 1 | 3:0 pump code (8 after reset) |
+| status | 2 | 0 lock, 1 out_of_range (sticky, a write of 1 clears it), 2 cal_fail |
+| codes | 3 | 4:0 band, 7:5 segment count |
+
+## Benches
+
+Each bench is a command that `signoff` runs at a corner. The decks they run are plain ngspice; the commands fill in
+corner, codes and includes, and measure what the decks wrote.
+
+| Bench | What it runs | What it prints |
+|---|---|---|
+| vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre, a gain sweep and fallback, each from its operating point and measured 1.4 to 3.2 ns after start; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, div_fmin_ghz, div_fmax_ghz |
+| pump | detector, pump and filter held in lock over 30 mismatch samples, and a gain run of the settled oscillator | icp_r_v, static_phase_error_ps, overlap_ps, spur_dbc |
+| model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
+| loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_uv_per_ps |
+| jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
+| ripple | bench/decks/ripple_tb.sp with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
+| logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
+| loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
+
+Plain decks that a designer runs by hand from a corner folder (header.spice and the kit's .spiceinit) are in
+bench/decks/: among them the oscillator's drift after start-up (vco_drift_tb.sp), the divider's restart
+(divider_restart_tb.sp), the bias block's start (bias_tb.sp) and the supply ripple (ripple_tb.sp).
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which runs the benches at the typical, slow and fast
