@@ -17,9 +17,10 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
 # Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
-# bench.oscillator's settled schedule on the working tree of 2026-12-22 put 6 GHz near 0.68 V for band 16 with 5
-# segments at typical, near 0.64 V for band 15 with 5 at slow and near 0.58 V for band 20 with 4 at fast.
-CODES = {"tt": (16, 5), "slow": (15, 5), "fast": (20, 4)}
+# bench.oscillator's settled schedule on the working tree of 2026-12-22, with the bank's off switches at half the
+# supply, put 6 GHz near 0.5 V for band 17 with 3 segments at typical, near 0.55 V for band 16 with 2 at slow and
+# near 0.58 V for band 20 with 7 at fast.
+CODES = {"tt": (17, 3), "slow": (16, 2), "fast": (20, 7)}
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
@@ -338,14 +339,19 @@ def two_runs(vdd):
     if set(counts) != {DIVISION}:
         raise SimulationError(f"the transistor loop in lock counts {sorted(set(counts))} oscillator cycles a feedback "
                               f"cycle, not {DIVISION}")
-    filter_node = np.interp(times, data["time"], data[FILTER_ZERO])
-    slope = measure.correction_slope(offsets[:-1], np.diff(filter_node), LEAST_SPREAD)
-    say(f"locked: offsets {offsets.min() * 1e12:+.2f} to {offsets.max() * 1e12:+.2f} ps, filter step "
-        f"{slope * 1e-6:+.3f} uV a ps of offset")
+    # charge on the filter half a cycle after each reference edge, once that edge's pump pulse is in: its step
+    # over the next cycle is the next edge's correction, whatever the filter's own lag between C2 and C1
+    middle = times[times + PERIOD / 2 < data["time"][-1]] + PERIOD / 2
+    charge = (pieces["c1"] * np.interp(middle, data["time"], data[FILTER_ZERO])
+              + pieces["c2"]["segmented"] * np.interp(middle, data["time"], data["v(vctrl)"]))
+    steps = np.diff(charge)
+    slope = measure.correction_slope(offsets[1:len(steps) + 1], steps, LEAST_SPREAD)
+    say(f"locked: offsets {offsets.min() * 1e12:+.2f} to {offsets.max() * 1e12:+.2f} ps, filter charge step "
+        f"{slope * 1e3:+.4f} fC a ps of offset")
     power = measure.average_power(data["time"], data["i(vsupply)"], vdd, times[0], times[-1])
     locked_error = measure.phase_error(offsets, HOLD_CYCLES)
     figure("locked_count", counts[0])
-    figure("correction_uv_per_ps", slope * 1e-6)
+    figure("correction_fc_per_ps", slope * 1e3)
     figure("settling_phase_error_ps", settling_error * 1e12)
     figure("locked_phase_error_ps", locked_error * 1e12)
     figure("model_error_pct", model_error)

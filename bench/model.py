@@ -29,11 +29,11 @@ DIVISION = 32
 SEGMENTS = 7
 
 # Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
-# middle in fallback, one segment step, and the bands within three of the loop's band at 0.6 V.
+# middle in fallback, one segment step, and the bands within two of the loop's band at 0.6 V.
 SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
 FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
 TABLE_CONTROL = 0.6
-TABLE_REACH = 3
+TABLE_REACH = 2
 WINDOW = np.linspace(0.42, 0.78, 7)
 
 # The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
@@ -193,14 +193,15 @@ def tuning(band, segments, full=True):
     neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
     if not full:
         neighbours = neighbours[:1]
-    # one settled run over every point: the loop's codes over the window, the neighbouring segment count, fallback
-    # (with full), then the neighbouring bands in order
-    wanted = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
+    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback
+    # (with full); and the neighbouring bands in order
+    codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
     if full:
-        wanted += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
-    wanted += [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
-    found = oscillator.settled(vdd, wanted, "tuning")
-    points = [(*point, value) for point, value in zip(wanted, found)]
+        codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
+    bands = [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda item: oscillator.settled(vdd, *item), ((codes, "tuning"), (bands, "tuning_bands"))))
+    points = [(*point, value) for point, value in zip(codes + bands, found[0] + found[1])]
     for point in points:
         say(f"oscillator band {point[0]}, {point[1]} segments, {point[2]:.2f} V"
             f"{' fallback' if point[3] else ''}: {point[4] / 1e9:.5f} GHz")

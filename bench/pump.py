@@ -1,10 +1,13 @@
 """Detector, pump and filter held in lock, then a two-point oscillator gain run."""
 
 
+import numpy as np
+
 from bench.loop import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
 from bench.oscillator import BIAS, frequencies as oscillator_frequencies, loads
-from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
+from meas.pump import (balance_offset, edge_times, fundamental, gain, kick_decay_ratio, overlap, spur_dbc,
+                        step_per_cycle)
 from meas.wave import read_wrdata
 
 REFERENCE = 187.5e6
@@ -23,6 +26,17 @@ BRACKET_STEP = 10e-12
 LOCKED_STEP = 5e-12
 
 CONTROLS = (0.55, 0.65)
+
+# Kick: 2.5 uA for 1 ns into vctrl and the same back at once, 4 to 6 mV. The pair leaves no charge, so vctrl
+# comes back and what follows is the pump's own loops. A run without the kick is subtracted, which takes out the
+# slow settling after the preset's release.
+KICK = 20e-9
+KICK_CURRENT = 2.5e-6
+KICK_WIDTH = 1e-9
+KICK_WINDOW = 5e-9
+KICK_DELAY = 10e-9
+# oscillator and comparator loads on vctrl, segmented and fallback (doc/notes, load on vctrl)
+VCTRL_LOADS = {0: 79e-15 + 43e-15, 1: 379e-15 + 43e-15}
 
 
 def code_sources(vdd):
@@ -109,6 +123,52 @@ set wr_vecnames
     return [read_wrdata(folder() / f"{name}_{index}.txt") for index in range(len(offsets))]
 
 
+def kick_deck(vdd, name="kick"):
+    """The pump idle in lock (detector held reset), with and without a kick into vctrl, in normal and fallback
+    mode; the files are name_MODE_KICK.txt."""
+    stop = KICK + KICK_DELAY + KICK_WINDOW + 5e-9
+    runs = []
+    for mode in (0, 1):
+        for kick in (0, 1):
+            if mode or kick:
+                runs += [f"alterparam fallback={mode}", f"alterparam kick={kick}", "reset"]
+            runs += [f"tran 2p {stop:.6g} 0 10p",
+                     f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
+    edge = 20e-12
+    shape = [(0, 0), (KICK, 0), (KICK + edge, 1), (KICK + KICK_WIDTH, 1), (KICK + KICK_WIDTH + 2 * edge, -1),
+             (KICK + 2 * KICK_WIDTH + edge, -1), (KICK + 2 * KICK_WIDTH + 2 * edge, 0)]
+    body = f"""
+.param fallback=0 kick=0
+Vsupply vdd 0 {vdd}
+{BIAS}
+{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
+{code_sources(vdd)}
+Vfallback fallback 0 {{fallback*{vdd}}}
+Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+Venable pfd_en 0 0
+Vref ref 0 0
+Vfb fb 0 0
+Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
+Xlpf vctrl preset fallback vdd 0 lpf
+Cloads vctrl 0 {{{VCTRL_LOADS[0]:.4g}+fallback*{VCTRL_LOADS[1] - VCTRL_LOADS[0]:.4g}}}
+Vshape shape 0 pwl({" ".join(f"{time:.6g} {value}" for time, value in shape)})
+Gkick 0 vctrl shape 0 {{kick*{KICK_CURRENT:.3g}}}
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+"""
+    run(deck(name, body))
+    return [[read_wrdata(folder() / f"{name}_{mode}_{kick}.txt") for kick in (0, 1)] for mode in (0, 1)]
+
+
+def kick_response(still, kicked, node):
+    """The kicked run's node less the still run's, on the kicked run's time points."""
+    return kicked["time"], kicked[node] - np.interp(kicked["time"], still["time"], still[node])
+
+
 def charge_step(wave, vdd):
     """Change of the filter's zero node per reference cycle (V), over the last cycles."""
     edges = edge_times(wave["time"], wave["v(ref)"], vdd / 2, CYCLES)
@@ -142,6 +202,18 @@ def main():
     figure("overlap_ps", overlap(locked["time"], locked["v(upb)"], locked["v(dn)"], vdd / 2, start) * 1e12)
     ripple = fundamental(locked["time"], locked["v(vctrl)"], REFERENCE, MEASURED_CYCLES)
     say(f"ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV")
+
+    # The figure is pgate's ringing in normal mode, the mode of the lock runs above: pgate is the gate of the up
+    # sources. The equalising error (rep - vctrl), dump and fallback mode go to the log.
+    for mode, (still, kicked) in zip(("normal", "fallback"), kick_deck(vdd)):
+        for wave in (still, kicked):
+            wave["error"] = wave["v(xcp.rep)"] - wave["v(vctrl)"]
+        ratios = {node: kick_decay_ratio(*kick_response(still, kicked, node), KICK, KICK_WINDOW, KICK_DELAY)
+                  for node in ("v(xcp.pgate)", "error", "v(xcp.dump)")}
+        say(f"kick in {mode} mode, fall over {KICK_DELAY * 1e9:.0f} ns: pgate {ratios['v(xcp.pgate)']:.1f} times, "
+            f"rep - vctrl {ratios['error']:.1f}, dump {ratios['v(xcp.dump)']:.1f}")
+        if mode == "normal":
+            figure("kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
     frequencies = oscillator_frequencies(vdd, band, segments, CONTROLS)

@@ -203,3 +203,91 @@ against what is built, by the shortest run that shows it where a run serves.
        27.8 MHz/V at 0.42 V and 27.1 MHz/V at 0.78 V against 31.7 MHz/V at 0.6 V, 12 to 15% lower. The
        ``model`` bench fits its gain over 0.42 to 0.78 V and prints the worst bandwidth and phase margin over that
        window in each mode.
+
+Review of the first loop
+------------------------
+
+The review of the first loop read the netlists, benches and run folders of sign-off run 1b80b7e and a
+clean-clone CI run of b270adc, and found six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The lock rows pass while the transistor run in lock slides: at tt it went from -2.6 to -92.8 ps, with the
+       tank at 6.0099 GHz against the fit's 6.0027 GHz, because the fit was taken 3 to 6 ns after start-up,
+       before the oscillator's 11 MHz drift, and the run in lock started from the preset 0.6 V.
+     - Serious
+     - While startup is high, transmission gates short the tail-gate, varactor-bias and tap filter resistors of
+       the oscillator (doc/notes, the oscillator's drift after start-up). The fit, the pump's gain run, the
+       model and the jitter bench take the settled oscillator from one run per list of points with the bypass
+       held 50 ns (bench/oscillator.py). The preset codes follow that fit. The run in lock starts from the
+       settling run's vctrl and filter zero node, 6 ps off lock, and prints its own largest offset.
+     - The drift runs in doc/notes (the oscillator's drift after start-up): 100 ns after the bypass opens the
+       oscillator lies 0.78, 0.84 and 0.33 MHz under its 1 us value at tt, slow and fast. ``loop`` bench,
+       ``signoff sim`` on the working tree of 2026-12-22 before the bank's oxide fix, released 6 ps off lock:
+       the run in lock holds +4.55 to +6.80 ps at tt, +2.03 to +5.80 ps at slow and +0.88 to +5.94 ps at fast,
+       32 oscillator cycles in every feedback cycle, with the filter's charge step rising with the offset (0.33
+       and 0.59 fC a ps at slow and fast, and 0.50 fC a ps at tt recomputed from that run's waveforms with the
+       charge measure that the bench took on after it); the settling runs end at 0.38, 0.76 and 2.21 ps. LOOPWHOLE_RESULT
+   * - LR-2
+     - The pump's equalising loop rings and oscillates at slow-cold (ss, 1.14 V, -40 C): a 2 mV kick on vctrl
+       grows into a 225 MHz limit cycle.
+     - Serious
+     - The 0.6 pF from pgate to vdd is gone. A 0.8 pF Miller capacitor from rep back to pgate, through a 5 kOhm
+       zero resistor above 1/gm of the replica source in both modes, splits the two poles. No source, sink or
+       switch changed (doc/notes, ringing of the pump's equalising loop).
+     - Deck bench/decks/cp_loopgain_tb.sp, run by hand on 2026-12-22 without mismatch: the equalising loop has
+       98 to 118 degrees in normal mode and 69 to 84 in fallback at tt, slow, fast, slow-cold and fast-hot
+       (4, 7, 10, -11 and 22 degrees in normal mode before), the replica amplifier's loop 87 to 116. ``pump``
+       bench at tt, 30 samples: kick_decay_ratio 17.7 to 19.1 in normal mode, with static phase error and
+       spur as before. Still open, and listed in ``signoff/pending``: in fallback pgate's kick decays only 3.8
+       to 6.3 times in 10 ns, and at slow with vctrl at 0.9 V the loop has no gain because both sources are in
+       triode.
+   * - LR-3
+     - The core pushes 380 MHz/V: 10 mV pp at 25 MHz on vdd moves the tank's edges 4.05 ps pp at tt, against
+       2 ps, because the PMOS tail has under 0.2 V across it and sits in triode.
+     - Serious
+     - Not mended. The ripple bench now measures the case at every corner in both modes.
+     - ``ripple`` bench (bench/decks/ripple_tb.sp) at tt, ``signoff sim`` on the working tree of 2026-12-22
+       before the bank's oxide fix: 3.66 ps pp segmented and 3.28 ps pp in fallback, against 2 ps. The tail's
+       margin over saturation is not printed by the vco bench yet. Listed in ``signoff/pending``.
+   * - LR-4
+     - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to
+       1.66 V with the tank, beyond the thin oxide's 1.32 V.
+     - Serious
+     - MPO0 to MPO4 hold the off switches' drain and source at half the supply, from a divider of two 15 kOhm
+       rppd resistors (40 uA), instead of vdd. At fast the ends of an off switch now swing 0.19 to 1.03 V, so it
+       stays off (doc/notes, bank oxide stress).
+     - The command ``python3 -m bench.oxide --corner CORNER`` (deck bench/decks/oxide_tb.sp, run by hand on the
+       working tree of 2026-12-22) over bands 0, 16, 20 and 31 at vctrl 0.6 V: largest gate-source, gate-drain
+       and drain-source voltages 1.284, 1.284 and 1.301 V at fast (1.697, 1.698 and 1.301 V before), 1.223,
+       1.223 and 1.237 V at tt, 1.160, 1.160 and 1.170 V at slow. Still open, and listed in
+       ``signoff/pending``: the vco bench does not print these figures, and the tracking varactor exceeds 1.32 V
+       when vctrl falls under about 0.32 V (1.635 V gate-source at vctrl 0 V at fast), which the model's cold
+       start reaches.
+   * - LR-5
+     - The fit deck held vctrl through 30 kOhm with no capacitor, the pump bench left the oscillator's and the
+       comparators' loads off vctrl, and the comparators' 0.5 ns input filter filtered nothing.
+     - Moderate
+     - The settled oscillator runs drive vctrl through 100 Ohm into the loop filter and the window comparators,
+       as the loop loads it. The comparators' input resistor is now 160 kOhm, an 8 ns pole with the input gates,
+       which takes a 0.2 ns pump spike at each reference edge down about fortyfold before it reaches the
+       hysteresis.
+     - bench/oscillator.py, which every settled run of the loop, model, pump and jitter benches goes through.
+       The comparators' 160 kOhm is in every run of the model and loop benches since commit 2092499; the model's
+       DC sweep at slow puts the thresholds at 0.736 to 0.745 and 0.395 to 0.403 V. The pump bench's lock deck still leaves the
+       oscillator's and the comparators' loads off vctrl, which stays listed in ``signoff/pending``.
+   * - LR-6
+     - The leaf schematics were written by a script (xschem/gen/, with a byte-for-byte test of the writer), and
+       the sheets had no wires.
+     - Moderate
+     - xschem/gen/ and its test are gone, the .sch files are the sources, and the "Generated by" text is out of
+       them. The cells edited since (vco_core, vco_bank, tspc_div2) have their new devices wired on the sheet.
+     - Commit d7c0a74 and the netlists that ``make netlists`` builds from the sheets in every CI run.

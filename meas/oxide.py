@@ -9,6 +9,7 @@ from meas.wave import MeasureError
 
 THIN_OXIDE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 GROUND = "0"
+PAIRS = ("gs", "gd", "ds", "gb")
 
 
 @dataclass(frozen=True)
@@ -94,8 +95,8 @@ def nodes(found):
                    if net != GROUND})
 
 
-def worst_oxide(found, waves, threshold=0.3):
-    """Largest terminal-pair voltage over every device and time point: (volts, device name, pair).
+def peaks(found, waves, threshold=0.3):
+    """Largest voltage of each terminal pair over every device and time point: {pair: (volts, device name)}.
 
     Gate to drain, gate to source and drain to source always count. Gate to body counts only at the points where
     no channel forms at either end (gate less than threshold above both for NMOS, below both for PMOS), because an
@@ -115,7 +116,7 @@ def worst_oxide(found, waves, threshold=0.3):
             raise MeasureError(f"node {net} was not saved")
         return np.asarray(waves[key], float)
 
-    best = (-1.0, "", "")
+    best = {pair: (-1.0, "") for pair in PAIRS}
     for device in found:
         drain, gate, source, body = map(voltage, (device.drain, device.gate, device.source, device.body))
         sign = 1 if device.kind == "n" else -1
@@ -124,6 +125,14 @@ def worst_oxide(found, waves, threshold=0.3):
                  "gb": np.where(channel, 0.0, np.abs(gate - body))}
         for pair, values in pairs.items():
             peak = float(np.max(values))
-            if peak > best[0]:
-                best = (peak, device.name, pair)
+            if peak > best[pair][0]:
+                best[pair] = (peak, device.name)
     return best
+
+
+def worst_oxide(found, waves, threshold=0.3):
+    """Largest terminal-pair voltage over every device and time point: (volts, device name, pair), with the
+    pairs counted as in peaks."""
+    best = peaks(found, waves, threshold)
+    pair = max(PAIRS, key=lambda name: best[name][0])
+    return best[pair][0], best[pair][1], pair

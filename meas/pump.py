@@ -1,4 +1,4 @@
-"""Pump measurements: net charge per reference cycle, static phase error, overlap, ripple and spur."""
+"""Pump measurements: net charge per reference cycle, static phase error, overlap, ripple, spur and kick decay."""
 
 import math
 
@@ -118,3 +118,35 @@ def edge_times(time, value, level, least):
     if len(edges) < least:
         raise MeasureError(f"{len(edges)} rising edges, {least} needed")
     return edges
+
+
+def kick_decay_ratio(time, value, kick, window, delay):
+    """Largest deviation over `window` from the kick, over the largest one over `window` from `delay` later.
+
+    Deviations count from the mean over the `window` before the kick. Above 1 the ringing decays.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("time and value must be two lists of the same length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every point")
+    if window <= 0 or delay < window:
+        raise MeasureError("the window must be positive and the delay at least one window")
+    if kick - window < time[0] or kick + delay + window > time[-1]:
+        raise MeasureError(f"the waveform does not cover {kick - window:.3g} to {kick + delay + window:.3g} s")
+
+    def samples(start):
+        # evenly spaced, because the simulator's steps crowd where the value moves fast
+        return np.interp(np.linspace(start, start + window, 1000), time, value)
+
+    level = samples(kick - window).mean()
+    first = np.abs(samples(kick) - level).max()
+    later = np.abs(samples(kick + delay) - level).max()
+    # rounding of the level alone, a part in 1e9, is no movement
+    if first <= 1e-9 * max(abs(level), 1.0):
+        raise MeasureError("nothing moves after the kick: the kick is missing")
+    if later <= 0:
+        raise MeasureError("the value is exactly flat after the delay, so the ratio is undefined")
+    return float(first / later)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.oxide import Device, devices, nodes, subcircuits, worst_oxide
+from meas.oxide import Device, devices, nodes, peaks, subcircuits, worst_oxide
 from meas.wave import MeasureError
 
 NETLIST = """
@@ -59,6 +59,21 @@ def test_worst_oxide_known_answer():
     volts, name, pair = worst_oxide([switch], waves)
     assert volts == pytest.approx(1.65, abs=1e-3)
     assert name == "x.msw" and pair in ("gd", "gs")
+
+
+def test_peaks_of_each_pair():
+    # Off switch as above beside an on switch with its gate at 1.2 V and its ends held near 0 V.
+    time = np.linspace(0, 1e-9, 2001)
+    swing = 0.4 * np.sin(2 * np.pi * 6e9 * time)
+    off = Device("x.off", "n", "bp", "on", "bn", "0")
+    on = Device("x.on", "n", "dp", "high", "dn", "0")
+    waves = sine_waves(time, bp=1.25 + swing, bn=1.25 - swing, on=np.zeros_like(time), dp=0.02 * swing,
+                       dn=-0.02 * swing, high=np.full_like(time, 1.2))
+    found = peaks([off, on], waves)
+    assert found["gs"] == (pytest.approx(1.65, abs=1e-3), "x.off")
+    assert found["gd"] == (pytest.approx(1.65, abs=1e-3), "x.off")
+    assert found["ds"] == (pytest.approx(0.8, abs=1e-3), "x.off")
+    assert found["gb"] == (pytest.approx(0.0), "x.off")
 
 
 def test_worst_oxide_picks_the_worst_in_either_order():

@@ -42,3 +42,17 @@ def test_no_unnamed_nets(cell):
     nets = re.findall(r"(?m)(?<=\s)(net\d+)(?=\s)", path.read_text())
     single = [net for net in set(nets) if nets.count(net) == 1]
     assert not single, f"nets with one connection: {single}"
+
+
+def test_oxide_deck_saves_every_terminal_net():
+    """bench/decks/oxide_tb.sp lists its nets by hand, so a new net in vco_core or vco_bank must be added there."""
+    from bench.oxide import DECK, checked_devices
+    from meas.oxide import nodes
+
+    text = DECK.read_text().lower()
+    saved = re.search(r"(?m)^\.save (.*(?:\n\+.*)*)", text)
+    written = re.search(r"(?m)^wrdata oxide_tb\.txt (.*(?:\n\+.*)*)", text)
+    assert saved and written
+    wanted = set(nodes(checked_devices()))
+    for found in (saved, written):
+        assert wanted <= set(found[1].replace("\n+", " ").split())

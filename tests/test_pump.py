@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.pump import balance_offset, edge_times, fundamental, gain, overlap, spur_dbc, step_per_cycle
+from meas.pump import (balance_offset, edge_times, fundamental, gain, kick_decay_ratio, overlap, spur_dbc,
+                        step_per_cycle)
 from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 1 / 187.5e6
@@ -142,3 +143,44 @@ def test_garbled_lock_waveform_fails():
         read_wrdata(CASES / "pump_lock_garbled.txt")
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "pump_lock_missing.txt")
+
+
+def kicked(decay, frequency=200e6, kick=10e-9):
+    """A ringing of 0.5 mV at 200 MHz after a kick at 10 ns with time constant `decay` (a negative one grows),
+    sampled unevenly as a simulator does."""
+    time = np.concatenate([np.arange(0, 12e-9, 2e-12), np.arange(12e-9, 40e-9, 7e-12)])
+    after = np.clip(time - kick, 0, None)
+    return time, 0.6 + 0.5e-3 * np.exp(-after / decay) * np.sin(2 * np.pi * frequency * after)
+
+
+def test_kick_decay_ratio_of_a_known_ringing():
+    for decay in (4e-9, 8e-9):
+        time, value = kicked(decay)
+        assert kick_decay_ratio(time, value, 10e-9, 5e-9, 10e-9) == pytest.approx(math.exp(10e-9 / decay), rel=1e-3)
+
+
+def test_kick_decay_ratio_of_a_growing_ringing_is_below_one():
+    time, value = kicked(-12e-9)
+    assert kick_decay_ratio(time, value, 10e-9, 5e-9, 10e-9) == pytest.approx(math.exp(-10 / 12), rel=1e-3)
+
+
+def test_kick_decay_ratio_counts_from_the_level_before_the_kick():
+    time, value = kicked(4e-9)
+    shifted = value + np.where(time > 10e-9, 1e-3, 0.0)
+    assert kick_decay_ratio(time, shifted, 10e-9, 5e-9, 10e-9) < 2
+
+
+def test_kick_decay_ratio_rejects_bad_input():
+    time, value = kicked(4e-9)
+    with pytest.raises(MeasureError):
+        kick_decay_ratio(time, value, 10e-9, 5e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        kick_decay_ratio(time, 0.6 + 0 * time, 10e-9, 5e-9, 10e-9)
+    garbled = value.copy()
+    garbled[3000] = float("nan")
+    with pytest.raises(MeasureError):
+        kick_decay_ratio(time, garbled, 10e-9, 5e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        kick_decay_ratio(time[::-1], value, 10e-9, 5e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        kick_decay_ratio(time, value[:-5], 10e-9, 5e-9, 10e-9)

@@ -252,7 +252,7 @@ T {25 uA tail} 940 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1300 0 0 {name=Meq_rep l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 1270 0 1 {name=l133 lab=eq_mirror}
-C {lab_pin.sym} 1200 1300 0 0 {name=l134 lab=rep}
+C {lab_pin.sym} 1200 1300 0 0 {name=l134 lab=rep_sense}
 C {lab_pin.sym} 1240 1330 0 1 {name=l135 lab=eq_tail}
 C {lab_pin.sym} 1240 1300 0 1 {name=l136 lab=vss}
 T {works with inputs down to 0.4 V} 1280 1240 0 0 0.2 0.2 {}
@@ -277,10 +277,10 @@ C {lab_pin.sym} 180 1520 0 0 {name=l146 lab=eq_mirror}
 C {lab_pin.sym} 220 1490 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 220 1520 0 1 {name=l148 lab=vdd}
 T {mirror load} 260 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 540 1520 0 0 {name=Ceq model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 1490 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 540 1550 0 1 {name=l150 lab=pgate}
-T {0.6 pF dominant pole, referred to vdd} 600 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 540 1520 0 0 {name=Ccomp model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 540 1490 0 1 {name=l149 lab=comp}
+C {lab_pin.sym} 540 1550 0 1 {name=l150 lab=rep}
+T {0.8 pF Miller capacitor, splits the poles of pgate and rep} 600 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1520 0 0 {name=Mdump_tail l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1490 0 1 {name=l151 lab=dump_tail}
@@ -298,7 +298,7 @@ T {8 um2 keeps the offset near 1 mV} 1280 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1520 0 0 {name=Mdump_fb l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.8p ad=1.2p ps=13.8u pd=9.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1490 0 1 {name=l159 lab=dump}
-C {lab_pin.sym} 1540 1520 0 0 {name=l160 lab=dump}
+C {lab_pin.sym} 1540 1520 0 0 {name=l160 lab=dump_sense}
 C {lab_pin.sym} 1580 1550 0 1 {name=l161 lab=dump_tail}
 C {lab_pin.sym} 1580 1520 0 1 {name=l162 lab=vss}
 T {8 um2 keeps the offset near 1 mV} 1620 1460 0 0 0.2 0.2 {}
@@ -348,3 +348,19 @@ C {capa.sym} 880 1960 0 0 {name=Cwire_code m=1 value=3f}
 C {lab_pin.sym} 880 1930 0 1 {name=l185 lab=code}
 C {lab_pin.sym} 880 1990 0 1 {name=l186 lab=vss}
 T {estimated route} 940 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 1960 0 0 {name=Rzero w=1e-6 l=19.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 1930 0 1 {name=l187 lab=pgate}
+C {lab_pin.sym} 1220 1990 0 1 {name=l188 lab=comp}
+T {5 k, above 1/gm of the replica source in both modes: a left-half-plane zero} 1280 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1960 0 0 {name=Rbreak_eq w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1930 0 1 {name=l189 lab=rep}
+C {lab_pin.sym} 1560 1990 0 1 {name=l190 lab=rep_sense}
+T {break point of the loop-gain deck, about 0.3 k into a gate} 1620 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 1960 0 0 {name=Rbreak_dump w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1930 0 1 {name=l191 lab=dump}
+C {lab_pin.sym} 1900 1990 0 1 {name=l192 lab=dump_sense}
+T {break point of the loop-gain deck, about 0.3 k into a gate} 1960 1900 0 0 0.2 0.2 {}
+C {capa.sym} 200 2180 0 0 {name=Cwire_comp m=1 value=3f}
+C {lab_pin.sym} 200 2150 0 1 {name=l193 lab=comp}
+C {lab_pin.sym} 200 2210 0 1 {name=l194 lab=vss}
+T {estimated route} 260 2120 0 0 0.2 0.2 {}

@@ -1,7 +1,8 @@
 * vco drift testbench: the oscillator's frequency from start-up to 1 us, with the start-up bypass held 50 ns
 * Run from a corner folder two levels below the project (for example build/drift_tt) that holds header.spice
 * (kit models, .temp, .param vdd coil_q). Frequencies are taken over 60 cycles (10 ns) in windows from 20 ns
-* to 1 us; the design asks the value 100 ns after start-up to lie within 1 MHz of the settled value.
+* to 1 us; the design asks the value 100 ns after the start-up step (window 145) to lie within 1 MHz of the
+* settled value.
 
 .include header.spice
 .include ../../build/netlist/vco_core.spice
@@ -78,6 +79,9 @@ Bdiff diff 0 v=v(outp)-v(outn)
 .meas tran a95 when v(diff)=0 rise=1 td=90n
 .meas tran b95 when v(diff)=0 rise=61 td=90n
 .meas tran f95 param='60 / (b95 - a95)'
+.meas tran a145 when v(diff)=0 rise=1 td=145n
+.meas tran b145 when v(diff)=0 rise=61 td=145n
+.meas tran f145 param='60 / (b145 - a145)'
 .meas tran a200 when v(diff)=0 rise=1 td=200n
 .meas tran b200 when v(diff)=0 rise=61 td=200n
 .meas tran f200 param='60 / (b200 - a200)'

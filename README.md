@@ -80,7 +80,8 @@ make loop    # netlists, then the loop bench's two runs at typical, and the lock
 make test    # netlists, then the tests of the measurement scripts and the netlists' ports
 ```
 
-`make vco` and `make pump` run the other benches at typical, and `make signoff` runs the whole sign-off.
+`make vco`, `make pump`, `make model`, `make jitter` and `make ripple` run the other benches at typical, `make logic`
+runs the logic bench, and `make signoff` runs the whole sign-off.
 
 ## Ports
 
@@ -131,7 +132,7 @@ corner, codes and includes, and measure what the decks wrote.
 | vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre, a gain sweep and fallback, each from its operating point and measured 1.4 to 3.2 ns after start; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, div_fmin_ghz, div_fmax_ghz |
 | pump | detector, pump and filter held in lock over 30 mismatch samples, and a gain run of the settled oscillator | icp_r_v, static_phase_error_ps, overlap_ps, spur_dbc |
 | model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
-| loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_uv_per_ps |
+| loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps |
 | jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
 | ripple | bench/decks/ripple_tb.sp with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
 | logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
@@ -164,14 +165,21 @@ over 30 minutes a corner:
 
 - **Settling run.** The detector, pump, filter, comparators, bias and both refbuf cells are transistors; the
   oscillator and divider are one phase model (`behav/oscillator_fit.spice`, wired in `spice/pll_fitted.spice`)
-  whose frequency is a quadratic in vctrl, fitted to three transistor runs of the oscillator level with its real
-  loads at the corner's preset codes. The detector is held reset while preset holds vctrl; the run then stops,
-  moves the reference so that its edge at the detector leads a feedback edge by 50 ps, releases, settles for
-  0.9 us and takes the largest reference-to-feedback offset over the last ten reference cycles.
-- **Run in lock.** The whole transistor loop, released with no step 60 ns after the operating point, for ten
-  reference cycles. It must count 32 oscillator cycles in every feedback cycle and show the filter's step per
-  cycle rising with the offset (the pump correcting the right way), or the bench fails. The loop's power comes
-  from this run.
+  whose frequency is a quadratic in vctrl, fitted to the settled oscillator at the corner's preset codes: one
+  transistor run of the oscillator level with its real loads (`bench/oscillator.py`), the start-up bypass held for
+  50 ns and vctrl stepped over 0.42 to 0.78 V through the loop filter and comparators. The detector is held reset
+  while preset holds vctrl; the run then stops, moves the reference so that its edge at the detector leads a
+  feedback edge by 50 ps, releases, settles for 0.9 us and takes the largest reference-to-feedback offset over the
+  last ten reference cycles.
+- **Run in lock.** The whole transistor loop, with the start-up bypass held for 50 ns, the feedback divider in
+  restart for 20 ns, and vctrl and the filter's zero node held at the settling run's final values until the
+  release at 80 ns, 6 ps off lock, for ten reference cycles. It must count 32 oscillator cycles in every feedback
+  cycle and show the filter's charge step per cycle rising with the offset (the pump correcting the right way), or
+  the bench fails. Its largest offset is locked_phase_error_ps, and phase_error_ps is the larger of the two runs.
+  The loop's power comes from this run.
+
+The loop bench also runs the loop model from the settling run's state (same codes, preset vctrl and 50 ps step)
+and prints the largest gap between the two phase-error trajectories in percent of the step (model_error_pct).
 
 Both detector inputs come from a refbuf cell with the same load, so the offset measured at half supply is the
 one that the detector sees. The whole loop in one run is the bench `loop_whole` (`make loop-whole`), outside CI.
@@ -201,8 +209,11 @@ what covers each finding is in `doc/design_review.rst`.
 | xschem/ | leaf schematics, one block a file |
 | spice/ | the levels above the leaves (vco, divider, pll, and pll_fitted for the loop's settling run) and the coil's pi model |
 | behav/ | behavioural views of the leaves, with the same ports, for bring-up and the loop model, and the fitted phase model of the oscillator and divider |
-| bench/ | the command benches that sign-off runs (vco, pump, loop) and their plots |
+| rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file |
+| model/ | the loop model: pll_model, the Verilog-A oscillator, pll_ctrl's d_cosim wrapper and the loop's equations |
+| bench/ | the command benches that sign-off runs and their plots; bench/decks/ holds the plain ngspice decks |
 | meas/ | measurement code shared by the benches, with tests in tests/ |
+| tests/cases/, tests/faults/ | the logic bench's cases, one file a case, and the planted faults |
 | signoff/ | the sign-off configuration, the locked rows and the open items |
 | doc/ | design review, design notes and plots |
 

@@ -6,34 +6,50 @@ Several RC-filtered nodes of the oscillator are kicked when the tank swing build
 varactor gate bias (vgate, behind RFG/CFG in vco_bank), the core's tail gate (tg, behind RF/CF in vco_core)
 and the two segment taps (tap_hi and tap_lo, behind RFH and RFL). The tail node follows the tail gate, so the
 tail current and the swing shrink as that filter settles. An earlier scratch run on the netlists of commit
-2c3fe2c showed the frequency still rising 11 MHz over the first microsecond.
+2c3fe2c showed the frequency still rising 11 MHz over the first microsecond, and the loop's fit, taken 3 to 6 ns
+after start-up, read the oscillator that much low.
 
 ## Fix
 
 While startup is high, a transmission gate shorts each filter resistor (MNBY/MPBY across RF, MPBG across RFG,
-MNBH/MPBH across RFH, MNBL/MPBL across RFL), so each node settles with its source's own impedance within the
+MNBH/MPBH across RFH, MNBL/MPBL across RFL), so each node settles with its source's own impedance during the
 start-up step. Because the switch has no DC across it when startup falls, the release kicks nothing. Each cell
 makes its own startup_n with a small inverter (MPSI/MNSI, MPSU/MNSU).
 
+The benches that need the oscillator's frequency (the loop's fit, the pump's gain run, the model and the jitter
+bench) now take it from bench/oscillator.py, which holds the bypass for 50 ns as the control logic's start-up step
+does and then steps the codes and vctrl through a list of points in one run, 20 ns a point (50 ns after a band
+step), measuring the last 3 ns of each. The loop's run in lock holds the bypass for the same 50 ns and starts at
+80 ns, so the fit and the run in lock see the oscillator at the same age.
+
 ## Runs
 
-Scratch deck build/osc/bp1_tt.sp and build/osc/base300_tt.sp, tt, 300 ns, band 16, five segments, vctrl at
-0.6 V, bias block and the tank's real loads (div_cml, cml2cmos, tspc_div2, outbuf), netlists of the working
-tree on 2026-12-22 from commit e552555. In bp1 startup is high for the first 100 ns, in base300 it is tied low
-(the filters unbypassed). Frequencies over 10 ns windows:
+Deck bench/decks/vco_drift_tb.sp, run by hand from build/drift_CORNER on the netlists of the working tree of
+2026-12-22 as committed in 2092499, before the bank's off switches moved to half the supply (doc/notes, bank
+oxide stress), the bypass held for 50 ns, vctrl held at
+0.6 V through the loop filter, on the loop's preset codes of that tree (16 and 5 at tt, 16 and 0 at slow, 20 and
+4 at fast). Frequencies over 60 cycles from the start of each window, in GHz; the 145 ns window comes from a
+second run of the same deck stopped at 160 ns (build/drift150_CORNER).
 
-| time | 20 ns | 95 ns | 195 ns | 295 ns |
-|---|---|---|---|---|
-| startup low throughout (GHz) | 6.04352 | 6.04495 | 6.04619 | 6.04690 |
-| startup high to 100 ns (GHz) | 6.04514 | 6.04747 | 6.04752 | 6.04764 |
+| Window start | 20 ns (bypassed) | 95 ns | 145 ns | 200 ns | 500 ns | 985 ns | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.99486 | 5.99634 | 5.99664 | 5.99686 | 5.99734 | 5.99742 | 4299 |
+| slow | 6.00192 | 6.00319 | 6.00354 | 6.00380 | 6.00437 | 6.00438 | 3864 |
+| fast | 6.00066 | 6.00008 | 6.00018 | 6.00022 | 6.00039 | 6.00051 | 4758 |
 
-With the bypass the oscillator moves 0.17 MHz from 95 ns to 295 ns, and across the release vgate stays within
-0.3 mV of vrep and tg within 0.2 mV. Without it the oscillator is still rising 0.7 MHz per 100 ns at 295 ns.
-The run took 1129 s of CPU.
+100 ns after the start-up step ends (the 145 ns window) the oscillator lies 0.78 MHz (tt), 0.84 MHz (slow) and
+0.33 MHz (fast) below its value at 1 us, within the 1 MHz that the design asks. Counted from power-up instead (the
+95 ns window) it lies 1.08, 1.19 and 0.43 MHz below, so a longer bypass would be needed on that reading. The fit's
+first point is measured at 77 to 80 ns and the run in lock spans 80 to 135 ns, so both read about 1 MHz under
+the microsecond value, the same for both.
+
+The run that first showed the bypass working (startup high to 100 ns, band 16 with five segments, vctrl 0.6 V at
+tt, netlists of commit e552555) moved 0.17 MHz from 95 to 295 ns, while without the bypass the oscillator was
+still rising 0.7 MHz per 100 ns at 295 ns.
 
 ## Open
 
-The value at 1 us was not run, and neither were slow and fast, so the 1 MHz requirement 100 ns after start-up
-is shown only up to 300 ns at tt. The vco bench and bench/oscillator.py still measure 1.4 to 3.2 ns after
-start-up with startup tied low, so they read a few MHz below the settled oscillator, and bench/oscillator.py
-still loads vctrl with 30 kOhm and no capacitor (LR-5).
+The vco bench still measures each case 1.4 to 3.2 ns after its own operating point, with the bypass off, because
+the settled schedule (114 points of 20 to 50 ns against 3.2 ns each) would cost it several times its CPU. Its frequencies read a few MHz below the settled
+oscillator; its rows (range and overlap) keep margins far larger than that, and the loop's codes no longer come
+from it.
