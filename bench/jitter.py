@@ -661,7 +661,9 @@ def edge_circuit(vdd, vctrl, middle, swing, frequency):
             "Vfallback fallback 0 0", "Vpreset preset 0 0",
             "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp",
             "Xlpf vctrl preset fallback vdd 0 lpf",
-            f"Vtune tune 0 {vctrl:.6g}", "Rtune tune vctrl 30k"]
+            f"Vtune tune 0 {vctrl:.6g}", "Rtune tune vctrl 30k",
+            # with the pump's output on vctrl the operating point at fast fails to converge from zero
+            f".nodeset v(vctrl)={vctrl:.6g}"]
 
 
 @dataclass

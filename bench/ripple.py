@@ -56,8 +56,9 @@ def main():
         for ripple in (0, RIPPLE):
             name = f"{mode}_{'ripple' if ripple else 'clean'}"
             runs[name] = filled(name, band, segments, follow, ripple)
+    # each run is 218 000 steps of 0.83 ps and can take over an hour of wall time on a loaded machine
     with ThreadPoolExecutor(len(runs)) as pool:
-        cpu = sum(seconds for _, seconds in pool.map(run, runs.values()))
+        cpu = sum(seconds for _, seconds in pool.map(lambda path: run(path, minutes=150), runs.values()))
     say(f"{len(runs)} runs, {cpu:.0f} s of CPU")
     results = {}
     for mode in MODES:

@@ -235,7 +235,14 @@ clean-clone CI run of b270adc, and found six more cases.
        the run in lock holds +4.55 to +6.80 ps at tt, +2.03 to +5.80 ps at slow and +0.88 to +5.94 ps at fast,
        32 oscillator cycles in every feedback cycle, with the filter's charge step rising with the offset (0.33
        and 0.59 fC a ps at slow and fast, and 0.50 fC a ps at tt recomputed from that run's waveforms with the
-       charge measure that the bench took on after it); the settling runs end at 0.38, 0.76 and 2.21 ps. LOOPWHOLE_RESULT
+       charge measure that the bench took on after it); the settling runs end at 0.38, 0.76 and 2.21 ps. After
+       the bank's oxide fix, on the new preset codes (17 and 3, 16 and 2, 20 and 7), the same bench holds +0.60 to
+       +5.87, +0.48 to +5.57 and +0.48 to +6.05 ps with 32 cycles a feedback cycle, vctrl settles at 0.575, 0.528
+       and 0.529 V, and the model lies within 11.1, 13.7 and 18.9% of the step (working tree of 2026-12-22, the
+       pump before its compensation). ``make loop-whole`` at tt on commit 2092499
+       (preset band 16 with 5 segments, the bank before its oxide fix) ran past the bench's 90-minute limit on its
+       ngspice run while the machine carried 12 to 16 other runs, so the whole transistor loop's acquisition from
+       the preset codes is not shown yet; it stays listed in ``signoff/pending`` (loop_whole).
    * - LR-2
      - The pump's equalising loop rings and oscillates at slow-cold (ss, 1.14 V, -40 C): a 2 mV kick on vctrl
        grows into a 225 MHz limit cycle.

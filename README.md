@@ -16,60 +16,77 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-Every figure below comes from the schematics (no layout is extracted yet), the lock rows with the oscillator and
-divider as a phase model fitted to those schematics (see below), in sign-off run 1b80b7e: `signoff run
-signoff/pll.toml` from a clean clone of commit 1b80b7e through `.ci/run` on 2026-12-22, at the typical (tt,
-1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case
-passives, coil Q 12) corners. The verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
-whole run took 25.5 minutes on 8 cores. A second clean-clone run on commit c7c7da6, whose changes after 1b80b7e
-are a check in the loop bench, a make target and documents, gave the same figures in 29.5 minutes.
+No complete sign-off run exists for the state of this issue yet. The CI run of commit c8f1ac5 (`.ci/run` from a
+clean clone with an empty HOME, 2026-12-22) was stopped after 53 minutes: its ripple runs had passed the bench's
+30-minute limit on one ngspice run, the jitter bench's operating point had failed at fast, and the pump bench had
+done 19 of its 90 samples, each of which now includes a settled oscillator run. The first two are mended in the
+commit after it, and the pump's cost is open (see Known problems). The figures below are schematic figures from
+that partial CI run (CI), or from `signoff sim` runs of one bench at one corner on the working tree of the same
+day (named by their run folder under build/signoff), at the typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
+worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12) corners.
 
-| Specification row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Lowest oscillator frequency (vco bench) | at most 5.85 GHz | 5.421 GHz | tt | met |
-| Highest oscillator frequency (vco bench) | at least 6.15 GHz | 6.445 GHz | fast | met |
-| Overlap of adjacent bands (vco bench) | at least 30% of a step | 43.2% | slow | met |
-| Static phase error, 3 sigma of 30 samples (pump bench) | within ±25 ps | -12.95 ps | slow | met |
-| Reference spur, 30 samples (pump bench) | at most -42 dBc | -78.7 dBc | slow | met |
-| Lock, typical (loop bench, two runs) | at most 25 ps | 1.00 ps | tt | met |
-| Lock, every corner (loop bench, two runs) | at most 25 ps | 2.57 ps | slow | met |
-| Power of the locked loop on transistors (loop bench, run in lock) | at most 36 mW | 14.46 mW | tt | met |
-| Bandwidth, phase margin, lock time, model agreement | | | | open: the loop model is not built |
-| Random jitter, supply jitter | | | | open: the jitter and ripple benches are not built |
-| Logic bench, reset test, slack, route violations | | | | open: the control logic is not built |
+| Specification row | Source and run | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|---|
+| Lowest oscillator frequency (vco) | schematic, CI | at most 5.85 GHz | 5.421 GHz | tt | met |
+| Highest oscillator frequency (vco) | schematic, CI | at least 6.15 GHz | 6.405 GHz | fast | met |
+| Overlap of adjacent bands (vco) | schematic, CI | at least 30% of a step | 47.3% | slow | met |
+| Loop bandwidth, segmented (model) | model on block runs of the schematics, CI | 2 to 4 MHz | 3.04 to 3.50 MHz | slow, fast | met |
+| Phase margin, segmented (model) | model, CI | at least 55 deg | 53.4 deg | fast | missed, pending |
+| Loop bandwidth, fallback (model) | model, CI | 2 to 4 MHz | 2.38 to 2.72 MHz | slow, fast | met |
+| Phase margin, fallback (model) | model, CI | at least 55 deg | 52.9 deg | fast | missed, pending |
+| Lock time from power-up (model) | model with pll_ctrl in d_cosim, CI | at most 20 us | 12.09 us | tt | met |
+| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, lr4_jitter_fast | at most 1.5 ps | 1.15 ps | slow | met |
+| Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
+| Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
+| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.28 ps | tt | missed, pending; slow and fast not run |
+| Static phase error, 3 sigma of 30 samples (pump) | schematic, pump_tt in the LR-2 work (doc/notes, ringing of the pump's equalising loop) | within ±25 ps | -10.2 ps | tt | met at tt; slow and fast not run on this state |
+| Reference spur, 30 samples (pump) | same | at most -42 dBc | -79.2 dBc | tt | met at tt; slow and fast not run on this state |
+| Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
+| Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
+| Model agreement (loop) | model against the settling run, lr4_loop_CORNER | at most 20% | 18.9% | fast | met |
+| Power of the locked loop (loop, run in lock) | schematic, lr4_loop_tt | at most 36 mW | 14.54 mW | tt | met |
+| Logic bench failures, cases, unknowns after reset (logic) | RTL, st_logic | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
+| Slack and route violations of the logic's flow | | | | | open: the flow is not built |
 
-The lock rows come from the loop bench's settling run, in which the oscillator and divider are a phase model
-fitted at the corner to transistor runs of the oscillator level, and every other block is transistors; the
-whole transistor loop runs only ten reference cycles in lock (see How it is built). The power row comes from
-that run in lock.
+The lr4_loop runs are of the tree just before c8f1ac5, whose only difference in circuit is the pump before its
+compensation. The lock rows come from the loop bench's settling run, in which the oscillator and divider are a
+phase model fitted at the corner to the settled transistor oscillator and every other block is transistors; the
+whole transistor loop runs ten reference cycles in lock from the settling run's state (see How it is built).
+Random jitter and phase noise are estimates from impulse sensitivity and .noise at frozen points of the cycle,
+not from a noisy transient.
 
-Figures that the benches print beside the rows, from the same run:
+Figures that the benches print beside the rows, from the CI run unless named:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vctrl of peak oscillator gain (V) | 0.575 | 0.568 | 0.571 |
-| Tracking sweep over one segment step in the window | 1.32 | 1.44 | 1.21 |
-| Kvco at 0.6 V, segmented / fallback (MHz/V) | 31.7 / 237 | 32.9 / 236 | 30.7 / 244 |
-| Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 16, 6 | 16, 0 | 20, 4 |
+| vctrl of peak oscillator gain (V) | 0.581 | 0.560 | 0.572 |
+| Tracking sweep over one segment step in the window | 1.34 | 1.44 | 1.20 |
+| Kvco at 0.6 V, segmented / fallback (MHz/V, vco bench) | 31.3 / 234 | 32.9 / 238 | 31.0 / 244 |
+| Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 17, 4 | 16, 2 | 20, 7 |
 | Highest divider input, div_cml and cml2cmos (GHz) | 11.4 | 9.1 | 9.5 |
-| Detector up/down overlap over 30 samples (ps) | 155 to 175 | 220 to 240 | 120 to 130 |
-| Icp·R over 30 samples (V) | 12.46 to 12.99 | 11.52 to 11.98 | 13.65 to 14.25 |
-| Loop preset codes, band and segments | 16, 7 | 16, 0 | 20, 5 |
-| Settling run: phase error (ps) / settled within 5 ps after (us) / vctrl (V) | 1.00 / 0.589 / 0.505 | 2.57 / 0.616 / 0.495 | 2.38 / 0.568 / 0.697 |
-| Run in lock: cycles a feedback cycle / power (mW) | 32 / 14.46 | 32 / 12.58 | 32 / 16.86 |
-| Loop bench CPU, both runs and the fit (s) | 652 | 590 | 696 |
+| Loop preset codes, band and segments | 17, 3 | 16, 2 | 20, 7 |
+| Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
+| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate; fast from lr4_jitter_fast) | -91.4 | -96.0 | -87.1 |
+| Settling run: phase error (ps) / vctrl (V), lr4_loop | 0.29 / 0.575 | 1.42 / 0.528 | 2.85 / 0.529 |
+| Run in lock: largest offset (ps) / filter charge per ps of offset (fC), lr4_loop | 5.58 / 0.51 | 5.45 / 0.33 | 5.48 / 0.59 |
+| Loop bench CPU (s), lr4_loop | 1500 | 1384 | 1566 |
 
 The divider's lowest working input reads 1 GHz at every corner because that is the bottom of its search
-grid. The vco bench measures 1.4 to 3.2 ns after start-up, while the oscillator is still drifting upwards
-(doc/notes, the oscillator's drift after start-up), so its band and segment count at 6 GHz differ from the
-loop's preset codes, which follow the settling run's own fit at 3 to 6 ns.
+grid. The vco bench measures each case 1.4 to 3.2 ns after its own operating point, before the oscillator's bias
+filters have settled (doc/notes, the oscillator's drift after start-up), so its band and segment count at 6 GHz
+differ from the loop's preset codes, which follow the settled oscillator.
 
 ![Lock transient at typical](doc/loop_lock_tt.png)
 
 ![Tuning curves at typical](doc/vco_tuning_tt.png)
 
-Both plots come from the typical runs of sign-off run 1b80b7e (`bench/plot_loop.py` on the loop bench's run
-folder, which draws the settling run, and `bench/plot_tuning.py` on the vco bench's tuning table).
+The tuning plot comes from the vco bench's tuning table of that CI run (`bench/plot_tuning.py`). The lock plot
+comes from the settling run of a `signoff sim` run of the loop bench at typical on the working tree just before
+c8f1ac5, whose only difference in circuit is the pump before its compensation (`bench/plot_loop.py` on
+build/signoff/lr4_loop_tt). The phase noise plot comes from the jitter bench's typical run in the CI run
+(`bench/plot_jitter.py`).
+
+![Phase noise by source at typical, estimate](doc/phase_noise_tt.png)
 
 ## Quick start
 
@@ -189,18 +206,23 @@ what covers each finding is in `doc/design_review.rst`.
 
 ## Known problems
 
-- The oscillator drifts upwards by about 11 MHz over the first microsecond after start-up, while its varactor
-  gate bias and its tail gate filter recover from the start of oscillation. The vco bench and the loop's fit
-  measure it within a few nanoseconds of start-up, so they read it low, and the loop's run in lock starts about
-  9 MHz fast at typical on the fit's codes. On those same codes the whole transistor loop at typical
-  (`make loop-whole` on commit a089935, 3773 s of CPU) did not lock: vctrl ran down to 0.05 V and the feedback slipped about 7.5 ps
-  a cycle. The lock rows are met on the settling run, whose fitted oscillator has no drift; they do not show
-  that the whole loop acquires on these codes. A start-up bypass of those filters is the way on (doc/notes, the
-  oscillator's drift after start-up).
-- The whole transistor loop does not fit in the specification's 30 minutes of one core a corner, so the lock
-  rows stand on the settling run with the fitted oscillator and divider.
-- A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz; the feedback
-  divider has no restart input. Both are listed in `signoff/pending` with the design review's second review.
+- The whole transistor loop has not been shown to acquire from the preset codes since the oscillator's start-up
+  bypass went in. `make loop-whole` at typical on commit 2092499 ran past the bench's 90-minute limit on its
+  ngspice run while the machine carried 12 to 16 other runs. The last whole run that finished (commit a089935,
+  before the bypass, 3773 s of CPU) did not lock. The lock rows stand on the two runs described above.
+- The phase margin misses 55 degrees at fast in both modes, the phase noise at 1 MHz misses -104 dBc/Hz at every
+  corner (the core's tail device dominates), and the supply ripple moves the output 3.7 ps pp at typical against
+  2 ps, because the core's PMOS tail has no saturation headroom. These are listed in `signoff/pending` with their
+  figures.
+- The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
+  0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
+- CI does not fit its time yet. Each of the pump bench's 90 mismatch samples now runs the settled oscillator
+  for its gain (about 100 ns of transient), the ripple bench runs four 182 ns transients at 200 steps a cycle at
+  each corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
+  stopped after 53 minutes with the pump at 19 of 90 samples.
+- A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
+  segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
+  point, so it reads a few MHz below the settled oscillator.
 
 ## Layout of the repository
 

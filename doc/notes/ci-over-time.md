@@ -1,0 +1,16 @@
+# CI over its time after the settled oscillator runs
+
+The CI run of commit c8f1ac5 (`.ci/run` from a clean clone with an empty HOME, 2026-12-22) was stopped after 53
+minutes because it could not end inside the session, let alone CI's 120 minutes. Three things went wrong.
+
+| Bench | What happened | Cause | Fix |
+|---|---|---|---|
+| ripple | every run stopped at bench.ngspice's 30-minute limit | each run is 218 000 steps of 0.83 ps, about 1000 s of CPU alone and over an hour of wall time beside 15 other runs | the ripple command allows 150 minutes a run and the bench 150 minutes (next commit) |
+| jitter, fast | "Transient op failed, timestep too small" at xbias.nb in the edge deck | with the compensated pump on vctrl the operating point no longer converges from zero at fast | a nodeset of vctrl at its held value (next commit); a scratch op run of the same deck converges with it and fails without it |
+| pump | 19 of 90 samples in 25 minutes | every sample's gain run is now one settled oscillator run of about 100 ns, against two 6 ns runs before | open |
+
+The model, vco and jitter benches at tt and slow finished and are quoted in README. The whole run's CPU, with
+the ripple bench's twelve long transients, the pump's settled gain runs and the three planted faults (two of which
+rerun the model bench at every corner), is several times the 240 minutes that a two-core machine would allow, so
+the next step is to make these runs cheaper: a shorter gain run for the pump's spur, and a lighter
+oscillator level for the ripple bench.
