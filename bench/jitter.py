@@ -73,6 +73,8 @@ def logical_lines(text):
 
 def element_nodes(line):
     """Nets of one element line, and the subcircuit it instantiates (or None)."""
+    if line.startswith("."):
+        return [], None
     words = [word for word in line.split() if "=" not in word and not word.startswith("{")]
     kind = words[0][0].lower()
     if kind == "x":

@@ -35,7 +35,7 @@ worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives,
 | Loop bandwidth, fallback (model) | model, CI | 2 to 4 MHz | 2.38 to 2.72 MHz | slow, fast | met |
 | Phase margin, fallback (model) | model, CI | at least 55 deg | 52.9 deg | fast | missed, pending |
 | Lock time from power-up (model) | model with pll_ctrl in d_cosim, CI | at most 20 us | 12.09 us | tt | met |
-| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, lr4_jitter_fast | at most 1.5 ps | 1.15 ps | slow | met |
+| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, fix2_jitter_fast at fast | at most 1.5 ps | 1.15 ps | slow | met |
 | Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
 | Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
 | Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.28 ps | tt | missed, pending; slow and fast not run |
@@ -66,7 +66,7 @@ Figures that the benches print beside the rows, from the CI run unless named:
 | Highest divider input, div_cml and cml2cmos (GHz) | 11.4 | 9.1 | 9.5 |
 | Loop preset codes, band and segments | 17, 3 | 16, 2 | 20, 7 |
 | Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
-| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate; fast from lr4_jitter_fast) | -91.4 | -96.0 | -87.1 |
+| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate; fast from fix2_jitter_fast) | -91.4 | -96.0 | -87.1 |
 | Settling run: phase error (ps) / vctrl (V), lr4_loop | 0.29 / 0.575 | 1.42 / 0.528 | 2.85 / 0.529 |
 | Run in lock: largest offset (ps) / filter charge per ps of offset (fC), lr4_loop | 5.58 / 0.51 | 5.45 / 0.33 | 5.48 / 0.59 |
 | Loop bench CPU (s), lr4_loop | 1500 | 1384 | 1566 |
