@@ -358,7 +358,7 @@ def impulse_sensitivity(budget, vdd, band, segments, vctrl, period, held):
 
 def frozen_cycle(saved):
     """Every saved net at FROZEN_POINTS phases of the last whole cycle of the run without kicks."""
-    table = measure.read_columns(folder() / "isf_tail.txt", "time")
+    table = read_wrdata(folder() / "isf_tail.txt")
     values = {name: table[f"s{index}"] for index, name in enumerate(saved)}
     edges = crossings(table["time"], values["outp"] - values["outn"], 0.0, "rise")
     if len(edges) < 2:

@@ -85,8 +85,8 @@ def pump():
     run(fill("model_pump", {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}))
     tables = {}
     for mode in ("segmented", "fallback"):
-        up = measure.read_table(folder() / f"pump_up_{mode}.txt", "v-sweep")
-        down = measure.read_table(folder() / f"pump_down_{mode}.txt", "v-sweep")
+        up = read_wrdata(folder() / f"pump_up_{mode}.txt", "v-sweep")
+        down = read_wrdata(folder() / f"pump_down_{mode}.txt", "v-sweep")
         if not np.allclose(up["v-sweep"], down["v-sweep"]):
             raise MeasureError("the up and down sweeps of the pump differ in vctrl")
         tables[mode] = measure.pump_table(up["v-sweep"], up["i(vhold)"], -down["i(vhold)"])
@@ -99,8 +99,8 @@ def pump():
 def filter_and_loads(band, segments):
     """R and C1 of the lpf cell, C2 seen at vctrl in both modes, and the pole of the fallback segment lines."""
     run(fill("model_filter", code_bits(band, segments)))
-    segmented = measure.read_table(folder() / "filter_segmented.txt", "frequency")
-    fallback = measure.read_table(folder() / "filter_fallback.txt", "frequency")
+    segmented = read_wrdata(folder() / "filter_segmented.txt", "frequency")
+    fallback = read_wrdata(folder() / "filter_fallback.txt", "frequency")
     frequencies = segmented["frequency"]
 
     def admittance(table, source):
@@ -157,8 +157,8 @@ def comparators():
     """The window comparators' thresholds (the middle of each hysteresis loop) and their mean hysteresis."""
     run(fill("model_vcomp", {}))
     half = corner()["vdd"] / 2
-    rising = measure.read_table(folder() / "vcomp_rising.txt", "v-sweep")
-    falling = measure.read_table(folder() / "vcomp_falling.txt", "v-sweep")
+    rising = read_wrdata(folder() / "vcomp_rising.txt", "v-sweep")
+    falling = read_wrdata(folder() / "vcomp_falling.txt", "v-sweep")
     high_on = measure.trip(rising["v-sweep"], rising["v(vc_hi)"], half, "rise")
     high_off = measure.trip(falling["v-sweep"], falling["v(vc_hi)"], half, "fall")
     low_off = measure.trip(rising["v-sweep"], rising["v(vc_lo)"], half, "fall")

@@ -8,35 +8,6 @@ import numpy as np
 from meas.wave import MeasureError
 
 
-def read_columns(path, first):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case vector name. The first
-    column must be named first (time, frequency)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such table")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    if len(names) < 2 or names[0] != first:
-        raise MeasureError(f"{path}: the header does not start with {first}")
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: a column name repeats")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    data = np.array(rows)
-    if not rows or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: no rows, or a value that is not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
 def read_raw(path):
     """Vector names and values (points by vectors) of a real binary ngspice raw file with one plot."""
     path = Path(path)

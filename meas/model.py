@@ -2,38 +2,10 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from meas.wave import MeasureError, crossings
-
-
-def read_table(path, first):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) whose first column is named first (frequency,
-    v-sweep), by lower-case vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such table")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    if len(names) < 2 or names[0] != first:
-        raise MeasureError(f"{path}: the header does not start with {first}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, the header has {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    data = np.array(rows)
-    if len(rows) < 2 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: fewer than two rows, or a value that is not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def pump_table(grid, up, down, centre=0.6, least=0.5):

@@ -9,15 +9,18 @@ class MeasureError(Exception):
     """A waveform is missing, garbled or too short for the measurement asked of it."""
 
 
-def read_wrdata(path):
-    """Columns of a file written with wr_singlescale and wr_vecnames set, by vector name."""
+def read_wrdata(path, first="time"):
+    """Columns of a file written with wr_singlescale and wr_vecnames set, by lower-case vector name. The first
+    column must be named first (time, or the swept variable of a DC or AC run), and time must not run backwards."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with time")
+    names = [name.lower() for name in lines[0].split()]
+    if len(names) < 2 or names[0] != first:
+        raise MeasureError(f"{path}: first line is not a header starting with {first}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name repeats")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -30,13 +33,13 @@ def read_wrdata(path):
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
     if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+        raise MeasureError(f"{path}: fewer than two points")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if first == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def crossings(time, value, level, edge="rise"):

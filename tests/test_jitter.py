@@ -5,8 +5,8 @@ import pytest
 
 from meas.jitter import (device_totals, edge_timing_density, effective_isf, fourier_fit, fourier_value,
                          gated_density, integrate, read_raw, kick_phases, kick_shifts, linearity, modulation_phase_noise,
-                         oscillator_phase_noise, read_columns, rms_jitter, settled_tail, single_sideband)
-from meas.wave import MeasureError
+                         oscillator_phase_noise, rms_jitter, settled_tail, single_sideband)
+from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 166.5e-12
 
@@ -238,16 +238,16 @@ def test_device_totals_leave_out_partial_sources():
 def test_read_columns(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text(" frequency onoise_spectrum onoise_rx\n 1e4 2e-9 1e-9\n 1e5 3e-9 1e-9\n")
-    table = read_columns(good, "frequency")
+    table = read_wrdata(good, "frequency")
     assert table["onoise_spectrum"] == pytest.approx([2e-9, 3e-9])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5 x\n")
     with pytest.raises(MeasureError):
-        read_columns(garbled, "frequency")
+        read_wrdata(garbled, "frequency")
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "missing.txt", "frequency")
+        read_wrdata(tmp_path / "missing.txt", "frequency")
     with pytest.raises(MeasureError):
-        read_columns(good, "time")
+        read_wrdata(good, "time")
 
 
 def raw_file(path, names, values, flags="real"):

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (Tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_table, read_table,
+from meas.model import (Tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_table,
                         settling, shunt_capacitance, trip, tuning_fit)
-from meas.wave import MeasureError
+from meas.wave import MeasureError, read_wrdata
 
 FREQUENCIES = np.logspace(5, 7, 21)
 
@@ -18,7 +18,7 @@ def admittance(r, c1, c2, frequencies=FREQUENCIES):
 def test_read_table_by_name(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text(" frequency  real(i(v1))  imag(i(v1))\n 1e3 1 2\n 1e4 3 4\n")
-    table = read_table(path, "frequency")
+    table = read_wrdata(path, "frequency")
     assert list(table["imag(i(v1))"]) == [2, 4]
 
 
@@ -28,9 +28,9 @@ def test_read_table_fails_on_a_garbled_file(tmp_path, text):
     path = tmp_path / "table.txt"
     path.write_text(text)
     with pytest.raises(MeasureError):
-        read_table(path, "frequency")
+        read_wrdata(path, "frequency")
     with pytest.raises(MeasureError):
-        read_table(tmp_path / "missing.txt", "frequency")
+        read_wrdata(tmp_path / "missing.txt", "frequency")
 
 
 def test_pump_table_keeps_a_good_table_and_catches_crossed_signs():

@@ -77,3 +77,10 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.txt")
+
+
+def test_read_wrdata_refuses_a_repeated_column(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text(" frequency x x\n 1 2 3\n 2 3 4\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, "frequency")
