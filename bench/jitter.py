@@ -650,7 +650,9 @@ def edge_circuit(vdd, vctrl, middle, swing, frequency):
             f"Vtank_p tank_p_source 0 sin({middle:.5g} {swing:.5g} {frequency:.9g})",
             f"Vtank_n tank_n_source 0 sin({middle:.5g} {-swing:.5g} {frequency:.9g})",
             f"Rtank_p tank_p_source tank_p {TANK_OHMS}", f"Rtank_n tank_n_source tank_n {TANK_OHMS}",
-            "Vrestart restart 0 0",
+            # restart held through the operating point, where the TSPC stages have no state of their own, and
+            # released at the first reference edge as the control logic releases it
+            f"Vrestart restart 0 pwl(0 {vdd} {EDGE_FIRST:.4g} {vdd} {EDGE_FIRST + REFERENCE_EDGE:.4g} 0)",
             "Xdivider tank_p tank_n fb cnt_clk restart ib_div ib_c2c vdd 0 divider",
             f"Vreference reference 0 pulse(0 {vdd} {EDGE_FIRST:.4g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
             f"{high:.6e} {1 / REFERENCE_HZ:.9e})",
@@ -882,8 +884,8 @@ def timed_holds():
 
 
 def edge_circuit_frozen(circuit, vdd):
-    """The edge circuit with its timed sources as plain values, which each frozen point alters, and the detector
-    enabled."""
+    """The edge circuit with its timed sources as plain values, which each frozen point alters, the detector
+    enabled and the divider out of restart."""
     out = []
     for line in circuit:
         name = line.split()[0].lower()
@@ -891,6 +893,8 @@ def edge_circuit_frozen(circuit, vdd):
             out.append(f"{line.split()[0]} {TIMED_SOURCES[name]} 0 0")
         elif name == "vpfd_en":
             out.append(f"Vpfd_en pfd_en 0 {vdd}")
+        elif name == "vrestart":
+            out.append("Vrestart restart 0 0")
         else:
             out.append(line)
     return out

@@ -14,3 +14,12 @@ the ripple bench's twelve long transients, the pump's settled gain runs and the 
 rerun the model bench at every corner), is several times the 240 minutes that a two-core machine would allow, so
 the next step is to make these runs cheaper: a shorter gain run for the pump's spur, and a lighter
 oscillator level for the ripple bench.
+
+The CI run of commit c719e30 then failed the jitter bench at tt in the same way ("Transient op failed, timestep too
+small", trouble at xdivider.by4): the nodeset of vctrl that the fast corner needs stops the typical corner's
+operating point from converging, because the TSPC stages of the divider have no state of their own with their
+clock standing still. Scratch operating points of the edge deck (build/signoff/s1_jitter_tt and the fast and slow
+folders of the earlier runs, 2026-12-22) converged at tt, slow and fast once the divider is held in restart through
+the operating point. The edge deck now holds restart until the first reference edge, as the control logic releases
+it, and the frozen points take the divider out of restart. The jitter bench at tt then gave 0.793 ps and
+-96.2 dBc/Hz, as before (build/signoff/s2_jitter_tt).
