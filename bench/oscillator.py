@@ -32,11 +32,70 @@ STEP = 3.3e-12
 EDGE = 100e-12
 # vctrl is driven through 100 ohm into the loop filter, so over a point it sits within a few mV of its source
 CONTROL_TOLERANCE = 5e-3
+# Runs from the operating point with the start-up bypass held. A kick of 0.1 pC starts the tank near its swing, so
+# the swing has settled within 1 ns even at slow, and the last 1.5 ns (9 cycles) of 3 ns are measured. The bias
+# nodes still move then, but alike at both control voltages, so the gain between two such runs stays within a few
+# percent of the settled oscillator's (doc/notes, the pump bench's gain runs).
+START_STOP = 3e-9
+START_MEASURED = 1.5e-9
+START_KICK = "pulse(0 1m 0.1n 20p 20p 100p 1)"
 
 
 def loads(*currents):
     """Bias outputs that a deck does not use each flow into a diode, as into their own blocks."""
     return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
+
+
+def circuit(vdd, sources, startup, kick="pulse(0 100u 0.1n 20p 20p 100p 1)"):
+    """The oscillator level on its loads and the loop filter, with the code and control sources given."""
+    return f"""
+Vsupply vdd 0 {vdd}
+{BIAS}
+{loads("ib_cp")}
+{chr(10).join(sources)}
+Vslew slew 0 0
+Vpreset preset 0 0
+Vstartup startup 0 {startup}
+* vctrl as the loop loads it: the loop filter and the window comparators, driven through 100 ohm
+Rtune tune vctrl 100
+Xfilter vctrl preset fallback vdd 0 lpf
+Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
+Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
+* the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
+Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
+Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
+Xtoggle divided 0 toggled vdd 0 tspc_div2
+Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
+Clane_p clock_p 0 100f
+Clane_n clock_n 0 100f
+Ikick outp 0 {kick}
+.save v(outp) v(outn) v(vctrl)
+""".strip()
+
+
+def code_lines(vdd, band, segments):
+    """Band and segment lines, each driven through 1 kOhm, held at one code."""
+    lines = [f"Vband{bit} band{bit}_source 0 {vdd * ((band >> bit) & 1)}\nRband{bit} band{bit}_source band{bit} 1k"
+             for bit in range(5)]
+    lines += [f"Vseg{index} seg{index}_source 0 {vdd * (index < segments)}\nRseg{index} seg{index}_source seg{index} 1k"
+              for index in range(7)]
+    return lines + ["Vfallback fallback_source 0 0\nRfallback fallback_source fallback 1k"]
+
+
+def measured(wave, start, end, control, label, name):
+    """Frequency over start to end, once vctrl is seen to sit at its control voltage."""
+    window = (wave["time"] >= start) & (wave["time"] <= end)
+    if np.count_nonzero(window) < 4:
+        raise MeasureError(f"{name}: no samples for {label}")
+    held = float(np.mean(wave["v(vctrl)"][window]))
+    if abs(held - control) > CONTROL_TOLERANCE:
+        raise MeasureError(f"{name}: vctrl sat at {held:.4f} V for {label}")
+    try:
+        value = settled_frequency(wave["time"][window], wave["v(outp)"][window], wave["v(outn)"][window], start)
+    except MeasureError as problem:
+        raise MeasureError(f"{name}, {label}: {problem}") from None
+    say(f"{name}: {label} (vctrl {held:.4f} V): {value / 1e9:.5f} GHz")
+    return value
 
 
 def schedule(points):
@@ -76,28 +135,9 @@ def settled(vdd, points, name="oscillator"):
     lines.append(f"Vfallback fallback_source 0 pwl({staircase(values, starts)})\nRfallback fallback_source fallback 1k")
     lines.append(f"Vtune tune 0 pwl({staircase([control for _, _, control, _ in points], starts, RAMP)})")
     stop = ends[-1]
+    startup = f"pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + EDGE:.4g} 0)"
     body = f"""
-Vsupply vdd 0 {vdd}
-{BIAS}
-{loads("ib_cp")}
-{chr(10).join(lines)}
-Vslew slew 0 0
-Vpreset preset 0 0
-Vstartup startup 0 pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + EDGE:.4g} 0)
-* vctrl as the loop loads it: the loop filter and the window comparators, driven through 100 ohm
-Rtune tune vctrl 100
-Xfilter vctrl preset fallback vdd 0 lpf
-Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
-Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
-* the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
-Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
-Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-Xtoggle divided 0 toggled vdd 0 tspc_div2
-Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
-Clane_p clock_p 0 100f
-Clane_n clock_n 0 100f
-Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
-.save v(outp) v(outn) v(vctrl)
+{circuit(vdd, lines, startup)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -110,24 +150,40 @@ wrdata {name}.txt v(outp) v(outn) v(vctrl)
     wave = read_wrdata(folder() / f"{name}.txt")
     found = []
     for index, (band, segments, control, fallback) in enumerate(points):
-        end = ends[index]
-        window = (wave["time"] >= end - MEASURED) & (wave["time"] <= end)
         label = f"band {band}, {segments} segments, {control} V{', fallback' if fallback else ''}"
-        if np.count_nonzero(window) < 4:
-            raise MeasureError(f"{name}: no samples for {label}")
-        held = float(np.mean(wave["v(vctrl)"][window]))
-        if abs(held - control) > CONTROL_TOLERANCE:
-            raise MeasureError(f"{name}: vctrl sat at {held:.4f} V for {label}")
-        try:
-            value = settled_frequency(wave["time"][window], wave["v(outp)"][window], wave["v(outn)"][window],
-                                      end - MEASURED)
-        except MeasureError as problem:
-            raise MeasureError(f"{name}, {label}: {problem}") from None
-        say(f"{name}: {label} (vctrl {held:.4f} V): {value / 1e9:.5f} GHz")
-        found.append(value)
+        found.append(measured(wave, ends[index] - MEASURED, ends[index], control, label, name))
     return found
 
 
 def frequencies(vdd, band, segments, controls, name="oscillator"):
     """Settled oscillator frequency at each control voltage on one set of codes, in segmented mode."""
     return settled(vdd, [(band, segments, control, 0) for control in controls], name)
+
+
+def started(vdd, band, segments, controls, name="started"):
+    """Oscillator frequency at each control voltage on one set of codes, in segmented mode, each from its own
+    operating point with the start-up bypass held."""
+    runs = []
+    for index, control in enumerate(controls):
+        if index:
+            runs += [f"alterparam control={control}", "reset"]
+        runs += [f"tran {STEP:.3g} {START_STOP:.4g} 0 {STEP:.3g}", f"wrdata {name}_{index}.txt v(outp) v(outn) v(vctrl)"]
+    # Newton from zero fails here and dynamic gmin stepping takes over 400 iterations; source stepping about 230
+    body = f"""
+.param control={controls[0]}
+{circuit(vdd, code_lines(vdd, band, segments) + ["Vtune tune 0 {control}"], vdd, START_KICK)}
+.options gminsteps=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+"""
+    run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
+    found = []
+    for index, control in enumerate(controls):
+        wave = read_wrdata(folder() / f"{name}_{index}.txt")
+        label = f"band {band}, {segments} segments, {control} V"
+        found.append(measured(wave, START_STOP - START_MEASURED, START_STOP, control, label, name))
+    return found

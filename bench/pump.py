@@ -5,9 +5,9 @@ import numpy as np
 
 from bench.loop import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
-from bench.oscillator import BIAS, frequencies as oscillator_frequencies, loads
-from meas.pump import (balance_offset, edge_times, fundamental, gain, kick_decay_ratio, overlap, spur_dbc,
-                        step_per_cycle)
+from bench.oscillator import BIAS, loads, started
+from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
+                        spur_dbc)
 from meas.wave import read_wrdata
 
 REFERENCE = 187.5e6
@@ -15,28 +15,46 @@ PERIOD = 1 / REFERENCE
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
 SOURCE_OHMS = 100
-# The step per cycle settles within 1 uV (0.02 ps) after four cycles; the last four are measured.
-CYCLES = 8
-MEASURED_CYCLES = 4
-OFFSETS = (-10e-12, 10e-12)
+# The pump's net charge per cycle is measured on the fourth cycle, within 0.003 fC (0.01 ps) of its settled value.
+# The zero node of the filter would take three times as long, as C2 shares its charge with C1 through R. Ripple and
+# overlap are measured over the last two cycles, when vctrl has come out of the preset's transient.
+CYCLES = 4
+CHARGE_CYCLES = 1
+MEASURED_CYCLES = 2
 CODE = 8
-# Step limits: the two bracketing runs only estimate the balance, and at 10 ps their step per cycle reads
-# 7 uV low, which moves the refined balance by under 0.01 ps; the locked run keeps 5 ps.
-BRACKET_STEP = 10e-12
-LOCKED_STEP = 5e-12
+# The two bracketing runs only estimate the balance, which places the locked run within about 0.1 ps of it, as
+# the ripple needs: each 0.1 ps of offset moves it by about 0.5%. Their second cycle is measured.
+OFFSETS = (-10e-12, 10e-12)
+BRACKET_CYCLES = 2
+# Step limits. The charge reads 0.017 fC (0.04 ps) low at 5 ps and 0.06 fC at 10 ps against a 2 ps run, as the
+# limit and not the truncation error governs the steps through the pulses. The brackets at 50 ps with trtol 1 read
+# 0.03 fC low out of 4 fC, which moves the balance by under 0.001 ps.
+BRACKET_STEP = 50e-12
+BRACKET_OPTIONS = ".options trtol=1"
+# The locked run instead takes breakpoints every 10 ps from 100 ps before each reference edge to 700 ps after it,
+# where the pulses and their first settling lie, and steps of up to 50 ps between them. It reads within 0.004 fC
+# of a 2 ps run at under half the time points of a 5 ps limit.
+GRID = (-100e-12, 700e-12, 10e-12)
+LOCKED_GRID_STEP = 50e-12
 
 CONTROLS = (0.55, 0.65)
 
 # Kick: 2.5 uA for 1 ns into vctrl and the same back at once, 4 to 6 mV. The pair leaves no charge, so vctrl
 # comes back and what follows is the pump's own loops. A run without the kick is subtracted, which takes out the
 # slow settling after the preset's release.
-KICK = 20e-9
+KICK = 10e-9
 KICK_CURRENT = 2.5e-6
 KICK_WIDTH = 1e-9
 KICK_WINDOW = 5e-9
 KICK_DELAY = 10e-9
-# oscillator and comparator loads on vctrl, segmented and fallback (doc/notes, load on vctrl)
-VCTRL_LOADS = {0: 79e-15 + 43e-15, 1: 379e-15 + 43e-15}
+# the ratios move by under 0.2% from 10 ps to 100 ps
+KICK_STEP = 100e-12
+# The oscillator's load on vctrl, segmented and fallback (doc/notes, load on vctrl); the window comparators are
+# the real cell.
+OSCILLATOR_LOADS = {0: 79e-15, 1: 379e-15}
+# Newton from zero fails on these decks and dynamic gmin stepping then takes 400 to 800 iterations. Source
+# stepping, a ramp of the supplies as at power-up, finds the same point in about 200.
+OPERATING_POINT = ".options gminsteps=0"
 
 
 def code_sources(vdd):
@@ -64,7 +82,9 @@ Vpreset preset 0 0
 Vfilter filter 0 0.7
 Vzero xlpf.zero 0 0.5
 Xlpf filter preset fallback vdd 0 lpf
+{OPERATING_POINT}
 .control
+set num_threads=1
 op
 let up_current = i(vhold)
 let resistor = 0.2 / (-i(vfilter))
@@ -86,21 +106,33 @@ print down_current
         raise SimulationError(f"pump_current printed no {missing}") from None
 
 
-def lock_deck(vdd, offsets, name, step):
+def breakpoints(cycles):
+    """A source on a node of its own whose corners lie on the grid around each reference edge."""
+    before, after, spacing = GRID
+    corners = []
+    for cycle in range(cycles):
+        edge = FIRST_EDGE + cycle * PERIOD
+        count = int(round((after - before) / spacing))
+        corners += [(edge + before + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
+    return (f"Vgrid grid 0 pwl({' '.join(f'{time:.6g} {value:g}' for time, value in corners)})\n"
+            f"Rgrid grid 0 1k")
+
+
+def lock_deck(vdd, offsets, name, step, cycles, options=""):
     """One transient per offset of the feedback edge, each written to its own file."""
-    stop = FIRST_EDGE + CYCLES * PERIOD
+    stop = FIRST_EDGE + cycles * PERIOD
     runs = []
     for index, offset in enumerate(offsets):
         if index:
             runs += [f"alterparam offset={offset:.6g}", "reset"]
         runs += [f"tran 2p {stop:.6g} 0 {step:.3g}",
-                 f"wrdata {name}_{index}.txt v(ref) v(fb) v(upb) v(dn) v(vctrl) v(xlpf.zero)"]
+                 f"wrdata {name}_{index}.txt v(ref) v(fb) v(upb) v(dn) v(vctrl) i(vsense)"]
     high = PERIOD / 2 - EDGE
     body = f"""
 .param offset={offsets[0]:.6g}
 Vsupply vdd 0 {vdd}
 {BIAS}
-{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
+{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
 {code_sources(vdd)}
 Vfallback fallback 0 0
 Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
@@ -110,9 +142,15 @@ Rref ref_source ref {SOURCE_OHMS}
 Vfb fb_source 0 pulse(0 {vdd} {{{FIRST_EDGE:.6g}+offset}} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
 Rfb fb_source fb {SOURCE_OHMS}
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
+Xcp up upb dn dnb pump icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
+Vsense pump vctrl 0
 Xlpf vctrl preset fallback vdd 0 lpf
+Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
+Coscillator vctrl 0 {OSCILLATOR_LOADS[0]:.4g}
+{OPERATING_POINT}
+{options}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
@@ -126,13 +164,13 @@ set wr_vecnames
 def kick_deck(vdd, name="kick"):
     """The pump idle in lock (detector held reset), with and without a kick into vctrl, in normal and fallback
     mode; the files are name_MODE_KICK.txt."""
-    stop = KICK + KICK_DELAY + KICK_WINDOW + 5e-9
+    stop = KICK + KICK_DELAY + KICK_WINDOW + 1e-9
     runs = []
     for mode in (0, 1):
         for kick in (0, 1):
             if mode or kick:
                 runs += [f"alterparam fallback={mode}", f"alterparam kick={kick}", "reset"]
-            runs += [f"tran 2p {stop:.6g} 0 10p",
+            runs += [f"tran 2p {stop:.6g} 0 {KICK_STEP:.3g}",
                      f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
     edge = 20e-12
     shape = [(0, 0), (KICK, 0), (KICK + edge, 1), (KICK + KICK_WIDTH, 1), (KICK + KICK_WIDTH + 2 * edge, -1),
@@ -141,7 +179,7 @@ def kick_deck(vdd, name="kick"):
 .param fallback=0 kick=0
 Vsupply vdd 0 {vdd}
 {BIAS}
-{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
+{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
 {code_sources(vdd)}
 Vfallback fallback 0 {{fallback*{vdd}}}
 Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
@@ -151,10 +189,13 @@ Vfb fb 0 0
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
 Xlpf vctrl preset fallback vdd 0 lpf
-Cloads vctrl 0 {{{VCTRL_LOADS[0]:.4g}+fallback*{VCTRL_LOADS[1] - VCTRL_LOADS[0]:.4g}}}
+Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
+Coscillator vctrl 0 {{{OSCILLATOR_LOADS[0]:.4g}+fallback*{OSCILLATOR_LOADS[1] - OSCILLATOR_LOADS[0]:.4g}}}
+{OPERATING_POINT}
 Vshape shape 0 pwl({" ".join(f"{time:.6g} {value}" for time, value in shape)})
 Gkick 0 vctrl shape 0 {{kick*{KICK_CURRENT:.3g}}}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
@@ -169,10 +210,10 @@ def kick_response(still, kicked, node):
     return kicked["time"], kicked[node] - np.interp(kicked["time"], still["time"], still[node])
 
 
-def charge_step(wave, vdd):
-    """Change of the filter's zero node per reference cycle (V), over the last cycles."""
-    edges = edge_times(wave["time"], wave["v(ref)"], vdd / 2, CYCLES)
-    return step_per_cycle(wave["time"], wave["v(xlpf.zero)"], edges, MEASURED_CYCLES)
+def net_charge(wave, vdd, cycles):
+    """The pump's net charge into vctrl per reference cycle (C), over the last cycles."""
+    edges = edge_times(wave["time"], wave["v(ref)"], vdd / 2, cycles)
+    return charge_per_cycle(wave["time"], wave["i(vsense)"], edges, CHARGE_CYCLES)
 
 
 def main():
@@ -184,18 +225,19 @@ def main():
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
     figure("icp_r_v", icp * resistor)
 
-    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP)
-    steps = [charge_step(wave, vdd) for wave in waves]
-    estimate = round(balance_offset(OFFSETS, steps), 13)
-    say("zero-node step per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {s * 1e3:+.4f} mV" for o, s in zip(OFFSETS, steps)))
+    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS)
+    charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
+    estimate = round(balance_offset(OFFSETS, charges), 13)
+    say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC" for o, q in zip(OFFSETS, charges)))
 
-    # The charge is not quite linear in the offset, so the locked run's own step refines the estimate
+    # The charge is not quite linear in the offset, so the locked run's own charge refines the estimate
     # against the offset on the other side of zero.
-    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_STEP)
-    residual = charge_step(locked, vdd)
-    other = 0 if (steps[0] > 0) != (residual > 0) else 1
-    balance = balance_offset((estimate, OFFSETS[other]), (residual, steps[other])) if residual else estimate
-    say(f"in lock at {estimate * 1e12:+.2f} ps: step per cycle {residual * 1e6:+.2f} uV, balance {balance * 1e12:+.2f} ps")
+    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES))
+    residual = net_charge(locked, vdd, CYCLES)
+    other = 0 if (charges[0] > 0) != (residual > 0) else 1
+    balance = balance_offset((estimate, OFFSETS[other]), (residual, charges[other])) if residual else estimate
+    say(f"in lock at {estimate * 1e12:+.2f} ps: net charge per cycle {residual * 1e15:+.4f} fC, "
+        f"balance {balance * 1e12:+.2f} ps")
     figure("static_phase_error_ps", balance * 1e12)
 
     start = FIRST_EDGE + (CYCLES - MEASURED_CYCLES) * PERIOD
@@ -216,7 +258,7 @@ def main():
             figure("kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
-    frequencies = oscillator_frequencies(vdd, band, segments, CONTROLS)
+    frequencies = started(vdd, band, segments, CONTROLS)
     kvco = gain(frequencies, CONTROLS)
     say(f"oscillator band {band}, {segments} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
         f"{frequencies[1] / 1e9:.4f} GHz at {CONTROLS[1]} V, {kvco / 1e6:.2f} MHz/V")

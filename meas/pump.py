@@ -7,39 +7,44 @@ import numpy as np
 from meas.wave import MeasureError, crossings
 
 
-def step_per_cycle(time, value, edges, cycles):
-    """Mean change of value from one edge to the next over the last `cycles` edge intervals.
+def charge_per_cycle(time, current, edges, cycles):
+    """Mean charge of a current per edge interval over the last `cycles` intervals.
 
-    The value is sampled at the edge times, so a ripple that repeats every cycle cancels.
+    The current is integrated by the trapezoid rule, as the simulator integrates it between its own time points.
     """
-    time, value, edges = np.asarray(time, float), np.asarray(value, float), np.asarray(edges, float)
+    time, current, edges = np.asarray(time, float), np.asarray(current, float), np.asarray(edges, float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise MeasureError("time and current must be two lists of the same length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("a time or current is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
     if cycles < 1:
         raise MeasureError("at least one cycle is needed")
-    if len(edges) < cycles + 1:
-        raise MeasureError(f"{len(edges)} edges, {cycles + 1} needed for {cycles} cycles")
     inside = edges[(edges >= time[0]) & (edges <= time[-1])]
     if len(inside) < cycles + 1:
-        raise MeasureError(f"only {len(inside)} edges lie inside the waveform")
-    samples = np.interp(inside[-(cycles + 1):], time, value)
-    return (samples[-1] - samples[0]) / cycles
+        raise MeasureError(f"{len(inside)} edges inside the waveform, {cycles + 1} needed for {cycles} cycles")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    samples = np.interp(inside[-(cycles + 1):], time, charge)
+    return float((samples[-1] - samples[0]) / cycles)
 
 
-def balance_offset(offsets, steps):
-    """The offset at which the step per cycle is zero, from a straight-line fit of step against offset.
+def balance_offset(offsets, charges):
+    """The offset at which the net charge per cycle is zero, from a straight-line fit of charge against offset.
 
-    A later feedback edge (larger offset) must give a larger step, since the up pulse then outlasts the
+    A later feedback edge (larger offset) must give more charge, since the up pulse then outlasts the
     down pulse; a fit that falls instead means the detector or pump is wired the wrong way round.
     """
-    offsets, steps = np.asarray(offsets, float), np.asarray(steps, float)
-    if len(offsets) != len(steps) or len(offsets) < 2:
-        raise MeasureError("at least two offsets, each with its step, are needed")
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if len(offsets) != len(charges) or len(offsets) < 2:
+        raise MeasureError("at least two offsets, each with its charge, are needed")
     if len(set(offsets.tolist())) < 2:
         raise MeasureError("the offsets must differ")
-    if not np.all(np.isfinite(steps)):
-        raise MeasureError("a step is not finite")
-    slope, intercept = np.polyfit(offsets, steps, 1)
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("a charge is not finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
     if slope <= 0:
-        raise MeasureError(f"the step falls as the feedback edge comes later (slope {slope:.3g}): wrong sign")
+        raise MeasureError(f"the charge falls as the feedback edge comes later (slope {slope:.3g}): wrong sign")
     zero = -intercept / slope
     span = offsets.max() - offsets.min()
     if zero < offsets.min() - 2 * span or zero > offsets.max() + 2 * span:
@@ -47,25 +52,32 @@ def balance_offset(offsets, steps):
     return zero
 
 
+def pulses(time, value, level, active_low):
+    """Start and end of each pulse of a drive across `level`, interpolated between the time points."""
+    starts = crossings(time, value, level, "fall" if active_low else "rise")
+    ends = crossings(time, value, level, "rise" if active_low else "fall")
+    found = []
+    for begin in starts:
+        later = ends[ends > begin]
+        if len(later):
+            found.append((begin, later[0]))
+    return found
+
+
 def overlap(time, up_on, down_on, level, start=None):
     """Mean time per pulse that both pump switches are driven on.
 
     up_on is the active-low up drive (upb) and down_on the active-high down drive (dn), both crossing
-    `level`. Only pulses that begin after `start` count.
+    `level`. Only overlaps that begin after `start` count. The crossings are interpolated, so the result is
+    not held to the simulator's time step.
     """
     time = np.asarray(time, float)
-    up = np.asarray(up_on, float) < level
-    down = np.asarray(down_on, float) > level
-    both = up & down
-    begin = time[1:][both[1:] & ~both[:-1]]
-    end = time[1:][~both[1:] & both[:-1]]
-    if start is not None:
-        begin = begin[begin >= start]
     widths = []
-    for first in begin:
-        later = end[end > first]
-        if len(later):
-            widths.append(later[0] - first)
+    for up_start, up_end in pulses(time, np.asarray(up_on, float), level, True):
+        for down_start, down_end in pulses(time, np.asarray(down_on, float), level, False):
+            begin, end = max(up_start, down_start), min(up_end, down_end)
+            if end > begin and (start is None or begin >= start):
+                widths.append(end - begin)
     if not widths:
         raise MeasureError("the up and down switches are never on together")
     return float(np.mean(widths))

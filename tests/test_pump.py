@@ -4,57 +4,83 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.pump import (balance_offset, edge_times, fundamental, gain, kick_decay_ratio, overlap, spur_dbc,
-                        step_per_cycle)
+from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
+                        spur_dbc)
 from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 1 / 187.5e6
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def ramp_with_ripple(step, cycles=12, points=400):
-    time = np.arange(cycles * points + 1) * (PERIOD / points)
-    ripple = 3e-3 * np.sin(2 * np.pi * time / PERIOD) + 1e-3 * np.cos(4 * np.pi * time / PERIOD)
-    return time, 0.6 + step * time / PERIOD + ripple
+def pump_pulses(net, cycles=12):
+    """Up and down pulses of 430 uA with 20 ps edges each cycle, the up pulse longer by `net` of charge, on
+    uneven time points that hold every corner."""
+    width = net / 430e-6
+    up = [0.1e-9, 0.12e-9, 0.3e-9 + width, 0.32e-9 + width]
+    down = [0.1e-9, 0.12e-9, 0.3e-9, 0.32e-9]
+    phase = np.unique(np.concatenate([np.arange(0, 0.6e-9, 7e-12), np.arange(0.6e-9, PERIOD, 37e-12), up, down]))
+    time = np.concatenate([cycle * PERIOD + phase for cycle in range(cycles)] + [[cycles * PERIOD]])
+    within = np.mod(time, PERIOD)
+    shape = [0.0, 430e-6, 430e-6, 0.0]
+    return time, np.interp(within, up, shape) - np.interp(within, down, shape)
 
 
-def test_step_per_cycle_of_a_ramp_under_ripple():
-    time, value = ramp_with_ripple(-0.4e-3)
+def test_charge_per_cycle_of_known_pulses():
+    for net in (2e-15, -0.5e-15):
+        time, current = pump_pulses(net)
+        edges = np.arange(13) * PERIOD
+        assert charge_per_cycle(time, current, edges, 4) == pytest.approx(net, abs=1e-19)
+
+
+def test_charge_per_cycle_counts_the_last_cycles():
+    time, current = pump_pulses(1e-15)
+    current[time < 6 * PERIOD] += 1e-6
     edges = np.arange(13) * PERIOD
-    assert step_per_cycle(time, value, edges, 6) == pytest.approx(-0.4e-3, rel=1e-6)
+    assert charge_per_cycle(time, current, edges, 4) == pytest.approx(1e-15, abs=1e-19)
 
 
-def test_step_per_cycle_needs_enough_edges():
-    time, value = ramp_with_ripple(1e-3)
+def test_charge_per_cycle_rejects_bad_input():
+    time, current = pump_pulses(1e-15)
+    edges = np.arange(13) * PERIOD
     with pytest.raises(MeasureError):
-        step_per_cycle(time, value, np.arange(4) * PERIOD, 6)
+        charge_per_cycle(time, current, np.arange(3) * PERIOD, 4)
     with pytest.raises(MeasureError):
-        step_per_cycle(time, value, np.arange(20, 40) * PERIOD, 6)
+        charge_per_cycle(time, current, np.arange(20, 40) * PERIOD, 4)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(time, current[:-3], edges, 4)
+    garbled = current.copy()
+    garbled[100] = float("nan")
+    with pytest.raises(MeasureError):
+        charge_per_cycle(time, garbled, edges, 4)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(time[::-1], current, edges, 4)
+    with pytest.raises(MeasureError):
+        charge_per_cycle(time, current, edges, 0)
 
 
 def test_balance_offset_in_either_order():
     offsets = [-10e-12, 10e-12, 30e-12]
-    steps = [0.046e-3 * (offset * 1e12 - 7) for offset in offsets]
-    assert balance_offset(offsets, steps) == pytest.approx(7e-12, abs=1e-16)
-    assert balance_offset(offsets[::-1], steps[::-1]) == pytest.approx(7e-12, abs=1e-16)
-    late = [0.046e-3 * (offset * 1e12 + 4) for offset in offsets]
+    charges = [0.41e-15 * (offset * 1e12 - 7) for offset in offsets]
+    assert balance_offset(offsets, charges) == pytest.approx(7e-12, abs=1e-16)
+    assert balance_offset(offsets[::-1], charges[::-1]) == pytest.approx(7e-12, abs=1e-16)
+    late = [0.41e-15 * (offset * 1e12 + 4) for offset in offsets]
     assert balance_offset(offsets, late) == pytest.approx(-4e-12, abs=1e-16)
 
 
 def test_balance_offset_rejects_a_falling_fit():
     with pytest.raises(MeasureError):
-        balance_offset([-10e-12, 10e-12], [0.4e-3, -0.4e-3])
+        balance_offset([-10e-12, 10e-12], [4e-15, -4e-15])
 
 
 def test_balance_offset_rejects_bad_input():
     with pytest.raises(MeasureError):
-        balance_offset([10e-12], [0.1e-3])
+        balance_offset([10e-12], [1e-15])
     with pytest.raises(MeasureError):
-        balance_offset([10e-12, 10e-12], [0.1e-3, 0.2e-3])
+        balance_offset([10e-12, 10e-12], [1e-15, 2e-15])
     with pytest.raises(MeasureError):
-        balance_offset([-10e-12, 10e-12], [float("nan"), 0.2e-3])
+        balance_offset([-10e-12, 10e-12], [float("nan"), 2e-15])
     with pytest.raises(MeasureError):
-        balance_offset([-10e-12, 10e-12], [0.5e-3, 0.50001e-3])
+        balance_offset([-10e-12, 10e-12], [5e-15, 5.0001e-15])
 
 
 def pulses(low_from, low_to, high_from, high_to, cycles=4):
@@ -80,6 +106,14 @@ def test_overlap_counts_only_pulses_after_the_start():
     time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
     up_on[time < PERIOD] = 1.2
     assert overlap(time, up_on, down_on, 0.6, start=PERIOD) == pytest.approx(0.20e-9, abs=2e-12)
+
+
+def test_overlap_is_interpolated_between_time_points():
+    time = np.arange(0, 3 * PERIOD, 7e-12)
+    phase = np.mod(time, PERIOD)
+    up_on = np.interp(phase, [1.00e-9, 1.02e-9, 1.30e-9, 1.32e-9], [1.2, 0.0, 0.0, 1.2])
+    down_on = np.interp(phase, [1.10e-9, 1.12e-9, 1.35e-9, 1.37e-9], [0.0, 1.2, 1.2, 0.0])
+    assert overlap(time, up_on, down_on, 0.6) == pytest.approx(0.20e-9, abs=0.01e-12)
 
 
 def test_overlap_fails_without_common_time():
