@@ -225,9 +225,10 @@ clean-clone CI run of b270adc, and found six more cases.
        before the oscillator's 11 MHz drift, and the run in lock started from the preset 0.6 V.
      - Serious
      - While startup is high, transmission gates short the tail-gate, varactor-bias and tap filter resistors of
-       the oscillator (doc/notes, the oscillator's drift after start-up). The fit, the pump's gain run, the
-       model and the jitter bench take the settled oscillator from one run per list of points with the bypass
-       held 50 ns (bench/oscillator.py). The preset codes follow that fit. The run in lock starts from the
+       the oscillator (doc/notes, the oscillator's drift after start-up). The fit, the model and the jitter
+       bench take the settled oscillator from one run per list of points with the bypass held 50 ns
+       (bench/oscillator.py); the pump's gain comes from two short runs instead (doc/notes, the pump bench's gain
+       runs). The preset codes follow that fit. The run in lock starts from the
        settling run's vctrl and filter zero node, 6 ps off lock, and prints its own largest offset.
      - The drift runs in doc/notes (the oscillator's drift after start-up): 100 ns after the bypass opens the
        oscillator lies 0.78, 0.84 and 0.33 MHz under its 1 us value at tt, slow and fast. ``loop`` bench,
@@ -287,10 +288,11 @@ clean-clone CI run of b270adc, and found six more cases.
        as the loop loads it. The comparators' input resistor is now 160 kOhm, an 8 ns pole with the input gates,
        which takes a 0.2 ns pump spike at each reference edge down about fortyfold before it reaches the
        hysteresis.
-     - bench/oscillator.py, which every settled run of the loop, model, pump and jitter benches goes through.
-       The comparators' 160 kOhm is in every run of the model and loop benches since commit 2092499; the model's
-       DC sweep at slow puts the thresholds at 0.736 to 0.745 and 0.395 to 0.403 V. The pump bench's lock deck still leaves the
-       oscillator's and the comparators' loads off vctrl, which stays listed in ``signoff/pending``.
+     - bench/oscillator.py, which every settled run of the loop, model and jitter benches and the pump's short
+       gain runs go through. The comparators' 160 kOhm is in every run of the model and loop benches since commit 2092499; the model's
+       DC sweep at slow puts the thresholds at 0.736 to 0.745 and 0.395 to 0.403 V. The pump bench's lock and kick
+       decks carry the real comparators and the oscillator's 79 fF on vctrl since commit 7ecce76; at tt the ripple
+       falls by 18% and the static phase error moves from -0.48 to +0.10 ps (doc/notes, cost of the pump bench).
    * - LR-6
      - The leaf schematics were written by a script (xschem/gen/, with a byte-for-byte test of the writer), and
        the sheets had no wires.

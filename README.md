@@ -19,8 +19,8 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 No complete sign-off run exists for the state of this issue yet. The CI run of commit c8f1ac5 (`.ci/run` from a
 clean clone with an empty HOME, 2026-12-22) was stopped after 53 minutes: its ripple runs had passed the bench's
 30-minute limit on one ngspice run, the jitter bench's operating point had failed at fast, and the pump bench had
-done 19 of its 90 samples, each of which now includes a settled oscillator run. The first two are mended in the
-commit after it, and the pump's cost is open (see Known problems). The figures below are schematic figures from
+done 19 of its 90 samples, each of which then included a settled oscillator run. The first two are mended in
+the commit after it, and the pump's cost in commit 7ecce76 (doc/notes, cost of the pump bench). The figures below are schematic figures from
 that partial CI run (CI), or from `signoff sim` runs of one bench at one corner on the working tree of the same
 day (named by their run folder under build/signoff), at the typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
 worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12) corners.
@@ -147,7 +147,7 @@ corner, codes and includes, and measure what the decks wrote.
 | Bench | What it runs | What it prints |
 |---|---|---|
 | vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre, a gain sweep and fallback, each from its operating point and measured 1.4 to 3.2 ns after start; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, div_fmin_ghz, div_fmax_ghz |
-| pump | detector, pump and filter held in lock over 30 mismatch samples, and a gain run of the settled oscillator | icp_r_v, static_phase_error_ps, overlap_ps, spur_dbc |
+| pump | detector, pump and filter held in lock with the window comparators and the oscillator's load on vctrl, over 30 mismatch samples, and two short gain runs of the oscillator | icp_r_v, static_phase_error_ps, overlap_ps, kick_decay_ratio, spur_dbc |
 | model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
 | loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps |
 | jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
@@ -216,10 +216,10 @@ what covers each finding is in `doc/design_review.rst`.
   figures.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
-- CI does not fit its time yet. Each of the pump bench's 90 mismatch samples now runs the settled oscillator
-  for its gain (about 100 ns of transient), the ripple bench runs four 182 ns transients at 200 steps a cycle at
-  each corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
-  stopped after 53 minutes with the pump at 19 of 90 samples.
+- CI does not fit its time yet. The ripple bench runs four 182 ns transients at 200 steps a cycle at each
+  corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
+  stopped after 53 minutes with the pump at 19 of 90 samples. The pump bench has since come down from about 270 to
+  about 26 s of CPU a run (doc/notes, cost of the pump bench); no CI run has been made since.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.
