@@ -27,9 +27,9 @@ CODE = 8
 OFFSETS = (-10e-12, 10e-12)
 BRACKET_CYCLES = 2
 # Step limits. The charge reads 0.017 fC (0.04 ps) low at 5 ps and 0.06 fC at 10 ps against a 2 ps run, as the
-# limit and not the truncation error governs the steps through the pulses. The brackets at 50 ps with trtol 1 read
+# limit and not the truncation error governs the steps through the pulses. The brackets at 100 ps with trtol 1 read
 # 0.03 fC low out of 4 fC, which moves the balance by under 0.001 ps.
-BRACKET_STEP = 50e-12
+BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
 # The locked run instead takes breakpoints every 10 ps from 100 ps before each reference edge to 700 ps after it,
 # where the pulses and their first settling lie, and steps of up to 50 ps between them. It reads within 0.004 fC
@@ -42,7 +42,7 @@ CONTROLS = (0.55, 0.65)
 # Kick: 2.5 uA for 1 ns into vctrl and the same back at once, 4 to 6 mV. The pair leaves no charge, so vctrl
 # comes back and what follows is the pump's own loops. A run without the kick is subtracted, which takes out the
 # slow settling after the preset's release.
-KICK = 10e-9
+KICK = 6e-9
 KICK_CURRENT = 2.5e-6
 KICK_WIDTH = 1e-9
 KICK_WINDOW = 5e-9
