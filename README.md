@@ -20,10 +20,11 @@ No complete sign-off run exists for the state of this issue yet. The CI run of c
 clean clone with an empty HOME, 2026-12-22) was stopped after 53 minutes: its ripple runs had passed the bench's
 30-minute limit on one ngspice run, the jitter bench's operating point had failed at fast, and the pump bench had
 done 19 of its 90 samples, each of which then included a settled oscillator run. The first two are mended in
-the commit after it, and the pump's cost in commit 7ecce76 (doc/notes, cost of the pump bench). The figures below are schematic figures from
-that partial CI run (CI), or from `signoff sim` runs of one bench at one corner on the working tree of the same
-day (named by their run folder under build/signoff), at the typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
-worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12) corners.
+the commit after it, and the pump's cost in commits 7ecce76 and 1b17d99 (doc/notes, cost of the pump bench). The
+figures below are schematic figures from that partial CI run (CI), or from `signoff sim` runs of one bench at
+one corner on the working tree of the same day (named by their run folder under build/signoff), at the typical
+(tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C,
+best-case passives, coil Q 12) corners.
 
 | Specification row | Source and run | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
@@ -39,8 +40,8 @@ worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives,
 | Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
 | Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
 | Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.28 ps | tt | missed, pending; slow and fast not run |
-| Static phase error, 3 sigma of 30 samples (pump) | schematic, pump_tt in the LR-2 work (doc/notes, ringing of the pump's equalising loop) | within ±25 ps | -10.2 ps | tt | met at tt; slow and fast not run on this state |
-| Reference spur, 30 samples (pump) | same | at most -42 dBc | -79.2 dBc | tt | met at tt; slow and fast not run on this state |
+| Static phase error, 3 sigma of 30 samples (pump) | schematic, final9_tt30 on commit 1b17d99 (doc/notes, cost of the pump bench) | within ±25 ps | +13.9 ps | tt | met at tt; slow and fast not run with samples on this state |
+| Reference spur, 30 samples (pump) | same | at most -42 dBc | -80.7 dBc | tt | met at tt; slow and fast not run with samples on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
 | Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
 | Model agreement (loop) | model against the settling run, lr4_loop_CORNER | at most 20% | 18.9% | fast | met |
@@ -218,8 +219,8 @@ what covers each finding is in `doc/design_review.rst`.
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
 - CI does not fit its time yet. The ripple bench runs four 182 ns transients at 200 steps a cycle at each
   corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
-  stopped after 53 minutes with the pump at 19 of 90 samples. The pump bench has since come down from about 270 to
-  about 26 s of CPU a run (doc/notes, cost of the pump bench); no CI run has been made since.
+  stopped after 53 minutes with the pump at 19 of 90 samples. The pump bench has since come down from 270 to 350 s
+  of CPU a run to 24 to 33 s (doc/notes, cost of the pump bench); no CI run has been made since.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.

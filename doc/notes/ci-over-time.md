@@ -7,7 +7,7 @@ minutes because it could not end inside the session, let alone CI's 120 minutes.
 |---|---|---|---|
 | ripple | every run stopped at bench.ngspice's 30-minute limit | each run is 218 000 steps of 0.83 ps, about 1000 s of CPU alone and over an hour of wall time beside 15 other runs | the ripple command allows 150 minutes a run and the bench 150 minutes (next commit) |
 | jitter, fast | "Transient op failed, timestep too small" at xbias.nb in the edge deck | with the compensated pump on vctrl the operating point no longer converges from zero at fast | a nodeset of vctrl at its held value, which the bench's own deck reader now passes over as a control card (next commits); a scratch op run of the same deck converges with it and fails without it, and the jitter bench at fast then finished (build/signoff/fix2_jitter_fast: 1.07 ps, -92.6 dBc/Hz) |
-| pump | 19 of 90 samples in 25 minutes | every sample's gain run is now one settled oscillator run of about 100 ns, against two 6 ns runs before | two 3 ns gain runs, and cheaper lock and kick decks, about 26 s of CPU a run against 270 (commit 7ecce76; doc/notes, cost of the pump bench) |
+| pump | 19 of 90 samples in 25 minutes | every sample's gain run is now one settled oscillator run of about 100 ns, against two 6 ns runs before | two 3 ns gain runs, and cheaper lock and kick decks, 24 to 33 s of CPU a run against 270 to 350 (commits 7ecce76 and 1b17d99; doc/notes, cost of the pump bench) |
 
 The model, vco and jitter benches at tt and slow finished and are quoted in README. The whole run's CPU, with
 the ripple bench's twelve long transients, the pump's settled gain runs and the three planted faults (two of which

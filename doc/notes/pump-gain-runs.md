@@ -13,15 +13,15 @@ Fix: the bench now takes the gain from two short runs of the same oscillator lev
 (bench.oscillator.started), one per control voltage, each from its own operating point with the start-up bypass
 held as the control logic holds it during start-up. A kick of 0.1 pC starts the tank near its swing, and the last
 1.5 ns of 3 ns are measured. Both runs see the same early drift of the bias nodes, so it cancels in the difference.
-The two runs cost about 13 s of CPU together.
+The two runs cost 13 to 19 s of CPU together.
 
 ## Runs
 
 Settled gains from bench.oscillator.frequencies in both orders on the corner's preset codes, without mismatch
 (build/scratch/gain_tt/settled.sp and reversed.sp, build/scratch/settled_slow and settled_fast, run by hand on the
 netlists of commit c719e30, 2026-12-22). The old bench's own runs read the same first-order gains
-(build/signoff/base_tt, old_slow and old_fast). The short runs are the bench's own at commit 7ecce76
-(build/signoff/new8_tt, final_slow and final_fast, `--samples 0`). Gains in MHz/V.
+(build/signoff/base_tt, old_slow and old_fast). The short runs are the bench's own at commit 1b17d99
+(build/signoff/new9_tt, final9_slow and final9_fast, `--samples 0`). Gains in MHz/V.
 
 | Corner | Codes | Settled, 0.55 V first | Settled, 0.65 V first | Mean of both orders | Short runs | Short against the mean |
 |---|---|---|---|---|---|---|
