@@ -26,9 +26,9 @@ CODE = 8
 # the ripple needs: each 0.1 ps of offset moves it by about 0.5%. Their second cycle is measured.
 OFFSETS = (-10e-12, 10e-12)
 BRACKET_CYCLES = 2
-# Step limits. The charge reads 0.017 fC (0.04 ps) low at 5 ps and 0.06 fC at 10 ps against a 2 ps run, as the
-# limit and not the truncation error governs the steps through the pulses. The brackets at 100 ps with trtol 1 read
-# 0.03 fC low out of 4 fC, which moves the balance by under 0.001 ps.
+# Step limits. Under a uniform limit the charge reads 0.017 fC (0.04 ps) low at 5 ps and 0.06 fC at 10 ps against
+# a 2 ps run, as the limit and not the truncation error governs the steps through the pulses. The brackets' estimate
+# moves by under 0.005 ps from 50 to 200 ps with trtol 1.
 BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
 # The locked run instead takes breakpoints every 10 ps from 100 ps before each reference edge to 700 ps after it,

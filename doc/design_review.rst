@@ -292,7 +292,8 @@ clean-clone CI run of b270adc, and found six more cases.
        gain runs go through. The comparators' 160 kOhm is in every run of the model and loop benches since commit 2092499; the model's
        DC sweep at slow puts the thresholds at 0.736 to 0.745 and 0.395 to 0.403 V. The pump bench's lock and kick
        decks carry the real comparators and the oscillator's 79 fF on vctrl since commit 7ecce76; at tt the ripple
-       falls by 18% and the static phase error moves from -0.48 to +0.10 ps (doc/notes, cost of the pump bench).
+       falls by 18% and the static phase error moves from -0.48 to +0.10 ps, and its sigma over 30 samples grows
+       from 3.2 to 4.6 ps (doc/notes, cost of the pump bench).
    * - LR-6
      - The leaf schematics were written by a script (xschem/gen/, with a byte-for-byte test of the writer), and
        the sheets had no wires.
