@@ -61,8 +61,8 @@ SETTLING_PERIOD_EDGES = (2, 5)
 # feedback divider held in restart. It is released 6 ps off lock, feedback late, because a loop that holds lock
 # spreads its offsets under the 2 ps over which the pump's correction has a sign; 6 ps decays by about 3 ps in
 # ten cycles through the proportional path.
-LOCKED_START = 80e-9
-LOCKED_PERIOD_EDGES = (6, 10)
+LOCKED_START = 70e-9
+LOCKED_PERIOD_EDGES = (6, 9)
 LOCKED_STEP = 6e-12
 LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)"]
 LEAST_SPREAD = 2e-12

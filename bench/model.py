@@ -35,6 +35,8 @@ FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
 TABLE_CONTROL = 0.6
 TABLE_REACH = 2
 WINDOW = np.linspace(0.42, 0.78, 7)
+# The loop bench's own fit: three points at its codes that span the settling run's excursion of vctrl
+CODE_CONTROLS = (0.45, 0.6, 0.75)
 
 # The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
 # capacitor's switch shows; C2 seen at vctrl over 1 to 30 MHz, the loop's crossover to ten times the bandwidth.
@@ -187,17 +189,23 @@ def filter_operating_points():
 
 def tuning(band, segments, full=True):
     """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
-    full, the fallback runs are left out and one neighbouring band stands for the table."""
+    full, one run at the loop's codes alone, segmented, whose tuning holds at those codes only."""
     vdd = corner()["vdd"]
+    if not full:
+        codes = [(band, segments, control, False) for control in CODE_CONTROLS]
+        points = [(*point, value) for point, value in zip(codes, oscillator.settled(vdd, codes, "tuning"))]
+        low, high, _, _ = filter_operating_points()
+        fit = measure.code_tuning(points, band, segments, vdd, low, high)
+        for point in points:
+            say(f"  fit at band {band}, {segments} segments, {point[2]:.2f} V: "
+                f"{(fit.frequency(*point[:4]) - point[4]) / 1e6:+.3f} MHz")
+        return fit, {}, points
     other = segments - 1 if segments else segments + 1
     neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
-    if not full:
-        neighbours = neighbours[:1]
-    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback
-    # (with full); and the neighbouring bands in order
+    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback;
+    # and the neighbouring bands in order
     codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
-    if full:
-        codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
+    codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
     bands = [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(lambda item: oscillator.settled(vdd, *item), ((codes, "tuning"), (bands, "tuning_bands"))))
@@ -225,8 +233,7 @@ def tuning(band, segments, full=True):
 
 def measure_blocks(band, segments, full=True):
     """Every block measurement the model takes, at this corner: a dict of pll_model parameters, and the pieces
-    that the loop's equations use. Without full, the oscillator is measured for segmented runs at these codes
-    alone (see tuning)."""
+    that the loop's equations use. Without full, the oscillator is measured at these codes alone (see tuning)."""
     vdd = corner()["vdd"]
     tables = pump()
     r, c1, c2, pole = filter_and_loads(band, segments)

@@ -322,6 +322,45 @@ def tuning_fit(points, band_centre, vdd, tap_low, tap_high, f_norm=6e9, toleranc
     return tuning
 
 
+def code_tuning(points, band, count, vdd, tap_low, tap_high, f_norm=6e9, tolerance=1.5e6):
+    """The model's tuning at one band and segment count, from segmented points (band, count, vctrl, fallback,
+    frequency in Hz) there at three control voltages or more: the tank's capacitance and the tracking segment's
+    size and shape. The band table and the switched segments are left at zero, so the tuning holds at these
+    codes alone. The fit must come within tolerance (Hz) of every point."""
+    rows = [tuple(point) for point in points]
+    if any(len(row) != 5 for row in rows):
+        raise MeasureError("a tuning point is not (band, count, vctrl, fallback, frequency)")
+    if any(row[0] != band or row[1] != count or row[3] for row in rows):
+        raise MeasureError(f"a tuning point lies off band {band} with {count} segments, segmented")
+    if not all(np.isfinite(row[4]) and row[4] > 0 for row in rows):
+        raise MeasureError("a tuning point's frequency is not a positive number")
+    controls = np.array([row[2] for row in rows], float)
+    if len(set(controls.tolist())) < 3:
+        raise MeasureError(f"band {band} needs points at three or more control voltages")
+    capacitance = np.array([(f_norm / row[4]) ** 2 for row in rows])
+    window = np.linspace(-0.18, 0.18, 7)
+    best = None
+    for square in SQUARES:
+        if np.any(1 + 2 * square * window <= 0):
+            continue
+        design = np.column_stack([np.ones_like(controls), share(controls, square, 0.0)])
+        solution, *_ = np.linalg.lstsq(design, capacitance, rcond=None)
+        error = float(np.sum((design @ solution - capacitance) ** 2))
+        if best is None or error < best[0]:
+            best = (error, square, solution)
+    _, square, (cap_centre, cap_track) = best
+    if cap_track <= 0:
+        raise MeasureError(f"the tuning fit gives a tracking capacitance of {cap_track:.3g}: the frequency does not "
+                           "rise with vctrl")
+    tuning = Tuning(f_norm, band, float(cap_centre), 0.0, (0.0,) * 7, float(cap_track), 0.0, float(square),
+                    float(square), tap_low, tap_high, vdd)
+    for _, _, vctrl, _, frequency in rows:
+        miss = abs(tuning.frequency(band, count, vctrl) - frequency)
+        if miss > tolerance:
+            raise MeasureError(f"the tuning fit misses band {band}, {count} segments, {vctrl} V by {miss / 1e6:.2f} MHz")
+    return tuning
+
+
 def gain_curve(controls, frequencies, vctrl):
     """Oscillator gain (Hz/V) at vctrl from the derivative of a quadratic through the measured points (a line
     through two). It must be positive at every vctrl asked."""

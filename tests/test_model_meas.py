@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (Tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_table,
+from meas.model import (Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_table,
                         settling, shunt_capacitance, trip, tuning_fit)
 from meas.wave import MeasureError, read_wrdata
 
@@ -210,3 +210,24 @@ def test_trip_points_of_a_comparator_with_hysteresis():
         trip(up, rising, 0.6, "fall")
     with pytest.raises(MeasureError):
         trip(up, np.where((up > 0.5) & (up < 0.6) | (up > 0.7), 1.2, 0.0), 0.6, "rise")
+
+
+def test_code_tuning_reproduces_its_codes():
+    rows = [(16, 3, v, False, TRUE.frequency(16, 3, v)) for v in (0.45, 0.6, 0.75)]
+    fit = code_tuning(rows, 16, 3, 1.2, 0.375, 0.625)
+    for vctrl in (0.45, 0.55, 0.7):
+        assert fit.frequency(16, 3, vctrl) == pytest.approx(TRUE.frequency(16, 3, vctrl), abs=0.05e6)
+        assert fit.gain(16, 3, vctrl) == pytest.approx(TRUE.gain(16, 3, vctrl), rel=0.03)
+
+
+def test_code_tuning_fails_on_missing_foreign_or_falling_points():
+    rows = [(16, 3, v, False, TRUE.frequency(16, 3, v)) for v in (0.45, 0.6, 0.75)]
+    with pytest.raises(MeasureError):
+        code_tuning(rows[:2], 16, 3, 1.2, 0.375, 0.625)
+    with pytest.raises(MeasureError):
+        code_tuning(rows + [(17, 3, 0.6, False, 6.1e9)], 16, 3, 1.2, 0.375, 0.625)
+    with pytest.raises(MeasureError):
+        code_tuning([(b, c, v, m, 12e9 - f) for b, c, v, m, f in rows], 16, 3, 1.2, 0.375, 0.625)
+    with pytest.raises(MeasureError):
+        code_tuning(rows[:2] + [(16, 3, 0.75, False, float("nan"))], 16, 3, 1.2, 0.375, 0.625)
+

@@ -184,13 +184,13 @@ over 30 minutes a corner:
   oscillator and divider are one phase model (`behav/oscillator_fit.spice`, wired in `spice/pll_fitted.spice`)
   whose frequency is a quadratic in vctrl, fitted to the settled oscillator at the corner's preset codes: one
   transistor run of the oscillator level with its real loads (`bench/oscillator.py`), the start-up bypass held for
-  50 ns and vctrl stepped over 0.42 to 0.78 V through the loop filter and comparators. The detector is held reset
+  50 ns and vctrl stepped to 0.45, 0.6 and 0.75 V through the loop filter and comparators. The detector is held reset
   while preset holds vctrl; the run then stops, moves the reference so that its edge at the detector leads a
   feedback edge by 50 ps, releases, settles for 0.9 us and takes the largest reference-to-feedback offset over the
   last ten reference cycles.
 - **Run in lock.** The whole transistor loop, with the start-up bypass held for 50 ns, the feedback divider in
   restart for 20 ns, and vctrl and the filter's zero node held at the settling run's final values until the
-  release at 80 ns, 6 ps off lock, for ten reference cycles. It must count 32 oscillator cycles in every feedback
+  release at 70 to 76 ns, 6 ps off lock, for ten reference cycles. It must count 32 oscillator cycles in every feedback
   cycle and show the filter's charge step per cycle rising with the offset (the pump correcting the right way), or
   the bench fails. Its largest offset is locked_phase_error_ps, and phase_error_ps is the larger of the two runs.
   The loop's power comes from this run.

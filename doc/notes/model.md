@@ -53,6 +53,10 @@ starts). Without it the loop hunted in a dead zone of up to 100 ps (model edge-s
 | Comparator thresholds and hysteresis | model_vcomp, DC sweep up and down | vc_high, vc_low, hysteresis |
 | Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step, bands within two at 0.6 V, settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
 
+The loop bench takes the same block runs for its phase step, but its tuning comes from one settled run of three
+points at its own codes (0.45, 0.6 and 0.75 V), which fixes the tank's capacitance and the tracking segment there
+and leaves the band table and the switched segments at zero. That model holds at the loop's codes alone.
+
 The bench writes `measured.spice` into its run folder: `pll_measured` (the bias follows the supply ramp) and
 `pll_settled` (bias settled from time 0), both `pll_model` with these values. Any deck can include it.
 

@@ -20,7 +20,7 @@ The benches that need the oscillator's frequency (the loop's fit, the pump's gai
 bench) now take it from bench/oscillator.py, which holds the bypass for 50 ns as the control logic's start-up step
 does and then steps the codes and vctrl through a list of points in one run, 20 ns a point (50 ns after a band
 step), measuring the last 3 ns of each. The loop's run in lock holds the bypass for the same 50 ns and starts at
-80 ns, so the fit and the run in lock see the oscillator at the same age.
+70 ns, so the fit and the run in lock see the oscillator at about the same age.
 
 ## Runs
 
@@ -39,9 +39,9 @@ second run of the same deck stopped at 160 ns (build/drift150_CORNER).
 
 100 ns after the start-up step ends (the 145 ns window) the oscillator lies 0.78 MHz (tt), 0.84 MHz (slow) and
 0.33 MHz (fast) below its value at 1 us, within the 1 MHz that the design asks. Counted from power-up instead (the
-95 ns window) it lies 1.08, 1.19 and 0.43 MHz below, so a longer bypass would be needed on that reading. The fit's
-first point is measured at 77 to 80 ns and the run in lock spans 80 to 135 ns, so both read about 1 MHz under
-the microsecond value, the same for both.
+95 ns window) it lies 1.08, 1.19 and 0.43 MHz below, so a longer bypass would be needed on that reading. The loop's fit
+now measures its three points at 77 to 80, 97 to 100 and 117 to 120 ns, and the run in lock spans about 72 to
+130 ns, so both read about 1 MHz under the microsecond value, the same for both.
 
 The run that first showed the bypass working (startup high to 100 ns, band 16 with five segments, vctrl 0.6 V at
 tt, netlists of commit e552555) moved 0.17 MHz from 95 to 295 ns, while without the bypass the oscillator was
