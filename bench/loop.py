@@ -313,8 +313,11 @@ def two_runs(vdd):
                                     SAVED + [FILTER_ZERO], params), vdd)
     after, offsets, settling_error, final = settling(data, release, vdd)
 
-    # the model from the same state: the same codes, vctrl released from preset and the same step
-    model_times, model_offsets = phase_step(parameters, band, segments, step=PHASE_STEP,
+    # the model from the same state: the same codes, the same step, and vctrl released from preset at the level
+    # where the settling run's preset held it. At fast that lies 7 mV under the lpf cell's own preset level, which
+    # would otherwise read as part of the step response.
+    preset_level = float(np.interp(release, data["time"], data["v(vctrl)"]))
+    model_times, model_offsets = phase_step(parameters, band, segments, vctrl=preset_level, step=PHASE_STEP,
                                             after=SETTLE + (HOLD_CYCLES + 0.5) * PERIOD)
     np.savetxt(folder() / "model_offsets.txt", np.column_stack([model_times, model_offsets]),
                header="time_after_release_s offset_s")

@@ -44,6 +44,12 @@ FILTER_BAND = (1e5, 1e7)
 SHUNT_BAND = (1e6, 3e7)
 BANDWIDTH_LIMITS = (2e6, 4e6)
 
+# The pump's charge per cycle (model_charge): two cycles measured at vctrl 0.6 V with the feedback edge 30 ps early,
+# in step and 30 ps late, which spans the offsets of the loop's phase step after its first cycles
+CHARGE_LEVEL = 0.6
+CHARGE_OFFSET = 30e-12
+CHARGE_CYCLES = 2
+
 # Bias settling: within 1% of the value over 10 to 12 us
 BIAS_FRACTION = 0.01
 BIAS_FINAL = 10e-6
@@ -136,6 +142,29 @@ def detector():
     say(f"detector: buffer {buffer * 1e12:.1f} ps, reference to up {up * 1e12:.1f} ps, feedback to down "
         f"{down * 1e12:.1f} ps, overlap {both * 1e12:.1f} ps")
     return buffer, (up + down) / 2, both
+
+
+def pump_dynamics(tables):
+    """The pump's charge per cycle through the transistor detector with the feedback early, in step and late:
+    the gains of the up and down pulses' extra width over the table's currents, and the offset of balance."""
+    values = {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}
+    values.update(level=CHARGE_LEVEL, offset=-CHARGE_OFFSET, late=CHARGE_OFFSET, cycles=CHARGE_CYCLES)
+    text, _ = run(fill("model_charge", values))
+    found = measures(text)
+    names = ("charge_early", "charge_zero", "charge_late")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"model_charge printed no {', '.join(missing)}")
+    grid, up, down = tables["segmented"]
+    level = CHARGE_LEVEL
+    offsets = (-CHARGE_OFFSET, 0.0, CHARGE_OFFSET)
+    charges = [found[name] / CHARGE_CYCLES for name in names]
+    up_gain, down_gain, balance = measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
+                                                      float(np.interp(level, grid, down)))
+    say(f"pump charge a cycle at {level} V: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for o, q in
+        zip(offsets, charges)) + f"; gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance "
+        f"{balance * 1e12:+.2f} ps")
+    return up_gain, down_gain, balance
 
 
 def bias():
@@ -238,6 +267,7 @@ def measure_blocks(band, segments, full=True):
     tables = pump()
     r, c1, c2, pole = filter_and_loads(band, segments)
     buffer, delay, both = detector()
+    up_gain, down_gain, balance = pump_dynamics(tables)
     settled, times, shares = bias()
     high, low, hysteresis = comparators()
     _, _, preset_level, preset_resistance = filter_operating_points()
@@ -248,7 +278,7 @@ def measure_blocks(band, segments, full=True):
     parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
                       overlap=both, buffer_delay=buffer, preset_level=preset_level,
                       preset_resistance=preset_resistance, vc_high=high, vc_low=low,
-                      hysteresis=hysteresis)
+                      hysteresis=hysteresis, pump_up_gain=up_gain, pump_down_gain=down_gain, balance=balance)
     for mode, prefix in (("segmented", ""), ("fallback", "f")):
         grid, up, down = tables[mode]
         model_grid = np.round(np.arange(0.1, 1.101, 0.1), 6)

@@ -36,7 +36,12 @@ def main():
     top.plot(time * 1e6, vctrl, linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.set_title(arguments.title, fontsize=10)
-    bottom.plot(offsets[:, 0] * 1e6, offsets[:, 1] * 1e12, ".-", markersize=2, linewidth=0.6)
+    bottom.plot(offsets[:, 0] * 1e6, offsets[:, 1] * 1e12, ".-", markersize=2, linewidth=0.6, label="transistors")
+    model = arguments.run / "model_offsets.txt"
+    if model.is_file():
+        model_offsets = np.loadtxt(model)
+        bottom.plot(model_offsets[:, 0] * 1e6, model_offsets[:, 1] * 1e12, linewidth=0.8, label="model")
+        bottom.legend(fontsize=8)
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time after the release (us)")

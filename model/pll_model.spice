@@ -9,7 +9,7 @@
 + cap_track=0.01 cap_segment=0.0111 shape_square=0 segment_square=0 tap_low=0.375 tap_high=0.625
 + slew_time=2u restart_cycles=32 phase0=0 bias_pull=0 edge_step=0.5p
 + r=30k c1=8p c2_segmented=0.36p c2_fallback=0.36p preset_resistance=6k preset_level=0.5
-+ pfd_delay=60p overlap=150p buffer_delay=40p edge=30p control_delay=100p
++ pfd_delay=60p overlap=150p buffer_delay=40p edge=30p control_delay=100p pump_up_gain=1 pump_down_gain=1 balance=0
 + vc_high=0.78 vc_low=0.42 hysteresis=10m comparator_time=1n
 + up0=0.10m up1=0.30m up2=0.40m up3=0.42m up4=0.42m up5=0.42m up6=0.42m up7=0.42m up8=0.40m up9=0.30m up10=0.10m
 + dn0=0.10m dn1=0.30m dn2=0.40m dn3=0.42m dn4=0.42m dn5=0.42m dn6=0.42m dn7=0.42m dn8=0.40m dn9=0.30m dn10=0.10m
@@ -55,9 +55,14 @@ Ahigh high_d pullup
 .model pullup d_pullup
 Alow low_d pulldown
 .model pulldown d_pulldown
-Aup high_d ref_d low_d reset_d up_d up_b flop
-Adn high_d fb_d low_d reset_d dn_d dn_b flop
-.model flop d_dff(clk_delay={pfd_delay - 2p} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+* the pump's charge balances with the feedback edge the measured balance from the reference edge, so the two
+* flops' clock delays differ by it
+Aup high_d ref_d low_d reset_d up_d up_b flop_up
+Adn high_d fb_d low_d reset_d dn_d dn_b flop_down
+.model flop_up d_dff(clk_delay={pfd_delay - 2p + balance/2} set_delay=1p reset_delay=1p ic=0 rise_delay=1p
++ fall_delay=1p)
+.model flop_down d_dff(clk_delay={pfd_delay - 2p - balance/2} set_delay=1p reset_delay=1p ic=0 rise_delay=1p
++ fall_delay=1p)
 Aboth [up_d dn_d] both_d both
 .model both d_and(rise_delay={overlap - 3p} fall_delay=1p)
 Adisable enable_d disable_d disable
@@ -82,7 +87,11 @@ Bdn down_current vss V = (1 - v(mode,vss))*pwl(v(vctrl,vss), 0, 0, 0.1, {dn0}, 0
 + 0.5, {dn4}, 0.6, {dn5}, 0.7, {dn6}, 0.8, {dn7}, 0.9, {dn8}, 1.0, {dn9}, 1.1, {dn10}, 1.2, {dn10})
 + + v(mode,vss)*pwl(v(vctrl,vss), 0, 0, 0.1, {fdn0}, 0.2, {fdn1}, 0.3, {fdn2}, 0.4, {fdn3}, 0.5, {fdn4}, 0.6, {fdn5},
 + 0.7, {fdn6}, 0.8, {fdn7}, 0.9, {fdn8}, 1.0, {fdn9}, 1.1, {fdn10}, 1.2, {fdn10})
-Bpump vctrl vss I = v(bias,vss)*v(code,vss)/8*(v(dn_on)*v(down_current,vss) - v(up_on)*v(up_current,vss))
+* While both switches are on the table's currents cancel as measured; a switch on alone delivers its current times
+* its measured gain, which the pump's swing on C2 during the pulse moves away from 1
+Bpump vctrl vss I = v(bias,vss)*v(code,vss)/8*(
++ v(dn_on)*v(down_current,vss)*({pump_down_gain} + (1 - {pump_down_gain})*v(up_on))
++ - v(up_on)*v(up_current,vss)*({pump_up_gain} + (1 - {pump_up_gain})*v(dn_on)))
 
 * filter, the mode's share of C2, and the preset
 Rzero vctrl zero {r}

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_table,
-                        settling, shunt_capacitance, trip, tuning_fit)
+from meas.model import (Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_charge,
+                        pump_table, settling, shunt_capacitance, trip, tuning_fit)
 from meas.wave import MeasureError, read_wrdata
 
 FREQUENCIES = np.logspace(5, 7, 21)
@@ -231,3 +231,30 @@ def test_code_tuning_fails_on_missing_foreign_or_falling_points():
     with pytest.raises(MeasureError):
         code_tuning(rows[:2] + [(16, 3, 0.75, False, float("nan"))], 16, 3, 1.2, 0.375, 0.625)
 
+
+def test_pump_charge_gives_each_side_its_gain_and_the_balance():
+    # 0.5 fC a ps of up, 0.45 of down, 1 fC of up in step: balance at -1/0.45 ps
+    offsets = (-30e-12, 0.0, 30e-12)
+    charges = (1e-15 - 0.45e-3 * 30e-12, 1e-15, 1e-15 + 0.5e-3 * 30e-12)
+    up, down, balance = pump_charge(offsets, charges, 0.5e-3, 0.5e-3)
+    assert up == pytest.approx(1.0, rel=1e-6)
+    assert down == pytest.approx(0.9, rel=1e-6)
+    assert balance == pytest.approx(-1e-15 / 0.45e-3, rel=1e-6)
+    # down charge in step: the balance lies on the late side, at the up rate
+    _, _, late = pump_charge(offsets, [value - 2e-15 for value in charges], 0.5e-3, 0.5e-3)
+    assert late == pytest.approx(1e-15 / 0.5e-3, rel=1e-6)
+
+
+def test_pump_charge_fails_on_swapped_or_garbled_inputs():
+    offsets = (-30e-12, 0.0, 30e-12)
+    charges = (-14e-15, 1e-15, 16e-15)
+    with pytest.raises(MeasureError):
+        pump_charge(offsets, charges[::-1], 0.5e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        pump_charge(offsets[::-1], charges, 0.5e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        pump_charge(offsets, charges[:2], 0.5e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        pump_charge(offsets, (charges[0], float("nan"), charges[2]), 0.5e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        pump_charge(offsets, charges, 0.0, 0.5e-3)

@@ -195,8 +195,9 @@ over 30 minutes a corner:
   the bench fails. Its largest offset is locked_phase_error_ps, and phase_error_ps is the larger of the two runs.
   The loop's power comes from this run.
 
-The loop bench also runs the loop model from the settling run's state (same codes, preset vctrl and 50 ps step)
-and prints the largest gap between the two phase-error trajectories in percent of the step (model_error_pct).
+The loop bench also runs the loop model from the settling run's state (same codes, vctrl preset to the settling
+run's level at the release, and the same 50 ps step) and prints the largest gap between the two phase-error
+trajectories in percent of the step (model_error_pct).
 
 Both detector inputs come from a refbuf cell with the same load, so the offset measured at half supply is the
 one that the detector sees. The whole loop in one run is the bench `loop_whole` (`make loop-whole`), outside CI.

@@ -28,7 +28,9 @@ oscillator cycles later. The outputs stay low while the bias is under half its f
 **Detector and pump.** Both inputs pass a d_buffer with the refbuf's measured delay. Two d_dff flip-flops with
 the detector's measured delay are reset through an AND gate that carries the measured overlap, so the time both
 pump switches are on matches the transistor detector's. The pump current is a table of the measured up and down
-currents against vctrl (0.1 to 1.1 V, code 8, one table a mode), scaled by the code over 8 and by the bias.
+currents against vctrl (0.1 to 1.1 V, code 8, one table a mode), scaled by the code over 8 and by the bias. While
+one switch is on alone, its current is further scaled by that side's measured gain, and the two flip-flops' clock
+delays differ by the measured offset at which the pump's charge balances (see the pump's charge below).
 
 **Filter and comparators.** R and C1 are the lpf cell's, and C2 is everything on vctrl in each mode. Preset pulls
 vctrl to the lpf's measured preset level through its measured divider and switch resistance. The comparators
@@ -49,6 +51,7 @@ starts). Without it the loop hunted in a dead zone of up to 100 ps (model edge-s
 | C2 seen at vctrl, both modes | model_filter, AC on lpf, idle cp, vcomp and the vco level, 1 to 30 MHz | c2_segmented, c2_fallback |
 | Pole of the fallback segment lines | model_filter, AC from vctrl to a segment line in fallback | loop equations only |
 | Refbuf delay, detector delay, overlap | model_pfd, transistor pfd through refbuf cells into the cp | buffer_delay, pfd_delay, overlap |
+| Pump's charge per cycle with the feedback edge 30 ps early, in step and 30 ps late, vctrl at 0.6 V on the filter, comparators and 79 fF | model_charge, transistor pfd through refbuf cells into the cp | pump_up_gain, pump_down_gain, balance |
 | Bias settling from a 1 us supply ramp | model_bias, ib_cp into its consumer | bias_t0..9, bias_i0..9 |
 | Comparator thresholds and hysteresis | model_vcomp, DC sweep up and down | vc_high, vc_low, hysteresis |
 | Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step, bands within two at 0.6 V, settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
@@ -85,3 +88,5 @@ stops 1 us after lock is set; one that does not lock, or sets cal_fail, fails th
   does not fit both modes' runs. The loop figures use the measured gains directly, and cold starts run
   segmented.
 - The comparators' input filter time is the default 1 ns, not measured.
+- The pump's gains and balance are measured in segmented mode at 0.6 V and serve in fallback and at every vctrl.
+  The loop equations for bandwidth and phase margin still take the table's mean current.
