@@ -1,18 +1,21 @@
 # Loop bench cost a corner
 
 The loop bench took 1566 s of CPU at fast in build/signoff/lr4_loop_fast (2026-12-22), against the 700 s a corner
-that CI's time asks. Most of it was three transistor runs of the oscillator: the model's tuning runs (260 ns of
+that CI's time asks. Most of it went to three runs: the model's tuning runs (260 ns of
 settled oscillator in two runs side by side, about 700 s), the run in lock (144 ns, 641 s) and the settling run
 on the fitted oscillator (200 s).
 
 ## Changes
 
 - The loop's fit asks `bench/oscillator.py` for three points at its own codes only, 0.45, 0.6 and 0.75 V, in one
-  run of 120 ns. The settling run's excursion of vctrl lies within 0.50 to 0.73 V at fast. The model's phase step
+  run of 120 ns. Ripple aside, the settling run's vctrl stays within 0.50 to 0.73 V at fast. The model's phase step
   takes its tuning from the same three points (`meas.model.code_tuning`), which holds at the loop's codes alone,
   so the segment step, the neighbouring band and the second quadratic over five points are gone.
 - The run in lock measures the feedback period over rising edges 6 to 9 (52 to 68 ns, after the bypass ends at
   50 ns) and starts at 70 ns instead of 80 ns.
+
+The model's new run of the pump's charge (doc/notes, model against the settling run at fast) adds three
+transients of 21 ns, about 35 s.
 
 Two changes were tried and left out.
 

@@ -24,24 +24,25 @@ to 9.9%. C2 and R moved it by a few percent only.
 
 The model gave the pump its DC current tables alone. Beyond the overlap, where one switch is on by itself, the
 transistor pump delivers its current times a gain of its own, and its charge balances with the feedback edge
-early. The new model_charge deck
-(transistor refbuf cells and detector into the cp, vctrl on the lpf, comparators and 79 fF, two cycles at
-each offset, 5 ps step) gave at 0.6 V, in fast:
+early. The new deck bench/decks/model_charge.sp (transistor refbuf cells and detector into the cp, vctrl on the
+lpf, comparators and 79 fF, two cycles at each offset, 5 ps step) gave at 0.6 V, in fast (build/charge):
 
 | Feedback offset | -30 ps | 0 | +30 ps |
 |---|---|---|---|
 | Charge a cycle | -13.09 fC | +1.19 fC | +16.77 fC |
 
 That is 0.476 fC a ps on the down side and 0.519 fC a ps on the up side, against the table's 0.529 mA, so
-down gains 0.90 and up 0.98, and the charge balances at -2.51 ps. With vctrl held by a source instead (+/-20 ps)
-the same deck gave 0.63 fC a ps, so the swing on vctrl during a pulse is part of the gain and the deck keeps the
-filter. A 10 ps step moved the balance by 0.7 ps against 5 ps and 2 ps, which agreed within 0.03 ps. At tt
+down gains 0.90 and up 0.98, and the charge balances at -2.51 ps. In a first form of the deck at +/-20 ps,
+vctrl held by a source gave 0.63 fC a ps against 0.55 on the filter, so the swing on vctrl during a pulse is part
+of the gain and the deck keeps the filter. In that form a 10 ps step moved the balance by 0.7 ps, while 5 ps and
+2 ps agreed within 0.03 ps. At tt
 and slow (scratch runs in build/charge_tt and build/charge_slow) the gains were 0.94 and 1.04, and 0.97 and
 1.04, with the balance at +0.25 ps and +0.77 ps.
 
 A second, smaller difference was in the comparison. The settling run's preset held vctrl at 0.6260 V at the
 release, 7 mV under the lpf cell's own preset level that the model used, so the model started from a different
-state. Its cause in the transistor loop was not looked for.
+state. Its cause in the transistor loop was not looked for. On its own this change widens the gap (table
+below), because the missing pump error had partly made up for it.
 
 ## Fix
 
