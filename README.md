@@ -43,7 +43,7 @@ worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives,
 | Reference spur, 30 samples (pump) | same | at most -42 dBc | -79.2 dBc | tt | met at tt; slow and fast not run on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
 | Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
-| Model agreement (loop) | model against the settling run, lr4_loop_CORNER | at most 20% | 18.9% | fast | met |
+| Model agreement (loop) | model against the settling run, c2_loop_fast (doc/notes, model against the settling run at fast) | at most 20% | 6.19% | fast | met at fast; tt and slow not rerun on this state |
 | Power of the locked loop (loop, run in lock) | schematic, lr4_loop_tt | at most 36 mW | 14.54 mW | tt | met |
 | Logic bench failures, cases, unknowns after reset (logic) | RTL, st_logic | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
 | Slack and route violations of the logic's flow | | | | | open: the flow is not built |
@@ -220,7 +220,8 @@ what covers each finding is in `doc/design_review.rst`.
 - CI does not fit its time yet. Each of the pump bench's 90 mismatch samples now runs the settled oscillator
   for its gain (about 100 ns of transient), the ripple bench runs four 182 ns transients at 200 steps a cycle at
   each corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
-  stopped after 53 minutes with the pump at 19 of 90 samples.
+  stopped after 53 minutes with the pump at 19 of 90 samples. The loop bench takes about 1250 s of CPU at fast,
+  down from 1566 s, against 700 s asked (doc/notes, loop bench cost a corner).
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.

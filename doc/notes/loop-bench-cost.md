@@ -1,9 +1,9 @@
 # Loop bench cost a corner
 
 The loop bench took 1566 s of CPU at fast in build/signoff/lr4_loop_fast (2026-12-22), against the 700 s a corner
-that CI's time asks. Most of it went to three runs: the model's tuning runs (260 ns of
-settled oscillator in two runs side by side, about 700 s), the run in lock (144 ns, 641 s) and the settling run
-on the fitted oscillator (200 s).
+that CI's time asks. Most of it went to three runs: the model's tuning runs (260 ns of settled oscillator in two
+runs side by side, about 700 s), the run in lock (144 ns, 641 s) and the settling run on the fitted oscillator
+(200 s).
 
 ## Changes
 
