@@ -43,7 +43,7 @@ worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives,
 | Reference spur, 30 samples (pump) | same | at most -42 dBc | -79.2 dBc | tt | met at tt; slow and fast not run on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
 | Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
-| Model agreement (loop) | model against the settling run, c2_loop_fast (doc/notes, model against the settling run at fast) | at most 20% | 6.19% | fast | met at fast; tt and slow not rerun on this state |
+| Model agreement (loop) | model against the settling run, c2_loop_tt and c2_loop_fast (doc/notes, model against the settling run at fast) | at most 20% | 7.26% | tt | met at tt and fast (6.19%); slow not rerun on this state |
 | Power of the locked loop (loop, run in lock) | schematic, lr4_loop_tt | at most 36 mW | 14.54 mW | tt | met |
 | Logic bench failures, cases, unknowns after reset (logic) | RTL, st_logic | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
 | Slack and route violations of the logic's flow | | | | | open: the flow is not built |

@@ -30,7 +30,8 @@ Two changes were tried and left out.
 
 ## Runs
 
-`signoff sim signoff/pll.toml loop --corner fast` on core 7 of this machine, 2026-12-22. CPU seconds are the
+`signoff sim signoff/pll.toml loop --corner fast` (and `--corner tt` for c2_loop_tt) on core 7 of this machine,
+2026-12-22. CPU seconds are the
 bench's cpu_s. Scratch runs shared the core for part of each run, so the figures are high by a few percent.
 
 | Run | Fit | Settling run | Run in lock | cpu_s | phase_error_ps | locked_phase_error_ps |
@@ -38,6 +39,7 @@ bench's cpu_s. Scratch runs shared the core for part of each run, so the figures
 | lr4_loop_fast, before | 7 points, 2 runs | 200 s, 101788 steps | 641 s, 56208 steps | 1566 | 5.48 | 5.48 |
 | c1_loop_fast | 3 points, 1 run | 232 s, 101788 steps | 580 s, 52434 steps | 1201 | 5.44 | 5.44 |
 | c2_loop_fast, with the pump's charge run | 3 points, 1 run | 221 s, 101788 steps | 643 s, 52434 steps | 1253 | 5.44 | 5.44 |
+| c2_loop_tt, the same at tt | 3 points, 1 run | 260 s, 101786 steps | 578 s, 51906 steps | 1217 | 5.79 | 5.79 |
 
 The three-point fit put f0 at 6.00198 GHz and k1 at 28.01 MHz/V (5.99747, 6.00198 and 6.00587 GHz), against
 6.00211 GHz and 27.88 MHz/V from five points in lr4_loop_fast, and the settling run's trajectory moved by at
@@ -45,9 +47,9 @@ most 1.7 ps.
 
 ## Open
 
-The bench still needs 1200 to 1250 s at fast, above the 700 s asked. The run in lock read 11.1 ms a step in c1
-and 12.3 ms in c2 on the same 52434 steps, so the load on the machine moves it by 10%. What is left is the start-up of the two
+The bench still needs 1200 to 1250 s at fast and at tt, above the 700 s asked. The run in lock read 11.1 ms a
+step in c1 and 12.3 ms in c2 on the same 52434 steps, so the load on the machine moves it by 10%. What is left is the start-up of the two
 transistor runs: the fit's first point and the run in lock cannot begin before the 50 ns start-up bypass ends,
 and the ten reference cycles in lock cost about 250 s by themselves. Holding the bypass for less in the run in
 lock alone would change the oscillator's age against the fit's (doc/notes, the oscillator's drift after
-start-up) and was not tried. Typical and slow were not rerun.
+start-up) and was not tried. Slow was not rerun.

@@ -62,4 +62,6 @@ Reruns of the model by hand against c1_loop_fast's settling run, with the deck's
 
 The bench run with both, build/signoff/c2_loop_fast, printed the same pump figures (up 0.981, down 0.900, balance
 -2.50 ps) and model_error_pct 6.19%, with the model's final offset at -3.2 ps against the settling run's
--2.63 ps. Its other figures did not move (phase_error_ps 5.44, power_mw 16.85). Slow was not rerun.
+-2.63 ps. Its other figures did not move (phase_error_ps 5.44, power_mw 16.85). At tt the bench run
+build/signoff/c2_loop_tt gave up 1.039, down 0.936 and balance +0.25 ps, and model_error_pct 7.26%, against
+12.06% in the CI run. Slow was not rerun.
