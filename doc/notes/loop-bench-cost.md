@@ -31,8 +31,7 @@ Two changes were tried and left out.
 ## Runs
 
 `signoff sim signoff/pll.toml loop --corner fast` (and `--corner tt` for c2_loop_tt) on core 7 of this machine,
-2026-12-22. CPU seconds are the
-bench's cpu_s. Scratch runs shared the core for part of each run, so the figures are high by a few percent.
+2026-12-22. CPU seconds are the bench's cpu_s. Scratch runs shared the core during part of c1_loop_fast.
 
 | Run | Fit | Settling run | Run in lock | cpu_s | phase_error_ps | locked_phase_error_ps |
 |---|---|---|---|---|---|---|
@@ -48,8 +47,8 @@ most 1.7 ps.
 ## Open
 
 The bench still needs 1200 to 1250 s at fast and at tt, above the 700 s asked. The run in lock read 11.1 ms a
-step in c1 and 12.3 ms in c2 on the same 52434 steps, so the load on the machine moves it by 10%. What is left is the start-up of the two
-transistor runs: the fit's first point and the run in lock cannot begin before the 50 ns start-up bypass ends,
-and the ten reference cycles in lock cost about 250 s by themselves. Holding the bypass for less in the run in
+step in c1 and 12.3 ms in c2 on the same 52434 steps, so the load on the machine moves it by 10%. What is left
+is the start-up of the two transistor runs: the fit's first point and the run in lock cannot begin before the
+50 ns start-up bypass ends, and the ten reference cycles in lock cost about 250 s by themselves. Holding the bypass for less in the run in
 lock alone would change the oscillator's age against the fit's (doc/notes, the oscillator's drift after
 start-up) and was not tried. Slow was not rerun.
