@@ -61,8 +61,8 @@ SETTLING_PERIOD_EDGES = (2, 5)
 # feedback divider held in restart. It is released 6 ps off lock, feedback late, because a loop that holds lock
 # spreads its offsets under the 2 ps over which the pump's correction has a sign; 6 ps decays by about 3 ps in
 # ten cycles through the proportional path.
-LOCKED_START = 80e-9
-LOCKED_PERIOD_EDGES = (6, 10)
+LOCKED_START = 70e-9
+LOCKED_PERIOD_EDGES = (6, 9)
 LOCKED_STEP = 6e-12
 LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)"]
 LEAST_SPREAD = 2e-12
@@ -313,8 +313,11 @@ def two_runs(vdd):
                                     SAVED + [FILTER_ZERO], params), vdd)
     after, offsets, settling_error, final = settling(data, release, vdd)
 
-    # the model from the same state: the same codes, vctrl released from preset and the same step
-    model_times, model_offsets = phase_step(parameters, band, segments, step=PHASE_STEP,
+    # the model from the same state: the same codes, the same step, and vctrl released from preset at the level
+    # where the settling run's preset held it. At fast that lies 7 mV under the lpf cell's own preset level, which
+    # would otherwise read as part of the step response.
+    preset_level = float(np.interp(release, data["time"], data["v(vctrl)"]))
+    model_times, model_offsets = phase_step(parameters, band, segments, vctrl=preset_level, step=PHASE_STEP,
                                             after=SETTLE + (HOLD_CYCLES + 0.5) * PERIOD)
     np.savetxt(folder() / "model_offsets.txt", np.column_stack([model_times, model_offsets]),
                header="time_after_release_s offset_s")

@@ -35,12 +35,20 @@ FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
 TABLE_CONTROL = 0.6
 TABLE_REACH = 2
 WINDOW = np.linspace(0.42, 0.78, 7)
+# The loop bench's own fit: three points at its codes that span the settling run's excursion of vctrl
+CODE_CONTROLS = (0.45, 0.6, 0.75)
 
 # The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
 # capacitor's switch shows; C2 seen at vctrl over 1 to 30 MHz, the loop's crossover to ten times the bandwidth.
 FILTER_BAND = (1e5, 1e7)
 SHUNT_BAND = (1e6, 3e7)
 BANDWIDTH_LIMITS = (2e6, 4e6)
+
+# The pump's charge per cycle (model_charge): two cycles measured at vctrl 0.6 V with the feedback edge 30 ps early,
+# in step and 30 ps late, which spans the offsets of the loop's phase step after its first cycles
+CHARGE_LEVEL = 0.6
+CHARGE_OFFSET = 30e-12
+CHARGE_CYCLES = 2
 
 # Bias settling: within 1% of the value over 10 to 12 us
 BIAS_FRACTION = 0.01
@@ -136,6 +144,29 @@ def detector():
     return buffer, (up + down) / 2, both
 
 
+def pump_dynamics(tables):
+    """The pump's charge per cycle through the transistor detector with the feedback early, in step and late:
+    the gains of the up and down pulses' extra width over the table's currents, and the offset of balance."""
+    values = {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}
+    values.update(level=CHARGE_LEVEL, offset=-CHARGE_OFFSET, late=CHARGE_OFFSET, cycles=CHARGE_CYCLES)
+    text, _ = run(fill("model_charge", values))
+    found = measures(text)
+    names = ("charge_early", "charge_zero", "charge_late")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"model_charge printed no {', '.join(missing)}")
+    grid, up, down = tables["segmented"]
+    level = CHARGE_LEVEL
+    offsets = (-CHARGE_OFFSET, 0.0, CHARGE_OFFSET)
+    charges = [found[name] / CHARGE_CYCLES for name in names]
+    up_gain, down_gain, balance = measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
+                                                      float(np.interp(level, grid, down)))
+    say(f"pump charge a cycle at {level} V: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for o, q in
+        zip(offsets, charges)) + f"; gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance "
+        f"{balance * 1e12:+.2f} ps")
+    return up_gain, down_gain, balance
+
+
 def bias():
     """The pump's bias current after a supply ramp from 0: its settling time and a pwl of it."""
     run(fill("model_bias", {}))
@@ -187,17 +218,23 @@ def filter_operating_points():
 
 def tuning(band, segments, full=True):
     """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
-    full, the fallback runs are left out and one neighbouring band stands for the table."""
+    full, one run at the loop's codes alone, segmented, whose tuning holds at those codes only."""
     vdd = corner()["vdd"]
+    if not full:
+        codes = [(band, segments, control, False) for control in CODE_CONTROLS]
+        points = [(*point, value) for point, value in zip(codes, oscillator.settled(vdd, codes, "tuning"))]
+        low, high, _, _ = filter_operating_points()
+        fit = measure.code_tuning(points, band, segments, vdd, low, high)
+        for point in points:
+            say(f"  fit at band {band}, {segments} segments, {point[2]:.2f} V: "
+                f"{(fit.frequency(*point[:4]) - point[4]) / 1e6:+.3f} MHz")
+        return fit, {}, points
     other = segments - 1 if segments else segments + 1
     neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
-    if not full:
-        neighbours = neighbours[:1]
-    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback
-    # (with full); and the neighbouring bands in order
+    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback;
+    # and the neighbouring bands in order
     codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
-    if full:
-        codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
+    codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
     bands = [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(lambda item: oscillator.settled(vdd, *item), ((codes, "tuning"), (bands, "tuning_bands"))))
@@ -225,12 +262,12 @@ def tuning(band, segments, full=True):
 
 def measure_blocks(band, segments, full=True):
     """Every block measurement the model takes, at this corner: a dict of pll_model parameters, and the pieces
-    that the loop's equations use. Without full, the oscillator is measured for segmented runs at these codes
-    alone (see tuning)."""
+    that the loop's equations use. Without full, the oscillator is measured at these codes alone (see tuning)."""
     vdd = corner()["vdd"]
     tables = pump()
     r, c1, c2, pole = filter_and_loads(band, segments)
     buffer, delay, both = detector()
+    up_gain, down_gain, balance = pump_dynamics(tables)
     settled, times, shares = bias()
     high, low, hysteresis = comparators()
     _, _, preset_level, preset_resistance = filter_operating_points()
@@ -241,7 +278,7 @@ def measure_blocks(band, segments, full=True):
     parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
                       overlap=both, buffer_delay=buffer, preset_level=preset_level,
                       preset_resistance=preset_resistance, vc_high=high, vc_low=low,
-                      hysteresis=hysteresis)
+                      hysteresis=hysteresis, pump_up_gain=up_gain, pump_down_gain=down_gain, balance=balance)
     for mode, prefix in (("segmented", ""), ("fallback", "f")):
         grid, up, down = tables[mode]
         model_grid = np.round(np.arange(0.1, 1.101, 0.1), 6)

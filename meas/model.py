@@ -322,6 +322,74 @@ def tuning_fit(points, band_centre, vdd, tap_low, tap_high, f_norm=6e9, toleranc
     return tuning
 
 
+def code_tuning(points, band, count, vdd, tap_low, tap_high, f_norm=6e9, tolerance=1.5e6):
+    """The model's tuning at one band and segment count, from segmented points (band, count, vctrl, fallback,
+    frequency in Hz) there at three control voltages or more: the tank's capacitance and the tracking segment's
+    size and shape. The band table and the switched segments are left at zero, so the tuning holds at these
+    codes alone. The fit must come within tolerance (Hz) of every point."""
+    rows = [tuple(point) for point in points]
+    if any(len(row) != 5 for row in rows):
+        raise MeasureError("a tuning point is not (band, count, vctrl, fallback, frequency)")
+    if any(row[0] != band or row[1] != count or row[3] for row in rows):
+        raise MeasureError(f"a tuning point lies off band {band} with {count} segments, segmented")
+    if not all(np.isfinite(row[4]) and row[4] > 0 for row in rows):
+        raise MeasureError("a tuning point's frequency is not a positive number")
+    controls = np.array([row[2] for row in rows], float)
+    if len(set(controls.tolist())) < 3:
+        raise MeasureError(f"band {band} needs points at three or more control voltages")
+    capacitance = np.array([(f_norm / row[4]) ** 2 for row in rows])
+    window = np.linspace(-0.18, 0.18, 7)
+    best = None
+    for square in SQUARES:
+        if np.any(1 + 2 * square * window <= 0):
+            continue
+        design = np.column_stack([np.ones_like(controls), share(controls, square, 0.0)])
+        solution, *_ = np.linalg.lstsq(design, capacitance, rcond=None)
+        error = float(np.sum((design @ solution - capacitance) ** 2))
+        if best is None or error < best[0]:
+            best = (error, square, solution)
+    _, square, (cap_centre, cap_track) = best
+    if cap_track <= 0:
+        raise MeasureError(f"the tuning fit gives a tracking capacitance of {cap_track:.3g}: the frequency does not "
+                           "rise with vctrl")
+    tuning = Tuning(f_norm, band, float(cap_centre), 0.0, (0.0,) * 7, float(cap_track), 0.0, float(square),
+                    float(square), tap_low, tap_high, vdd)
+    for _, _, vctrl, _, frequency in rows:
+        miss = abs(tuning.frequency(band, count, vctrl) - frequency)
+        if miss > tolerance:
+            raise MeasureError(f"the tuning fit misses band {band}, {count} segments, {vctrl} V by {miss / 1e6:.2f} MHz")
+    return tuning
+
+
+def pump_charge(offsets, charges, up_current, down_current):
+    """The pump's charge per cycle against the offset (feedback minus reference), from runs with the feedback edge
+    early, in step and late: the gains of the up and down pulses' extra width over the measured DC currents, and
+    the offset at which the charge balances.
+
+    Past the overlap only one switch is on, so a late feedback edge adds up charge and an early one down charge,
+    each at its own rate; a rate that is not positive means the detector or pump is wired the wrong way round.
+    """
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if len(offsets) != 3 or len(charges) != 3:
+        raise MeasureError("the pump's charge needs an early, an in-step and a late offset, each with its charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not finite")
+    early, zero, late = offsets
+    if not (early < 0 and zero == 0 and late > 0):
+        raise MeasureError("the offsets must be early, zero and late, in that order")
+    if not (up_current > 0 and down_current > 0):
+        raise MeasureError("the pump's currents must be positive")
+    down_rate = (charges[1] - charges[0]) / (zero - early)
+    up_rate = (charges[2] - charges[1]) / (late - zero)
+    if down_rate <= 0 or up_rate <= 0:
+        raise MeasureError(f"the charge does not rise with the offset ({down_rate * 1e3:.3g} and {up_rate * 1e3:.3g} "
+                           "fC a ps): wrong sign")
+    balance = -charges[1] / (down_rate if charges[1] > 0 else up_rate)
+    if not early <= balance <= late:
+        raise MeasureError(f"the charge balances at {balance * 1e12:.3g} ps, outside the offsets run")
+    return up_rate / up_current, down_rate / down_current, float(balance)
+
+
 def gain_curve(controls, frequencies, vctrl):
     """Oscillator gain (Hz/V) at vctrl from the derivative of a quadratic through the measured points (a line
     through two). It must be positive at every vctrl asked."""

@@ -44,7 +44,7 @@ best-case passives, coil Q 12) corners.
 | Reference spur, 30 samples (pump) | same | at most -42 dBc | -80.7 dBc | tt | met at tt; slow and fast not run with samples on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
 | Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
-| Model agreement (loop) | model against the settling run, lr4_loop_CORNER | at most 20% | 18.9% | fast | met |
+| Model agreement (loop) | model against the settling run, c2_loop_tt and c2_loop_fast (doc/notes, model against the settling run at fast) | at most 20% | 7.26% | tt | met at tt and fast (6.19%); slow not rerun on this state |
 | Power of the locked loop (loop, run in lock) | schematic, lr4_loop_tt | at most 36 mW | 14.54 mW | tt | met |
 | Logic bench failures, cases, unknowns after reset (logic) | RTL, st_logic | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
 | Slack and route violations of the logic's flow | | | | | open: the flow is not built |
@@ -185,19 +185,20 @@ over 30 minutes a corner:
   oscillator and divider are one phase model (`behav/oscillator_fit.spice`, wired in `spice/pll_fitted.spice`)
   whose frequency is a quadratic in vctrl, fitted to the settled oscillator at the corner's preset codes: one
   transistor run of the oscillator level with its real loads (`bench/oscillator.py`), the start-up bypass held for
-  50 ns and vctrl stepped over 0.42 to 0.78 V through the loop filter and comparators. The detector is held reset
+  50 ns and vctrl stepped to 0.45, 0.6 and 0.75 V through the loop filter and comparators. The detector is held reset
   while preset holds vctrl; the run then stops, moves the reference so that its edge at the detector leads a
   feedback edge by 50 ps, releases, settles for 0.9 us and takes the largest reference-to-feedback offset over the
   last ten reference cycles.
 - **Run in lock.** The whole transistor loop, with the start-up bypass held for 50 ns, the feedback divider in
   restart for 20 ns, and vctrl and the filter's zero node held at the settling run's final values until the
-  release at 80 ns, 6 ps off lock, for ten reference cycles. It must count 32 oscillator cycles in every feedback
+  release at 70 to 76 ns, 6 ps off lock, for ten reference cycles. It must count 32 oscillator cycles in every feedback
   cycle and show the filter's charge step per cycle rising with the offset (the pump correcting the right way), or
   the bench fails. Its largest offset is locked_phase_error_ps, and phase_error_ps is the larger of the two runs.
   The loop's power comes from this run.
 
-The loop bench also runs the loop model from the settling run's state (same codes, preset vctrl and 50 ps step)
-and prints the largest gap between the two phase-error trajectories in percent of the step (model_error_pct).
+The loop bench also runs the loop model from the settling run's state (same codes, vctrl preset to the settling
+run's level at the release, and the same 50 ps step) and prints the largest gap between the two phase-error
+trajectories in percent of the step (model_error_pct).
 
 Both detector inputs come from a refbuf cell with the same load, so the offset measured at half supply is the
 one that the detector sees. The whole loop in one run is the bench `loop_whole` (`make loop-whole`), outside CI.
@@ -220,7 +221,8 @@ what covers each finding is in `doc/design_review.rst`.
 - CI does not fit its time yet. The ripple bench runs four 182 ns transients at 200 steps a cycle at each
   corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
   stopped after 53 minutes with the pump at 19 of 90 samples. The pump bench has since come down from 270 to 350 s
-  of CPU a run to 24 to 33 s (doc/notes, cost of the pump bench); no CI run has been made since.
+  of CPU a run to 24 to 33 s (doc/notes, cost of the pump bench); no CI run has been made since; the loop bench
+  takes about 1250 s of CPU a corner, down from 1566 s (doc/notes, loop bench cost a corner).
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.
