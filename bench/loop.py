@@ -238,9 +238,14 @@ wrdata {run_.name}.txt {saved}
     return path
 
 
+# ngspice's limit a run: the whole transistor loop takes about an hour of one core (make loop-whole, outside CI)
+RUN_MINUTES = 90
+WHOLE_MINUTES = 150
+
+
 def simulate(run_, vdd):
     """Run one loop deck; return its waveforms and its release time."""
-    text, cpu = run(deck(run_, vdd), minutes=90)
+    text, cpu = run(deck(run_, vdd), minutes=WHOLE_MINUTES if run_.name == "loop" else RUN_MINUTES)
     plan = measures(text)
     missing = [name for name in ("fb_period", "target", "release", "delay") if name not in plan]
     if missing:
