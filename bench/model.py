@@ -29,11 +29,14 @@ DIVISION = 32
 SEGMENTS = 7
 
 # Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
-# middle in fallback, one segment step, and the bands within two of the loop's band at 0.6 V.
+# middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. The segmented window
+# keeps 20 ns a point, because with 15 ns every point but the first reads about 0.1 MHz low and the gain 2% low;
+# the segment step and fallback points, whose steps are 6 to 80 MHz, last 15 ns (doc/notes, the model bench's
+# cost).
 SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
 FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
+TUNING_DWELL = 15e-9
 TABLE_CONTROL = 0.6
-TABLE_REACH = 2
 WINDOW = np.linspace(0.42, 0.78, 7)
 
 # The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
@@ -185,23 +188,40 @@ def filter_operating_points():
     return found
 
 
+def neighbours(band):
+    """The band next to band that differs from it in bit 0 alone, and the other next band (None beyond the table).
+    A step of bit 0 settles in 30 ns, but the other neighbour's step turns off a larger bit, so that band runs on
+    its own from its operating point."""
+    near = band ^ 1
+    far = band - 1 if near == band + 1 else band + 1
+    return near, far if 0 <= far <= 31 else None
+
+
+def dwells(points):
+    """oscillator.DWELL for the segmented window at the loop's codes, TUNING_DWELL for the other points."""
+    window = {(point[0], point[1]) for point in points[:len(SEGMENTED_CONTROLS)]}
+    return [oscillator.DWELL if (point[0], point[1]) in window and not point[3] else TUNING_DWELL for point in points]
+
+
 def tuning(band, segments, full=True):
     """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
-    full, the fallback runs are left out and one neighbouring band stands for the table."""
+    full, the fallback points and the second neighbouring band are left out."""
     vdd = corner()["vdd"]
     other = segments - 1 if segments else segments + 1
-    neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
-    if not full:
-        neighbours = neighbours[:1]
-    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback
-    # (with full); and the neighbouring bands in order
+    near, far = neighbours(band)
+    # the loop's codes over the window, the neighbouring segment count, fallback (with full) and the band next in
+    # bit 0, in one run; the other neighbouring band in a second run beside it
     codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
     if full:
         codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
-    bands = [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
+    codes.append((near, segments, TABLE_CONTROL, False))
+    runs = [(codes, "tuning")]
+    if full and far is not None:
+        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band"))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(lambda item: oscillator.settled(vdd, *item), ((codes, "tuning"), (bands, "tuning_bands"))))
-    points = [(*point, value) for point, value in zip(codes + bands, found[0] + found[1])]
+        found = list(pool.map(lambda item: oscillator.settled(vdd, *item, dwells(item[0])), runs))
+    points = [(*point, value) for run_points, values in zip((item[0] for item in runs), found)
+              for point, value in zip(run_points, values)]
     for point in points:
         say(f"oscillator band {point[0]}, {point[1]} segments, {point[2]:.2f} V"
             f"{' fallback' if point[3] else ''}: {point[4] / 1e9:.5f} GHz")
@@ -225,8 +245,8 @@ def tuning(band, segments, full=True):
 
 def measure_blocks(band, segments, full=True):
     """Every block measurement the model takes, at this corner: a dict of pll_model parameters, and the pieces
-    that the loop's equations use. Without full, the oscillator is measured for segmented runs at these codes
-    alone (see tuning)."""
+    that the loop's equations use. Without full, the oscillator is measured in segmented mode alone, at these codes
+    and one neighbouring band (see tuning)."""
     vdd = corner()["vdd"]
     tables = pump()
     r, c1, c2, pole = filter_and_loads(band, segments)

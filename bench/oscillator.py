@@ -2,8 +2,8 @@
 
 One run serves a whole list: the start-up bypass is held as the control logic holds it, the oscillator then runs
 on its own filters, and the codes, fallback and control voltage move from point to point. The filtered bias nodes
-move over hundreds of nanoseconds once the bypass is released, so over a point's 20 ns they stay where the settled
-oscillator keeps them (doc/notes, the oscillator's drift after start-up).
+move over hundreds of nanoseconds once the bypass is released, so over a point's 15 to 50 ns they stay where the
+settled oscillator keeps them (doc/notes, the oscillator's drift after start-up).
 """
 
 import numpy as np
@@ -15,18 +15,21 @@ from meas.wave import MeasureError, read_wrdata
 BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
 DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
 
-# Start-up bypass held for the first 50 ns; the first point starts 10 ns after its release. Each point then
-# lasts 20 ns: its code lines step at its start and vctrl ramps to its value over 10 ns, because each varactor's
-# gate sits behind 40 kOhm and its coupling capacitor (6 ns) and a step on its control line kicks it by a seventh
-# of the step; 7 ns later that kick has decayed to a few mV, and the last 3 ns (18 cycles) are measured. 50 steps
-# a cycle.
+# Start-up bypass held for the first 50 ns; the first point starts 10 ns after its release and lasts 20 ns, so
+# that it is read at the age of the loop bench's run in lock. Each later point lasts DWELL: its code lines step at
+# its start and vctrl ramps to its value over 10 ns, because each varactor's gate sits behind 40 kOhm and its
+# coupling capacitor (6 ns) and a step on its control line kicks it by a seventh of the step; 7 ns later that kick
+# has decayed to a few mV, and the last 3 ns (18 cycles) are measured. 50 steps a cycle.
 STARTUP_HOLD = 50e-9
 FIRST = 60e-9
+FIRST_DWELL = 20e-9
 DWELL = 20e-9
 RAMP = 10e-9
 # A band step also moves the bias of the switches' drains and sources, behind 21 kOhm and the band capacitors, and
-# the swing takes about 40 ns to settle within 3%
+# the swing takes about 40 ns to settle within 3%. A step of bit 0 alone, the smallest capacitor, read 0.3 MHz
+# under its 50 ns value after 30 ns (doc/notes, the model bench's cost).
 BAND_DWELL = 50e-9
+BIT_DWELL = 30e-9
 MEASURED = 3e-9
 STEP = 3.3e-12
 EDGE = 100e-12
@@ -39,14 +42,21 @@ def loads(*currents):
     return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
 
 
-def schedule(points):
-    """Start and end of each point: the first starts at FIRST and each lasts DWELL, or BAND_DWELL after a band step."""
+def schedule(points, dwell=DWELL):
+    """Start and end of each point: the first starts at FIRST and lasts FIRST_DWELL, a band step lasts BIT_DWELL
+    (bit 0 alone) or BAND_DWELL, and any other point dwell (one length, or one for each point)."""
+    dwells = np.broadcast_to(np.asarray(dwell, float), (len(points),))
     starts, ends = [], []
     for index, point in enumerate(points):
         start = ends[-1] if ends else FIRST
-        long = index and point[0] != points[index - 1][0]
+        if not index:
+            length = FIRST_DWELL
+        elif point[0] == points[index - 1][0]:
+            length = float(dwells[index])
+        else:
+            length = BIT_DWELL if point[0] ^ points[index - 1][0] == 1 else BAND_DWELL
         starts.append(start)
-        ends.append(start + (BAND_DWELL if long else DWELL))
+        ends.append(start + length)
     return starts, ends
 
 
@@ -59,12 +69,15 @@ def staircase(values, starts, rise=EDGE):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
 
 
-def settled(vdd, points, name="oscillator"):
-    """Settled oscillator frequency at each point (band, segments, control, fallback), all in one run."""
+def settled(vdd, points, name="oscillator", dwell=DWELL):
+    """Settled oscillator frequency at each point (band, segments, control, fallback), all in one run. dwell is the
+    length of a point that follows a step of vctrl, the segments or fallback, one for all or one for each point."""
     points = [tuple(point) for point in points]
     if not points:
         raise MeasureError("no oscillator points to run")
-    starts, ends = schedule(points)
+    if np.size(dwell) not in (1, len(points)) or np.min(dwell) < RAMP + MEASURED + 2e-9:
+        raise MeasureError("a point's dwell is missing or leaves no settling after the ramp")
+    starts, ends = schedule(points, dwell)
     lines = []
     for bit in range(5):
         values = [vdd * ((band >> bit) & 1) for band, _, _, _ in points]
