@@ -75,7 +75,7 @@ def settled(vdd, points, name="oscillator", dwell=DWELL):
     points = [tuple(point) for point in points]
     if not points:
         raise MeasureError("no oscillator points to run")
-    if np.size(dwell) not in (1, len(points)) or np.min(dwell) < RAMP + MEASURED + 2e-9:
+    if np.size(dwell) not in (1, len(points)) or np.min(dwell) < RAMP + MEASURED + 1e-9:
         raise MeasureError("a point's dwell is missing or leaves no settling after the ramp")
     starts, ends = schedule(points, dwell)
     lines = []
