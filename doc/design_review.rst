@@ -39,8 +39,10 @@ that shows the fix holds. Where that bench is not built yet, the row says so; ev
        filter resistor; C1/C2 of 20 to 25.
      - ``pump`` bench, ``icp_r_v`` over 30 samples: 12.46 to 12.99 V at tt, 11.52 to 11.98 V at slow, 13.65 to
        14.25 V at fast (sign-off run 1b80b7e); the means at slow and fast are -8% and +10% from typical's, against
-       the plan's ±7%. At the slow-cold crossing it is 11.02 V, 13% under typical (doc/notes, crossing runs). C1/C2 is about 15, not 22, because the
-       varactor control sides load vctrl more than planned. Bandwidth and margin wait for the loop model.
+       the plan's ±7%. At the slow-cold crossing it is 11.02 V, 13% under typical (doc/notes, crossing runs). C2 seen at vctrl is 0.52 to 0.63 pF, not
+       0.36 pF, because the varactor control sides load vctrl more than planned, so C1 is now 12 pF and C1/C2 is
+       17 to 24. The model bench gives 61.2 deg or more in segmented mode and 60.4 deg or more in fallback
+       (c12_CORNER runs; doc/notes, phase margin under 55 degrees at fast).
    * - DR-4
      - Slow corner under mismatch. A detector of kit flip-flops overlaps 0.45 to 0.5 ns, and 6% mismatch gives
        27 to 34 ps of static phase error.

@@ -14,10 +14,10 @@ C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=Rzero w=1e-6 l=115e-6 model=rppd body=v
 C {lab_pin.sym} 200 170 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 200 230 0 1 {name=l2 lab=zero}
 T {30 kOhm, width as the vref_i resistor} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 540 200 0 0 {name=Czero model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 200 0 0 {name=Czero model=cap_cmim w=89.4e-6 l=89.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l3 lab=zero}
 C {lab_pin.sym} 540 230 0 1 {name=l4 lab=vss}
-T {8 pF} 600 140 0 0 0.2 0.2 {}
+T {12 pF: C1/C2 about 22 over the 0.55 pF on vctrl, for phase margin at fast} 600 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=Cpole model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 170 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 880 230 0 1 {name=l6 lab=vss}

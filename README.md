@@ -22,19 +22,21 @@ clean clone with an empty HOME, 2026-12-22) was stopped after 53 minutes: its ri
 done 19 of its 90 samples, each of which now includes a settled oscillator run. The first two are mended in the
 commit after it, and the pump's cost is open (see Known problems). The figures below are schematic figures from
 that partial CI run (CI), or from `signoff sim` runs of one bench at one corner on the working tree of the same
-day (named by their run folder under build/signoff), at the typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C,
-worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12) corners.
+day (named by their run folder under build/signoff). The model rows come from model bench runs with C1 at 12 pF
+(c12_CORNER). The pump, jitter, ripple and loop benches have not been rerun with that filter. The corners are the
+typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C,
+best-case passives, coil Q 12) corners.
 
 | Specification row | Source and run | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
 | Lowest oscillator frequency (vco) | schematic, CI | at most 5.85 GHz | 5.421 GHz | tt | met |
 | Highest oscillator frequency (vco) | schematic, CI | at least 6.15 GHz | 6.405 GHz | fast | met |
 | Overlap of adjacent bands (vco) | schematic, CI | at least 30% of a step | 47.3% | slow | met |
-| Loop bandwidth, segmented (model) | model on block runs of the schematics, CI | 2 to 4 MHz | 3.04 to 3.50 MHz | slow, fast | met |
-| Phase margin, segmented (model) | model, CI | at least 55 deg | 53.4 deg | fast | missed, pending |
-| Loop bandwidth, fallback (model) | model, CI | 2 to 4 MHz | 2.38 to 2.72 MHz | slow, fast | met |
-| Phase margin, fallback (model) | model, CI | at least 55 deg | 52.9 deg | fast | missed, pending |
-| Lock time from power-up (model) | model with pll_ctrl in d_cosim, CI | at most 20 us | 12.09 us | tt | met |
+| Loop bandwidth, segmented (model) | model on block runs of the schematics, c12_CORNER | 2 to 4 MHz | 2.27 to 3.14 MHz | fast, tt | met |
+| Phase margin, segmented (model) | model, c12_CORNER | at least 55 deg | 61.2 deg | fast | met |
+| Loop bandwidth, fallback (model) | model, c12_CORNER | 2 to 4 MHz | 2.28 to 2.52 MHz | slow, fast | met |
+| Phase margin, fallback (model) | model, c12_CORNER | at least 55 deg | 60.4 deg | fast | met |
+| Lock time from power-up (model) | model with pll_ctrl in d_cosim, c12_CORNER | at most 20 us | 12.12 us | slow | met |
 | Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, fix2_jitter_fast at fast | at most 1.5 ps | 1.15 ps | slow | met |
 | Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
 | Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
@@ -210,9 +212,9 @@ what covers each finding is in `doc/design_review.rst`.
   bypass went in. `make loop-whole` at typical on commit 2092499 ran past the bench's 90-minute limit on its
   ngspice run while the machine carried 12 to 16 other runs. The last whole run that finished (commit a089935,
   before the bypass, 3773 s of CPU) did not lock. The lock rows stand on the two runs described above.
-- The phase margin misses 55 degrees at fast in both modes, the phase noise at 1 MHz misses -104 dBc/Hz at every
-  corner (the core's tail device dominates), and the supply ripple moves the output 3.7 ps pp at typical against
-  2 ps, because the core's PMOS tail has no saturation headroom. These are listed in `signoff/pending` with their
+- The phase noise at 1 MHz misses -104 dBc/Hz at every corner (the core's tail device dominates), and the supply
+  ripple moves the output 3.7 ps pp at typical against 2 ps, because the core's PMOS tail has no saturation
+  headroom. These are listed in `signoff/pending` with their
   figures.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
