@@ -29,10 +29,9 @@ DIVISION = 32
 SEGMENTS = 7
 
 # Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
-# middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. The segmented window
-# keeps 20 ns a point, because with 15 ns every point but the first reads about 0.1 MHz low and the gain 2% low;
-# the segment step and fallback points, whose steps are 6 to 80 MHz, last 15 ns (doc/notes, the model bench's
-# cost).
+# middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. After 15 ns each point
+# of the window still reads about 0.1 MHz low, so the run starts one step below the window, and the first point
+# lags as the others do (doc/notes, the model bench's cost).
 SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
 FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
 TUNING_DWELL = 15e-9
@@ -197,12 +196,6 @@ def neighbours(band):
     return near, far if 0 <= far <= 31 else None
 
 
-def dwells(points):
-    """oscillator.DWELL for the segmented window at the loop's codes, TUNING_DWELL for the other points."""
-    window = {(point[0], point[1]) for point in points[:len(SEGMENTED_CONTROLS)]}
-    return [oscillator.DWELL if (point[0], point[1]) in window and not point[3] else TUNING_DWELL for point in points]
-
-
 def tuning(band, segments, full=True):
     """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
     full, the fallback points and the second neighbouring band are left out."""
@@ -215,11 +208,11 @@ def tuning(band, segments, full=True):
     if full:
         codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
     codes.append((near, segments, TABLE_CONTROL, False))
-    runs = [(codes, "tuning")]
+    runs = [(codes, "tuning", TUNING_DWELL, SEGMENTED_CONTROLS[1] - SEGMENTED_CONTROLS[0])]
     if full and far is not None:
-        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band"))
+        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(lambda item: oscillator.settled(vdd, *item, dwells(item[0])), runs))
+        found = list(pool.map(lambda item: oscillator.settled(vdd, *item), runs))
     points = [(*point, value) for run_points, values in zip((item[0] for item in runs), found)
               for point, value in zip(run_points, values)]
     for point in points:

@@ -42,15 +42,15 @@ def loads(*currents):
     return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
 
 
-def schedule(points, dwell=DWELL):
-    """Start and end of each point: the first starts at FIRST and lasts FIRST_DWELL, a band step lasts BIT_DWELL
-    (bit 0 alone) or BAND_DWELL, and any other point dwell (one length, or one for each point)."""
+def schedule(points, dwell=DWELL, lead=False):
+    """Start and end of each point: the first starts at FIRST and lasts FIRST_DWELL (its dwell with lead), a band
+    step lasts BIT_DWELL (bit 0 alone) or BAND_DWELL, and any other point dwell (one length, or one a point)."""
     dwells = np.broadcast_to(np.asarray(dwell, float), (len(points),))
     starts, ends = [], []
     for index, point in enumerate(points):
         start = ends[-1] if ends else FIRST
         if not index:
-            length = FIRST_DWELL
+            length = float(dwells[0]) if lead else FIRST_DWELL
         elif point[0] == points[index - 1][0]:
             length = float(dwells[index])
         else:
@@ -69,15 +69,17 @@ def staircase(values, starts, rise=EDGE):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
 
 
-def settled(vdd, points, name="oscillator", dwell=DWELL):
+def settled(vdd, points, name="oscillator", dwell=DWELL, lead=0.0):
     """Settled oscillator frequency at each point (band, segments, control, fallback), all in one run. dwell is the
-    length of a point that follows a step of vctrl, the segments or fallback, one for all or one for each point."""
+    length of a point that follows a step of vctrl, the segments or fallback, one for all or one for each point.
+    With a lead (V), vctrl starts that far below the first point's control and ramps to it from FIRST, so that
+    the first point lags its step as the later points of a sweep with that spacing do."""
     points = [tuple(point) for point in points]
     if not points:
         raise MeasureError("no oscillator points to run")
     if np.size(dwell) not in (1, len(points)) or np.min(dwell) < RAMP + MEASURED + 1e-9:
         raise MeasureError("a point's dwell is missing or leaves no settling after the ramp")
-    starts, ends = schedule(points, dwell)
+    starts, ends = schedule(points, dwell, bool(lead))
     lines = []
     for bit in range(5):
         values = [vdd * ((band >> bit) & 1) for band, _, _, _ in points]
@@ -87,7 +89,10 @@ def settled(vdd, points, name="oscillator", dwell=DWELL):
         lines.append(f"Vseg{index} seg{index}_source 0 pwl({staircase(values, starts)})\nRseg{index} seg{index}_source seg{index} 1k")
     values = [vdd * bool(fallback) for _, _, _, fallback in points]
     lines.append(f"Vfallback fallback_source 0 pwl({staircase(values, starts)})\nRfallback fallback_source fallback 1k")
-    lines.append(f"Vtune tune 0 pwl({staircase([control for _, _, control, _ in points], starts, RAMP)})")
+    controls, changes = [control for _, _, control, _ in points], starts
+    if lead:
+        controls, changes = [controls[0] - lead] + controls, [0.0] + starts
+    lines.append(f"Vtune tune 0 pwl({staircase(controls, changes, RAMP)})")
     stop = ends[-1]
     body = f"""
 Vsupply vdd 0 {vdd}

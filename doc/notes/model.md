@@ -11,7 +11,7 @@ bench makes at its own corner, so nothing is shared between benches.
 ## How it works
 
 **Oscillator.** The tank capacitance, relative to the one that gives 6 GHz, is a line in the band code with a
-measured correction for each band within two of the loop's band, plus the tracking segment on vctrl and the
+measured correction for each of the two bands next to the loop's band, plus the tracking segment on vctrl and the
 seven switched segments on their lines:
 
     C = C(band) + cap_track * share_t(vctrl) + cap_segment * sum of share_s(line_k),   f = 6 GHz / sqrt(C) * (1 + detune)
@@ -51,7 +51,7 @@ starts). Without it the loop hunted in a dead zone of up to 100 ps (model edge-s
 | Refbuf delay, detector delay, overlap | model_pfd, transistor pfd through refbuf cells into the cp | buffer_delay, pfd_delay, overlap |
 | Bias settling from a 1 us supply ramp | model_bias, ib_cp into its consumer | bias_t0..9, bias_i0..9 |
 | Comparator thresholds and hysteresis | model_vcomp, DC sweep up and down | vc_high, vc_low, hysteresis |
-| Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step, bands within two at 0.6 V, settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
+| Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step and the band next in bit 0 in one run, the other next band in a run of its own, both at 0.6 V and settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
 
 The bench writes `measured.spice` into its run folder: `pll_measured` (the bias follows the supply ramp) and
 `pll_settled` (bias settled from time 0), both `pll_model` with these values. Any deck can include it.
@@ -81,3 +81,6 @@ stops 1 us after lock is set; one that does not lock, or sets cal_fail, fails th
   does not fit both modes' runs. The loop figures use the measured gains directly, and cold starts run
   segmented.
 - The comparators' input filter time is the default 1 ns, not measured.
+- The band line comes from three bands. At slow the steps either side of the loop's band 16 are 42 and 46 MHz, so
+  the line gives 1.46% a band there against 1.20% at tt and 1.08% at fast (c12_CORNER runs), and the far bands of
+  the model's table sit further out than a line over the whole table would put them.
