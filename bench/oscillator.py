@@ -15,8 +15,8 @@ from meas.wave import MeasureError, read_wrdata
 BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
 DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
 
-# Start-up bypass held for the first 50 ns; the first point starts 10 ns after its release and lasts 20 ns, so
-# that it is read at the age of the loop bench's run in lock. Each later point lasts DWELL: its code lines step at
+# Start-up bypass held for the first 50 ns; the first point starts 10 ns after its release and lasts 20 ns, or its
+# dwell when it follows a lead-in step of vctrl. Each later point lasts its dwell: its code lines step at
 # its start and vctrl ramps to its value over 10 ns, because each varactor's gate sits behind 40 kOhm and its
 # coupling capacitor (6 ns) and a step on its control line kicks it by a seventh of the step; 7 ns later that kick
 # has decayed to a few mV, and the last 3 ns (18 cycles) are measured. 50 steps a cycle.
