@@ -220,8 +220,10 @@ what covers each finding is in `doc/design_review.rst`.
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
 - CI does not fit its time yet. Each of the pump bench's 90 mismatch samples now runs the settled oscillator
   for its gain (about 100 ns of transient), the ripple bench runs four 182 ns transients at 200 steps a cycle at
-  each corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
-  stopped after 53 minutes with the pump at 19 of 90 samples.
+  each corner, and each planted circuit fault reruns the model bench at every corner. The model bench's oscillator
+  runs now take 305 ns of transient a corner instead of 470 ns, about 1000 s of CPU in all at tt against its
+  500 s target (doc/notes, the model bench's cost). The CI run of c8f1ac5 was stopped after 53 minutes with the
+  pump at 19 of 90 samples.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.
