@@ -46,7 +46,8 @@ and, for the margin, its least value. The C1 column is the bench's own fit.
 With C1 at 8 pF the same bench at tt (build/base/build/signoff/bench_tt) gave 2.84 to 3.33 MHz and 58.1 degrees
 segmented, 2.56 to 2.64 MHz and 56.4 degrees in fallback, and 12.07 us, and the lr4 runs at slow and fast gave
 59.9 and 53.4 degrees segmented, 59.4 and 52.9 in fallback. The runs agree with the table of the loop equations
-within 0.1 degree. The least bandwidth, 2.27 MHz at fast and 0.78 V, is now nearer its limit than the largest.
+within 0.1 degree. The final bench (commit 6070978) at fast (build/signoff/lead_fast) gave 2.34 to 3.33 MHz and
+61.5 degrees segmented, 2.51 to 2.67 MHz and 60.3 degrees in fallback, and 12.05 us. The least bandwidth, 2.27 MHz at fast and 0.78 V, is now nearer its limit than the largest.
 
 A phase step of 50 ps on the model at tt (bench.model.phase_step from each run's measured.spice, scratch script
 build/pm/step.py) came within 5 ps of lock by 0.6 to 0.7 us with C1 at 12 pF against 0.5 to 0.6 us at 8 pF, and

@@ -40,8 +40,9 @@ The pump and jitter benches call bench.oscillator as before and keep its 20 ns p
 
 ## Runs
 
-`signoff sim signoff/pll.toml model --corner tt` on the netlists of commit c719e30 (C1 8 pF) and with C1 at
-12 pF, 2026-12-22, run folders in this copy. The figures are the bench's worst over the window.
+`signoff sim signoff/pll.toml model` at tt on the netlists of commit c719e30 (C1 8 pF) and with C1 at 12 pF, and
+at fast with C1 at 12 pF, 2026-12-22, run folders in this copy. The figures are the bench's worst over the
+window.
 
 | Run folder | Bench | C1 | Bandwidth, segmented | Margin, segmented | Bandwidth, fallback | Margin, fallback | Lock time | Transient | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -49,10 +50,14 @@ The pump and jitter benches call bench.oscillator as before and keep its 20 ns p
 | build/base/build/signoff/bench_tt | b37aaa7 | 8 pF | 3.332 MHz | 58.05 deg | 2.557 MHz | 56.44 deg | 12.066 us | 330 ns | 1112 |
 | build/signoff/c12_tt | b37aaa7 | 12 pF | 3.140 MHz | 64.26 deg | 2.413 MHz | 63.15 deg | 12.066 us | 330 ns | 1038 |
 | build/signoff/lead_tt | a8b7497 | 12 pF | 3.143 MHz | 64.22 deg | 2.415 MHz | 63.15 deg | 12.066 us | 305 ns | 1003 |
+| build/signoff/c12_fast (fast) | b37aaa7 | 12 pF | 2.268 MHz | 61.20 deg | 2.518 MHz | 60.36 deg | 12.066 us | 330 ns | 1128 |
+| build/signoff/lead_fast (fast) | 6070978 | 12 pF | 2.337 MHz | 61.47 deg | 2.508 MHz | 60.34 deg | 12.045 us | 305 ns | 873 |
 
 From the old bench to b37aaa7 on the same netlists (old_tt, bench_tt), and from b37aaa7 to a8b7497 with C1 at
 12 pF (c12_tt, lead_tt), the bandwidths moved by 0.7% or less, the margins by 0.1 degree or less and the lock time
-by 0.03 us. Inside the window the gain at 0.78 V moved by up to 2.5% between runs, and it moved as much when only
+by 0.03 us. At fast (c12_fast, lead_fast) the segmented bandwidth moved by 3.0% and its margin by 0.3 degree,
+because the worst point there is the window's end at 0.78 V. Inside the window the gain at 0.78 V moved by up
+to 2.5% between runs at tt, and it moved as much when only
 C1 changed (bench_tt against c12_tt), because the end slope of a quadratic through five points follows the 10 to
 50 kHz by which single readings differ. The band table changed more, because the old readings after steps that
 turn off a larger bit were MHz low. At slow the band line is now 1.46% a band against 1.14% before (c12_slow).
