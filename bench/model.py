@@ -29,11 +29,13 @@ DIVISION = 32
 SEGMENTS = 7
 
 # Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
-# middle in fallback, one segment step, and the bands within two of the loop's band at 0.6 V.
+# middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. After 15 ns each point
+# of the window still reads about 0.1 MHz low, so the run starts one step below the window, and the first point
+# lags as the others do (doc/notes, the model bench's cost).
 SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
 FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
+TUNING_DWELL = 15e-9
 TABLE_CONTROL = 0.6
-TABLE_REACH = 2
 WINDOW = np.linspace(0.42, 0.78, 7)
 # The loop bench's own fit: three points at its codes that span the settling run's excursion of vctrl
 CODE_CONTROLS = (0.45, 0.6, 0.75)
@@ -216,6 +218,15 @@ def filter_operating_points():
     return found
 
 
+def neighbours(band):
+    """The band next to band that differs from it in bit 0 alone, and the other next band (None beyond the table).
+    A step of bit 0 settles in 30 ns, but the other neighbour's step turns off a larger bit, so that band runs on
+    its own from its operating point."""
+    near = band ^ 1
+    far = band - 1 if near == band + 1 else band + 1
+    return near, far if 0 <= far <= 31 else None
+
+
 def tuning(band, segments, full=True):
     """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
     full, one run at the loop's codes alone, segmented, whose tuning holds at those codes only."""
@@ -230,15 +241,19 @@ def tuning(band, segments, full=True):
                 f"{(fit.frequency(*point[:4]) - point[4]) / 1e6:+.3f} MHz")
         return fit, {}, points
     other = segments - 1 if segments else segments + 1
-    neighbours = [b for b in range(band - TABLE_REACH, band + TABLE_REACH + 1) if 0 <= b <= 31 and b != band]
-    # two settled runs side by side: the loop's codes over the window, the neighbouring segment count and fallback;
-    # and the neighbouring bands in order
+    near, far = neighbours(band)
+    # the loop's codes over the window, the neighbouring segment count, fallback and the band next in bit 0, in
+    # one run; the other neighbouring band in a second run beside it
     codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
     codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
-    bands = [(neighbour, segments, TABLE_CONTROL, False) for neighbour in neighbours]
+    codes.append((near, segments, TABLE_CONTROL, False))
+    runs = [(codes, "tuning", TUNING_DWELL, SEGMENTED_CONTROLS[1] - SEGMENTED_CONTROLS[0])]
+    if far is not None:
+        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(lambda item: oscillator.settled(vdd, *item), ((codes, "tuning"), (bands, "tuning_bands"))))
-    points = [(*point, value) for point, value in zip(codes + bands, found[0] + found[1])]
+        found = list(pool.map(lambda item: oscillator.settled(vdd, *item), runs))
+    points = [(*point, value) for run_points, values in zip((item[0] for item in runs), found)
+              for point, value in zip(run_points, values)]
     for point in points:
         say(f"oscillator band {point[0]}, {point[1]} segments, {point[2]:.2f} V"
             f"{' fallback' if point[3] else ''}: {point[4] / 1e9:.5f} GHz")

@@ -11,7 +11,7 @@ bench makes at its own corner, so nothing is shared between benches.
 ## How it works
 
 **Oscillator.** The tank capacitance, relative to the one that gives 6 GHz, is a line in the band code with a
-measured correction for each band within two of the loop's band, plus the tracking segment on vctrl and the
+measured correction for each of the two bands next to the loop's band, plus the tracking segment on vctrl and the
 seven switched segments on their lines:
 
     C = C(band) + cap_track * share_t(vctrl) + cap_segment * sum of share_s(line_k),   f = 6 GHz / sqrt(C) * (1 + detune)
@@ -54,7 +54,7 @@ starts). Without it the loop hunted in a dead zone of up to 100 ps (model edge-s
 | Pump's charge per cycle with the feedback edge 30 ps early, in step and 30 ps late, vctrl at 0.6 V on the filter, comparators and 79 fF | model_charge, transistor pfd through refbuf cells into the cp | pump_up_gain, pump_down_gain, balance |
 | Bias settling from a 1 us supply ramp | model_bias, ib_cp into its consumer | bias_t0..9, bias_i0..9 |
 | Comparator thresholds and hysteresis | model_vcomp, DC sweep up and down | vc_high, vc_low, hysteresis |
-| Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step, bands within two at 0.6 V, settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
+| Tuning | bench/oscillator.py at the loop's codes: 0.42 to 0.78 V segmented (5 points) and fallback (3), one segment step and the band next in bit 0 in one run, the other next band in a run of its own, both at 0.6 V and settled after a 50 ns start-up bypass | cap_*, shape_square, segment_square, tap_low, tap_high |
 
 The loop bench takes the same block runs for its phase step, but its tuning comes from one settled run of three
 points at its own codes (0.45, 0.6 and 0.75 V), which fixes the tank's capacitance and the tracking segment there
@@ -90,3 +90,6 @@ stops 1 us after lock is set; one that does not lock, or sets cal_fail, fails th
 - The comparators' input filter time is the default 1 ns, not measured.
 - The pump's gains and balance are measured in segmented mode at 0.6 V and serve in fallback and at every vctrl.
   The loop equations for bandwidth and phase margin still take the table's mean current.
+- The band line comes from three bands. At slow the steps either side of the loop's band 16 are 42 and 46 MHz, so
+  the line gives 1.46% a band there against 1.20% at tt and 1.08% at fast (c12_CORNER runs), and the far bands of
+  the model's table sit further out than a line over the whole table would put them.
