@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from meas.wave import MeasureError
@@ -57,19 +57,27 @@ def deck(name, body, includes=()):
 def run(path, minutes=30):
     """Run one deck in batch mode and return its log, with CPU seconds added. Any error raises."""
     log = path.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or ERRORS.search(text):
-        found = ERRORS.search(text)
-        raise SimulationError(f"{path.name}: ngspice exit {done.returncode}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
-    return text, cpu
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=path.parent, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which the shared RUSAGE_CHILDREN of parallel runs does not
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SimulationError(f"{path.name} ran past {minutes} minutes")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if process.returncode != 0 or found:
+        raise SimulationError(f"{path.name}: ngspice exit {process.returncode}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
+    return text, usage.ru_utime
 
 
 def measures(text):
