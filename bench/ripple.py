@@ -13,8 +13,8 @@ from meas.wave import differential_crossings, read_wrdata
 DECK = ROOT / "bench" / "decks" / "ripple_tb.sp"
 RIPPLE = "10m"
 RIPPLE_HZ = 25e6
-# The deck saves from 20 ns on; its first ripple period after that is left for the buffer's edges to pair up
-START = 20e-9
+# where the deck starts saving, after the oscillator has settled
+START = 6e-9
 MODES = {"segmented": 0, "fallback": 1}
 
 
@@ -56,7 +56,7 @@ def main():
         for ripple in (0, RIPPLE):
             name = f"{mode}_{'ripple' if ripple else 'clean'}"
             runs[name] = filled(name, band, segments, follow, ripple)
-    # each run is 218 000 steps of 0.83 ps and can take over an hour of wall time on a loaded machine
+    # each run is 202 000 steps of 0.83 ps and can take over an hour of wall time on a loaded machine
     with ThreadPoolExecutor(len(runs)) as pool:
         cpu = sum(seconds for _, seconds in pool.map(lambda path: run(path, minutes=150), runs.values()))
     say(f"{len(runs)} runs, {cpu:.0f} s of CPU")

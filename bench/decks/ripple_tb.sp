@@ -8,8 +8,6 @@
 .include ../../build/netlist/vco_bank.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/outbuf.spice
-.include ../../build/netlist/div_cml.spice
-.include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/lpf.spice
 .include ../../spice/coil.spice
 .include ../../spice/vco.spice
@@ -71,26 +69,30 @@ XMload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p p
 Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco
 + ib_bank vdd 0 vco
 
-* tank loads: the divider's first stage and converter, whose output carries the first TSPC stage's clock
-* gates (5.4 um), and the output buffer into 100 fF lanes
-Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
-Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-Cstage divided 0 6f
+* tank loads: the divider's input as its measured 6 GHz admittance, 0.132 mS and 43.4 fF a side at tt
+* (scratch deck build/rp_tt/divload.sp), and the output buffer into 100 fF lanes
+Rdivider_p outp divider_p 49
+Cdivider_p divider_p 0 43.9f
+Rdivider_n outn divider_n 49
+Cdivider_n divider_n 0 43.9f
+XMload_div ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
+XMload_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
 Clane_p clock_p 0 100f
 Clane_n clock_n 0 100f
 
-* Both the tank and the divider would sit on their balance points, which only noise leaves.
-.ic v(outp)=0.515 v(outn)=0.485 v(divided_p)={vdd - 0.05} v(divided_n)={vdd - 0.35}
+* The tank would sit on its balance point, which only noise leaves.
+.ic v(outp)=0.515 v(outn)=0.485
 
-* 200 steps a 6 GHz cycle, 20 ns to settle, then four ripple periods and a little more
+* 200 steps a 6 GHz cycle, 6 ns to settle, then four ripple periods and 2 ns more.
+* The swing has settled by 6 ns at slow; tt gave the same figures with 3 to 20 ns (doc/notes, ripple bench cost).
 .save v(clock_p) v(clock_n)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 0.8333p 182n 20n 0.8333p
+tran 0.8333p 168n 6n 0.8333p
 wrdata ripple_tb.txt v(clock_p) v(clock_n)
 rusage totcputime tranpoints
 .endc

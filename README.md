@@ -37,8 +37,8 @@ worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives,
 | Lock time from power-up (model) | model with pll_ctrl in d_cosim, CI | at most 20 us | 12.09 us | tt | met |
 | Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, fix2_jitter_fast at fast | at most 1.5 ps | 1.15 ps | slow | met |
 | Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
-| Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
-| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.28 ps | tt | missed, pending; slow and fast not run |
+| Supply jitter, segmented (ripple) | schematic, light_ripple_tt | at most 2 ps pp | 3.53 ps | tt | missed, pending; slow and fast not run on this deck |
+| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.34 ps | tt | missed, pending; slow and fast not run on this deck |
 | Static phase error, 3 sigma of 30 samples (pump) | schematic, pump_tt in the LR-2 work (doc/notes, ringing of the pump's equalising loop) | within ±25 ps | -10.2 ps | tt | met at tt; slow and fast not run on this state |
 | Reference spur, 30 samples (pump) | same | at most -42 dBc | -79.2 dBc | tt | met at tt; slow and fast not run on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
@@ -151,7 +151,7 @@ corner, codes and includes, and measure what the decks wrote.
 | model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
 | loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps |
 | jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
-| ripple | bench/decks/ripple_tb.sp with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
+| ripple | bench/decks/ripple_tb.sp (oscillator, bias, taps, buffer, and the divider's measured input load) with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
 | logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
 | loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
 
@@ -211,14 +211,14 @@ what covers each finding is in `doc/design_review.rst`.
   ngspice run while the machine carried 12 to 16 other runs. The last whole run that finished (commit a089935,
   before the bypass, 3773 s of CPU) did not lock. The lock rows stand on the two runs described above.
 - The phase margin misses 55 degrees at fast in both modes, the phase noise at 1 MHz misses -104 dBc/Hz at every
-  corner (the core's tail device dominates), and the supply ripple moves the output 3.7 ps pp at typical against
-  2 ps, because the core's PMOS tail has no saturation headroom. These are listed in `signoff/pending` with their
+  corner (the core's tail device dominates), and the supply ripple moves the output 3.5 ps pp at typical against
+  2 ps, because the core's PMOS tail has no saturation headroom (doc/notes, supply ripple through the tail). These are listed in `signoff/pending` with their
   figures.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
 - CI does not fit its time yet. Each of the pump bench's 90 mismatch samples now runs the settled oscillator
-  for its gain (about 100 ns of transient), the ripple bench runs four 182 ns transients at 200 steps a cycle at
-  each corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
+  for its gain (about 100 ns of transient), the ripple bench runs four 168 ns transients at 200 steps a cycle at
+  each corner (about 700 s of CPU each on a quiet core, doc/notes, ripple bench cost), and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
   stopped after 53 minutes with the pump at 19 of 90 samples.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
