@@ -261,9 +261,14 @@ clean-clone CI run of b270adc, and found six more cases.
      - The core pushes 380 MHz/V: 10 mV pp at 25 MHz on vdd moves the tank's edges 4.05 ps pp at tt, against
        2 ps, because the PMOS tail has under 0.2 V across it and sits in triode.
      - Serious
-     - Not mended. The ripple bench now measures the case at every corner in both modes.
-     - ``ripple`` bench (bench/decks/ripple_tb.sp) at tt, ``signoff sim`` on the working tree of 2026-12-22
-       before the bank's oxide fix: 3.66 ps pp segmented and 3.28 ps pp in fallback, against 2 ps. The tail's
+     - Not mended. The ripple bench now measures the case at every corner in both modes. Split-supply scratch
+       runs put nearly all of the ripple's effect on the core's own supply, through the tail's Vds, while the
+       tail's gate already follows vdd. Of two scratch attempts with a lower tail current and more headroom, the
+       one at 1.4 mA cut the shift by 36% at tt and 44% at slow but missed 2 ps at tt and cost a fifth of the swing,
+       and the one at 1.9 mA did not help at tt, so vco_core is unchanged (doc/notes, supply ripple through the
+       tail).
+     - ``ripple`` bench (bench/decks/ripple_tb.sp) at tt, ``signoff sim`` run build/signoff/light_ripple_tt on
+       the working tree of 2026-12-22: 3.53 ps pp segmented and 3.34 ps pp in fallback, against 2 ps. The tail's
        margin over saturation is not printed by the vco bench yet. Listed in ``signoff/pending``.
    * - LR-4
      - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to
