@@ -70,7 +70,7 @@ Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5
 + ib_bank vdd 0 vco
 
 * tank loads: the divider's input as its measured 6 GHz admittance, 0.132 mS and 43.4 fF a side at tt
-* (scratch deck build/rp_tt/divload.sp), and the output buffer into 100 fF lanes
+* (doc/notes, ripple bench cost), and the output buffer into 100 fF lanes
 Rdivider_p outp divider_p 49
 Cdivider_p divider_p 0 43.9f
 Rdivider_n outn divider_n 49
