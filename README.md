@@ -38,8 +38,8 @@ best-case passives, coil Q 12) corners.
 | Lock time from power-up (model) | model with pll_ctrl in d_cosim, c12_CORNER | at most 20 us | 12.12 us | slow | met |
 | Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, fix2_jitter_fast at fast | at most 1.5 ps | 1.15 ps | slow | met |
 | Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
-| Supply jitter, segmented (ripple) | schematic, st_ripple at tt, before the bank's oxide fix | at most 2 ps pp | 3.66 ps | tt | missed, pending; slow and fast not run |
-| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.28 ps | tt | missed, pending; slow and fast not run |
+| Supply jitter, segmented (ripple) | schematic, light_ripple_tt | at most 2 ps pp | 3.53 ps | tt | missed, pending; slow and fast not run on this deck |
+| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.34 ps | tt | missed, pending; slow and fast not run on this deck |
 | Static phase error, 3 sigma of 30 samples (pump) | schematic, final9_tt30 on commit 1b17d99 (doc/notes, cost of the pump bench) | within ±25 ps | +13.9 ps | tt | met at tt; slow and fast not run with samples on this state |
 | Reference spur, 30 samples (pump) | same | at most -42 dBc | -80.7 dBc | tt | met at tt; slow and fast not run with samples on this state |
 | Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
@@ -152,7 +152,7 @@ corner, codes and includes, and measure what the decks wrote.
 | model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
 | loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps |
 | jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
-| ripple | bench/decks/ripple_tb.sp with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
+| ripple | bench/decks/ripple_tb.sp (oscillator, bias, taps, buffer, and the divider's measured input load) with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
 | logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
 | loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
 
