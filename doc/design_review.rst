@@ -242,10 +242,11 @@ clean-clone CI run of b270adc, and found six more cases.
        the bank's oxide fix, on the new preset codes (17 and 3, 16 and 2, 20 and 7), the same bench holds +0.60 to
        +5.87, +0.48 to +5.57 and +0.48 to +6.05 ps with 32 cycles a feedback cycle, vctrl settles at 0.575, 0.528
        and 0.529 V, and the model lies within 11.1, 13.7 and 18.9% of the step (working tree of 2026-12-22, the
-       pump before its compensation). ``make loop-whole`` at tt on commit 2092499
-       (preset band 16 with 5 segments, the bank before its oxide fix) ran past the bench's 90-minute limit on its
-       ngspice run while the machine carried 12 to 16 other runs, so the whole transistor loop's acquisition from
-       the preset codes is not shown yet; it stays listed in ``signoff/pending`` (loop_whole).
+       pump before its compensation). In the CI run of commit 44b3f1f, with C1 at 12 pF and the loop's fit
+       from three settled points at its codes, the run in lock holds 5.72, 5.66 and 5.36 ps at its largest at
+       tt, slow and fast with 32 oscillator cycles a feedback cycle, the filter's charge step rises 0.56, 0.40
+       and 0.64 fC a ps of offset, and the model lies within 7.45, 7.50 and 5.81% of the step. ``make
+       loop-whole`` at tt: see README, Known problems, for the run on the circuit of that commit.
    * - LR-2
      - The pump's equalising loop rings and oscillates at slow-cold (ss, 1.14 V, -40 C): a 2 mV kick on vctrl
        grows into a 225 MHz limit cycle.
@@ -270,8 +271,8 @@ clean-clone CI run of b270adc, and found six more cases.
        one at 1.4 mA cut the shift by 36% at tt and 44% at slow but missed 2 ps at tt and cost a fifth of the swing,
        and the one at 1.9 mA did not help at tt, so vco_core is unchanged (doc/notes, supply ripple through the
        tail).
-     - ``ripple`` bench (bench/decks/ripple_tb.sp) at tt, ``signoff sim`` run build/signoff/light_ripple_tt on
-       the working tree of 2026-12-22: 3.53 ps pp segmented and 3.34 ps pp in fallback, against 2 ps. The tail's
+     - ``ripple`` bench (bench/decks/ripple_tb.sp) in the CI run of commit 44b3f1f: 3.53, 2.44 and 5.18 ps pp
+       segmented and 3.34, 2.34 and 4.78 ps pp in fallback at tt, slow and fast, against 2 and 3 ps. The tail's
        margin over saturation is not printed by the vco bench yet. Listed in ``signoff/pending``.
    * - LR-4
      - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to

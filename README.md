@@ -16,47 +16,46 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-No complete sign-off run exists for the state of this issue yet. The CI run of commit c8f1ac5 (`.ci/run` from a
-clean clone with an empty HOME, 2026-12-22) was stopped after 53 minutes: its ripple runs had passed the bench's
-30-minute limit on one ngspice run, the jitter bench's operating point had failed at fast, and the pump bench had
-done 19 of its 90 samples, each of which then included a settled oscillator run. The first two are mended in
-the commit after it, and the pump's cost in commits 7ecce76 and 1b17d99 (doc/notes, cost of the pump bench). The
-figures below are schematic figures from that partial CI run (CI), or from `signoff sim` runs of one bench at
-one corner on the working tree of the same day (named by their run folder under build/signoff), at the typical
-(tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C,
-best-case passives, coil Q 12) corners.
+The figures below are schematic figures from the CI run of commit 44b3f1f (`.ci/run` from a clean clone with an
+empty HOME, 2026-12-23, run folder build/signoff/pll of that clone), at the typical (tt, 1.2 V, 27 C), slow (ss,
+1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12)
+corners. Nothing is extracted yet. That run's sign-off ended SIGNOFF FAIL, 84 minutes after it started, for two
+reasons that were not on the pending list. Two rows of `signoff/pending` named stretch rows, which a missed figure
+does not fail, and the commit after it moves them to keys of their own. The planted fault pump_source_fingers
+made the model bench stop with an error instead of a failing bandwidth, so it was not caught, and it is now listed
+as a miss (see Known problems). Every other failure was on the pending list. No CI run of the commit after it was
+made.
 
-| Specification row | Source and run | Limit | Worst figure | Where | Status |
+| Specification row | Source | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
-| Lowest oscillator frequency (vco) | schematic, CI | at most 5.85 GHz | 5.421 GHz | tt | met |
-| Highest oscillator frequency (vco) | schematic, CI | at least 6.15 GHz | 6.405 GHz | fast | met |
-| Overlap of adjacent bands (vco) | schematic, CI | at least 30% of a step | 47.3% | slow | met |
-| Loop bandwidth, segmented (model) | model on block runs of the schematics, c12_CORNER | 2 to 4 MHz | 2.27 to 3.14 MHz | fast, tt | met |
-| Phase margin, segmented (model) | model, c12_CORNER | at least 55 deg | 61.2 deg | fast | met |
-| Loop bandwidth, fallback (model) | model, c12_CORNER | 2 to 4 MHz | 2.28 to 2.52 MHz | slow, fast | met |
-| Phase margin, fallback (model) | model, c12_CORNER | at least 55 deg | 60.4 deg | fast | met |
-| Lock time from power-up (model) | model with pll_ctrl in d_cosim, c12_CORNER | at most 20 us | 12.12 us | slow | met |
-| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model; CI at tt and slow, fix2_jitter_fast at fast | at most 1.5 ps | 1.15 ps | slow | met |
-| Phase noise at 1 MHz (jitter, estimate) | same | at most -104 dBc/Hz | -92.6 dBc/Hz | fast | missed, pending |
-| Supply jitter, segmented (ripple) | schematic, light_ripple_tt | at most 2 ps pp | 3.53 ps | tt | missed, pending; slow and fast not run on this deck |
-| Supply jitter, fallback (ripple) | same | at most 2 ps pp | 3.34 ps | tt | missed, pending; slow and fast not run on this deck |
-| Static phase error, 3 sigma of 30 samples (pump) | schematic, final9_tt30 on commit 1b17d99 (doc/notes, cost of the pump bench) | within ±25 ps | +13.9 ps | tt | met at tt; slow and fast not run with samples on this state |
-| Reference spur, 30 samples (pump) | same | at most -42 dBc | -80.7 dBc | tt | met at tt; slow and fast not run with samples on this state |
-| Lock, typical (loop, two runs) | schematic with the oscillator fitted in the settling run, lr4_loop_tt | at most 25 ps | 5.58 ps | tt | met |
-| Lock, every corner (loop, two runs) | same, lr4_loop_CORNER | at most 25 ps | 5.58 ps | tt | met |
-| Model agreement (loop) | model against the settling run, c2_loop_tt and c2_loop_fast (doc/notes, model against the settling run at fast) | at most 20% | 7.26% | tt | met at tt and fast (6.19%); slow not rerun on this state |
-| Power of the locked loop (loop, run in lock) | schematic, lr4_loop_tt | at most 36 mW | 14.54 mW | tt | met |
-| Logic bench failures, cases, unknowns after reset (logic) | RTL, st_logic | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
+| Lowest oscillator frequency (vco) | schematic | at most 5.85 GHz | 5.421 GHz | tt | met |
+| Highest oscillator frequency (vco) | schematic | at least 6.15 GHz | 6.405 GHz | fast | met |
+| Overlap of adjacent bands (vco) | schematic | at least 30% of a step | 47.3% | slow | met |
+| Loop bandwidth, segmented (model) | model on block runs of the schematics | 2 to 4 MHz | 2.34 to 3.14 MHz | fast, tt | met |
+| Phase margin, segmented (model) | same | at least 55 deg | 61.5 deg | fast | met |
+| Loop bandwidth, fallback (model) | same | 2 to 4 MHz | 2.28 to 2.51 MHz | slow, fast | met |
+| Phase margin, fallback (model) | same | at least 55 deg | 60.3 deg | fast | met |
+| Lock time from power-up (model) | model with pll_ctrl in d_cosim | at most 20 us | 12.11 us | slow | met |
+| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model | at most 1.5 ps | 1.16 ps | slow | met |
+| Phase noise at 1 MHz (jitter, estimate, stretch) | same | at most -104 dBc/Hz | -92.4 dBc/Hz | fast | missed, listed |
+| Supply jitter, segmented (ripple) | schematic | at most 2 ps pp | 5.18 ps | fast | missed, pending (3.53 at tt, 2.44 at slow) |
+| Supply jitter, fallback (ripple, stretch) | schematic | at most 3 ps pp | 4.78 ps | fast | missed, listed (3.34 at tt, 2.34 at slow) |
+| Static phase error, 3 sigma of 30 samples (pump) | schematic with mismatch | within ±25 ps | +17.4 ps | slow | met |
+| Reference spur, 30 samples (pump) | same | at most -42 dBc | -77.0 dBc | slow | met |
+| Lock, typical (loop, two runs) | schematic, the oscillator fitted in the settling run | at most 25 ps | 5.72 ps | tt | met |
+| Lock, every corner (loop, two runs) | same | at most 25 ps | 5.72 ps | tt | met (5.66 at slow, 5.36 at fast) |
+| Model agreement (loop) | model against the settling run | at most 20% | 7.50% | slow | met |
+| Power of the locked loop (loop, run in lock) | schematic | at most 36 mW | 14.54 mW | tt | met |
+| Logic bench failures, cases, unknowns after reset (logic) | RTL | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
 | Slack and route violations of the logic's flow | | | | | open: the flow is not built |
 
-The lr4_loop runs are of the tree just before c8f1ac5, whose only difference in circuit is the pump before its
-compensation. The lock rows come from the loop bench's settling run, in which the oscillator and divider are a
-phase model fitted at the corner to the settled transistor oscillator and every other block is transistors; the
-whole transistor loop runs ten reference cycles in lock from the settling run's state (see How it is built).
+The lock rows come from the loop bench's settling run, in which the oscillator and divider are a phase model
+fitted at the corner to the settled transistor oscillator and every other block is transistors, and from ten
+reference cycles of the whole transistor loop started from the settling run's state (see How it is built).
 Random jitter and phase noise are estimates from impulse sensitivity and .noise at frozen points of the cycle,
 not from a noisy transient.
 
-Figures that the benches print beside the rows, from the CI run unless named:
+Figures that the benches print beside the rows, from the same CI run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -66,11 +65,13 @@ Figures that the benches print beside the rows, from the CI run unless named:
 | Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 17, 4 | 16, 2 | 20, 7 |
 | Highest divider input, div_cml and cml2cmos (GHz) | 11.4 | 9.1 | 9.5 |
 | Loop preset codes, band and segments | 17, 3 | 16, 2 | 20, 7 |
+| Loop's own fit at its codes, f0 (GHz) / gain at 0.6 V (MHz/V) | 6.0006 / 31.3 | 6.0022 / 33.8 | 6.0020 / 28.1 |
 | Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
-| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate; fast from fix2_jitter_fast) | -91.4 | -96.0 | -87.1 |
-| Settling run: phase error (ps) / vctrl (V), lr4_loop | 0.29 / 0.575 | 1.42 / 0.528 | 2.85 / 0.529 |
-| Run in lock: largest offset (ps) / filter charge per ps of offset (fC), lr4_loop | 5.58 / 0.51 | 5.45 / 0.33 | 5.48 / 0.59 |
-| Loop bench CPU (s), lr4_loop | 1500 | 1384 | 1566 |
+| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate) | -91.4 | -96.0 | -87.1 |
+| Settling run / run in lock: largest offset (ps) | 1.35 / 5.72 | 3.15 / 5.66 | 4.51 / 5.36 |
+| Run in lock: filter charge per ps of offset (fC) | 0.56 | 0.40 | 0.64 |
+| Power of the locked loop (mW) | 14.54 | 12.56 | 16.85 |
+| Pump, first mismatch sample at tt: Icp·R (V), overlap (ps), kick decay in 10 ns | 12.5, 167, 18.9 | not read | not read |
 
 The divider's lowest working input reads 1 GHz at every corner because that is the bottom of its search
 grid. The vco bench measures each case 1.4 to 3.2 ns after its own operating point, before the oscillator's bias
@@ -81,11 +82,10 @@ differ from the loop's preset codes, which follow the settled oscillator.
 
 ![Tuning curves at typical](doc/vco_tuning_tt.png)
 
-The tuning plot comes from the vco bench's tuning table of that CI run (`bench/plot_tuning.py`). The lock plot
-comes from the settling run of a `signoff sim` run of the loop bench at typical on the working tree just before
-c8f1ac5, whose only difference in circuit is the pump before its compensation (`bench/plot_loop.py` on
-build/signoff/lr4_loop_tt). The phase noise plot comes from the jitter bench's typical run in the CI run
-(`bench/plot_jitter.py`).
+The three plots come from the CI run of commit 44b3f1f: the tuning plot from the vco bench's tuning table
+(`bench/plot_tuning.py`), the lock plot from the loop bench's settling run with the model's response to the same
+step (`bench/plot_loop.py`), and the phase noise plot from the jitter bench (`bench/plot_jitter.py`), all at
+typical.
 
 ![Phase noise by source at typical, estimate](doc/phase_noise_tt.png)
 
@@ -209,21 +209,26 @@ what covers each finding is in `doc/design_review.rst`.
 ## Known problems
 
 - The whole transistor loop has not been shown to acquire from the preset codes since the oscillator's start-up
-  bypass went in. `make loop-whole` at typical on commit 2092499 ran past the bench's 90-minute limit on its
-  ngspice run while the machine carried 12 to 16 other runs. The last whole run that finished (commit a089935,
-  before the bypass, 3773 s of CPU) did not lock. The lock rows stand on the two runs described above.
-- The phase noise at 1 MHz misses -104 dBc/Hz at every corner (the core's tail device dominates), and the supply
-  ripple moves the output 3.7 ps pp at typical against 2 ps, because the core's PMOS tail has no saturation
-  headroom. These are listed in `signoff/pending` with their
-  figures.
+  bypass went in. `make loop-whole` at typical on the circuit of commit 44b3f1f (2026-12-23, one core to
+  itself for most of the run) stopped at its checkpoint at 100 ns: the measure of the free-running feedback period
+  found too few feedback edges, after 397 000 steps (about 0.25 ps a step) and about an hour of CPU, so the
+  release was never set. The cause is not found yet. The lock rows stand on the two runs described above.
+- The supply ripple moves the output 5.18 ps pp at fast and 3.53 ps pp at typical against 2 ps, because the core's
+  PMOS tail has no saturation headroom and the core's own supply reaches the tank through it (doc/notes, supply
+  ripple through the tail). The phase noise at 1 MHz misses its stretch limit of -104 dBc/Hz at every corner,
+  because the core's tail device dominates. Both are listed in `signoff/pending` with their figures.
+- One settled oscillator run reads the gain 13% high or low depending on the order of its points, because each
+  point still moves for tens of nanoseconds after its step (doc/notes, the pump bench's gain runs). The pump bench
+  now takes its gain from two short runs, but the model bench's window, the loop bench's fit and the jitter bench
+  still step their points upwards.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
-- CI does not fit its time yet. The ripple bench runs four 182 ns transients at 200 steps a cycle at each
-  corner, and each planted circuit fault reruns the model bench at every corner. The CI run of c8f1ac5 was
-  stopped after 53 minutes with the pump at 19 of 90 samples. The pump bench has since come down from 270 to 350 s
-  of CPU a run to 24 to 33 s (doc/notes, cost of the pump bench); no CI run has been made since; the loop bench
-  takes about 1250 s of CPU a corner, down from 1566 s (doc/notes, loop bench cost a corner), and the model bench
-  about 1000 s, down from 1300 s (doc/notes, the model bench's cost).
+- CI takes 84 minutes of wall time and 457 minutes of CPU on this 8-core machine (CI run of 44b3f1f), against
+  120 minutes and an aim of 30. The ripple bench alone takes about 3200 s of CPU a corner for its four runs at
+  200 steps a cycle, the loop and model benches about 1000 s a corner each, and the planted faults run after the
+  rows, one after another (20 minutes). On a 2-core machine it would not fit.
+- The model bench stops with an error when the pump's charge balance lies outside the offsets of its charge runs
+  (under half the up current it lay at 764 ps), so a pump fault that large gives no model figures.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.

@@ -23,3 +23,21 @@ folders of the earlier runs, 2026-12-22) converged at tt, slow and fast once the
 the operating point. The edge deck now holds restart until the first reference edge, as the control logic releases
 it, and the frozen points take the divider out of restart. The jitter bench at tt then gave 0.793 ps and
 -96.2 dBc/Hz, as before (build/signoff/s2_jitter_tt).
+
+## CI run of commit 44b3f1f
+
+After the pump's short gain runs, the ripple deck's lighter load, the model's shorter tuning runs and the loop's
+three-point fit, `.ci/run` on a clean clone with an empty HOME (2026-12-23, on this 8-core machine, which also
+carried one whole-loop run on one core) finished in 83 min 38 s of wall time, with 450 min of user and 7 min of
+system CPU. The rows took 3807 s and the three faults, which run one after another, 1206 s.
+
+| Bench | CPU a corner (s, the bench's cpu_s) |
+|---|---|
+| ripple, four runs | 3187 to 3236 |
+| model | 978 to 1084 |
+| loop | 942 to 1091 |
+| jitter | 719 to 794 |
+
+The pump bench prints no cpu_s; its 90 samples took about 20 minutes of wall time beside the other benches. The
+run is inside CI's 120 minutes but far from its aim of 30, and its CPU is nearly twice the 240 minutes that a
+2-core machine would allow. The ripple bench is the largest part, and the faults' model reruns the next.
