@@ -32,9 +32,10 @@ LOAD = 100e-15
 PHASE_STEP = 50e-12
 TMAX = 3.3e-12
 FIRST_DELAY = 1e-9
-# Rising feedback edges over which the free-running feedback period is taken before the step: from 43 ns,
-# once the divider runs steadily, to 85 ns
-PERIOD_EDGES = (8, 16)
+# Rising feedback edges over which the free-running feedback period is taken before the step: the divider leaves
+# restart at 20 ns and its first edge follows about 3 ns later, so the 7th comes near 55 ns, after the bypass
+# opens, and the 13th near 87 ns, before the 100 ns checkpoint
+PERIOD_EDGES = (7, 13)
 # The first offset after the release must be the step within this much, or the step was placed wrongly
 STEP_TOLERANCE = 5e-12
 

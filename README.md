@@ -212,7 +212,9 @@ what covers each finding is in `doc/design_review.rst`.
   bypass went in. `make loop-whole` at typical on the circuit of commit 44b3f1f (2026-12-23, one core to
   itself for most of the run) stopped at its checkpoint at 100 ns: the measure of the free-running feedback period
   found too few feedback edges, after 397 000 steps (about 0.25 ps a step) and about an hour of CPU, so the
-  release was never set. The cause is not found yet. The lock rows stand on the two runs described above.
+  release was never set. The measure asked for the 16th feedback rise, which has come after 100 ns since the
+  divider leaves restart at 20 ns. It now takes the 7th to the 13th rise, and the whole run has not been redone.
+  The lock rows stand on the two runs described above.
 - The supply ripple moves the output 5.18 ps pp at fast and 3.53 ps pp at typical against 2 ps, because the core's
   PMOS tail has no saturation headroom and the core's own supply reaches the tank through it (doc/notes, supply
   ripple through the tail). The phase noise at 1 MHz misses its stretch limit of -104 dBc/Hz at every corner,
