@@ -4,12 +4,11 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from bench import rtl
-from bench.ngspice import ERRORS, ROOT, SimulationError, figure, folder, guarded, say
+from bench.ngspice import ROOT, SimulationError, figure, folder, guarded, run as run_deck, say
 from meas.logic import evaluate, load, reset_unknowns
 from meas.wave import MeasureError
 from model.build import osdi
@@ -151,29 +150,7 @@ def prepare(case, point, index, top, model_osdi):
 
 def simulate(run_folder):
     """One ngspice run in its folder; returns the log text and the run's CPU seconds, or raises."""
-    deck = run_folder / DECK.name
-    log = run_folder / "logic_loop.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        # wait4 gives this child's own CPU time, which the shared RUSAGE_CHILDREN of parallel runs does not
-        deadline = time.monotonic() + MINUTES * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"{run_folder.name} ran past {MINUTES} minutes")
-            time.sleep(0.5)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    found = ERRORS.search(text)
-    if process.returncode != 0 or found:
-        raise SimulationError(f"{run_folder.name}: ngspice exit {process.returncode}"
-                              + (f", '{found.group(0).strip()}'" if found else ""))
-    return text, usage.ru_utime + usage.ru_stime
+    return run_deck(run_folder / DECK.name, minutes=MINUTES)
 
 
 def judge(case, run_folder, text):

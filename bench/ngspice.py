@@ -77,7 +77,7 @@ def run(path, minutes=30):
     found = ERRORS.search(text)
     if process.returncode != 0 or found:
         raise SimulationError(f"{path.name}: ngspice exit {process.returncode}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
-    return text, usage.ru_utime
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text):
