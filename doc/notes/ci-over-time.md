@@ -41,3 +41,13 @@ system CPU. The rows took 3807 s and the three faults, which run one after anoth
 The pump bench prints no cpu_s; its 90 samples took about 20 minutes of wall time beside the other benches. The
 run is inside CI's 120 minutes but far from its aim of 30, and its CPU is nearly twice the 240 minutes that a
 2-core machine would allow. The ripple bench is the largest part, and the faults' model reruns the next.
+
+That run's sign-off still failed for two causes outside the pending list. signoff/pending named the stretch rows
+phase_noise_1mhz and fallback_supply_jitter, and signoff rejects a pending row under which nothing fails, which a
+missed stretch row never does; they now sit under keys with no colon. The planted fault pump_source_fingers halves
+the pump's up current, and the model bench then stopped with an error ("the charge balances at 764 ps, outside the
+offsets run") at every corner instead of printing a failing bandwidth, so the fault counted as not caught. The
+pump bench stops the same way (balance at 341 ps, `signoff sim` run fz_pump of a patched clone). The cause is
+that both benches fit the balance from charge runs within ±30 ps of lock and refuse an answer far outside them;
+the fix, a second pair of charge runs around the first estimate, is not made yet, and the fault is listed as a
+miss in signoff/pending.
