@@ -47,10 +47,14 @@ SHUNT_BAND = (1e6, 3e7)
 BANDWIDTH_LIMITS = (2e6, 4e6)
 
 # The pump's charge per cycle (model_charge): two cycles measured at vctrl 0.6 V with the feedback edge 30 ps early,
-# in step and 30 ps late, which spans the offsets of the loop's phase step after its first cycles
+# in step and 30 ps late, which spans the offsets of the loop's phase step after its first cycles. Where the charge
+# balances outside those runs, they are centred again on its estimate, up to CHARGE_TRIES sets in all, with the
+# centre kept within CHARGE_REACH, a fifth of the reference period, where the pulses stay apart.
 CHARGE_LEVEL = 0.6
 CHARGE_OFFSET = 30e-12
 CHARGE_CYCLES = 2
+CHARGE_TRIES = 4
+CHARGE_REACH = 1e-9
 
 # Bias settling: within 1% of the value over 10 to 12 us
 BIAS_FRACTION = 0.01
@@ -147,26 +151,36 @@ def detector():
 
 
 def pump_dynamics(tables):
-    """The pump's charge per cycle through the transistor detector with the feedback early, in step and late:
-    the gains of the up and down pulses' extra width over the table's currents, and the offset of balance."""
-    values = {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}
-    values.update(level=CHARGE_LEVEL, offset=-CHARGE_OFFSET, late=CHARGE_OFFSET, cycles=CHARGE_CYCLES)
-    text, _ = run(fill("model_charge", values))
-    found = measures(text)
-    names = ("charge_early", "charge_zero", "charge_late")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"model_charge printed no {', '.join(missing)}")
+    """The pump's charge per cycle through the transistor detector with the feedback early, at a centre offset and
+    late: the gains of the up and down pulses' extra width over the table's currents around the balance, and the
+    offset of balance. The runs start centred in step, and move to the balance's estimate while it lies outside."""
     grid, up, down = tables["segmented"]
     level = CHARGE_LEVEL
-    offsets = (-CHARGE_OFFSET, 0.0, CHARGE_OFFSET)
-    charges = [found[name] / CHARGE_CYCLES for name in names]
-    up_gain, down_gain, balance = measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
-                                                      float(np.interp(level, grid, down)))
-    say(f"pump charge a cycle at {level} V: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for o, q in
-        zip(offsets, charges)) + f"; gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance "
-        f"{balance * 1e12:+.2f} ps")
-    return up_gain, down_gain, balance
+    centre = 0.0
+    for attempt in range(CHARGE_TRIES):
+        offsets = (centre - CHARGE_OFFSET, centre, centre + CHARGE_OFFSET)
+        values = {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}
+        values.update(level=level, offset=offsets[0], centre=centre, late=offsets[2], cycles=CHARGE_CYCLES)
+        text, _ = run(fill("model_charge", values))
+        found = measures(text)
+        names = ("charge_early", "charge_zero", "charge_late")
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationError(f"model_charge printed no {', '.join(missing)}")
+        charges = [found[name] / CHARGE_CYCLES for name in names]
+        say(f"pump charge a cycle at {level} V: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for o, q in
+            zip(offsets, charges)))
+        try:
+            up_gain, down_gain, balance = measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
+                                                              float(np.interp(level, grid, down)))
+        except measure.BalanceOutside as outside:
+            if attempt == CHARGE_TRIES - 1 or abs(outside.estimate) > CHARGE_REACH:
+                raise
+            say(f"  {outside}; runs centred again there")
+            centre = round(outside.estimate, 12)
+            continue
+        say(f"  gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance {balance * 1e12:+.2f} ps")
+        return up_gain, down_gain, balance
 
 
 def bias():
@@ -304,7 +318,7 @@ def measure_blocks(band, segments, full=True):
     parameters.update({f"bias_t{k}": float(value) for k, value in enumerate(times)})
     parameters.update({f"bias_i{k}": float(value) for k, value in enumerate(shares)})
     pieces = {"tables": tables, "r": r, "c1": c1, "c2": c2, "pole": pole, "delay": delay, "fit": fit, "gains": gains,
-              "bias_settled": settled, "vdd": vdd, "points": points}
+              "bias_settled": settled, "vdd": vdd, "points": points, "up_gain": up_gain, "down_gain": down_gain}
     return parameters, pieces
 
 
@@ -333,12 +347,16 @@ def write_measured(parameters, target):
 # Loop equations over the window
 
 def loops_over_window(pieces, mode):
-    """Loop operating points across the comparator window in one mode, with the measured gains. In fallback the
-    gain beyond the tracking segment's reaches vctrl through the segment lines' pole."""
+    """Loop operating points across the comparator window in one mode, with the measured gains. The pump's gain
+    is the table's up and down currents, each scaled by the charge per unit offset that the detector and pump give
+    around the balance (pump_dynamics, measured in segmented mode and used in both), so a pump that balances far
+    from step, where only one pulse's width moves, has that pulse's current alone. In fallback the gain beyond the
+    tracking segment's reaches vctrl through the segment lines' pole."""
     grid, up, down = pieces["tables"][mode]
     points = []
     for index, vctrl in enumerate(WINDOW):
-        icp = (np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
+        icp = (np.interp(vctrl, grid, up) * pieces["up_gain"]
+               + np.interp(vctrl, grid, down) * pieces["down_gain"]) / 2
         kvco = pieces["gains"][mode][index]
         lagged = kvco - pieces["gains"]["segmented"][index] if mode == "fallback" else 0.0
         points.append((vctrl, loop.Loop(icp=float(icp), r=pieces["r"], c1=pieces["c1"], c2=pieces["c2"][mode],

@@ -361,32 +361,43 @@ def code_tuning(points, band, count, vdd, tap_low, tap_high, f_norm=6e9, toleran
     return tuning
 
 
+class BalanceOutside(MeasureError):
+    """The charge balances outside the offsets run; estimate is the balance extrapolated along the nearer side's
+    rate, where the next runs should be centred."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
+
+
 def pump_charge(offsets, charges, up_current, down_current):
     """The pump's charge per cycle against the offset (feedback minus reference), from runs with the feedback edge
-    early, in step and late: the gains of the up and down pulses' extra width over the measured DC currents, and
-    the offset at which the charge balances.
+    early, at a centre offset and late: the gains of the up and down pulses' extra width over the measured DC
+    currents, and the offset at which the charge balances.
 
-    Past the overlap only one switch is on, so a late feedback edge adds up charge and an early one down charge,
-    each at its own rate; a rate that is not positive means the detector or pump is wired the wrong way round.
+    Past the overlap only one switch is on, so a later feedback edge adds up charge and an earlier one down charge,
+    each at its own rate; a rate that is not positive means the detector or pump is wired the wrong way round. A
+    balance outside the runs raises BalanceOutside with its estimate, so that the runs can be centred on it.
     """
     offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
     if len(offsets) != 3 or len(charges) != 3:
-        raise MeasureError("the pump's charge needs an early, an in-step and a late offset, each with its charge")
+        raise MeasureError("the pump's charge needs an early, a centre and a late offset, each with its charge")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise MeasureError("an offset or charge is not finite")
-    early, zero, late = offsets
-    if not (early < 0 and zero == 0 and late > 0):
-        raise MeasureError("the offsets must be early, zero and late, in that order")
+    early, centre, late = offsets
+    if not early < centre < late:
+        raise MeasureError("the offsets must be early, centre and late, in that order")
     if not (up_current > 0 and down_current > 0):
         raise MeasureError("the pump's currents must be positive")
-    down_rate = (charges[1] - charges[0]) / (zero - early)
-    up_rate = (charges[2] - charges[1]) / (late - zero)
+    down_rate = (charges[1] - charges[0]) / (centre - early)
+    up_rate = (charges[2] - charges[1]) / (late - centre)
     if down_rate <= 0 or up_rate <= 0:
         raise MeasureError(f"the charge does not rise with the offset ({down_rate * 1e3:.3g} and {up_rate * 1e3:.3g} "
                            "fC a ps): wrong sign")
-    balance = -charges[1] / (down_rate if charges[1] > 0 else up_rate)
+    balance = centre - charges[1] / (down_rate if charges[1] > 0 else up_rate)
     if not early <= balance <= late:
-        raise MeasureError(f"the charge balances at {balance * 1e12:.3g} ps, outside the offsets run")
+        raise BalanceOutside(f"the charge balances at {balance * 1e12:.3g} ps, outside the offsets run "
+                             f"({early * 1e12:.3g} to {late * 1e12:.3g} ps)", float(balance))
     return up_rate / up_current, down_rate / down_current, float(balance)
 
 

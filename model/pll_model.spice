@@ -56,13 +56,14 @@ Ahigh high_d pullup
 Alow low_d pulldown
 .model pulldown d_pulldown
 * the pump's charge balances with the feedback edge the measured balance from the reference edge, so the two
-* flops' clock delays differ by it
+* flops' clock delays differ by it; a balance wider than the detector's delay adds to both, so neither is negative
+.param balance_room={max(0, abs(balance)/2 - pfd_delay + 3p)}
 Aup high_d ref_d low_d reset_d up_d up_b flop_up
 Adn high_d fb_d low_d reset_d dn_d dn_b flop_down
-.model flop_up d_dff(clk_delay={pfd_delay - 2p + balance/2} set_delay=1p reset_delay=1p ic=0 rise_delay=1p
-+ fall_delay=1p)
-.model flop_down d_dff(clk_delay={pfd_delay - 2p - balance/2} set_delay=1p reset_delay=1p ic=0 rise_delay=1p
-+ fall_delay=1p)
+.model flop_up d_dff(clk_delay={pfd_delay - 2p + balance/2 + balance_room} set_delay=1p reset_delay=1p ic=0
++ rise_delay=1p fall_delay=1p)
+.model flop_down d_dff(clk_delay={pfd_delay - 2p - balance/2 + balance_room} set_delay=1p reset_delay=1p ic=0
++ rise_delay=1p fall_delay=1p)
 Aboth [up_d dn_d] both_d both
 .model both d_and(rise_delay={overlap - 3p} fall_delay=1p)
 Adisable enable_d disable_d disable

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_charge,
+from meas.model import (BalanceOutside, Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_charge,
                         pump_table, settling, shunt_capacitance, trip, tuning_fit)
 from meas.wave import MeasureError, read_wrdata
 
@@ -245,6 +245,26 @@ def test_pump_charge_gives_each_side_its_gain_and_the_balance():
     assert late == pytest.approx(1e-15 / 0.5e-3, rel=1e-6)
 
 
+def test_pump_charge_gives_the_estimate_of_a_far_balance_and_finds_it_when_centred_there():
+    # up 0.2 fC a ps, down 0.3: 100 fC of down charge in step balances 500 ps late, 100 fC of up 333 ps early
+    offsets = (-30e-12, 0.0, 30e-12)
+    late = (-100e-15 - 0.3e-3 * 30e-12, -100e-15, -100e-15 + 0.2e-3 * 30e-12)
+    with pytest.raises(BalanceOutside) as outside:
+        pump_charge(offsets, late, 0.4e-3, 0.4e-3)
+    assert outside.value.estimate == pytest.approx(500e-12, rel=1e-6)
+    early = (100e-15 - 0.3e-3 * 30e-12, 100e-15, 100e-15 + 0.2e-3 * 30e-12)
+    with pytest.raises(BalanceOutside) as outside:
+        pump_charge(offsets, early, 0.4e-3, 0.4e-3)
+    assert outside.value.estimate == pytest.approx(-100e-15 / 0.3e-3, rel=1e-6)
+    # centred at 490 ps, where only the up pulse's width moves: both sides at the up rate
+    centred = (470e-12, 490e-12, 510e-12)
+    charges = [0.2e-3 * (offset - 500e-12) for offset in centred]
+    up, down, balance = pump_charge(centred, charges, 0.4e-3, 0.2e-3)
+    assert balance == pytest.approx(500e-12, rel=1e-6)
+    assert up == pytest.approx(0.5, rel=1e-6)
+    assert down == pytest.approx(1.0, rel=1e-6)
+
+
 def test_pump_charge_fails_on_swapped_or_garbled_inputs():
     offsets = (-30e-12, 0.0, 30e-12)
     charges = (-14e-15, 1e-15, 16e-15)
@@ -258,3 +278,5 @@ def test_pump_charge_fails_on_swapped_or_garbled_inputs():
         pump_charge(offsets, (charges[0], float("nan"), charges[2]), 0.5e-3, 0.5e-3)
     with pytest.raises(MeasureError):
         pump_charge(offsets, charges, 0.0, 0.5e-3)
+    with pytest.raises(MeasureError):
+        pump_charge((-30e-12, 30e-12, 30e-12), charges, 0.5e-3, 0.5e-3)

@@ -4,9 +4,9 @@
 
 .include header.spice
 .include cells.spice
-.param period=5.3333333e-9 edge=50e-12 first=2e-9 level=0.6 offset=-30e-12 late=30e-12 cycles=2
+.param period=5.3333333e-9 edge=50e-12 first=2e-9 level=0.6 offset=-30e-12 centre=0 late=30e-12 cycles=2
 .param icp0=0 icp1=0 icp2=0 icp3=1 oscillator_load=79e-15
-.csparam period={period} first={first} late={late} cycles={cycles}
+.csparam period={period} first={first} centre={centre} late={late} cycles={cycles}
 
 Vsupply vdd 0 {vdd}
 Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias
@@ -50,13 +50,13 @@ Rlevel level vctrl 1meg
 .control
 set num_threads=1
 * two cycles to settle, then the cycles measured from half a period before the third reference edge; the feedback
-* edge early by the offset, in step, then late
+* edge at the early offset, the centre (in step unless the bench moves it) and the late offset
 let from = first + 1.5 * period
 let to = from + cycles * period
 tran 2p $&to 0 5p
 meas tran charge_early integ i(vsense) from=$&from to=$&to
 print charge_early
-alterparam offset=0
+alterparam offset=$&centre
 reset
 tran 2p $&to 0 5p
 meas tran charge_zero integ i(vsense) from=$&from to=$&to
