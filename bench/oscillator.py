@@ -44,6 +44,16 @@ START_MEASURED = 1.5e-9
 START_KICK = "pulse(0 1m 0.1n 20p 20p 100p 1)"
 
 
+# The tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
+TANK_LOADS = """* the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
+Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
+Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
+Xtoggle divided 0 toggled vdd 0 tspc_div2
+Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
+Clane_p clock_p 0 100f
+Clane_n clock_n 0 100f"""
+
+
 def loads(*currents):
     """Bias outputs that a deck does not use each flow into a diode, as into their own blocks."""
     return "\n".join(f"XMload_{name} {name} {name} 0 0 {DIODE}" for name in currents)
@@ -64,13 +74,7 @@ Rtune tune vctrl 100
 Xfilter vctrl preset fallback vdd 0 lpf
 Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
 Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
-* the tank's real loads: the divider's first stage with its converter, and the output buffer with its lanes
-Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
-Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-Xtoggle divided 0 toggled vdd 0 tspc_div2
-Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
-Clane_p clock_p 0 100f
-Clane_n clock_n 0 100f
+{TANK_LOADS}
 Ikick outp 0 {kick}
 .save v(outp) v(outn) v(vctrl)
 """.strip()

@@ -4,6 +4,7 @@ import csv
 from concurrent.futures import ThreadPoolExecutor
 
 from bench.ngspice import ROOT, SimulationError, corner, deck, figure, folder, guarded, run, say
+from bench.oscillator import TANK_LOADS
 from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
 from meas.wave import MeasureError, read_wrdata
 
@@ -46,13 +47,7 @@ XMload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=1
 XMload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=8u l=1u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback slew startup ib_vco ib_bank vdd 0 vco
 
-* tank loads: the divider's first stage and the output buffer
-Xdivider outp outn divided_p divided_n ib_div vdd 0 div_cml
-Xconverter divided_p divided_n divided ib_c2c vdd 0 cml2cmos
-Xtoggle divided 0 toggled vdd 0 tspc_div2
-Xbuffer outp outn clock_p clock_n ib_out vdd 0 outbuf
-Clane_p clock_p 0 100f
-Clane_n clock_n 0 100f
+""" + TANK_LOADS + """
 
 * start from a small imbalance
 .ic v(outp)=0.515 v(outn)=0.485
