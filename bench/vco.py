@@ -2,9 +2,12 @@
 
 import csv
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from bench.ngspice import ROOT, SimulationError, corner, deck, figure, folder, guarded, run, say
+from bench.ngspice import ROOT, SimulationError, corner, deck, environment, figure, folder, guarded, level, run, say
 from bench.oscillator import TANK_LOADS
+from bench.oxide import VCO
+from meas.oxide import devices, least_margin, nodes, peaks, subcircuits, worst_over
 from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
 from meas.wave import MeasureError, read_wrdata
 
@@ -22,6 +25,14 @@ STOP = 3.2e-9
 SETTLED = 1.4e-9
 STEP = 3.3e-12
 WORKERS = 2
+
+# Oxide stress and the tail's margin over saturation (design review, LR-4 and LR-3), read over the settled part of
+# the band-end runs of band 0 (every switch on), 15 and 16 (the MSB's step) and 31 (every switch off): every
+# thin-oxide device of the oscillator level, and the core's PMOS tail, whose Vds less its saturation voltage
+# (PSP's vdss) is the margin
+STRESS_BANDS = (0, 15, 16, 31)
+TAIL = "@n.xvco.xcore.xmpt.nsg13_lv_pmos"
+TAIL_VECTORS = (f"{TAIL}[vds]", f"{TAIL}[vdss]")
 
 # Bench side of the block: code and control sources with their source resistance, and the loop filter's C2.
 SOURCES = """
@@ -55,34 +66,82 @@ Xvco outp outn vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5
 """
 
 
-def batch_deck(name, cases):
-    """One deck that runs each case in turn and writes its tank waveform."""
+def stressed_devices():
+    """Every thin-oxide device of the oscillator level, from the cells' netlist of this run and our level."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text() + level("spice/vco.spice").read_text()
+    return devices(subcircuits(text), "vco", VCO, "xvco")
+
+
+def batch_deck(name, cases, stressed=(), vectors=()):
+    """One deck that runs each case in turn and writes its tank waveform, and for the stressed cases the
+    vectors given too."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1"]
+    if vectors:
+        lines.append("save all " + " ".join(TAIL_VECTORS))
     for index, (band, segments, control, follow) in enumerate(cases):
         lines += [f"alterparam band={band}", f"alterparam segments={segments}", f"alterparam control={control}",
                   f"alterparam follow={follow}", "reset", f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata {name}_{index}.txt v(outp) v(outn)", "destroy all"]
+                  f"wrdata {name}_{index}.txt v(outp) v(outn)"]
+        if (band, segments, control, follow) in stressed:
+            lines.append(f"wrdata {name}_{index}_stress.txt {' '.join(vectors)}")
+        lines.append("destroy all")
     lines.append(".endc")
     return deck(name, SOURCES + CIRCUIT + "\n".join(lines), includes=("spice/coil.spice", "spice/vco.spice"))
 
 
-def simulate(cases, name):
-    """Frequencies of every case, keyed by case, from WORKERS decks run side by side."""
+def stress(path, found):
+    """Oxide peaks ({pair: (volts, device)}) and the tail's least margin over saturation (V), over the settled
+    part of one stressed run."""
+    wave = read_wrdata(path)
+    missing = [vector for vector in TAIL_VECTORS if vector.lower() not in wave]
+    if missing:
+        raise MeasureError(f"{path.name} has no {', '.join(missing)}")
+    margin = least_margin(wave["time"], wave[TAIL_VECTORS[0].lower()], wave[TAIL_VECTORS[1].lower()], SETTLED)
+    settled = wave["time"] >= SETTLED
+    return peaks(found, {name: values[settled] for name, values in wave.items()}), margin
+
+
+def simulate(cases, name, stressed=()):
+    """Frequencies of every case, keyed by case, from WORKERS decks run side by side; with stressed cases, also
+    their oxide peaks and the tail's margin, keyed by case."""
     cases = list(dict.fromkeys(cases))
+    found = stressed_devices() if stressed else []
+    vectors = nodes(found) + list(TAIL_VECTORS) if stressed else []
     shares = [cases[worker::WORKERS] for worker in range(WORKERS)]
-    paths = [batch_deck(f"{name}{worker}", share) for worker, share in enumerate(shares) if share]
+    paths = [batch_deck(f"{name}{worker}", share, stressed, vectors) for worker, share in enumerate(shares) if share]
     with ThreadPoolExecutor(WORKERS) as pool:
         cpu = sum(seconds for _, seconds in pool.map(run, paths))
     say(f"{name}: {len(cases)} runs, {cpu:.0f} s of CPU")
-    results = {}
+    results, stresses = {}, {}
     for worker, share in enumerate(shares):
         for index, case in enumerate(share):
+            label = f"band {case[0]}, {case[1]} segments, {case[2]} V, fallback {case[3]}"
             wave = read_wrdata(folder() / f"{name}{worker}_{index}.txt")
             try:
                 results[case] = settled_frequency(wave["time"], wave["v(outp)"], wave["v(outn)"], SETTLED)
+                if case in stressed:
+                    stresses[case] = stress(folder() / f"{name}{worker}_{index}_stress.txt", found)
             except MeasureError as problem:
-                raise MeasureError(f"band {case[0]}, {case[1]} segments, {case[2]} V, fallback {case[3]}: {problem}")
-    return results
+                raise MeasureError(f"{label}: {problem}")
+    if set(stresses) != set(stressed):
+        raise SimulationError(f"{name}: stressed cases {sorted(set(stressed) - set(stresses))} were not run")
+    return (results, stresses) if stressed else results
+
+
+def report_stress(stresses):
+    """Each stressed case's figures, then the worst oxide pair voltages and the least tail margin as figures."""
+    for case in sorted(stresses):
+        found, margin = stresses[case]
+        say(f"stress at band {case[0]}, {case[1]} segments, {case[2]} V: tail margin {margin:.3f} V, " + ", ".join(
+            f"{pair} {volts:.3f} V ({device})" for pair, (volts, device) in found.items()))
+    worst, (margin, case) = worst_over(stresses)
+    for pair, name in (("gs", "oxide_vgs_max"), ("gd", "oxide_vgd_max"), ("ds", "oxide_vds_max"),
+                       ("gb", "oxide_vgb_max")):
+        volts, device, where = worst[pair]
+        say(f"{name}: {device} at band {where[0]}, {where[1]} segments")
+        figure(name, volts)
+    say(f"tail_margin_v: least at band {case[0]}, {case[1]} segments, {case[2]} V")
+    figure("tail_margin_v", margin)
 
 
 def main():
@@ -92,7 +151,8 @@ def main():
 
     # Band ends
     ends = [(band, 0, WINDOW[0], 0) for band in range(BANDS)] + [(band, CODES - 1, WINDOW[1], 0) for band in range(BANDS)]
-    table.update(simulate(ends, "ends"))
+    frequencies, stresses = simulate(ends, "ends", [case for case in ends if case[0] in STRESS_BANDS])
+    table.update(frequencies)
     lowest = [table[(band, 0, WINDOW[0], 0)] for band in range(BANDS)]
     highest = [table[(band, CODES - 1, WINDOW[1], 0)] for band in range(BANDS)]
     overlap, worst_band = band_overlap(lowest, highest)
@@ -138,6 +198,7 @@ def main():
     figure("fallback_kvco_mhz_v", fallback_kvco / 1e6)
     figure("band_at_6ghz", band)
     figure("seg_at_6ghz", segments)
+    report_stress(stresses)
 
     # The divider's own range search lives with the divider.
     if not (ROOT / "bench" / "divrange.py").is_file():

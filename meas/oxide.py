@@ -136,3 +136,36 @@ def worst_oxide(found, waves, threshold=0.3):
     best = peaks(found, waves, threshold)
     pair = max(PAIRS, key=lambda name: best[name][0])
     return best[pair][0], best[pair][1], pair
+
+
+def least_margin(time, drain_source, saturation, start):
+    """A device's least margin over saturation (V): its |Vds| less its saturation voltage, at the time points from
+    start on. Both are positive as PSP gives them for either polarity."""
+    time, drain_source, saturation = (np.asarray(values, float) for values in (time, drain_source, saturation))
+    if not time.shape == drain_source.shape == saturation.shape:
+        raise MeasureError("time, Vds and the saturation voltage must have one length")
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError(f"no time points from {start:.3g} s on")
+    margin = drain_source[after] - saturation[after]
+    if not np.all(np.isfinite(margin)):
+        raise MeasureError("a Vds or saturation voltage is not finite")
+    return float(np.min(margin))
+
+
+def worst_over(stresses):
+    """Over several runs, each {case: (peaks as from peaks(), least margin)}: the largest voltage of each pair with
+    its device and case, {pair: (volts, device, case)}, and the least margin with its case."""
+    if not stresses:
+        raise MeasureError("no runs to compare")
+    worst, least = {}, None
+    for case, (found, margin) in stresses.items():
+        for pair in PAIRS:
+            if pair not in found:
+                raise MeasureError(f"case {case} has no {pair} peak")
+            volts, device = found[pair]
+            if pair not in worst or volts > worst[pair][0]:
+                worst[pair] = (volts, device, case)
+        if least is None or margin < least[0]:
+            least = (margin, case)
+    return worst, least

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.oxide import Device, devices, nodes, peaks, subcircuits, worst_oxide
+from meas.oxide import Device, devices, least_margin, nodes, peaks, subcircuits, worst_over, worst_oxide
 from meas.wave import MeasureError
 
 NETLIST = """
@@ -106,3 +106,42 @@ def test_worst_oxide_fails_on_a_missing_node():
         worst_oxide([device], sine_waves(time, d=np.zeros_like(time)))
     with pytest.raises(MeasureError):
         worst_oxide([], sine_waves(time, d=np.zeros_like(time)))
+
+
+def test_least_margin_known_answer_from_start_on():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    vds = np.array([0.1, 0.30, 0.25, 0.40])
+    vdss = np.array([0.2, 0.10, 0.15, 0.10])
+    # before 1.0 the device is in triode (-0.1 V) but that point is left out
+    assert least_margin(time, vds, vdss, 1.0) == pytest.approx(0.10)
+    assert least_margin(time, vds, vdss, 0.0) == pytest.approx(-0.10)
+    # Vds and Vdsat swapped: the sign turns
+    assert least_margin(time, vdss, vds, 1.0) == pytest.approx(-0.30)
+
+
+def test_least_margin_fails_on_garbled_input():
+    with pytest.raises(MeasureError):
+        least_margin([0.0, 1.0], [0.3, 0.3], [0.1], 0.0)
+    with pytest.raises(MeasureError):
+        least_margin([0.0, 1.0], [0.3, float("nan")], [0.1, 0.1], 0.0)
+    with pytest.raises(MeasureError):
+        least_margin([0.0, 1.0], [0.3, 0.3], [0.1, 0.1], 2.0)
+
+
+def test_worst_over_picks_the_worst_in_either_order():
+    low = ({"gs": (1.1, "ma"), "gd": (1.3, "mb"), "ds": (0.9, "mc"), "gb": (0.5, "md")}, 0.08)
+    high = ({"gs": (1.2, "me"), "gd": (1.0, "mf"), "ds": (1.0, "mg"), "gb": (0.4, "mh")}, 0.02)
+    for stresses in ({"a": low, "b": high}, {"b": high, "a": low}):
+        worst, least = worst_over(stresses)
+        assert worst["gs"] == (1.2, "me", "b")
+        assert worst["gd"] == (1.3, "mb", "a")
+        assert worst["ds"] == (1.0, "mg", "b")
+        assert worst["gb"] == (0.5, "md", "a")
+        assert least == (0.02, "b")
+
+
+def test_worst_over_fails_on_no_runs_or_a_missing_pair():
+    with pytest.raises(MeasureError):
+        worst_over({})
+    with pytest.raises(MeasureError):
+        worst_over({"a": ({"gs": (1.0, "m")}, 0.1)})
