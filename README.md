@@ -147,7 +147,7 @@ corner, codes and includes, and measure what the decks wrote.
 
 | Bench | What it runs | What it prints |
 |---|---|---|
-| vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre, a gain sweep and fallback, each from its operating point and measured 1.4 to 3.2 ns after start; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, div_fmin_ghz, div_fmax_ghz |
+| vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre, a gain sweep and fallback, each from its operating point and measured 1.4 to 3.2 ns after start; the oxide voltages of every thin-oxide device and the core tail's margin over saturation in the band-end runs of bands 0, 15, 16 and 31; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, oxide_vgs_max, oxide_vgd_max, oxide_vds_max, oxide_vgb_max, tail_margin_v, div_fmin_ghz, div_fmax_ghz |
 | pump | detector, pump and filter held in lock with the window comparators and the oscillator's load on vctrl, over 30 mismatch samples, and two short gain runs of the oscillator | icp_r_v, static_phase_error_ps, overlap_ps, kick_decay_ratio, spur_dbc |
 | model | block measurements through the corner's netlists, the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
 | loop | the model's block measurements, the settling run on the oscillator fitted to them, the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps |
