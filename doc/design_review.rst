@@ -245,8 +245,12 @@ clean-clone CI run of b270adc, and found six more cases.
        pump before its compensation). In the CI run of commit 44b3f1f, with C1 at 12 pF and the loop's fit
        from three settled points at its codes, the run in lock holds 5.72, 5.66 and 5.36 ps at its largest at
        tt, slow and fast with 32 oscillator cycles a feedback cycle, the filter's charge step rises 0.56, 0.40
-       and 0.64 fC a ps of offset, and the model lies within 7.45, 7.50 and 5.81% of the step. ``make
-       loop-whole`` at tt: see README, Known problems, for the run on the circuit of that commit.
+       and 0.64 fC a ps of offset, and the model lies within 7.45, 7.50 and 5.81% of the step; the CI run of
+       commit d0f2890 gives the same figures. ``make loop-whole`` at tt on the circuit of commit d0f2890 (run of
+       commit 7c8306b, whose circuit and loop bench are the same, 2026-12-23): the whole transistor loop from the
+       preset codes 17 and 3 releases 49.1 ps off lock, settles within 5 ps of its final -4.81 ps 0.744 us after
+       the release and holds 5.43 ps at its largest over the last ten reference cycles, at 14.49 mW, vctrl
+       0.521 V (403 354 steps, 4576 s of CPU).
    * - LR-2
      - The pump's equalising loop rings and oscillates at slow-cold (ss, 1.14 V, -40 C): a 2 mV kick on vctrl
        grows into a 225 MHz limit cycle.
@@ -272,8 +276,11 @@ clean-clone CI run of b270adc, and found six more cases.
        and the one at 1.9 mA did not help at tt, so vco_core is unchanged (doc/notes, supply ripple through the
        tail).
      - ``ripple`` bench (bench/decks/ripple_tb.sp) in the CI run of commit 44b3f1f: 3.53, 2.44 and 5.18 ps pp
-       segmented and 3.34, 2.34 and 4.78 ps pp in fallback at tt, slow and fast, against 2 and 3 ps. The tail's
-       margin over saturation is not printed by the vco bench yet. Listed in ``signoff/pending``.
+       segmented and 3.34, 2.34 and 4.78 ps pp in fallback at tt, slow and fast, against 2 and 3 ps. The ``vco``
+       bench prints the tail's least margin over saturation (Vds less PSP's vdss, over the settled part of its
+       band-end runs of bands 0, 15, 16 and 31) as tail_margin_v: -0.030, -0.069 and +0.013 V at tt, slow and
+       fast in the CI run of commit d0f2890, so the tail is in triode at tt and slow. Listed in
+       ``signoff/pending``.
    * - LR-4
      - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to
        1.66 V with the tank, beyond the thin oxide's 1.32 V.
@@ -284,10 +291,14 @@ clean-clone CI run of b270adc, and found six more cases.
      - The command ``python3 -m bench.oxide --corner CORNER`` (deck bench/decks/oxide_tb.sp, run by hand on the
        working tree of 2026-12-22) over bands 0, 16, 20 and 31 at vctrl 0.6 V: largest gate-source, gate-drain
        and drain-source voltages 1.284, 1.284 and 1.301 V at fast (1.697, 1.698 and 1.301 V before), 1.223,
-       1.223 and 1.237 V at tt, 1.160, 1.160 and 1.170 V at slow. Still open, and listed in
-       ``signoff/pending``: the vco bench does not print these figures, and the tracking varactor exceeds 1.32 V
-       when vctrl falls under about 0.32 V (1.635 V gate-source at vctrl 0 V at fast), which the model's cold
-       start reaches.
+       1.223 and 1.237 V at tt, 1.160, 1.160 and 1.170 V at slow. The ``vco`` bench now prints the same figures
+       over every thin-oxide device of the oscillator level in its band-end runs of bands 0, 15, 16 and 31
+       (vctrl 0.45 and 0.75 V), read 1.4 to 3.2 ns after the operating point: oxide_vgs_max, oxide_vgd_max and
+       oxide_vds_max 1.284, 1.283 and 1.300 V at fast, 1.222, 1.222 and 1.236 V at tt, and 1.164, 1.164 and
+       1.169 V at slow, and gate to body with no channel (oxide_vgb_max) 1.054 V at most (CI run of commit
+       d0f2890). Still open, and listed in ``signoff/pending``: the tracking varactor exceeds 1.32 V when vctrl
+       falls under about 0.32 V (1.635 V gate-source at vctrl 0 V at fast, ``bench.oxide``), which the model's
+       cold start reaches, and the vco bench's runs hold vctrl within 0.35 to 0.85 V.
    * - LR-5
      - The fit deck held vctrl through 30 kOhm with no capacitor, the pump bench left the oscillator's and the
        comparators' loads off vctrl, and the comparators' 0.5 ns input filter filtered nothing.

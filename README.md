@@ -16,25 +16,21 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-The figures below are schematic figures from the CI run of commit 44b3f1f (`.ci/run` from a clean clone with an
+The figures below are schematic figures from the CI run of commit d0f2890 (`.ci/run` from a clean clone with an
 empty HOME, 2026-12-23, run folder build/signoff/pll of that clone), at the typical (tt, 1.2 V, 27 C), slow (ss,
 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12)
-corners. Nothing is extracted yet. That run's sign-off ended SIGNOFF FAIL, 84 minutes after it started, for two
-reasons that were not on the pending list. Two rows of `signoff/pending` named stretch rows, which a missed figure
-does not fail, and the commit after it moves them to keys of their own. The planted fault pump_source_fingers
-made the model bench stop with an error instead of a failing bandwidth, so it was not caught, and it is now listed
-as a miss (see Known problems). Every other failure was on the pending list. No CI run of the commit after it was
-made.
+corners. Nothing in that run is extracted. Its sign-off ended SIGNOFF OPEN: every failure was on the pending
+list, and the three planted faults were caught.
 
 | Specification row | Source | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
 | Lowest oscillator frequency (vco) | schematic | at most 5.85 GHz | 5.421 GHz | tt | met |
 | Highest oscillator frequency (vco) | schematic | at least 6.15 GHz | 6.405 GHz | fast | met |
 | Overlap of adjacent bands (vco) | schematic | at least 30% of a step | 47.3% | slow | met |
-| Loop bandwidth, segmented (model) | model on block runs of the schematics | 2 to 4 MHz | 2.34 to 3.14 MHz | fast, tt | met |
-| Phase margin, segmented (model) | same | at least 55 deg | 61.5 deg | fast | met |
-| Loop bandwidth, fallback (model) | same | 2 to 4 MHz | 2.28 to 2.51 MHz | slow, fast | met |
-| Phase margin, fallback (model) | same | at least 55 deg | 60.3 deg | fast | met |
+| Loop bandwidth, segmented (model) | model on block runs of the schematics | 2 to 4 MHz | 2.21 to 3.10 MHz | fast, tt | met |
+| Phase margin, segmented (model) | same | at least 55 deg | 60.9 deg | fast | met |
+| Loop bandwidth, fallback (model) | same | 2 to 4 MHz | 2.29 to 2.39 MHz | slow, tt | met |
+| Phase margin, fallback (model) | same | at least 55 deg | 59.9 deg | fast | met |
 | Lock time from power-up (model) | model with pll_ctrl in d_cosim | at most 20 us | 12.11 us | slow | met |
 | Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model | at most 1.5 ps | 1.16 ps | slow | met |
 | Phase noise at 1 MHz (jitter, estimate, stretch) | same | at most -104 dBc/Hz | -92.4 dBc/Hz | fast | missed, listed |
@@ -202,19 +198,15 @@ trajectories in percent of the step (model_error_pct).
 
 Both detector inputs come from a refbuf cell with the same load, so the offset measured at half supply is the
 one that the detector sees. The whole loop in one run is the bench `loop_whole` (`make loop-whole`), outside CI.
+At typical on the circuit of commit d0f2890 (run of commit 7c8306b, 2026-12-23) it acquired from the preset codes
+50 ps off lock, settled within 5 ps 0.744 us after the release and held 5.43 ps at its largest over the last ten
+reference cycles, at 14.49 mW; the run took 403 354 steps and 4576 s of one core.
 
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan and
 what covers each finding is in `doc/design_review.rst`.
 
 ## Known problems
 
-- The whole transistor loop has not been shown to acquire from the preset codes since the oscillator's start-up
-  bypass went in. `make loop-whole` at typical on the circuit of commit 44b3f1f (2026-12-23, one core to
-  itself for most of the run) stopped at its checkpoint at 100 ns: the measure of the free-running feedback period
-  found too few feedback edges, after 397 000 steps (about 0.25 ps a step) and about an hour of CPU, so the
-  release was never set. The measure asked for the 16th feedback rise, which has come after 100 ns since the
-  divider leaves restart at 20 ns. It now takes the 7th to the 13th rise, and the whole run has not been redone.
-  The lock rows stand on the two runs described above.
 - The supply ripple moves the output 5.18 ps pp at fast and 3.53 ps pp at typical against 2 ps, because the core's
   PMOS tail has no saturation headroom and the core's own supply reaches the tank through it (doc/notes, supply
   ripple through the tail). The phase noise at 1 MHz misses its stretch limit of -104 dBc/Hz at every corner,
@@ -225,12 +217,11 @@ what covers each finding is in `doc/design_review.rst`.
   still step their points upwards.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
-- CI takes 84 minutes of wall time and 457 minutes of CPU on this 8-core machine (CI run of 44b3f1f), against
-  120 minutes and an aim of 30. The ripple bench alone takes about 3200 s of CPU a corner for its four runs at
-  200 steps a cycle, the loop and model benches about 1000 s a corner each, and the planted faults run after the
-  rows, one after another (20 minutes). On a 2-core machine it would not fit.
-- The model bench stops with an error when the pump's charge balance lies outside the offsets of its charge runs
-  (under half the up current it lay at 764 ps), so a pump fault that large gives no model figures.
+- CI took 115 minutes of wall time and 568 minutes of CPU on this 8-core machine (CI run of d0f2890, beside a
+  whole-loop run and other ngspice runs; 84 minutes for 44b3f1f on a quieter machine), against 120 minutes and
+  an aim of 30. The ripple bench alone takes about 3200 s of CPU a corner for its four runs at 200 steps a cycle,
+  the loop and model benches about 1000 s a corner each, and the planted faults run after the rows, one after
+  another (34 minutes). On a 2-core machine it would not fit.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.
