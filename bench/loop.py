@@ -17,10 +17,10 @@ LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
 # Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
-# bench.oscillator's settled schedule on the working tree of 2026-12-22, with the bank's off switches at half the
-# supply, put 6 GHz near 0.5 V for band 17 with 3 segments at typical, near 0.55 V for band 16 with 2 at slow and
-# near 0.58 V for band 20 with 7 at fast.
-CODES = {"tt": (17, 3), "slow": (16, 2), "fast": (20, 7)}
+# bench.oscillator's settled schedule on the working tree of 2026-12-23 (the bank with its extraction's wire loads,
+# the coil at 0.85 nH) put 6 GHz near 0.64 V for band 14 with 3 segments at typical, near 0.53 V for band 13 with 5
+# at slow and near 0.67 V for band 18 with 2 at fast.
+CODES = {"tt": (14, 3), "slow": (13, 5), "fast": (18, 2)}
 PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6

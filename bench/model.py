@@ -234,8 +234,8 @@ def filter_operating_points():
 
 def neighbours(band):
     """The band next to band that differs from it in bit 0 alone, and the other next band (None beyond the table).
-    A step of bit 0 settles in 30 ns, but the other neighbour's step turns off a larger bit, so that band runs on
-    its own from its operating point."""
+    A step of bit 0 settles within the oscillator's BIT_DWELL, but the other neighbour's step turns off a larger
+    bit, so that band runs on its own from its operating point."""
     near = band ^ 1
     far = band - 1 if near == band + 1 else band + 1
     return near, far if 0 <= far <= 31 else None

@@ -25,11 +25,12 @@ FIRST = 60e-9
 FIRST_DWELL = 20e-9
 DWELL = 20e-9
 RAMP = 10e-9
-# A band step also moves the bias of the switches' drains and sources, behind 21 kOhm and the band capacitors, and
-# the swing takes about 40 ns to settle within 3%. A step of bit 0 alone, the smallest capacitor, read 0.3 MHz
-# under its 50 ns value after 30 ns (doc/notes, the model bench's cost).
-BAND_DWELL = 50e-9
-BIT_DWELL = 30e-9
+# A band step also moves the bias of the switches' drains and sources, behind 42 kOhm and the band capacitors.
+# Behind 21 kOhm the swing took about 40 ns to settle within 3%, and a step of bit 0 alone, the smallest
+# capacitor, read 0.3 MHz under its 50 ns value after 30 ns (doc/notes, the model bench's cost), so both steps
+# now dwell twice as long.
+BAND_DWELL = 100e-9
+BIT_DWELL = 60e-9
 MEASURED = 3e-9
 STEP = 3.3e-12
 EDGE = 100e-12

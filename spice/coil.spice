@@ -1,7 +1,8 @@
 * Differential tank coil
 * The kit has no inductor model, so this pi network stands in for the drawn coil.
+* 0.85 nH: the drawn bank adds about 11% of tank capacitance at the top band (doc/notes, bank layout coupling)
 .subckt coil outp outn vss
-.param inductance=0.935n shunt=20f substrate=150
+.param inductance=0.85n shunt=20f substrate=150
 L1 outp mid {inductance}
 R1 mid outn {6.2832*6e9*inductance/coil_q}
 

@@ -150,6 +150,7 @@ corner, codes and includes, and measure what the decks wrote.
 | jitter | impulse sensitivity from charge kicks, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc |
 | ripple | bench/decks/ripple_tb.sp (oscillator, bias, taps, buffer, and the divider's measured input load) with and without 10 mV pp at 25 MHz on vdd, in both modes | dj_pp_ps, fallback_dj_pp_ps |
 | logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
+| bank (signoff/bank.toml) | bench/decks/bank_q_tb.sp on the extracted bank: 1 V differential at 6 GHz on the tank nets over the 32 band codes | q_min, c_min_ff, c_max_ff |
 | loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
 
 Plain decks that a designer runs by hand from a corner folder (header.spice and the kit's .spiceinit) are in
@@ -168,7 +169,8 @@ is listed in `signoff/pending`, which also holds every part of the specification
 
 Each leaf block is an xschem schematic in `xschem/`, edited in xschem, with the reason for each size beside the
 device, junction areas on every transistor and estimated wire loads as `Cwire_*` capacitors. `make netlists` turns the schematics into SPICE
-under `build/netlist/`. The levels above the leaves (`spice/vco.spice`, `spice/divider.spice`,
+under `build/netlist/`. The switched bank vco_bank is the one drawn block (below); its wire loads are taken from
+its extraction. The levels above the leaves (`spice/vco.spice`, `spice/divider.spice`,
 `spice/pll.spice`) are hand-written and only instantiate leaves. The coil is a pi model (`spice/coil.spice`)
 whose series loss follows the corner's coil Q, because the kit has no inductor model.
 
@@ -202,6 +204,30 @@ At typical on the circuit of commit d0f2890 (run of commit 7c8306b, 2026-12-23) 
 50 ps off lock, settled within 5 ps 0.744 us after the release and held 5.43 ps at its largest over the last ten
 reference cycles, at 14.49 mW; the run took 403 354 steps and 4576 s of one core.
 
+### The drawn bank
+
+vco_bank is drawn by one Magic script, `layout/vco_bank.tcl` (`make layout` writes build/layout/vco_bank.gds).
+The script places the kit's own device generators and draws the wires as a floorplan: the 31 unit slices of the
+5-bit bank in a row, each with its P plate above and its N plate below a two-finger switch, the eight varactor
+segments to the right, the selectors and band drivers in two rows under the bank, and the tap divider, replica
+and filter capacitors below. The tank nets run on TopMetal1 over the plates. The block is 325.9 by 305.7 um
+(99 628 um2).
+
+![vco_bank layout](doc/vco_bank_layout.png)
+
+`signoff/bank.toml` judges the block alone: zero errors in the kit's DRC deck, an LVS match of 198 devices, and
+the row bank_q, the least Q of the bank's differential admittance at 6 GHz over its 32 band codes with vctrl at
+0.6 V and four segments high (bench/decks/bank_q_tb.sp), on the extraction at tt, slow and fast.
+
+The extraction added about 51 fF to each tank net and a capacitance between the two plates of each bit across
+its open switch (2.9 fF a unit slice), which lowered the top of the tuning range by about 5%. The coil went from
+0.935 to 0.85 nH to restore it (doc/notes, bank layout coupling). The extracted bank also doubles the cost of
+every oscillator step in ngspice (its switches, resistor pieces and varactor fingers are separate devices, and
+its 1749 coupling capacitors triple the matrix fill-in), which would take CI past its 120 minutes. Until the
+benches are cheaper, the pll configuration simulates the bank's schematic, which carries the extraction's wire
+loads as `Cwire_*` capacitors that LVS leaves out (`lvs_ignore`), and every figure of the pll rows is a schematic
+figure. This is listed in `signoff/pending`.
+
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review of the plan and
 what covers each finding is in `doc/design_review.rst`.
 
@@ -231,6 +257,7 @@ what covers each finding is in `doc/design_review.rst`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
+| layout/ | the Magic script of the drawn bank and the script that renders its picture |
 | spice/ | the levels above the leaves (vco, divider, pll, and pll_fitted for the loop's settling run) and the coil's pi model |
 | behav/ | behavioural views of the leaves, with the same ports, for bring-up and the loop model, and the fitted phase model of the oscillator and divider |
 | rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file |
@@ -243,4 +270,6 @@ what covers each finding is in `doc/design_review.rst`.
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Python 3 with NumPy and Matplotlib, pytest, and `signoff`.
+ngspice 45 with the kit's OSDI models, xschem, Magic (the drawn bank), Python 3 with NumPy and Matplotlib,
+KLayout's Python module (a fix-up of the bank's GDS and its picture), pytest, and `signoff`, which also runs the
+kit's DRC deck, and Magic and netgen for LVS.
