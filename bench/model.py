@@ -431,8 +431,8 @@ def lock_cases(fit):
 
 
 def lock_run(parameters, name, detune, phase, program, compiled):
-    """One cold start in its own folder; returns its lock time. A run that does not lock, or sets cal_fail,
-    fails."""
+    """One cold start in its own folder; returns its lock time, or None where the loop is not locked at the end of
+    the run or cal_fail was set."""
     work = folder() / name
     if work.exists():
         shutil.rmtree(work)
@@ -452,9 +452,16 @@ def lock_run(parameters, name, detune, phase, program, compiled):
     if done.returncode != 0 or found:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}" + (f", '{found.group(0)}'" if found else ""))
     wave = read_wrdata(work / "model_lock.txt")
-    locked = measure.lock_time(wave["time"], wave["lock_bit"], 0.5)
+    # A cold start that does not lock is a result, not a broken run: the bench goes on and withholds lock_time_us
     if np.any(wave["cal_fail_bit"] > 0.5):
-        raise MeasureError(f"{name}: cal_fail was set")
+        say(f"{name}: cal_fail was set, band {int(wave['band'][-1])}, vctrl {wave['control'][-1]:.3f} V")
+        return None
+    if wave["lock_bit"][-1] <= 0.5:
+        say(f"{name}: not locked at the end of the run ({wave['time'][-1] * 1e6:.2f} us), band "
+            f"{int(wave['band'][-1])}, {int(wave['segments'][-1])} segments, vctrl {wave['control'][-1]:.3f} V, "
+            f"{wave['frequency'][-1]:.5f} GHz")
+        return None
+    locked = measure.lock_time(wave["time"], wave["lock_bit"], 0.5)
     end = wave["time"] >= locked
     say(f"{name}: lock at {locked * 1e6:.3f} us, band {int(wave['band'][-1])}, {int(wave['segments'][-1])} "
         f"segments, vctrl {wave['control'][-1]:.3f} V, {wave['frequency'][-1]:.5f} GHz; held "
@@ -468,6 +475,10 @@ def lock_time(parameters, fit):
     runs = lock_cases(fit)
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
         times = list(pool.map(lambda item: lock_run(parameters, *item, program, compiled), runs))
+    missed = [run[0] for run, time in zip(runs, times) if time is None]
+    if missed:
+        say(f"lock_time_us is not printed: {', '.join(missed)} did not lock")
+        return None
     worst = int(np.argmax(times))
     say(f"worst lock time {times[worst] * 1e6:.3f} us in {runs[worst][0]}")
     return times[worst]
@@ -481,7 +492,9 @@ def main():
     write_measured(parameters, folder())
     loop_figures(pieces)
     figure("bias_settled_us", pieces["bias_settled"] * 1e6)
-    figure("lock_time_us", lock_time(parameters, pieces["fit"]) * 1e6)
+    locked = lock_time(parameters, pieces["fit"])
+    if locked is not None:
+        figure("lock_time_us", locked * 1e6)
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
 
