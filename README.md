@@ -16,32 +16,38 @@ ref_in ─► refbuf ─┬──────────────► pfd ─
 
 ## Results
 
-The figures below are schematic figures from the CI run of commit d0f2890 (`.ci/run` from a clean clone with an
-empty HOME, 2026-12-23, run folder build/signoff/pll of that clone), at the typical (tt, 1.2 V, 27 C), slow (ss,
-1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12)
-corners. Nothing in that run is extracted. Its sign-off ended SIGNOFF OPEN: every failure was on the pending
-list, and the three planted faults were caught.
+The figures below come from the CI run of commit 10274ac (`.ci/run` from a clean clone with an empty HOME,
+2026-12-23, run folders build/signoff/bank and build/signoff/pll of that clone), at the typical (tt, 1.2 V, 27 C),
+slow (ss, 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil
+Q 12) corners. The bank's own row is judged on its extracted layout; every pll row on the schematics, the bank's
+with the wire loads of its extraction (see The drawn bank). The bank's sign-off ended SIGNOFF PASS. The pll
+sign-off ended SIGNOFF FAIL: every row that failed is on the pending list, but the planted faults filter_zero_short
+and pump_source_fingers were not counted as caught, because in each patched copy one cold start of the model did
+not lock (at fast and at slow) and the model bench then exited with an error instead of printing its failing
+bandwidth. The next commit makes a cold start that does not lock withhold only lock_time_us (see Known problems).
+The CI run of commit d0f2890, before the drawn bank, is quoted where a figure moved.
 
 | Specification row | Source | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
-| Lowest oscillator frequency (vco) | schematic | at most 5.85 GHz | 5.421 GHz | tt | met |
-| Highest oscillator frequency (vco) | schematic | at least 6.15 GHz | 6.405 GHz | fast | met |
-| Overlap of adjacent bands (vco) | schematic | at least 30% of a step | 47.3% | slow | met |
-| Loop bandwidth, segmented (model) | model on block runs of the schematics | 2 to 4 MHz | 2.21 to 3.10 MHz | fast, tt | met |
-| Phase margin, segmented (model) | same | at least 55 deg | 60.9 deg | fast | met |
-| Loop bandwidth, fallback (model) | same | 2 to 4 MHz | 2.29 to 2.39 MHz | slow, tt | met |
-| Phase margin, fallback (model) | same | at least 55 deg | 59.9 deg | fast | met |
-| Lock time from power-up (model) | model with pll_ctrl in d_cosim | at most 20 us | 12.11 us | slow | met |
-| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model | at most 1.5 ps | 1.16 ps | slow | met |
-| Phase noise at 1 MHz (jitter, estimate, stretch) | same | at most -104 dBc/Hz | -92.4 dBc/Hz | fast | missed, listed |
-| Supply jitter, segmented (ripple) | schematic | at most 2 ps pp | 5.18 ps | fast | missed, pending (3.53 at tt, 2.44 at slow) |
-| Supply jitter, fallback (ripple, stretch) | schematic | at most 3 ps pp | 4.78 ps | fast | missed, listed (3.34 at tt, 2.34 at slow) |
+| Bank Q at 6 GHz over 32 band codes (bank) | extracted layout | at least 30 | 31.9 | slow | met (38.2 at tt, 36.6 at fast) |
+| Lowest oscillator frequency (vco) | schematic | at most 5.85 GHz | 5.632 GHz | tt | met |
+| Highest oscillator frequency (vco) | schematic | at least 6.15 GHz | 6.360 GHz | fast | met |
+| Overlap of adjacent bands (vco) | schematic | at least 30% of a step | 79.8% | slow | met |
+| Loop bandwidth, segmented (model) | model on block runs of the schematics | 2 to 4 MHz | 2.17 to 2.59 MHz | fast, slow | met |
+| Phase margin, segmented (model) | same | at least 55 deg | 60.4 deg | fast | met |
+| Loop bandwidth, fallback (model) | same | 2 to 4 MHz | 2.18 to 2.23 MHz | fast, tt | met |
+| Phase margin, fallback (model) | same | at least 55 deg | 56.1 deg | fast | met |
+| Lock time from power-up (model) | model with pll_ctrl in d_cosim | at most 20 us | 12.06 us | tt | met |
+| Random jitter, 10 kHz to 100 MHz (jitter, estimate) | schematic noise shaped by the model | at most 1.5 ps | 1.18 ps | fast | met |
+| Phase noise at 1 MHz (jitter, estimate, stretch) | same | at most -104 dBc/Hz | -91.6 dBc/Hz | fast | missed, listed |
+| Supply jitter, segmented (ripple) | schematic | at most 2 ps pp | 4.10 ps | fast | missed, pending (2.81 at tt, 2.06 at slow) |
+| Supply jitter, fallback (ripple, stretch) | schematic | at most 3 ps pp | 3.99 ps | fast | missed, listed (2.70 at tt, 1.90 at slow) |
 | Static phase error, 3 sigma of 30 samples (pump) | schematic with mismatch | within ±25 ps | +17.4 ps | slow | met |
-| Reference spur, 30 samples (pump) | same | at most -42 dBc | -77.0 dBc | slow | met |
-| Lock, typical (loop, two runs) | schematic, the oscillator fitted in the settling run | at most 25 ps | 5.72 ps | tt | met |
-| Lock, every corner (loop, two runs) | same | at most 25 ps | 5.72 ps | tt | met (5.66 at slow, 5.36 at fast) |
-| Model agreement (loop) | model against the settling run | at most 20% | 7.50% | slow | met |
-| Power of the locked loop (loop, run in lock) | schematic | at most 36 mW | 14.54 mW | tt | met |
+| Reference spur, 30 samples (pump) | same | at most -42 dBc | -77.8 dBc | slow | met |
+| Lock, typical (loop, two runs) | schematic, the oscillator fitted in the settling run | at most 25 ps | 6.00 ps | tt | met |
+| Lock, every corner (loop, two runs) | same | at most 25 ps | 6.04 ps | fast | met (5.60 at slow) |
+| Model agreement (loop) | model against the settling run | at most 20% | 9.66% | tt | met |
+| Power of the locked loop (loop, run in lock) | schematic | at most 36 mW | 14.55 mW | tt | met |
 | Logic bench failures, cases, unknowns after reset (logic) | RTL | 0, at least 8, 0 | 0, 14, 0 | one corner | met |
 | Slack and route violations of the logic's flow | | | | | open: the flow is not built |
 
@@ -49,24 +55,28 @@ The lock rows come from the loop bench's settling run, in which the oscillator a
 fitted at the corner to the settled transistor oscillator and every other block is transistors, and from ten
 reference cycles of the whole transistor loop started from the settling run's state (see How it is built).
 Random jitter and phase noise are estimates from impulse sensitivity and .noise at frozen points of the cycle,
-not from a noisy transient.
+not from a noisy transient. The coil went from 0.935 to 0.85 nH between the two CI runs, which raised the
+oscillator's gain and lowered the tank's swing; the supply jitter fell from 5.18 to 4.10 ps pp at fast.
 
-Figures that the benches print beside the rows, from the same CI run:
+Figures that the benches print beside the rows, from the CI run of 10274ac:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vctrl of peak oscillator gain (V) | 0.581 | 0.560 | 0.572 |
-| Tracking sweep over one segment step in the window | 1.34 | 1.44 | 1.20 |
-| Kvco at 0.6 V, segmented / fallback (MHz/V, vco bench) | 31.3 / 234 | 32.9 / 238 | 31.0 / 244 |
-| Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 17, 4 | 16, 2 | 20, 7 |
+| vctrl of peak oscillator gain (V) | 0.591 | 0.568 | 0.572 |
+| Tracking sweep over one segment step in the window | 1.36 | 1.46 | 1.27 |
+| Kvco at 0.6 V, segmented / fallback (MHz/V, vco bench) | 29.3 / 215 | 31.0 / 220 | 28.8 / 219 |
+| Band and segment count nearest 6 GHz at 0.6 V (vco bench) | 14, 4 | 13, 5 | 17, 6 |
+| Largest gate-source, gate-drain, drain-source voltage of any thin-oxide device (V, vco bench) | 1.212, 1.212, 1.219 | 1.161, 1.162, 1.155 | 1.273, 1.278, 1.283 |
+| Core tail's least margin over saturation (V, vco bench) | -0.004 | -0.058 | +0.047 |
 | Highest divider input, div_cml and cml2cmos (GHz) | 11.4 | 9.1 | 9.5 |
-| Loop preset codes, band and segments | 17, 3 | 16, 2 | 20, 7 |
-| Loop's own fit at its codes, f0 (GHz) / gain at 0.6 V (MHz/V) | 6.0006 / 31.3 | 6.0022 / 33.8 | 6.0020 / 28.1 |
+| Loop preset codes, band and segments | 14, 3 | 13, 5 | 18, 2 |
+| Loop's own fit at its codes, f0 (GHz) / gain at 0.6 V (MHz/V) | 5.9986 / 29.4 | 6.0027 / 32.2 | 5.9981 / 27.5 |
+| vctrl over the run in lock's hold (V) | 0.648 | 0.512 | 0.674 |
 | Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
-| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate) | -91.4 | -96.0 | -87.1 |
-| Settling run / run in lock: largest offset (ps) | 1.35 / 5.72 | 3.15 / 5.66 | 4.51 / 5.36 |
-| Run in lock: filter charge per ps of offset (fC) | 0.56 | 0.40 | 0.64 |
-| Power of the locked loop (mW) | 14.54 | 12.56 | 16.85 |
+| Free-running phase noise at 1 MHz (dBc/Hz, jitter estimate) | -92.5 | -96.6 | -88.5 |
+| Settling run / run in lock: largest offset (ps) | 0.77 / 6.00 | 4.99 / 5.60 | 3.44 / 6.04 |
+| Run in lock: filter charge per ps of offset (fC) | 0.56 | 0.40 | 0.68 |
+| Power of the locked loop (mW) | 14.55 | 12.53 | 16.88 |
 | Pump, first mismatch sample at tt: Icp·R (V), overlap (ps), kick decay in 10 ns | 12.5, 167, 18.9 | not read | not read |
 
 The divider's lowest working input reads 1 GHz at every corner because that is the bottom of its search
@@ -233,7 +243,8 @@ what covers each finding is in `doc/design_review.rst`.
 
 ## Known problems
 
-- The supply ripple moves the output 5.18 ps pp at fast and 3.53 ps pp at typical against 2 ps, because the core's
+- The supply ripple moves the output 4.10 ps pp at fast and 2.81 ps pp at typical against 2 ps (CI run of
+  10274ac), because the core's
   PMOS tail has no saturation headroom and the core's own supply reaches the tank through it (doc/notes, supply
   ripple through the tail). The phase noise at 1 MHz misses its stretch limit of -104 dBc/Hz at every corner,
   because the core's tail device dominates. Both are listed in `signoff/pending` with their figures.
@@ -243,11 +254,17 @@ what covers each finding is in `doc/design_review.rst`.
   still step their points upwards.
 - The tracking varactor's gate-source voltage passes the thin oxide's 1.32 V when vctrl falls under about
   0.32 V, which the cold start reaches (doc/notes, bank oxide stress).
-- CI took 115 minutes of wall time and 568 minutes of CPU on this 8-core machine (CI run of d0f2890, beside a
-  whole-loop run and other ngspice runs; 84 minutes for 44b3f1f on a quieter machine), against 120 minutes and
-  an aim of 30. The ripple bench alone takes about 3200 s of CPU a corner for its four runs at 200 steps a cycle,
-  the loop and model benches about 1000 s a corner each, and the planted faults run after the rows, one after
-  another (34 minutes). On a 2-core machine it would not fit.
+- CI took 73 minutes of wall time and 428 minutes of CPU on this 8-core machine (CI run of 10274ac; 115
+  minutes for d0f2890 beside a whole-loop run and other ngspice runs), against 120 minutes and an aim of 30.
+  The ripple bench alone takes about 2650 s of CPU a corner for its four runs at 200 steps a cycle, the loop and
+  model benches 800 to 950 s a corner each, and the planted faults run after the rows, one after another
+  (22 minutes). On a 2-core machine it would not fit.
+- The bank's extraction is not yet in the loop, because it doubles the cost of every oscillator step; the pll rows
+  are judged on its schematic with the extraction's wire loads.
+- In the CI run of 10274ac the planted faults filter_zero_short and pump_source_fingers each stopped one cold start
+  of the model from locking, and the model bench then exited with an error, so neither was counted as caught. The
+  model bench now withholds lock_time_us and keeps its other figures when a cold start does not lock (commit
+  40d0f27); doc/notes (CI over its time) gives the run that checked it.
 - A tracking step switches a segment at once and moves the locked oscillator by about 7 MHz, because the slewed
   segment line is not built. The vco bench still measures each case a few nanoseconds after its own operating
   point, so it reads a few MHz below the settled oscillator.

@@ -43,3 +43,16 @@ capacitors). The vco bench's band-end runs took 1153 s of CPU at slow against 48
 that cost CI would pass its 120 minutes, so the pll configuration keeps the bank's schematic, with the
 extraction's capacitances to vss, across each switch and on the control lines entered as wire loads that LVS
 leaves out.
+
+With the coil at 0.85 nH the vco bench on the extraction at fast (run folder build/signoff/y_vco_fast,
+2026-12-23) read fmin 5.606 and fmax 6.382 GHz, band overlap 200%, Kvco 34.7 MHz/V and 6 GHz nearest 0.6 V at
+band 18 with 2 segments. Settled runs of the oscillator level (bench.oscillator's schedule, scratch, 2026-12-23)
+at the loop's preset codes read, at 0.6 V:
+
+| Corner, codes | Schematic with the extraction's wire loads (GHz) | Extraction (GHz) |
+|---|---|---|
+| tt, band 14, 3 segments | 5.9988 | 6.0074 |
+| slow, band 13, 5 segments | 6.0022 | 6.0105 |
+
+so the wire loads in the schematic leave the oscillator 8 to 9 MHz slower than the extraction, a little more than
+one segment step, and the preset codes must be taken again when the extraction returns to the loop.

@@ -51,3 +51,27 @@ pump bench stops the same way (balance at 341 ps, `signoff sim` run fz_pump of a
 that both benches fit the balance from charge runs within ±30 ps of lock and refuse an answer far outside them;
 the fix, a second pair of charge runs around the first estimate, is not made yet, and the fault is listed as a
 miss in signoff/pending.
+
+## CI runs of commits d0f2890 and 10274ac
+
+`.ci/run` on a clean clone of d0f2890 (empty HOME, 2026-12-23) ended SIGNOFF OPEN with the three faults caught,
+in 115 min 16 s of wall time and 558 min of user and 10 min of system CPU. The machine also carried the
+whole-loop run and up to eight other ngspice runs of the drawn bank during it, so the wall time says little about
+CI alone.
+
+The run of 10274ac (the drawn bank with its own configuration, the coil at 0.85 nH, new preset codes) on a quiet
+machine took 73 min 14 s of wall time and 420 min of user and 8 min of system CPU. signoff/bank.toml ended
+SIGNOFF PASS. signoff/pll.toml ended SIGNOFF FAIL on two planted faults. With filter_zero_short one cold start of
+the model at fast (lock_band30) and with pump_source_fingers one at slow did not lock by the end of the run, and
+the model bench stopped with "lock is not set at the end of the run" after it had printed bandwidths of 1.38 and
+0.91 MHz. signoff voids a run whose command exits with an error, so loop_bandwidth had no value at that corner
+and the fault counted as not caught. A cold start that does not lock is a result, so the model bench now says
+which case missed, withholds lock_time_us (whose row then fails as not measured) and keeps its other figures.
+
+A `signoff run signoff/pll.toml --only faults` on a clean clone of 40d0f27 (2026-12-23) did not reach a verdict:
+its clean reference run repeats the whole specification and passed the 60-minute limit, so all three faults read
+as errors. Its patched copies did finish their model benches. With filter_zero_short the bench printed
+bandwidths of 1.47, 1.38 and 1.46 MHz at tt, slow and fast and at fast withheld lock_time_us (lock_band1 did not
+lock); with pump_source_fingers 1.02, 0.91 and 0.99 MHz, and at slow it withheld lock_time_us (lock_measured did
+not lock). Each bench ended with its cpu_s line, so each exited normally and every corner's bandwidth fails the
+row's 2 MHz. No full CI run of 40d0f27 was made.
