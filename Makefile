@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings vco pump model jitter ripple logic signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings vco pump model jitter ripple logic flow signoff clean
 
 all: netlists
 
@@ -52,6 +52,10 @@ vco pump model jitter ripple: netlists
 # the logic bench has no corner
 logic:
 	signoff sim signoff/pll.toml logic --corner tt
+
+# the control logic's stock flow and its timing at the slow and fast Liberty corners; no corner either
+flow:
+	signoff sim signoff/pll.toml flow --corner tt
 
 # the lock transient plot comes from the run folder that signoff sim leaves: the settling run of the two runs
 loop: netlists

@@ -21,6 +21,7 @@ module pll_ctrl_counter (
     logic       open_falling;
     logic [8:0] count_rising;
     logic [8:0] count_falling;
+    logic [8:0] count_falling_seen;
     logic [1:0] state;
     logic [3:0] divider;
 
@@ -59,22 +60,25 @@ module pll_ctrl_counter (
     end
 
     // sum and acknowledge
-    // The falling-edge gate is retimed to the rising edge, half a cycle, so both gates are seen closed before
-    // the sum is taken.
+    // The falling-edge gate and count are retimed to the rising edge, half a cycle. Both gates are then seen
+    // closed before the sum is taken, and the adder has a whole cnt_clk cycle instead of half of one. The
+    // retimed count is final by then, because the falling-edge count stops a cycle before the sum is taken.
     always_ff @(posedge cnt_clk or negedge reset_n) begin
         if (!reset_n) begin
-            gate_falling_seen <= 1'b0;
-            state             <= IDLE;
-            count             <= '0;
-            acknowledge       <= 1'b0;
+            gate_falling_seen  <= 1'b0;
+            count_falling_seen <= '0;
+            state              <= IDLE;
+            count              <= '0;
+            acknowledge        <= 1'b0;
         end else begin
-            gate_falling_seen <= gate_falling;
+            gate_falling_seen  <= gate_falling;
+            count_falling_seen <= count_falling;
             case (state)
                 IDLE:
                     if (gate_rising || gate_falling_seen) state <= COUNTING;
                 COUNTING:
                     if (!gate_rising && !gate_falling_seen && !gate_falling) begin
-                        count <= {1'b0, count_rising} + {1'b0, count_falling};
+                        count <= {1'b0, count_rising} + {1'b0, count_falling_seen};
                         state <= ADDING;
                     end
                 ADDING: begin
