@@ -16,6 +16,8 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+# Pins on the top and bottom edges only: the ring's via stacks at the left and right edges crowd a Metal3 pin there
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Both Liberty corners in every repair, with some hold margin for the fast corner
 export CORNERS = slow fast
