@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings vco pump model jitter ripple logic signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings crossing-codes vco pump model jitter ripple logic signoff clean
 
 all: netlists
 
@@ -62,11 +62,19 @@ loop: netlists
 loop-whole: netlists
 	signoff sim signoff/pll.toml loop_whole --corner tt
 
-# the oscillator and pump benches at the crossings outside the locked corners, without mismatch: slow-cold
-# (ss, 1.14 V, -40 C) and fast-hot at the low supply (ff, 1.14 V, 125 C); the results are in doc/notes
-crossings: netlists
-	signoff sim signoff/pll.toml vco pump --corner slow --at temp=-40 --samples 0 --out build/signoff/slow_cold
-	signoff sim signoff/pll.toml vco pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/signoff/fast_hot
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI: the corners are in
+# bench/crossings.toml with their preset codes, and the results in doc/notes
+CROSSINGS := slow_cold fast_hot slow_best_passives fast_worst_passives
+
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%: netlists
+	signoff sim bench/crossings.toml ripple model jitter vco pump --corner $* --samples 0 -j 2 --out build/signoff/crossing_$*
+
+# the preset codes of the crossings, to be copied into bench/crossings.toml whenever the oscillator changes
+crossing-codes: netlists
+	for corner in $(CROSSINGS); do \
+	    signoff sim bench/crossings.toml codes --corner $$corner --out build/signoff/codes_$$corner || exit 1; done
 
 signoff: netlists
 	signoff run signoff/pll.toml

@@ -1,6 +1,7 @@
 """Closed-loop bench: the PLL from preset codes with a 50 ps phase step, run until settled and held."""
 
 import argparse
+import os
 import re
 import resource
 from dataclasses import dataclass
@@ -134,11 +135,15 @@ def cells(behavioural):
 
 
 def preset_codes():
-    """The preset band and segment count of this corner."""
+    """The preset band and segment count of this corner, or those that the corner sets as parameters (the
+    crossings of bench/crossings.toml, from bench.codes)."""
     name = corner()["name"]
-    if name not in CODES:
+    if name in CODES:
+        return CODES[name]
+    band, segments = os.environ.get("SIGNOFF_PRESET_BAND"), os.environ.get("SIGNOFF_PRESET_SEGMENTS")
+    if band is None or segments is None:
         raise SimulationError(f"no preset codes for corner {name}")
-    return CODES[name]
+    return int(float(band)), int(float(segments))
 
 
 @dataclass

@@ -169,7 +169,12 @@ def main():
     table.update(simulate(detail, "detail"))
 
     sweep = [table[(middle, GAIN_CODE, control, 0)] for control in GAIN_SWEEP]
-    peak = peak_gain_control(GAIN_SWEEP, sweep)
+    # a gain peak outside the sweep is a result, so it withholds only its own figure
+    try:
+        peak = peak_gain_control(GAIN_SWEEP, sweep)
+    except MeasureError as problem:
+        peak = None
+        say(f"peak_gain_vctrl withheld: {problem}")
     kvco = gain_at(GAIN_SWEEP, sweep, CENTRE)
     fallback = [table[(middle, GAIN_CODE, control, 1)] for control in FALLBACK_SWEEP]
     fallback_kvco = (fallback[1] - fallback[0]) / (FALLBACK_SWEEP[1] - FALLBACK_SWEEP[0])
@@ -192,7 +197,8 @@ def main():
     figure("fmin_ghz", min(window) / 1e9)
     figure("fmax_ghz", max(window) / 1e9)
     figure("overlap_pct", overlap)
-    figure("peak_gain_vctrl", peak)
+    if peak is not None:
+        figure("peak_gain_vctrl", peak)
     figure("code_overlap", ratio)
     figure("kvco_mhz_v", kvco / 1e6)
     figure("fallback_kvco_mhz_v", fallback_kvco / 1e6)

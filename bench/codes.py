@@ -1,0 +1,65 @@
+"""Preset band and segment count for a corner that the loop bench has no codes for: nearest 6 GHz at 0.6 V."""
+
+import numpy as np
+
+from bench import oscillator, vco
+from bench.ngspice import corner, figure, guarded, say
+from meas.tuning import nearest_code
+
+SCAN = range(32)
+SCAN_SEGMENTS = 4
+SEGMENTS = (0, 4, 7)
+CONTROL = 0.6
+TARGET = 6.0e9
+
+
+def candidates(early, band, settled):
+    """Frequency of every code of band (settled, linear between the measured segment counts) and of its two
+    neighbours (their early reading moved by band's settled-minus-early offset, with band's segment slope)."""
+    counts = np.arange(8)
+    line = np.interp(counts, SEGMENTS, settled)
+    table = {(band, int(count)): float(value) for count, value in zip(counts, line)}
+    offset = settled[SEGMENTS.index(SCAN_SEGMENTS)] - early[band]
+    slope = (settled[-1] - settled[0]) / (SEGMENTS[-1] - SEGMENTS[0])
+    for neighbour in (band - 1, band + 1):
+        if neighbour in early:
+            for count in counts:
+                table[neighbour, int(count)] = early[neighbour] + offset + slope * (count - SCAN_SEGMENTS)
+    return table
+
+
+def choose(table, band, settled):
+    """The measured band's code nearest the target, unless it is more than half a segment step away; then the
+    nearest code of the whole table."""
+    chosen = nearest_code({key: value for key, value in table.items() if key[0] == band}, TARGET)
+    step = abs(settled[-1] - settled[0]) / (SEGMENTS[-1] - SEGMENTS[0])
+    if abs(table[chosen] - TARGET) > step / 2:
+        chosen = nearest_code(table, TARGET)
+    return chosen
+
+
+def main():
+    settings = corner()
+    vdd = settings["vdd"]
+    say(f"codes at {settings['name']}: {vdd} V, {settings['temp']} C, coil Q {settings['coil_q']}")
+
+    # early scan over the bands, each from its own operating point
+    found = vco.simulate([(band, SCAN_SEGMENTS, CONTROL, 0) for band in SCAN], "scan")
+    early = {band: found[(band, SCAN_SEGMENTS, CONTROL, 0)] for band in SCAN}
+    for band in SCAN:
+        say(f"early: band {band}, {SCAN_SEGMENTS} segments: {early[band] / 1e9:.5f} GHz")
+    band = min(SCAN, key=lambda key: abs(early[key] - TARGET))
+
+    # settled oscillator on that band
+    settled = oscillator.settled(vdd, [(band, count, CONTROL, 0) for count in SEGMENTS], "settled")
+    table = candidates(early, band, settled)
+    chosen = choose(table, band, settled)
+    how = "measured settled" if chosen[0] == band else "estimated from the early scan"
+    say(f"nearest 6 GHz: band {chosen[0]}, {chosen[1]} segments, {table[chosen] / 1e9:.5f} GHz ({how})")
+    figure("preset_band", chosen[0])
+    figure("preset_segments", chosen[1])
+    figure("preset_ghz", table[chosen] / 1e9)
+
+
+if __name__ == "__main__":
+    guarded(main, "codes")
