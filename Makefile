@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings vco pump model jitter ripple logic signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings fallback vco pump model jitter ripple logic signoff clean
 
 all: netlists
 
@@ -67,6 +67,12 @@ loop-whole: netlists
 crossings: netlists
 	signoff sim signoff/pll.toml vco pump --corner slow --at temp=-40 --samples 0 --out build/signoff/slow_cold
 	signoff sim signoff/pll.toml vco pump --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/signoff/fast_hot
+
+# the pump, jitter and model benches in fallback mode at every corner, without mismatch, for the comparison of the
+# two modes in doc/notes; outside CI. Two jobs at a time: the model bench runs two ngspice processes of its own.
+fallback: netlists
+	signoff sim signoff/pll.toml pump_fallback jitter_fallback model_fallback --corner tt,slow,fast --samples 0 \
+	    -j 2 --out build/signoff/fallback
 
 signoff: netlists
 	signoff run signoff/pll.toml

@@ -1,6 +1,7 @@
 """Random jitter and phase noise estimate: the oscillator's impulse sensitivity and frozen-point device noise,
 and the loop's own sources, shaped by the loop model."""
 
+import argparse
 import math
 import re
 import resource
@@ -13,6 +14,7 @@ from bench.loop import PUMP_CODE, preset_codes
 from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, run, say
 from bench.oscillator import BIAS, loads
 from bench.oscillator import frequencies as oscillator_frequencies
+from bench.oscillator import settled as oscillator_settled
 from meas import jitter as measure
 from meas.loop import tuning_fit
 from meas.wave import crossings, differential_crossings, read_wrdata
@@ -224,11 +226,15 @@ def startup_source(vdd, frozen=False):
     return f"Vstartup startup 0 pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + 100e-12:.4g} 0)"
 
 
-def oscillator_circuit(vdd, band, segments, vctrl, frozen=False):
+def fallback_source(vdd, fallback):
+    return f"Vfallback fallback 0 {vdd:g}" if fallback else "Vfallback fallback 0 0"
+
+
+def oscillator_circuit(vdd, band, segments, vctrl, frozen=False, fallback=False):
     """The oscillator level on its real loads, as the oscillator bench runs it, with vctrl on the filter and the
     comparators as in the loop."""
     return [f"Vsupply vdd 0 {vdd}", BIAS, *loads("ib_cp").split("\n"), *codes(vdd, band, segments),
-            "Vfallback fallback 0 0", "Vslew slew 0 0", startup_source(vdd, frozen), "Vpreset preset 0 0",
+            fallback_source(vdd, fallback), "Vslew slew 0 0", startup_source(vdd, frozen), "Vpreset preset 0 0",
             f"Vtune tune 0 {vctrl:.6g}", "Rtune tune vctrl 30k",
             "Xlpf vctrl preset fallback vdd 0 lpf",
             "Xvcomp vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp",
@@ -307,9 +313,9 @@ class Sensitivity:
         return (common + differential) / 2 if node == "p" else (common - differential) / 2
 
 
-def impulse_sensitivity(budget, vdd, band, segments, vctrl, period, held):
+def impulse_sensitivity(budget, vdd, band, segments, vctrl, period, held, fallback=False):
     """The run without kicks, then the kicked run; the shift of every kick against the same run without it."""
-    circuit = oscillator_circuit(vdd, band, segments, vctrl)
+    circuit = oscillator_circuit(vdd, band, segments, vctrl, fallback=fallback)
     includes = [environment("SIGNOFF_NETLIST")] + [str(level(part)) for part in LEVELS[:2]]
     tmax = period / STEPS_A_CYCLE
     slots = DIFFERENTIAL_KICKS + 1 + COMMON_KICKS
@@ -485,7 +491,8 @@ class Tuning:
         return best, bool(np.min(error) < abs(self.gain(best)) * (grid[1] - grid[0]))
 
 
-def oscillator_phase_noise(budget, sensitivity, circuit, frozen_circuit, cells, texts, held, tuning):
+def oscillator_phase_noise(budget, sensitivity, circuit, frozen_circuit, cells, texts, held, tuning,
+                           fallback=False):
     """Tank noise currents at every frozen point and the tuning nodes' voltage noise at the first; the free-running
     oscillator's phase noise at OFFSETS by source."""
     held_file = folder() / "held_cells.spice"
@@ -497,7 +504,7 @@ def oscillator_phase_noise(budget, sensitivity, circuit, frozen_circuit, cells, 
     if len(banks) != 1:
         raise SimulationError(f"{len(banks)} instances of {BANK} in the oscillator deck, one expected")
     varactors = tuning_nodes(cells, banks[0])
-    nodes, gains = tuning_gains(varactors, cells[BANK].ports, banks[0], sensitivity.states[0], tuning)
+    nodes, gains = tuning_gains(varactors, cells[BANK].ports, banks[0], sensitivity.states[0], tuning, fallback)
     frequency = sensitivity.frequency
 
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -533,10 +540,11 @@ def oscillator_phase_noise(budget, sensitivity, circuit, frozen_circuit, cells, 
     return by_device
 
 
-def tuning_gains(varactors, ports, bank, state, tuning):
+def tuning_gains(varactors, ports, bank, state, tuning, fallback=False):
     """Each tuning node's sensitivity (Hz/V): a varactor's channel moves the frequency by its share of the
-    tracking segment's gain at the channel's voltage, and its gate by as much the other way."""
-    tracking = sum(width for _, channel, width in varactors if channel == "vctrl")
+    tracking segment's gain at the channel's voltage, and its gate by as much the other way. In fallback every
+    segment's channel follows vctrl, so the gain is shared over every varactor."""
+    tracking = sum(width for _, channel, width in varactors if channel == "vctrl" or fallback)
     if tracking <= 0:
         raise SimulationError("no varactor of the bank follows vctrl")
     gains = {}
@@ -558,24 +566,28 @@ TUNING_CENTRE = 0.6
 WINDOW = (0.45, 0.75)
 
 
-def oscillator_part(budget, vdd, band, segments):
+def oscillator_part(budget, vdd, band, segments, fallback=False):
     """Tuning at the loop's codes, the impulse sensitivity at the vctrl of 6 GHz, and the frozen-point noise."""
-    found = oscillator_frequencies(vdd, band, segments, TUNING_CONTROLS, "tuning")
+    if fallback:
+        found = oscillator_settled(vdd, [(band, segments, control, 1) for control in TUNING_CONTROLS], "tuning")
+    else:
+        found = oscillator_frequencies(vdd, band, segments, TUNING_CONTROLS, "tuning")
     tuning = Tuning(*tuning_fit(TUNING_CONTROLS, found, TUNING_CENTRE), TUNING_CENTRE)
     vctrl, reached = tuning.control_for(CARRIER, *WINDOW)
-    say(f"tuning at band {band}, {segments} segments: " + ", ".join(f"{f / 1e9:.5f} GHz at {v} V" for v, f in
+    say(f"tuning at band {band}, {segments} segments{', fallback' if fallback else ''}: " + ", ".join(f"{f / 1e9:.5f} GHz at {v} V" for v, f in
         zip(TUNING_CONTROLS, found)) + f"; {CARRIER / 1e9:g} GHz " + (f"at {vctrl:.4f} V" if reached else
         f"out of the window, nearest at {vctrl:.4f} V") + f", gain there {tuning.gain(vctrl) / 1e6:.2f} MHz/V")
 
     texts = [open(environment("SIGNOFF_NETLIST")).read()] + [level(part).read_text() for part in LEVELS[:2]]
     cells = parse_cells(texts)
-    circuit = oscillator_circuit(vdd, band, segments, vctrl)
+    circuit = oscillator_circuit(vdd, band, segments, vctrl, fallback=fallback)
     held = held_nets(cells, circuit, driven_nets(circuit) | set(HOLDS))
     say(f"{len(held)} nets held at the frozen points")
-    sensitivity = impulse_sensitivity(budget, vdd, band, segments, vctrl, 1 / tuning.frequency(vctrl), held)
+    sensitivity = impulse_sensitivity(budget, vdd, band, segments, vctrl, 1 / tuning.frequency(vctrl), held,
+                                      fallback)
     say(f"oscillator over the frozen cycle {sensitivity.frequency / 1e9:.5f} GHz")
-    frozen = oscillator_circuit(vdd, band, segments, vctrl, frozen=True)
-    by_device = oscillator_phase_noise(budget, sensitivity, circuit, frozen, cells, texts, held, tuning)
+    frozen = oscillator_circuit(vdd, band, segments, vctrl, frozen=True, fallback=fallback)
+    by_device = oscillator_phase_noise(budget, sensitivity, circuit, frozen, cells, texts, held, tuning, fallback)
     return tuning, vctrl, sensitivity, by_device
 
 
@@ -606,16 +618,16 @@ LOOP_SOURCES = [
 OTHER_BIAS = ("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")
 
 
-def pump_lines(vdd, up, down):
+def pump_lines(vdd, up, down, fallback=False):
     code = [f"Vicp{k} icp{k} 0 {vdd * ((PUMP_CODE >> k) & 1):g}" for k in range(4)]
-    return code + ["Vfallback fallback 0 0", f"Vup up 0 {vdd * up:g}", f"Vupb upb 0 {vdd * (1 - up):g}",
+    return code + [fallback_source(vdd, fallback), f"Vup up 0 {vdd * up:g}", f"Vupb upb 0 {vdd * (1 - up):g}",
                    f"Vdn dn 0 {vdd * down:g}", f"Vdnb dnb 0 {vdd * (1 - down):g}",
                    "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp"]
 
 
-def pump_noise(budget, vdd, vctrl):
+def pump_noise(budget, vdd, vctrl, fallback=False):
     """Short-circuit noise current of the pump into vctrl with both sources on, as through the overlap."""
-    lines = [f"Vsupply vdd 0 {vdd}", BIAS, *loads(*OTHER_BIAS).split("\n"), *pump_lines(vdd, 1, 1),
+    lines = [f"Vsupply vdd 0 {vdd}", BIAS, *loads(*OTHER_BIAS).split("\n"), *pump_lines(vdd, 1, 1, fallback),
              f"Vhold_ctrl vctrl 0 {vctrl:.6g}", "Hsense_ctrl sense_ctrl 0 Vhold_ctrl 1",
              "Vnoise_in noise_in 0 dc 0 ac 1", ".option sparse"]
     includes = [environment("SIGNOFF_NETLIST")]
@@ -625,10 +637,10 @@ def pump_noise(budget, vdd, vctrl):
     return read_noise(folder() / "pump_noise.raw")
 
 
-def filter_noise(budget, vdd, band, segments, vctrl):
+def filter_noise(budget, vdd, band, segments, vctrl, fallback=False):
     """Voltage noise at vctrl of the filter and every other load on it, the pump idle, vctrl fed at its bias."""
     lines = [f"Vsupply vdd 0 {vdd}", BIAS, *loads("ib_div", "ib_c2c", "ib_out").split("\n"),
-             *pump_lines(vdd, 0, 0), *codes(vdd, band, segments), "Vslew slew 0 0", "Vstartup startup 0 0",
+             *pump_lines(vdd, 0, 0, fallback), *codes(vdd, band, segments), "Vslew slew 0 0", "Vstartup startup 0 0",
              "Vpreset preset 0 0", "Xlpf vctrl preset fallback vdd 0 lpf",
              "Xvcomp vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp",
              "Xvco tank_p tank_n vctrl band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6 fallback "
@@ -642,7 +654,7 @@ def filter_noise(budget, vdd, band, segments, vctrl):
     return read_noise(folder() / "filter_noise.raw")
 
 
-def edge_circuit(vdd, vctrl, middle, swing, frequency):
+def edge_circuit(vdd, vctrl, middle, swing, frequency, fallback=False):
     """Reference and feedback paths as in the loop: the reference through refbuf, the divider level driven by a
     tank-like differential sine, the detector with the pump and filter as its load."""
     high = 1 / REFERENCE_HZ / 2 - REFERENCE_EDGE
@@ -662,7 +674,7 @@ def edge_circuit(vdd, vctrl, middle, swing, frequency):
             f"Vpfd_en pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})",
             "Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
             *[f"Vicp{k} icp{k} 0 {vdd * ((PUMP_CODE >> k) & 1):g}" for k in range(4)],
-            "Vfallback fallback 0 0", "Vpreset preset 0 0",
+            fallback_source(vdd, fallback), "Vpreset preset 0 0",
             "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp",
             "Xlpf vctrl preset fallback vdd 0 lpf",
             f"Vtune tune 0 {vctrl:.6g}", "Rtune tune vctrl 30k",
@@ -813,12 +825,12 @@ def causal_gates(table, cells, top_lines, stage, end, start, vdd):
         events.append(Crossing((node,), instant, slope_at(time, table[node], instant), stage.path))
 
 
-def edge_noise(budget, vdd, vctrl, sensitivity):
+def edge_noise(budget, vdd, vctrl, sensitivity, fallback=False):
     """The edge run, then the voltage noise at every switching event of the reference and feedback paths, frozen
     at its crossing; timing noise density (s^2/Hz) below half the reference rate by device."""
     middle = float(np.mean([state["outp"] for state in sensitivity.states]))
     swing = float(np.ptp([state["outp"] for state in sensitivity.states]) / 2)
-    circuit = edge_circuit(vdd, vctrl, middle, swing, sensitivity.frequency)
+    circuit = edge_circuit(vdd, vctrl, middle, swing, sensitivity.frequency, fallback)
     texts = [open(environment("SIGNOFF_NETLIST")).read(), level("spice/divider.spice").read_text()]
     cells = parse_cells(texts)
     held = held_nets(cells, circuit, driven_nets(circuit))
@@ -902,15 +914,19 @@ def edge_circuit_frozen(circuit, vdd):
 
 # The loop
 
-def loop_point(band, segments, vctrl, tuning):
+def loop_point(band, segments, vctrl, tuning, fallback=False, lagged=0.0):
     """The loop at this corner from the model bench's block measurements, with the oscillator's gain at vctrl
-    from this bench's own tuning runs. Returns the loop and the detector's up/down overlap (s)."""
-    grid, up, down = blocks.pump()["segmented"]
-    r, c1, c2, _ = blocks.filter_and_loads(band, segments)
+    from this bench's own tuning runs. Returns the loop and the detector's up/down overlap (s). In fallback the
+    share lagged of the gain, which reaches the parked segments' lines, lags behind the lines' pole as in the
+    model bench."""
+    mode = "fallback" if fallback else "segmented"
+    grid, up, down = blocks.pump()[mode]
+    r, c1, c2, pole = blocks.filter_and_loads(band, segments)
     _, delay, overlap = blocks.detector()
     icp = float(np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
-    point = loop.Loop(icp=icp, r=r, c1=c1, c2=c2["segmented"], kvco=tuning.gain(vctrl), division=DIVISION,
-                      delay=1 / REFERENCE_HZ / 2 + delay)
+    extra = {"kvco_lagged": tuning.gain(vctrl) * lagged, "kvco_pole": pole} if fallback else {}
+    point = loop.Loop(icp=icp, r=r, c1=c1, c2=c2[mode], kvco=tuning.gain(vctrl), division=DIVISION,
+                      delay=1 / REFERENCE_HZ / 2 + delay, **extra)
     say(f"loop at {vctrl:.3f} V: Icp {icp * 1e6:.1f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 "
         f"{point.c2 * 1e15:.1f} fF, Kvco {point.kvco / 1e6:.2f} MHz/V, detector delay {delay * 1e12:.1f} ps, "
         f"overlap {overlap * 1e12:.1f} ps; bandwidth {loop.bandwidth(point) / 1e6:.3f} MHz, "
@@ -970,17 +986,34 @@ def write_table(free, locked):
     return total_free, total, labels
 
 
+def parked_share():
+    """The share of the bank's varactor width on the parked segments' lines, which in fallback follow vctrl."""
+    texts = [open(environment("SIGNOFF_NETLIST")).read()]
+    varactors = tuning_nodes(parse_cells(texts), "xbank")
+    total = sum(width for _, _, width in varactors)
+    return sum(width for _, channel, width in varactors if channel != "vctrl") / total
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fallback", action="store_true",
+                        help="every run and the loop in fallback mode, each figure named fallback_*")
+    fallback = parser.parse_args().fallback
+    prefix = "fallback_" if fallback else ""
     vdd = corner()["vdd"]
     band, segments = preset_codes()
-    say(f"jitter estimate at {corner()['name']}, band {band}, {segments} segments; random jitter and phase noise "
+    say(f"jitter estimate at {corner()['name']}, band {band}, {segments} segments"
+        + (", fallback mode" if fallback else "") + "; random jitter and phase noise "
         "here are estimates from impulse sensitivity and frozen-point .noise runs, not from a noisy transient")
     budget = Budget()
-    tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments)
-    point, overlap = loop_point(band, segments, vctrl, tuning)
-    pump = pump_noise(budget, vdd, vctrl)
-    vctrl_noise = filter_noise(budget, vdd, band, segments, vctrl)
-    timing = edge_noise(budget, vdd, vctrl, sensitivity)
+    tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments, fallback)
+    lagged = parked_share() if fallback else 0.0
+    if fallback:
+        say(f"fallback: {lagged * 100:.1f}% of the varactor width follows vctrl through the segment lines")
+    point, overlap = loop_point(band, segments, vctrl, tuning, fallback, lagged)
+    pump = pump_noise(budget, vdd, vctrl, fallback)
+    vctrl_noise = filter_noise(budget, vdd, band, segments, vctrl, fallback)
+    timing = edge_noise(budget, vdd, vctrl, sensitivity, fallback)
     free, locked = output_phase_noise(point, overlap, oscillator, pump, vctrl_noise, timing)
     total_free, total, labels = write_table(free, locked)
 
@@ -999,10 +1032,10 @@ def main():
     cpu = sum(part.ru_utime + part.ru_stime for part in usage)
     say(f"CPU {cpu:.0f} s, of which ngspice runs of this bench's own decks {budget.seconds:.0f} s")
 
-    figure("rj_ps", jitter * 1e12)
-    figure("pn_1mhz_dbc", float(measure.single_sideband(total[at])))
-    figure("oscillator_pn_1mhz_dbc", float(measure.single_sideband(total_free[at])))
-    figure("bandwidth_mhz", loop.bandwidth(point) / 1e6)
+    figure(f"{prefix}rj_ps", jitter * 1e12)
+    figure(f"{prefix}pn_1mhz_dbc", float(measure.single_sideband(total[at])))
+    figure(f"{prefix}oscillator_pn_1mhz_dbc", float(measure.single_sideband(total_free[at])))
+    figure(f"{prefix}bandwidth_mhz", loop.bandwidth(point) / 1e6)
     figure("cpu_s", cpu)
 
 

@@ -1,5 +1,6 @@
 """Model bench: the blocks measured at the corner, then the loop model's bandwidth, phase margin and lock time."""
 
+import argparse
 import math
 import re
 import resource
@@ -69,6 +70,12 @@ LOCK_PHASES = (0.1, 0.3, 0.5, 0.7, 0.9)
 LOCK_STOP = 25e-6
 SIMULTANEOUS = 2
 LOCK_MINUTES = 10
+# A fallback cold start writes control = 0x05 (mode fallback, tracking enabled) once rst_n is released, well before
+# start-up ends (24 clk_ctl cycles at the least), so the first calibration runs in fallback. The strobe lasts six
+# clk_ctl cycles and address and data are held throughout.
+FALLBACK_WRITE = 1.05e-6
+FALLBACK_STROBE = 6 * 2 * PERIOD
+FALLBACK_DATA = 0x05
 
 
 def fill(name, values, target=None):
@@ -413,7 +420,7 @@ def phase_step(parameters, band, segments, vctrl=None, step=50e-12, after=1.0e-6
 
 # Lock time
 
-def lock_cases(fit):
+def lock_cases(fit, prefix=""):
     """Detune, divider phase and a name for each cold start. A detuned case puts 6 GHz half-way between its band
     and the next with four segments at 0.6 V, where a count window cannot tell the two bands apart, so the start
     band (16) lies as far from 6 GHz as this corner's table allows and the segments have to take up the rest."""
@@ -423,16 +430,33 @@ def lock_cases(fit):
         if target is not None:
             between = (fit.frequency(target, 4, 0.6) + fit.frequency(target + 1, 4, 0.6)) / 2
             detune = DIVISION * REFERENCE_HZ / between - 1
-        cases.append((f"lock_{'measured' if target is None else f'band{target}'}", detune, phase))
+        cases.append((f"{prefix}lock_{'measured' if target is None else f'band{target}'}", detune, phase))
     say("lock cases, start band 16 at: " + ", ".join(
         f"{fit.frequency(16, 4, 0.6) * (1 + detune) / 1e9:.4f} GHz ({name}, detune {detune:+.4f}, phase {phase})"
         for name, detune, phase in cases))
     return cases
 
 
-def lock_run(parameters, name, detune, phase, program, compiled):
-    """One cold start in its own folder; returns its lock time, or None where the loop is not locked at the end of
-    the run or cal_fail was set."""
+def fallback_deck(path, vdd):
+    """The cold-start deck with the register write of fallback mode after reset, and the fallback line saved."""
+    text = path.read_text()
+    end = FALLBACK_WRITE + FALLBACK_STROBE
+    lines = {"Vwe cfg_we 0 0": f"Vwe cfg_we 0 pwl(0 0 {FALLBACK_WRITE:.6g} 0 {FALLBACK_WRITE + 100e-12:.6g} {vdd} "
+                                 f"{end:.6g} {vdd} {end + 100e-12:.6g} 0)",
+             "let lock_bit = v(lock) gt half": "let lock_bit = v(lock) gt half\nlet fallback_bit = v(fallback) gt half",
+             "wrdata model_lock.txt band segments lock_bit": "wrdata model_lock.txt band segments fallback_bit lock_bit"}
+    lines.update({f"Vdata{bit} cfg_wdata{bit} 0 0": f"Vdata{bit} cfg_wdata{bit} 0 {vdd}"
+                  for bit in range(8) if (FALLBACK_DATA >> bit) & 1})
+    for old, new in lines.items():
+        if text.count(old) != 1:
+            raise SimulationError(f"{path.name} has no single line '{old}' to change for fallback")
+        text = text.replace(old, new)
+    path.write_text(text)
+
+
+def lock_run(parameters, name, detune, phase, program, compiled, fallback=False):
+    """One cold start in its own folder, in fallback mode if asked; returns its lock time, or None where the loop
+    is not locked at the end of the run or cal_fail was set."""
     work = folder() / name
     if work.exists():
         shutil.rmtree(work)
@@ -441,6 +465,8 @@ def lock_run(parameters, name, detune, phase, program, compiled):
     shutil.copy(compiled, work / "oscillator.osdi")
     write_measured(parameters, work)
     path = fill("model_lock", {"vdd": corner()["vdd"], "detune": detune, "phase0": phase, "stop": LOCK_STOP}, work)
+    if fallback:
+        fallback_deck(path, corner()["vdd"])
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
                               timeout=LOCK_MINUTES * 60)
@@ -452,6 +478,8 @@ def lock_run(parameters, name, detune, phase, program, compiled):
     if done.returncode != 0 or found:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}" + (f", '{found.group(0)}'" if found else ""))
     wave = read_wrdata(work / "model_lock.txt")
+    if fallback and not np.all(wave["fallback_bit"][wave["lock_bit"] > 0.5] > 0.5):
+        raise SimulationError(f"{name}: the loop locked with the fallback line low after the write of fallback mode")
     # A cold start that does not lock is a result, not a broken run: the bench goes on and withholds lock_time_us
     if np.any(wave["cal_fail_bit"] > 0.5):
         say(f"{name}: cal_fail was set, band {int(wave['band'][-1])}, vctrl {wave['control'][-1]:.3f} V")
@@ -470,14 +498,14 @@ def lock_run(parameters, name, detune, phase, program, compiled):
     return locked
 
 
-def lock_time(parameters, fit):
+def lock_time(parameters, fit, fallback=False):
     program, compiled = rtl.build(folder()), osdi(folder())
-    runs = lock_cases(fit)
+    runs = lock_cases(fit, "fallback_" if fallback else "")
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
-        times = list(pool.map(lambda item: lock_run(parameters, *item, program, compiled), runs))
+        times = list(pool.map(lambda item: lock_run(parameters, *item, program, compiled, fallback), runs))
     missed = [run[0] for run, time in zip(runs, times) if time is None]
     if missed:
-        say(f"lock_time_us is not printed: {', '.join(missed)} did not lock")
+        say(f"{'fallback_' if fallback else ''}lock_time_us is not printed: {', '.join(missed)} did not lock")
         return None
     worst = int(np.argmax(times))
     say(f"worst lock time {times[worst] * 1e6:.3f} us in {runs[worst][0]}")
@@ -485,16 +513,21 @@ def lock_time(parameters, fit):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fallback", action="store_true",
+                        help="cold starts in fallback mode instead, printed as fallback_lock_time_us")
+    fallback = parser.parse_args().fallback
     vdd = corner()["vdd"]
     band, segments = preset_codes()
-    say(f"model at {corner()['name']}, {vdd} V, loop codes band {band}, {segments} segments")
+    say(f"model at {corner()['name']}, {vdd} V, loop codes band {band}, {segments} segments"
+        + (", cold starts in fallback mode" if fallback else ""))
     parameters, pieces = measure_blocks(band, segments)
     write_measured(parameters, folder())
     loop_figures(pieces)
     figure("bias_settled_us", pieces["bias_settled"] * 1e6)
-    locked = lock_time(parameters, pieces["fit"])
+    locked = lock_time(parameters, pieces["fit"], fallback)
     if locked is not None:
-        figure("lock_time_us", locked * 1e6)
+        figure(f"{'fallback_' if fallback else ''}lock_time_us", locked * 1e6)
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
 

@@ -81,13 +81,13 @@ Ikick outp 0 {kick}
 """.strip()
 
 
-def code_lines(vdd, band, segments):
-    """Band and segment lines, each driven through 1 kOhm, held at one code."""
+def code_lines(vdd, band, segments, fallback=False):
+    """Band, segment and fallback lines, each driven through 1 kOhm, held at one code."""
     lines = [f"Vband{bit} band{bit}_source 0 {vdd * ((band >> bit) & 1)}\nRband{bit} band{bit}_source band{bit} 1k"
              for bit in range(5)]
     lines += [f"Vseg{index} seg{index}_source 0 {vdd * (index < segments)}\nRseg{index} seg{index}_source seg{index} 1k"
               for index in range(7)]
-    return lines + ["Vfallback fallback_source 0 0\nRfallback fallback_source fallback 1k"]
+    return lines + [f"Vfallback fallback_source 0 {vdd if fallback else 0}\nRfallback fallback_source fallback 1k"]
 
 
 def measured(wave, start, end, control, label, name):
@@ -183,9 +183,9 @@ def frequencies(vdd, band, segments, controls, name="oscillator"):
     return settled(vdd, [(band, segments, control, 0) for control in controls], name)
 
 
-def started(vdd, band, segments, controls, name="started"):
-    """Oscillator frequency at each control voltage on one set of codes, in segmented mode, each from its own
-    operating point with the start-up bypass held."""
+def started(vdd, band, segments, controls, name="started", fallback=False):
+    """Oscillator frequency at each control voltage on one set of codes, in segmented mode unless fallback, each
+    from its own operating point with the start-up bypass held."""
     runs = []
     for index, control in enumerate(controls):
         if index:
@@ -194,7 +194,7 @@ def started(vdd, band, segments, controls, name="started"):
     # Newton from zero fails here and dynamic gmin stepping takes over 400 iterations; source stepping about 230
     body = f"""
 .param control={controls[0]}
-{circuit(vdd, code_lines(vdd, band, segments) + ["Vtune tune 0 {control}"], vdd, START_KICK)}
+{circuit(vdd, code_lines(vdd, band, segments, fallback) + ["Vtune tune 0 {control}"], vdd, START_KICK)}
 .options gminsteps=0
 .control
 set num_threads=1
@@ -207,6 +207,6 @@ set wr_vecnames
     found = []
     for index, control in enumerate(controls):
         wave = read_wrdata(folder() / f"{name}_{index}.txt")
-        label = f"band {band}, {segments} segments, {control} V"
+        label = f"band {band}, {segments} segments, {control} V{', fallback' if fallback else ''}"
         found.append(measured(wave, START_STOP - START_MEASURED, START_STOP, control, label, name))
     return found

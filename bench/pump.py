@@ -1,6 +1,8 @@
 """Detector, pump and filter held in lock, then a two-point oscillator gain run."""
 
 
+import argparse
+
 import numpy as np
 
 from bench.loop import preset_codes
@@ -62,14 +64,14 @@ def code_sources(vdd):
     return "\n".join(f"Vicp{bit} icp{bit} 0 {vdd * value}" for bit, value in enumerate(bits))
 
 
-def pump_current(vdd):
+def pump_current(vdd, fallback=False):
     """Up and down currents into vctrl held at 0.6 V, and the filter resistor."""
     body = f"""
 Vsupply vdd 0 {vdd}
 {BIAS}
 {loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_cmp", "ib_bank")}
 {code_sources(vdd)}
-Vfallback fallback 0 0
+Vfallback fallback 0 {vdd if fallback else 0}
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vdn dn 0 0
@@ -118,7 +120,7 @@ def breakpoints(cycles):
             f"Rgrid grid 0 1k")
 
 
-def lock_deck(vdd, offsets, name, step, cycles, options=""):
+def lock_deck(vdd, offsets, name, step, cycles, options="", fallback=False):
     """One transient per offset of the feedback edge, each written to its own file."""
     stop = FIRST_EDGE + cycles * PERIOD
     runs = []
@@ -134,7 +136,7 @@ Vsupply vdd 0 {vdd}
 {BIAS}
 {loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
 {code_sources(vdd)}
-Vfallback fallback 0 0
+Vfallback fallback 0 {vdd if fallback else 0}
 Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 Venable pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
 Vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
@@ -146,7 +148,7 @@ Xcp up upb dn dnb pump icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
 Vsense pump vctrl 0
 Xlpf vctrl preset fallback vdd 0 lpf
 Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
-Coscillator vctrl 0 {OSCILLATOR_LOADS[0]:.4g}
+Coscillator vctrl 0 {OSCILLATOR_LOADS[int(fallback)]:.4g}
 {OPERATING_POINT}
 {options}
 .control
@@ -217,36 +219,43 @@ def net_charge(wave, vdd, cycles):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fallback", action="store_true",
+                        help="lock runs, gain runs and figures in fallback mode, each figure named fallback_*")
+    fallback = parser.parse_args().fallback
+    prefix = "fallback_" if fallback else ""
     vdd = corner()["vdd"]
+    if fallback:
+        say("pump bench in fallback mode: every segment follows vctrl, the pump at an eighth")
 
-    up, down, resistor = pump_current(vdd)
+    up, down, resistor = pump_current(vdd, fallback)
     icp = (up + down) / 2
     say(f"pump at 0.6 V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, "
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
-    figure("icp_r_v", icp * resistor)
+    figure(f"{prefix}icp_r_v", icp * resistor)
 
-    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS)
+    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback)
     charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
     estimate = round(balance_offset(OFFSETS, charges), 13)
     say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC" for o, q in zip(OFFSETS, charges)))
 
     # The charge is not quite linear in the offset, so the locked run's own charge refines the estimate
     # against the offset on the other side of zero.
-    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES))
+    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES), fallback)
     residual = net_charge(locked, vdd, CYCLES)
     other = 0 if (charges[0] > 0) != (residual > 0) else 1
     balance = balance_offset((estimate, OFFSETS[other]), (residual, charges[other])) if residual else estimate
     say(f"in lock at {estimate * 1e12:+.2f} ps: net charge per cycle {residual * 1e15:+.4f} fC, "
         f"balance {balance * 1e12:+.2f} ps")
-    figure("static_phase_error_ps", balance * 1e12)
+    figure(f"{prefix}static_phase_error_ps", balance * 1e12)
 
     start = FIRST_EDGE + (CYCLES - MEASURED_CYCLES) * PERIOD
-    figure("overlap_ps", overlap(locked["time"], locked["v(upb)"], locked["v(dn)"], vdd / 2, start) * 1e12)
+    figure(f"{prefix}overlap_ps", overlap(locked["time"], locked["v(upb)"], locked["v(dn)"], vdd / 2, start) * 1e12)
     ripple = fundamental(locked["time"], locked["v(vctrl)"], REFERENCE, MEASURED_CYCLES)
     say(f"ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV")
 
-    # The figure is pgate's ringing in normal mode, the mode of the lock runs above: pgate is the gate of the up
-    # sources. The equalising error (rep - vctrl), dump and fallback mode go to the log.
+    # The figure is pgate's ringing in the mode of the lock runs above: pgate is the gate of the up sources. The
+    # equalising error (rep - vctrl), dump and the other mode go to the log.
     for mode, (still, kicked) in zip(("normal", "fallback"), kick_deck(vdd)):
         for wave in (still, kicked):
             wave["error"] = wave["v(xcp.rep)"] - wave["v(vctrl)"]
@@ -254,15 +263,16 @@ def main():
                   for node in ("v(xcp.pgate)", "error", "v(xcp.dump)")}
         say(f"kick in {mode} mode, fall over {KICK_DELAY * 1e9:.0f} ns: pgate {ratios['v(xcp.pgate)']:.1f} times, "
             f"rep - vctrl {ratios['error']:.1f}, dump {ratios['v(xcp.dump)']:.1f}")
-        if mode == "normal":
-            figure("kick_decay_ratio", ratios["v(xcp.pgate)"])
+        if (mode == "fallback") == fallback:
+            figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
-    frequencies = started(vdd, band, segments, CONTROLS)
+    frequencies = started(vdd, band, segments, CONTROLS, fallback=fallback)
     kvco = gain(frequencies, CONTROLS)
-    say(f"oscillator band {band}, {segments} segments: {frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
+    say(f"oscillator band {band}, {segments} segments{', fallback' if fallback else ''}: "
+        f"{frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
         f"{frequencies[1] / 1e9:.4f} GHz at {CONTROLS[1]} V, {kvco / 1e6:.2f} MHz/V")
-    figure("spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
+    figure(f"{prefix}spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
 
 
 if __name__ == "__main__":
