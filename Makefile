@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings crossing-codes vco pump model jitter ripple logic flow signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings crossing-codes fallback vco pump model jitter ripple logic flow signoff clean
 
 all: netlists
 
@@ -79,6 +79,12 @@ crossing-%: netlists
 crossing-codes: netlists
 	for corner in $(CROSSINGS); do \
 	    signoff sim bench/crossings.toml codes --corner $$corner --out build/signoff/codes_$$corner || exit 1; done
+
+# the pump, jitter and model benches in fallback mode at every corner, without mismatch, for the comparison of the
+# two modes in doc/notes; outside CI. Two jobs at a time: the model bench runs two ngspice processes of its own.
+fallback: netlists
+	signoff sim signoff/pll.toml pump_fallback jitter_fallback model_fallback --corner tt,slow,fast --samples 0 \
+	    -j 2 --out build/signoff/fallback
 
 signoff: netlists
 	signoff run signoff/pll.toml
