@@ -48,22 +48,41 @@ def read_rows(limits):
     return rows
 
 
+def corner_of(where):
+    """The corner of a values.csv place: 'tt', 'tt sample 3' or 'tt, 3sigma of 30 samples', and what follows it."""
+    corner, _, statistic = where.partition(",")
+    corner, _, sample = corner.partition(" sample ")
+    if sample and not sample.strip().isdigit():
+        raise TableError(f"unreadable place {where!r}")
+    return corner.strip(), statistic.strip(), bool(sample)
+
+
 def read_values(path):
+    """Figures by row and corner: one figure, every sample's, or the two bounds of a statistic."""
     values = {}
+    seen = set()
     try:
         with open(path, newline="") as table:
             reader = csv.DictReader(table)
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 raise TableError(f"{path} has no row, where and value columns")
             for line in reader:
+                corner, statistic, sample = corner_of(line["where"])
                 key = (line["row"], line["where"])
-                if key in values:
+                if key in seen and not statistic:
                     raise TableError(f"{path}: two figures of {key[0]} at {key[1]}")
+                seen.add(key)
                 try:
-                    values[key] = float(line["value"])
+                    value = float(line["value"])
                 except (TypeError, ValueError) as error:
                     raise TableError(f"{path}: unreadable figure of {key[0]} at {key[1]}: {line['value']!r}") \
                         from error
+                entry = values.setdefault((line["row"], corner), {"values": [], "statistic": statistic,
+                                                                  "samples": 0})
+                if entry["statistic"] != statistic:
+                    raise TableError(f"{path}: {key[0]} at {corner} mixes {entry['statistic']!r} and {statistic!r}")
+                entry["values"].append(value)
+                entry["samples"] += sample
     except OSError as error:
         raise TableError(f"{path}: {error.strerror}") from error
     return values
@@ -99,8 +118,19 @@ def limit_text(row):
     return text + unit + (" (stretch)" if row.get("stretch") else "")
 
 
-def figure_text(value):
+def number_text(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def figure_text(entry):
+    """One figure as it is; several as their least and greatest, with what they are."""
+    values = entry["values"]
+    if len(values) == 1 and not entry["samples"]:
+        return number_text(values[0])
+    span = f"{number_text(min(values))} to {number_text(max(values))}"
+    if entry["statistic"]:
+        return f"{span} (mean ∓ {entry['statistic']})"
+    return f"{span} ({entry['samples']} samples)"
 
 
 def table(limits, spec, run):

@@ -64,3 +64,26 @@ def test_an_unparsed_status_line_and_a_missing_file_fail(tmp_path):
     (spec / "values.csv").unlink()
     with pytest.raises(TableError):
         table(LIMITS, spec, "test case")
+
+
+def test_samples_and_a_statistic_show_their_least_and_greatest_in_either_order(tmp_path):
+    spec = copy_case(tmp_path)
+    values = spec / "values.csv"
+    lines = [line for line in values.read_text().splitlines(True) if not line.startswith("static_phase_error")]
+    lines += ['static_phase_error,"tt, 3sigma of 30 samples",12.5,ps,schematic\n',
+              'static_phase_error,"tt, 3sigma of 30 samples",-14.0,ps,schematic\n',
+              "static_phase_error,slow sample 2,-20.0,ps,schematic\n",
+              "static_phase_error,slow sample 1,3.0,ps,schematic\n",
+              "static_phase_error,fast sample 1,-1.0,ps,schematic\n",
+              "static_phase_error,fast sample 2,8.0,ps,schematic\n"]
+    values.write_text("".join(lines))
+    row = cells(table(LIMITS, spec, "test case"), "static_phase_error")
+    assert row[2:5] == ["-14 to 12.5 (mean ∓ 3sigma of 30 samples)", "-20 to 3 (2 samples)", "-1 to 8 (2 samples)"]
+
+
+def test_a_sample_named_twice_fails(tmp_path):
+    spec = copy_case(tmp_path)
+    values = spec / "values.csv"
+    values.write_text(values.read_text() + "power,tt sample 1,20.0,mW,configured\npower,tt sample 1,21.0,mW,x\n")
+    with pytest.raises(TableError):
+        table(LIMITS, spec, "test case")

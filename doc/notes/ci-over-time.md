@@ -75,3 +75,24 @@ bandwidths of 1.47, 1.38 and 1.46 MHz at tt, slow and fast and at fast withheld 
 lock); with pump_source_fingers 1.02, 0.91 and 0.99 MHz, and at slow it withheld lock_time_us (lock_measured did
 not lock). Each bench ended with its cpu_s line, so each exited normally and every corner's bandwidth fails the
 row's 2 MHz. No full CI run of 40d0f27 was made.
+
+## CI run of commit 9e09b74
+
+`.ci/run` on a clean clone with an empty HOME (2026-12-23, on the 8-core machine, with no other run beside it)
+took 101 min 14 s of wall time and 587 min of user and 11 min of system CPU, and exited 0. signoff/bank.toml
+ended SIGNOFF PASS and signoff/pll.toml SIGNOFF OPEN: the spec check passed 23 of its 24 items in 4218 s, the
+failing one, supply_jitter, on the pending list, and the faults check caught all three planted faults in 1795 s,
+so the model bench's change of 40d0f27 let filter_zero_short and pump_source_fingers fail their bandwidth rows.
+Every figure equals the run of 10274ac's to the printed digits, because the circuits and their benches are the
+same; the flow bench (390 s of CPU) is new.
+
+| Bench | CPU a corner (s, the bench's cpu_s) | 10274ac |
+|---|---|---|
+| ripple, four runs | 3734 to 3838 | about 2650 |
+| model | 1074 to 1295 | 800 to 950 |
+| loop | 1058 to 1286 | 800 to 950 |
+| jitter | 751 to 957 | |
+| flow (no corner) | 390 | not built |
+
+The same benches took about a third more CPU than in the run of 10274ac on the same commands; the cause was not
+looked into. The whole is three times the 200 minutes that a 2-core machine allows.

@@ -1,29 +1,85 @@
-# Crossing runs of the oscillator and pump benches
+# Crossing runs
 
-`make crossings` runs the vco and pump benches, without mismatch, at two crossings outside the locked corners:
-slow-cold (ss, 1.14 V, -40 C, worst-case passives, coil Q 10) and fast-hot at the low supply (ff, 1.14 V,
-125 C, best-case passives, coil Q 12). The figures below are from `signoff sim` runs of those commands on the
-netlists of commit 1b80b7e, on 2026-12-22 (the two benches were started separately, with the same settings).
+`make crossings` runs the ripple, model, jitter, vco and pump benches once, without mismatch, at four crossings
+of the specification's ranges that the three sign-off corners do not reach. The corners and their preset codes are
+in bench/crossings.toml; the codes come from `make crossing-codes`, a settled search for the band and segment count
+nearest 6 GHz at 0.6 V at each crossing (bench/codes.py).
 
-| Figure | slow-cold | fast-hot, 1.14 V |
-|---|---|---|
-| fmin / fmax (GHz) | 5.409 / 6.879 | 5.450 / 6.556 |
-| Band overlap (%) | 40.2 | 95.9 |
-| vctrl of peak gain (V) | 0.352 | 0.595 |
-| Code overlap in the window | 1.42 | 1.43 |
-| Kvco at 0.6 V, segmented / fallback (MHz/V) | 31.3 / 203 | 33.1 / 254 |
-| Divider input range (GHz) | up to 7.5 (1.0 the grid's bottom) | 1.1 to 12.3 |
-| Icp·R (V) | 11.02 | 12.55 |
-| Static phase error, no mismatch (ps) | +2.99 | -5.40 |
-| Detector overlap (ps) | 215 | 160 |
-| Reference spur (dBc) | -72.6 | -81.1 |
+| Crossing | Transistors | Supply | Temperature | Passives | Coil Q | Preset band, segments |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | worst case | 10 | 13, 3 |
+| fast_hot | ff | 1.14 V | 125 C | best case | 12 | 15, 3 |
+| slow_best_passives | ss | 1.14 V | 125 C | best case | 12 | 6, 4 |
+| fast_worst_passives | ff | 1.26 V | -40 C | worst case | 10 | 20, 4 |
 
-Every specification row that these benches feed holds at both crossings. Two budgets of the plan do not:
-- The oscillator's gain peaks at 0.35 V at slow-cold, outside 0.5 to 0.7 V, as found before (see the note on
-  the gain peak). Not mended.
-- Icp·R at slow-cold is 11.02 V, 13% under typical's 12.72 V, against the plan's ±7%. The pump current there
-  is 341 uA and the filter resistor 32.3 kOhm. Not mended; the loop model will show what it does to the
-  bandwidth.
+The figures below are from one `make crossings` on commit d5f1463, 2026-12-23, folders
+build/signoff/crossing_CORNER, two crossings at a time with the fallback runs beside them on 8 cores. A dash is a
+figure that the bench did not print because it failed; the rows with mismatch samples (static phase error and
+reference spur) are judged at tt, slow and fast only, so the pump's figures here are nominal.
 
-The pump bench's oscillator gain run uses the corner's preset codes of the loop bench, which belong to slow and
-fast; at fast-hot they put the oscillator at 6.094 GHz, so its gain there is taken 94 MHz above 6 GHz.
+| Figure (row or bench) | slow_cold | fast_hot | slow_best_passives | fast_worst_passives | Limit |
+|---|---|---|---|---|---|
+| fmin_ghz (tuning_low) | 5.615 | 5.663 | 5.838 | 5.442 | at most 5.85 |
+| fmax_ghz (tuning_high) | 6.674 | 6.449 | 6.706 | 6.386 | at least 6.15 |
+| overlap_pct (band_overlap) | 80.3 | 135.9 | 103.1 | 115.3 | at least 30 |
+| kvco_mhz_v / fallback_kvco_mhz_v | 28.5 / 199 | 30.4 / 231 | 28.1 / 199 | 32.9 / 242 | |
+| peak_gain_vctrl (V) | withheld: 0.271, outside the sweep | 0.614 | 0.577 | 0.602 | plan: 0.5 to 0.7 |
+| tail_margin_v | -0.035 | -0.018 | -0.108 | +0.124 | |
+| oxide_vds_max (V) | 1.157 | 1.156 | 1.157 | 1.280 | 1.32 |
+| div_fmax_ghz | 7.5 | 12.35 | 8.85 | 9.1 | |
+| bandwidth_mhz (loop_bandwidth) | – | 2.202 | 2.219 | 3.260 | 2 to 4 |
+| phase_margin_deg (phase_margin) | – | 60.9 | 61.0 | 63.8 | at least 55 |
+| fallback_bandwidth_mhz | – | 2.170 | **1.956** | 2.318 | 2 to 4 |
+| fallback_phase_margin_deg | – | 56.8 | 56.3 | 59.6 | at least 55 |
+| lock_time_us | – | 11.30 | 11.30 | 11.31 | at most 20 |
+| rj_ps (random_jitter) | – | **2.188** | 1.162 | – | at most 1.5 |
+| pn_1mhz_dbc (stretch) | – | -92.3 | -99.8 | – | at most -104 |
+| dj_pp_ps (supply_jitter) | **2.823** | **2.816** | **3.415** | **2.729** | at most 2 |
+| fallback_dj_pp_ps (stretch) | 2.786 | 2.735 | **3.323** | 2.550 | at most 3 |
+| icp_r_v | – | 12.55 | 11.42 | 14.37 | plan: typical ±7% |
+| static_phase_error_ps, nominal | – | -4.98 | -1.19 | -2.46 | within ±25 |
+| spur_dbc, nominal | – | -83.6 | -85.0 | -85.6 | at most -42 |
+| kick_decay_ratio | 35.3 (printed before the failure) | 12.1 | 16.2 | 20.0 | plan: 10 |
+
+## Failures and misses
+
+**slow_cold: the oscillator starts slowly, and three benches stop.** The pump bench's gain run starts the
+oscillator from its operating point with a 1 mA kick and reads its frequency over 3 ns. At slow-cold the swing
+doubled about every 0.5 ns (0.036, 0.060, 0.106, 0.193, 0.388 and 0.905 V peak in successive half nanoseconds of
+started_0.txt) and was still growing at the end, so its two halves disagreed (0.267 against 0.905 V) and the
+bench refused the run as not settled. The jitter bench's kicked runs failed their linearity check for the same
+reason: the 10 fC kick moved the phase 10.2 mrad, a plausible figure, but the 5 fC kick read 86 mrad against an
+unkicked reference whose phase was still moving with the growing swing (ratio 0.060 against 1 within 0.05). The
+cause is the core's small excess gain at slow-cold, with its PMOS tail out of saturation (tail_margin_v
+-0.035 V); it is the same headroom shortage as in the note on the slow-cold start of vco_core and in
+signoff/pending (supply_pushing). The model bench failed on another cause: its three-element fit of the loop
+filter's admittance missed by 17.4% against its 5%, because the filter's real part rises from about 30 uS at
+2 MHz to 40 uS at 10 MHz and 65 uS at 400 MHz there (filter_segmented.txt), which a series R-C with a shunt C
+cannot follow. Not mended: listed in signoff/pending (crossing_slow_cold).
+
+**fast_hot: random jitter 2.19 ps against 1.5.** The estimate by source gives the feedback divider 1.96 ps rms
+(-95.6 dBc/Hz at 1 MHz), the core tail 0.71 ps and the bias 0.61 ps. At 1.14 V and 125 C the TSPC stages' edges
+slow to 10 to 16 V/ns and each adds 110 to 150 fs of white jitter an edge, and nothing retimes the divider's output
+to the oscillator before the detector. Not mended: listed (crossing_fast_hot).
+
+**slow_best_passives: fallback bandwidth 1.956 MHz against 2.** The best-case resistor puts the filter at 26.97 kOhm
+(32.84 at slow) and the fallback gain reads 189 to 197 MHz/V in the window (214 to 218 at slow), which the
+fallback pump's 50 to 52 uA (43 to 44 at slow) do not make up; the segmented loop holds 2.22 MHz there. Raising the fallback
+unit would lower the fallback margin, which is 56.1 deg at fast. Not mended: listed (crossing_slow_best_passives).
+
+**fast_worst_passives: the jitter bench's linearity check failed** at 0.946 (a doubled kick moved the phase 8.50
+mrad against twice 4.49), just outside its 5%, so that crossing has no random-jitter figure. Not mended: listed
+(crossing_fast_worst_passives).
+
+**Supply jitter** misses its 2 ps at every crossing, as at the sign-off corners (signoff/pending,
+pll:spec:supply_jitter), and the stretch fallback figure misses at slow_best_passives.
+
+Every other row fed by these benches holds at the crossings where it has a figure. The band counter, the
+calibration and the cold starts locked in 11.3 us at every crossing where the model bench ran.
+
+## CPU
+
+Each crossing cost about 1.7 hours of CPU: the ripple bench 3076 to 3253 s, the model bench 968 to 1165 s, the
+jitter bench about 700 s, the vco bench about 790 s (fast_hot: 394 s for its band ends, 309 s for its detail
+runs, 86 s for the divider's range) and the pump bench under a minute of wall time (it prints no CPU figure). The four crossings and the fallback runs
+together took about 70 minutes of wall time on 8 cores.

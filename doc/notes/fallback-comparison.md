@@ -5,12 +5,12 @@ pump_fallback, jitter_fallback and model_fallback. No row reads them, so CI leav
 them at tt, slow and fast without mismatch. The vco, model and ripple benches print both modes in their own
 runs. The runs quoted here:
 
-- **fallback**: `make fallback` on commit d5f1463, 2026-12-23, folder build/signoff/fallback (CPU a corner: pump
-  about 0.5 min, jitter 668 to 724 s, model 1078 to 1215 s).
+- **fallback**: `make fallback` on commit d5f1463, 2026-12-23, folder build/signoff/fallback (a corner: the pump
+  bench under a minute of wall time, the jitter bench 668 to 724 s of CPU, the model bench 1078 to 1215 s).
 - **nominal**: the segmented pump bench without mismatch on the same commit and day,
   `signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 0`, folder build/signoff/segmented_nominal,
   so that the reference spur and the static phase error are compared on the same nominal circuit.
-- **CI**: the sign-off runs of the CI run named in the datasheet's results, for the vco, ripple, jitter and model
+- **CI**: the sign-off runs of the CI run of commit 9e09b74 (2026-12-23), for the vco, ripple, jitter and model
   benches in segmented mode and the figures those benches print for fallback.
 
 | Figure | Mode | tt | slow | fast | Run |
@@ -31,7 +31,7 @@ runs. The runs quoted here:
 
 The model's bandwidth and margin in both modes come from the same bench run, which solves the loop's equations in
 each mode from the same block measurements, so the model_fallback run also repeats the segmented figures of the
-model bench; they agree with the CI run's to the printed digits where the circuit is the same.
+model bench; they equal the CI run's to the printed digits (2.520, 2.585 and 2.165 MHz; 63.6, 64.6 and 60.4 deg).
 
 What the comparison shows:
 
@@ -51,7 +51,8 @@ What the comparison shows:
 - **Random jitter.** In fallback at tt the core tail leads the estimate (722 fs rms), then the divider (362 fs),
   the bias (319 fs), the pump (279 fs) and the filter resistor (114 fs), from the jitter_fallback run's table by
   source; the segmented figures are the jitter bench's in the CI run.
-- **Supply jitter.** The ripple bench prints both modes: see the datasheet's comparison, from the CI run.
+- **Supply jitter.** The ripple bench prints both modes in the CI run: 2.81, 2.06 and 4.10 ps pp segmented at tt,
+  slow and fast, against 2.70, 1.90 and 3.99 ps pp in fallback.
 
 The fallback pump's equalising loop decays only 4.0 to 6.6 times in 10 ns against ten, as signoff/pending says
 (pump_equaliser).
