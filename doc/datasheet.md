@@ -97,17 +97,20 @@ effect through a full recalibration, either by the recalibrate bit or by a loss 
 **Segmented (mode 0).** Segment 0 follows vctrl and segments 1 to 7 are each tied to the filtered 0.45 V tap (high
 capacitance) or the 0.75 V tap (low capacitance) by the thermometer code seg[6:0]. A code step moves the frequency
 by what the tracking segment sweeps across the control window, so adjacent codes overlap and calibration always
-finds a code with vctrl inside the window. Kvco at 0.6 V is about 30 MHz/V with the pump at 8 units.
+finds a code with vctrl inside the window. Kvco at 0.6 V is 29.3 MHz/V at tt, 31.0 at slow and 28.8 at fast with the pump at 8 units (vco bench, the CI run
+of commit 9e09b74).
 
 **Fallback (mode 1).** Every segment follows vctrl and the pump unit drops to an eighth by mirror ratio, so the
-bandwidth holds with about eight times the gain. There is no segment search: after the band search the band is
+bandwidth holds with about seven times the gain (215 to 220 MHz/V in the same run). There is no segment search: after the band search the band is
 trimmed on the comparators with the loop closed, at most twice. Fallback is the safe setting when the segment
 calibration cannot settle, at the cost of supply and noise sensitivity (see the comparison below).
 
 ## Start-up and calibration
 
 pll_ctrl runs every step on clk_ctl (10.67 ns a cycle). After rst_n is released it holds startup and preset high
-with the detector reset, band 16 and segment count 4, and goes through these steps:
+with the detector reset, band 16 and segment count 4, and goes through these steps. The times are the RTL's
+cycle counts at 10.67 ns a clk_ctl cycle and 5.33 ns a reference cycle, with the start-up's end and the segment
+search's length depending on the oscillator and the trials it needs:
 
 | Step | What happens | Time |
 |---|---|---|
@@ -115,12 +118,12 @@ with the detector reset, band 16 and segment count 4, and goes through these ste
 | Band search | five-step binary search; each step waits 10 cycles (5 after the first), then counts both edges of cnt_clk over 256 reference cycles against 256; a tie stays on the faster band | about 7 us |
 | Acquisition | preset falls, the feedback divider restarts next to a reference edge, the detector is enabled | 1.0 us |
 | Segment search | binary search on the count until vctrl lies inside the comparator window, 72 cycles a trial; an end count with vctrl outside moves the band by one and restarts at the count nearest the old frequency | 0.8 to 2.3 us, one band move 3.3 us more |
-| Lock | a 64-reference-cycle window reading 63 to 65 with vctrl inside sets lock | 0.7 us |
+| Lock | a 32-cycle window (64 reference cycles) reading 63 to 65 with vctrl inside sets lock; a window off by 2 or more is repeated once, and a second such window restarts the calibration | 0.34 us, 0.68 us with the repeat |
 | Tracking | vc_hi or vc_lo held for 16 cycles steps the count by one towards the centre, then waits 384 cycles | while locked |
 | Watch | two windows in a row off by 2 or more clear lock and rerun the calibration | while locked |
 
 The loop model with the RTL through d_cosim locks from power-up in 12.06 us at its worst over its cold starts
-(model bench at tt, the CI run of commit 9e09b74). If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
+(model bench at tt, the CI run of commit 9e09b74), and in 11.31 us at slow and fast. If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
 If the last band move also fails, the loop stays closed on the code that left vctrl nearest the window and
 cal_fail is set until a recalibrate or a count error.
 
