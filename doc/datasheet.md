@@ -133,7 +133,7 @@ Every row of the specification at each corner. The corners are typical (tt, 1.2 
 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12).
 Source says where the figure comes from: the schematics (every analog block on transistors, the bank's schematic
 with the wire loads of its extraction), the extracted bank, the loop model on block runs of the schematics at the
-same corner, or the RTL. The figures come from the CI run of commit 9e09b74 (`.ci/run` on a clean clone with an
+same corner, the RTL, or the routed netlist of the logic's flow. The figures come from the CI run of commit 9e09b74 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-23, on the 8-core machine; run folders build/signoff/pll/spec and build/signoff/bank/spec of
 that clone), and the tables were written from those folders by bench/results_table.py. The status is the
 sign-off's own; a row that is missed stands in signoff/pending (see Known limits). A dash is a corner that the row
