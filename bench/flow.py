@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import time
 
-from bench.ngspice import ROOT, SimulationError, figure, folder, guarded, say
+from bench.ngspice import ROOT, SimulationError, figure, folder, guarded, say, supervise
 from meas.flow import design_metrics, route_violations, timing
 
 FLOW_HOME = "/opt/orfs/flow"
@@ -14,8 +14,9 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "pll_ctrl" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "pll_ctrl" / "base"
 CORNERS = ("slow", "fast")
 CORES = 2
-FLOW_MINUTES = 25
-TIMING_MINUTES = 5
+# inside the 20 minutes that signoff/pll.toml gives the whole bench; the flow took about 4 minutes in CI
+FLOW_MINUTES = 15
+TIMING_MINUTES = 2
 
 
 def execute(command, log, minutes, environment=None):
@@ -25,20 +26,10 @@ def execute(command, log, minutes, environment=None):
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
                                    env=environment, start_new_session=True)
-        deadline = started + minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                os.killpg(process.pid, 9)
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"{command[0]} ran past {minutes} minutes; see {log}")
-            time.sleep(0.5)
-    code = os.waitstatus_to_exitcode(status)
+        code, cpu = supervise(process, minutes, f"{command[0]} (see {log})", group=True)
     if code != 0:
         raise SimulationError(f"{' '.join(map(str, command))} exit {code}; see {log}")
-    return time.monotonic() - started, usage.ru_utime + usage.ru_stime
+    return time.monotonic() - started, cpu
 
 
 def read(path):

@@ -54,30 +54,40 @@ def deck(name, body, includes=()):
     return path
 
 
+def supervise(process, minutes, what, group=False):
+    """Wait for a child with a time-out; returns its exit code and its own CPU seconds. Past the time-out the child
+    (with its process group, for one started in a session of its own) is killed and the run fails."""
+    # wait4 gives this child's own CPU time, which the shared RUSAGE_CHILDREN of parallel runs does not
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            if group:
+                os.killpg(process.pid, 9)
+            else:
+                process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise SimulationError(f"{what} ran past {minutes} minutes")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(path, minutes=30):
     """Run one deck in batch mode and return its log, with CPU seconds added. Any error raises."""
     log = path.with_suffix(".log")
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=path.parent, stdout=output,
                                    stderr=subprocess.STDOUT)
-        # wait4 gives this child's own CPU time, which the shared RUSAGE_CHILDREN of parallel runs does not
-        deadline = time.monotonic() + minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                process.returncode = -9
-                raise SimulationError(f"{path.name} ran past {minutes} minutes")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
+        code, cpu = supervise(process, minutes, path.name)
     text = log.read_text(errors="replace")
     found = ERRORS.search(text)
-    if process.returncode != 0 or found:
-        raise SimulationError(f"{path.name}: ngspice exit {process.returncode}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    if code != 0 or found:
+        raise SimulationError(f"{path.name}: ngspice exit {code}" + (f", '{found.group(0)}'" if found else "") + f"; see {log}")
+    return text, cpu
 
 
 def measures(text):

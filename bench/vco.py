@@ -8,7 +8,8 @@ from bench.ngspice import ROOT, SimulationError, corner, deck, environment, figu
 from bench.oscillator import TANK_LOADS
 from bench.oxide import VCO
 from meas.oxide import devices, least_margin, nodes, peaks, subcircuits, worst_over
-from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
+from meas.tuning import (PeakOutsideSweep, band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control,
+                         settled_frequency)
 from meas.wave import MeasureError, read_wrdata
 
 BANDS = 32
@@ -172,7 +173,7 @@ def main():
     # a gain peak outside the sweep is a result, so it withholds only its own figure
     try:
         peak = peak_gain_control(GAIN_SWEEP, sweep)
-    except MeasureError as problem:
+    except PeakOutsideSweep as problem:
         peak = None
         say(f"peak_gain_vctrl withheld: {problem}")
     kvco = gain_at(GAIN_SWEEP, sweep, CENTRE)

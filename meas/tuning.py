@@ -58,6 +58,10 @@ def slopes(controls, frequencies):
     return (controls[1:] + controls[:-1]) / 2, np.diff(frequencies) / np.diff(controls)
 
 
+class PeakOutsideSweep(MeasureError):
+    """The sweep read well, but its largest gain lies outside it: a result, not a broken run."""
+
+
 def peak_gain_control(controls, frequencies):
     """Control voltage of the largest df/dv: the inflection of a cubic fitted to the whole sweep.
 
@@ -68,10 +72,10 @@ def peak_gain_control(controls, frequencies):
     controls = np.asarray(controls, float)
     cubic = np.polyfit(controls - controls.mean(), np.asarray(frequencies, float), 3)
     if cubic[0] >= 0:
-        raise MeasureError("the gain has no maximum inside the sweep (cubic term is not negative)")
+        raise PeakOutsideSweep("the gain has no maximum inside the sweep (cubic term is not negative)")
     peak = controls.mean() - cubic[1] / (3 * cubic[0])
     if not controls[0] < peak < controls[-1]:
-        raise MeasureError(f"largest gain at {peak:.3g} V, outside the sweep: widen the sweep")
+        raise PeakOutsideSweep(f"largest gain at {peak:.3g} V, outside the sweep: widen the sweep")
     return float(peak)
 
 

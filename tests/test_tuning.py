@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.tuning import band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
+from meas.tuning import PeakOutsideSweep, band_overlap, code_overlap, gain_at, nearest_code, peak_gain_control, settled_frequency
 from meas.wave import MeasureError
 
 
@@ -100,19 +100,21 @@ def test_peak_gain_control_ignores_small_wobbles():
 
 def test_peak_gain_control_refuses_a_peak_outside_the_sweep():
     controls = np.arange(0.35, 0.851, 0.05)
-    with pytest.raises(MeasureError, match="outside"):
+    with pytest.raises(PeakOutsideSweep, match="outside"):
         peak_gain_control(controls, 6e9 - 1e9 * (controls - 1.0) ** 3)
 
 
 def test_peak_gain_control_refuses_a_gain_minimum():
     controls = np.arange(0.35, 0.851, 0.05)
-    with pytest.raises(MeasureError, match="no maximum"):
+    with pytest.raises(PeakOutsideSweep, match="no maximum"):
         peak_gain_control(controls, 6e9 + 1e9 * (controls - 0.6) ** 3)
 
 
-def test_peak_gain_control_refuses_an_unsorted_sweep():
-    with pytest.raises(MeasureError):
+def test_peak_gain_control_refuses_an_unsorted_sweep_as_a_broken_run_not_a_result():
+    # the vco bench withholds its figure only for a peak outside the sweep, so a garbled sweep must stay an error
+    with pytest.raises(MeasureError) as raised:
         peak_gain_control([0.4, 0.6, 0.5, 0.7], [1.0, 2.0, 3.0, 4.0])
+    assert not isinstance(raised.value, PeakOutsideSweep)
 
 
 def test_gain_at_uses_the_points_either_side():
