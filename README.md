@@ -142,7 +142,8 @@ its extraction. The levels above the leaves (`spice/vco.spice`, `spice/divider.s
 whose series loss follows the corner's coil Q, because the kit has no inductor model.
 
 The whole transistor loop costs 8 to 9 ms a step in ngspice on this project's 8-core machine, and one run of the
-1.1 us that it needs to settle had not finished after an hour of one core at the fast corner. The loop bench
+1.1 us that it needs to settle had not finished after an hour of one core at the fast corner (doc/notes, the loop
+bench past its time-out in CI). The loop bench
 therefore takes, at every corner, the two runs that the specification allows where the whole loop would take
 over 30 minutes a corner:
 
@@ -178,7 +179,7 @@ The script places the kit's own device generators and draws the wires as a floor
 5-bit bank in a row, each with its P plate above and its N plate below a two-finger switch, the eight varactor
 segments to the right, the selectors and band drivers in two rows under the bank, and the tap divider, replica
 and filter capacitors below. The tank nets run on TopMetal1 over the plates. The block is 325.9 by 305.7 um
-(99 628 um2).
+(99 628 um2, from `make layout` at commit beb08ac; the script has not changed since).
 
 ![vco_bank layout](doc/vco_bank_layout.png)
 
@@ -186,7 +187,7 @@ and filter capacitors below. The tank nets run on TopMetal1 over the plates. The
 the row bank_q, the least Q of the bank's differential admittance at 6 GHz over its 32 band codes with vctrl at
 0.6 V and four segments high (bench/decks/bank_q_tb.sp), on the extraction at tt, slow and fast.
 
-The extraction added about 51 fF to each tank net and a capacitance between the two plates of each bit across
+On the extraction at commit beb08ac (doc/notes, bank layout coupling), the extraction added about 51 fF to each tank net and a capacitance between the two plates of each bit across
 its open switch (2.9 fF a unit slice), which lowered the top of the tuning range by about 5%. The coil went from
 0.935 to 0.85 nH to restore it (doc/notes, bank layout coupling). The extracted bank also doubles the cost of
 every oscillator step in ngspice (its switches, resistor pieces and varactor fingers are separate devices, and
@@ -217,18 +218,21 @@ what covers each finding is in `doc/design_review.rst`.
 signoff/pending lists every figure not met and every part not built, each with its best figure and run; CI prints
 it, and the datasheet's Known limits says each in plain words. In short:
 
-- The supply ripple moves the output 4.10 ps pp at fast, 2.81 at typical and 2.06 at slow against 2 ps, because
+- The supply ripple moves the output 4.10 ps pp at fast, 2.81 at typical and 2.06 at slow against 2 ps (ripple
+  bench on the schematics, CI run of 9e09b74), because
   the core's PMOS tail has no saturation headroom at tt and slow and the supply reaches the tank through it
   (doc/notes, supply ripple through the tail). The stretch rows for the phase noise at 1 MHz (every corner) and
   for the fallback supply jitter (fast) are missed for the same tail.
-- At the crossings of the ranges (`make crossings`, doc/notes, crossing runs) the slow-cold oscillator starts
+- At the crossings of the ranges (`make crossings` on commit d5f1463: schematics, with the loop model for the
+  bandwidth; doc/notes, crossing runs) the slow-cold oscillator starts
   too slowly for the pump, jitter and model benches to finish; the random-jitter estimate at fast-hot and 1.14 V
   is 2.19 ps against 1.5, mostly from the feedback divider, which is not retimed; the fallback bandwidth with slow
   transistors and best-case passives is 1.956 MHz against 2; and the jitter bench's linearity check stops it with
   fast transistors and worst-case passives.
 - The tracking step is not slewed, the accumulation-mode varactor is not used, the fallback pump's equaliser
-  decays a kick only 4 to 6.6 times in 10 ns, the tracking varactor's oxide passes 1.32 V under about 0.32 V of
-  vctrl at fast, and the vco bench reads the oscillator before its bias filters have settled.
+  decays a kick only 4.0 to 6.6 times in 10 ns (pump bench on the schematics, `make fallback` on d5f1463), the
+  tracking varactor's oxide passes 1.32 V under about 0.32 V of vctrl at fast (bench.oxide on the bank's
+  schematic before its drawing; doc/notes, bank oxide stress), and the vco bench reads the oscillator before its bias filters have settled.
 - The pll rows are judged on the bank's schematic with its extraction's wire loads, not on the extraction, because
   the extraction doubles the cost of every oscillator step.
 - CI took 101 minutes of wall time and 598 minutes of CPU (587 user, 11 system) on 8 cores (CI run of

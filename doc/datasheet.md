@@ -302,10 +302,11 @@ Every item below stands in signoff/pending, which CI prints; the figures are tho
 their runs.
 
 - **Supply jitter (row supply_jitter, missed).** 10 mV pp of 25 MHz ripple on vdd moves the output 4.10 ps pp at fast (2.81 at tt, 2.06 at slow)
-  against 2 ps pp. The core's PMOS tail has no saturation headroom at tt and slow (tail_margin_v -0.004 V at tt, -0.058 V at slow, +0.047 V at fast), so the
+  against 2 ps pp (ripple bench on the schematics, the CI run of commit 9e09b74). The core's PMOS tail has no saturation headroom at tt and slow (tail_margin_v -0.004 V at tt, -0.058 V at slow, +0.047 V at fast, vco bench in the same run), so the
   supply reaches the tank through it, and no regulated supply feeds the core. The stretch row for fallback mode
   (3 ps) is missed at fast, 3.99 ps pp against 3 (2.70 at tt, 1.90 at slow).
-- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -91.6 dBc/Hz at fast, -96.3 at tt and -99.5 at slow, against -104 dBc/Hz; the core's tail
+- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -91.6 dBc/Hz at fast, -96.3 at tt and -99.5 at slow, against -104 dBc/Hz (jitter bench estimates on the
+  schematics, the same run); the core's tail
   device dominates.
 - **The crossings.** At slow-cold the oscillator starts so slowly that the pump, jitter and model benches stop
   there, and no loop or jitter figure exists at that crossing; at fast-hot and 1.14 V the random-jitter estimate
@@ -318,14 +319,16 @@ their runs.
 - **Tracking slew not built.** A tracking step switches a segment line at once and moves the locked oscillator by
   a whole segment step; the slew input of vco_bank is unused.
 - **Pump equaliser in fallback.** In fallback the pump's equalising loop lets a kick decay only 4.0 to 6.6 times in
-  10 ns against ten, and at slow with vctrl at 0.9 V the loop has no gain because its replica and main sources are
+  10 ns against ten (pump bench on the schematics, `make fallback` on commit d5f1463), and at slow with vctrl at 0.9 V the loop has no gain because its replica and main sources are
   in triode.
 - **Oxide stress of the tracking varactor.** Its gate-source voltage passes the thin oxide's 1.32 V when vctrl
   falls under about 0.32 V at fast, which a cold start reaches; every other thin-oxide device stays under 1.32 V
-  (oxide_vds_max 1.283 V at fast).
+  (oxide_vds_max 1.283 V at fast, vco bench in the CI run of 9e09b74; the tracking varactor's figure is from
+  bench.oxide on the bank's schematic before its drawing, doc/notes, bank oxide stress).
 - **Settling of the oscillator.** With the 50 ns start-up bypass the oscillator still lies 0.43 (fast) to 1.19 MHz
-  (slow) under its value at 1 us, 100 ns after power-up; the vco bench measures each case 1.4 to 3.2 ns after its own operating point, so
-  it reads a few MHz low, and a settled run reads the gain between 0.55 and 0.65 V as 34.4 or 26.7 MHz/V at tt, with its points rising or falling.
+  (slow) under its value at 1 us, 100 ns after power-up (vco_drift_tb.sp on the schematics of commit 2092499; doc/notes, start-up drift of
+  the filtered bias nodes); the vco bench measures each case 1.4 to 3.2 ns after its own operating point, so
+  it reads a few MHz low, and a settled run reads the gain between 0.55 and 0.65 V as 34.4 or 26.7 MHz/V at tt, with its points rising or falling (doc/notes, the pump bench's gain runs).
 - **The bank's extraction is not in the loop.** The pll rows are judged on the bank's schematic with the wire loads
   of its extraction; the bank's own row bank_q is judged on the extraction. Simulating the extraction doubles
   each oscillator step, which CI's time does not allow yet.

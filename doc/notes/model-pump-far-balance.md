@@ -22,8 +22,8 @@ Fix:
 - A balance wider than the detector's delay adds to both flops' delays in pll_model.
 
 The charge per cycle does not rise in a straight line from step. `signoff sim signoff/pll.toml model --corner
-fast` on a patched clone of the working tree after commit 5a75ff3 (2026-12-23, run folder
-build/signoff/pll.sim.model of /work/fz2) centred its runs at 626 ps, then at 532 ps:
+fast` on a clone of the working tree after commit 5a75ff3 with the pump_source_fingers fault
+applied (2026-12-23, run folder build/signoff/pll.sim.model of that clone) centred its runs at 626 ps, then at 532 ps:
 
 | run | balance | up gain | down gain | Icp at 0.78 V | loop_bandwidth |
 |---|---|---|---|---|---|
