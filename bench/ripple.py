@@ -1,6 +1,6 @@
-"""Supply ripple: the deck bench/decks/ripple_tb.sp with and without 10 mV pp at 25 MHz, in segmented and fallback
-mode, at the corner's preset codes. The command fills in only the corner's includes, the codes and the ripple,
-runs the four decks side by side (one thread each) and measures what they wrote."""
+"""Supply ripple: the deck bench/decks/ripple_tb.sp with 10 mV pp at 25 MHz on vdd, in segmented and fallback mode,
+at the corner's preset codes. The command fills in only the corner's includes, the codes and the ripple, runs the
+two decks side by side (one thread each) and measures what they wrote."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -51,20 +51,16 @@ def main():
     settings = corner()
     band, segments = preset_codes()
     say(f"ripple at {settings['name']}: band {band}, {segments} segments, {RIPPLE}V pp at {RIPPLE_HZ / 1e6:g} MHz")
-    runs = {}
-    for mode, follow in MODES.items():
-        for ripple in (0, RIPPLE):
-            name = f"{mode}_{'ripple' if ripple else 'clean'}"
-            runs[name] = filled(name, band, segments, follow, ripple)
-    # each run is 202 000 steps of 0.83 ps and can take over an hour of wall time on a loaded machine
+    runs = {mode: filled(mode, band, segments, follow, RIPPLE) for mode, follow in MODES.items()}
+    # a run can take over half an hour of wall time on a loaded machine
     with ThreadPoolExecutor(len(runs)) as pool:
-        cpu = sum(seconds for _, seconds in pool.map(lambda path: run(path, minutes=150), runs.values()))
+        cpu = sum(seconds for _, seconds in pool.map(lambda path: run(path, minutes=90), runs.values()))
     say(f"{len(runs)} runs, {cpu:.0f} s of CPU")
     results = {}
     for mode in MODES:
-        jitter, slope = ripple_jitter(edges(f"{mode}_clean"), edges(f"{mode}_ripple"), RIPPLE_HZ, START)
+        jitter, frequency = ripple_jitter(edges(mode), RIPPLE_HZ, START)
         results[mode] = jitter
-        say(f"{mode}: {jitter * 1e12:.3f} ps pp less the line, mean frequency moved {slope * 1e6:+.3f} ppm")
+        say(f"{mode}: {jitter * 1e12:.3f} ps pp less the drift, {frequency / 1e9:.5f} GHz mean")
     figure("dj_pp_ps", results["segmented"] * 1e12)
     figure("fallback_dj_pp_ps", results["fallback"] * 1e12)
     figure("cpu_s", cpu)

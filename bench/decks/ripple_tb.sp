@@ -1,7 +1,8 @@
 * ripple testbench: oscillator level, bias, taps and output buffer under 10 mV pp of 25 MHz on vdd
 * Run from a corner folder that holds header.spice (kit models, .temp, .param vdd) and the kit's .spiceinit.
-* Run it once with ripple=0 and once with ripple=10m; the deterministic jitter is the difference of the two
-* runs' output edge times, less the mean frequency.
+* The deterministic jitter is the output edges' deviation from a uniform clock, less the drift of the bias
+* filters after the operating point, which the measurement fits along with the ripple's harmonics. With ripple=0
+* the edges show that drift alone.
 
 .include header.spice
 .include ../../build/netlist/vco_core.spice
@@ -84,15 +85,16 @@ Clane_n clock_n 0 100f
 * The tank would sit on its balance point, which only noise leaves.
 .ic v(outp)=0.515 v(outn)=0.485
 
-* 200 steps a 6 GHz cycle, 6 ns to settle, then four ripple periods and 2 ns more.
-* The swing has settled by 6 ns at slow; tt gave the same figures with 3 to 20 ns (doc/notes, ripple bench cost).
+* 100 steps a 6 GHz cycle, 6 ns to settle, then two ripple periods and 2 ns more.
+* 100 steps read within 0.005 ps of 200 at tt and slow, and 50 steps 0.03 ps low. A 3 ns lead-in moved the
+* fallback figure at slow by 0.03 ps for 3% less time, so 6 ns is kept (doc/notes, ripple bench cost).
 .save v(clock_p) v(clock_n)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 0.8333p 168n 6n 0.8333p
+tran 1.6667p 88n 6n 1.6667p
 wrdata ripple_tb.txt v(clock_p) v(clock_n)
 rusage totcputime tranpoints
 .endc
