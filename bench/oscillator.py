@@ -183,9 +183,10 @@ def frequencies(vdd, band, segments, controls, name="oscillator"):
     return settled(vdd, [(band, segments, control, 0) for control in controls], name)
 
 
-def started(vdd, band, segments, controls, name="started", fallback=False):
+def started(vdd, band, segments, controls, name="started", fallback=False, runner=run):
     """Oscillator frequency at each control voltage on one set of codes, in segmented mode unless fallback, each
-    from its own operating point with the start-up bypass held."""
+    from its own operating point with the start-up bypass held. runner runs the deck (bench.ngspice.run, or a
+    caller's own that counts its CPU)."""
     runs = []
     for index, control in enumerate(controls):
         if index:
@@ -203,7 +204,7 @@ set wr_vecnames
 {chr(10).join(runs)}
 .endc
 """
-    run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
+    runner(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
     found = []
     for index, control in enumerate(controls):
         wave = read_wrdata(folder() / f"{name}_{index}.txt")

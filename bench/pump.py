@@ -2,11 +2,13 @@
 
 
 import argparse
+import resource
 
 import numpy as np
 
+from bench import ngspice
 from bench.loop import preset_codes
-from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
+from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, say
 from bench.oscillator import BIAS, loads, started
 from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
                         spur_dbc)
@@ -57,6 +59,17 @@ OSCILLATOR_LOADS = {0: 79e-15, 1: 379e-15}
 # Newton from zero fails on these decks and dynamic gmin stepping then takes 400 to 800 iterations. Source
 # stepping, a ramp of the supplies as at power-up, finds the same point in about 200.
 OPERATING_POINT = ".options gminsteps=0"
+
+
+SPENT = []
+
+
+def run(path, minutes=30):
+    """One ngspice run; its CPU seconds from wait4 go to bench.log and SPENT."""
+    text, cpu = ngspice.run(path, minutes)
+    SPENT.append(cpu)
+    say(f"{path.stem}: {cpu:.1f} s CPU")
+    return text, cpu
 
 
 def code_sources(vdd):
@@ -267,12 +280,16 @@ def main():
             figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
-    frequencies = started(vdd, band, segments, CONTROLS, fallback=fallback)
+    frequencies = started(vdd, band, segments, CONTROLS, fallback=fallback, runner=run)
     kvco = gain(frequencies, CONTROLS)
     say(f"oscillator band {band}, {segments} segments{', fallback' if fallback else ''}: "
         f"{frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "
         f"{frequencies[1] / 1e9:.4f} GHz at {CONTROLS[1]} V, {kvco / 1e6:.2f} MHz/V")
     figure(f"{prefix}spur_dbc", spur_dbc(kvco, ripple, REFERENCE))
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    say(f"{len(SPENT)} runs, {sum(SPENT):.1f} s CPU, and this script {own.ru_utime + own.ru_stime:.1f} s")
+    figure("cpu_s", sum(SPENT) + own.ru_utime + own.ru_stime)
 
 
 if __name__ == "__main__":
