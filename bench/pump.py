@@ -19,27 +19,31 @@ PERIOD = 1 / REFERENCE
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
 SOURCE_OHMS = 100
-# The pump's net charge per cycle is measured on the fourth cycle, within 0.003 fC (0.01 ps) of its settled value.
-# The zero node of the filter would take three times as long, as C2 shares its charge with C1 through R. Ripple and
-# overlap are measured over the last two cycles, when vctrl has come out of the preset's transient.
+# The pump's net charge per cycle is measured between the last two reference edges inside the run, which is the
+# third cycle: the fourth cycle's closing edge crosses 25 ps after the run ends. The zero node of the filter would
+# take three times as long, as C2 shares its charge with C1 through R. Ripple and overlap are measured over the
+# last two cycles, when vctrl has come out of the preset's transient.
 CYCLES = 4
 CHARGE_CYCLES = 1
 MEASURED_CYCLES = 2
 CODE = 8
 # The two bracketing runs only estimate the balance, which places the locked run within about 0.1 ps of it, as
-# the ripple needs: each 0.1 ps of offset moves it by about 0.5%. Their second cycle is measured.
+# the ripple needs: each 0.1 ps of offset moves it by about 0.5%. Their first cycle is measured, so they stop
+# 0.2 ns after its closing edge.
 OFFSETS = (-10e-12, 10e-12)
-BRACKET_CYCLES = 2
+BRACKET_CYCLES = 1
+BRACKET_TAIL = 0.2e-9
 # Step limits. Under a uniform limit the charge reads 0.017 fC (0.04 ps) low at 5 ps and 0.06 fC at 10 ps against
 # a 2 ps run, as the limit and not the truncation error governs the steps through the pulses. The brackets' estimate
 # moves by under 0.005 ps from 50 to 200 ps with trtol 1.
 BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
-# The locked run instead takes breakpoints every 10 ps from 100 ps before each reference edge to 700 ps after it,
-# where the pulses and their first settling lie, and steps of up to 50 ps between them. It reads within 0.004 fC
-# of a 2 ps run at under half the time points of a 5 ps limit.
-GRID = (-100e-12, 700e-12, 10e-12)
-LOCKED_GRID_STEP = 50e-12
+# The locked run instead takes breakpoints every 10 ps from 50 ps before each reference edge to 400 ps after it,
+# where the pulses and their first settling lie, and steps of up to 100 ps between them. Against a grid from
+# -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, it reads within 0.0005 fC and its
+# ripple 0.3% high, at 62% of the time points (doc/notes, pump bench cost).
+GRID = (-50e-12, 400e-12, 10e-12)
+LOCKED_GRID_STEP = 100e-12
 
 CONTROLS = (0.55, 0.65)
 
@@ -57,8 +61,9 @@ KICK_STEP = 100e-12
 # the real cell.
 OSCILLATOR_LOADS = {0: 79e-15, 1: 379e-15}
 # Newton from zero fails on these decks and dynamic gmin stepping then takes 400 to 800 iterations. Source
-# stepping, a ramp of the supplies as at power-up, finds the same point in about 200.
-OPERATING_POINT = ".options gminsteps=0"
+# stepping, a ramp of the supplies as at power-up, finds the same point in about 200. noopiter skips the first
+# Newton attempt from zero, which spends its 100 iterations and fails.
+OPERATING_POINT = ".options gminsteps=0 noopiter"
 
 
 SPENT = []
@@ -133,9 +138,10 @@ def breakpoints(cycles):
             f"Rgrid grid 0 1k")
 
 
-def lock_deck(vdd, offsets, name, step, cycles, options="", fallback=False):
-    """One transient per offset of the feedback edge, each written to its own file."""
-    stop = FIRST_EDGE + cycles * PERIOD
+def lock_deck(vdd, offsets, name, step, cycles, options="", fallback=False, tail=0.0):
+    """One transient per offset of the feedback edge, each written to its own file, over cycles reference periods
+    from the first edge and tail after them."""
+    stop = FIRST_EDGE + cycles * PERIOD + tail
     runs = []
     for index, offset in enumerate(offsets):
         if index:
@@ -176,22 +182,22 @@ set wr_vecnames
     return [read_wrdata(folder() / f"{name}_{index}.txt") for index in range(len(offsets))]
 
 
-def kick_deck(vdd, name="kick"):
-    """The pump idle in lock (detector held reset), with and without a kick into vctrl, in normal and fallback
+def kick_deck(vdd, fallback=False, name="kick"):
+    """The pump idle in lock (detector held reset), without and with a kick into vctrl, in normal or fallback
     mode; the files are name_MODE_KICK.txt."""
     stop = KICK + KICK_DELAY + KICK_WINDOW + 1e-9
+    mode = int(fallback)
     runs = []
-    for mode in (0, 1):
-        for kick in (0, 1):
-            if mode or kick:
-                runs += [f"alterparam fallback={mode}", f"alterparam kick={kick}", "reset"]
-            runs += [f"tran 2p {stop:.6g} 0 {KICK_STEP:.3g}",
-                     f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
+    for kick in (0, 1):
+        if kick:
+            runs += [f"alterparam kick={kick}", "reset"]
+        runs += [f"tran 2p {stop:.6g} 0 {KICK_STEP:.3g}",
+                 f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
     edge = 20e-12
     shape = [(0, 0), (KICK, 0), (KICK + edge, 1), (KICK + KICK_WIDTH, 1), (KICK + KICK_WIDTH + 2 * edge, -1),
              (KICK + 2 * KICK_WIDTH + edge, -1), (KICK + 2 * KICK_WIDTH + 2 * edge, 0)]
     body = f"""
-.param fallback=0 kick=0
+.param fallback={mode} kick=0
 Vsupply vdd 0 {vdd}
 {BIAS}
 {loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
@@ -217,7 +223,7 @@ set wr_vecnames
 .endc
 """
     run(deck(name, body))
-    return [[read_wrdata(folder() / f"{name}_{mode}_{kick}.txt") for kick in (0, 1)] for mode in (0, 1)]
+    return [read_wrdata(folder() / f"{name}_{mode}_{kick}.txt") for kick in (0, 1)]
 
 
 def kick_response(still, kicked, node):
@@ -247,7 +253,7 @@ def main():
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
     figure(f"{prefix}icp_r_v", icp * resistor)
 
-    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback)
+    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback, BRACKET_TAIL)
     charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
     estimate = round(balance_offset(OFFSETS, charges), 13)
     say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC" for o, q in zip(OFFSETS, charges)))
@@ -268,16 +274,16 @@ def main():
     say(f"ripple at {REFERENCE / 1e6:.1f} MHz {ripple * 1e6:.2f} uV")
 
     # The figure is pgate's ringing in the mode of the lock runs above: pgate is the gate of the up sources. The
-    # equalising error (rep - vctrl), dump and the other mode go to the log.
-    for mode, (still, kicked) in zip(("normal", "fallback"), kick_deck(vdd)):
-        for wave in (still, kicked):
-            wave["error"] = wave["v(xcp.rep)"] - wave["v(vctrl)"]
-        ratios = {node: kick_decay_ratio(*kick_response(still, kicked, node), KICK, KICK_WINDOW, KICK_DELAY)
-                  for node in ("v(xcp.pgate)", "error", "v(xcp.dump)")}
-        say(f"kick in {mode} mode, fall over {KICK_DELAY * 1e9:.0f} ns: pgate {ratios['v(xcp.pgate)']:.1f} times, "
-            f"rep - vctrl {ratios['error']:.1f}, dump {ratios['v(xcp.dump)']:.1f}")
-        if (mode == "fallback") == fallback:
-            figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
+    # equalising error (rep - vctrl) and dump go to the log. The other mode's kick is its own bench's figure
+    # (pump_fallback), so it is not run here.
+    still, kicked = kick_deck(vdd, fallback)
+    for wave in (still, kicked):
+        wave["error"] = wave["v(xcp.rep)"] - wave["v(vctrl)"]
+    ratios = {node: kick_decay_ratio(*kick_response(still, kicked, node), KICK, KICK_WINDOW, KICK_DELAY)
+              for node in ("v(xcp.pgate)", "error", "v(xcp.dump)")}
+    say(f"kick in {'fallback' if fallback else 'normal'} mode, fall over {KICK_DELAY * 1e9:.0f} ns: pgate "
+        f"{ratios['v(xcp.pgate)']:.1f} times, rep - vctrl {ratios['error']:.1f}, dump {ratios['v(xcp.dump)']:.1f}")
+    figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
     frequencies = started(vdd, band, segments, CONTROLS, fallback=fallback, runner=run)
