@@ -38,11 +38,12 @@ BRACKET_TAIL = 0.2e-9
 # moves by under 0.005 ps from 50 to 200 ps with trtol 1.
 BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
-# The locked run instead takes breakpoints every 10 ps from 50 ps before each reference edge to 400 ps after it,
-# where the pulses and their first settling lie, and steps of up to 100 ps between them. Against a grid from
-# -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, it reads within 0.0005 fC and its
-# ripple 0.3% high, at 62% of the time points (doc/notes, pump bench cost).
-GRID = (-50e-12, 400e-12, 10e-12)
+# The locked run instead takes breakpoints every 10 ps from 50 ps before each reference edge to 600 ps after it,
+# where the pulses and their first settling lie, and steps of up to 100 ps between them. The pulses end 500 ps
+# after the edge at slow, and a grid that ends at 400 or 500 ps there reads the ripple 0.5 to 1% off. Against the
+# earlier grid from -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, this one reads
+# within 0.0005 fC and the ripple within 0.3% at 79% of the time points (doc/notes, the pump bench's cost).
+GRID = (-50e-12, 600e-12, 10e-12)
 LOCKED_GRID_STEP = 100e-12
 
 CONTROLS = (0.55, 0.65)
