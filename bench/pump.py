@@ -40,9 +40,10 @@ BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
 # The locked run instead takes breakpoints every 10 ps from 50 ps before each reference edge to 600 ps after it,
 # where the pulses and their first settling lie, and steps of up to 100 ps between them. The pulses end 500 ps
-# after the edge at slow, and a grid that ends at 400 or 500 ps there reads the ripple 0.5 to 1% off. Against the
-# earlier grid from -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, this one reads
-# within 0.0005 fC and the ripple within 0.3% at 79% of the time points (doc/notes, the pump bench's cost).
+# after the edge at slow, and a grid that ends at 400 or 500 ps there reads the ripple 0.5 to 1.1% off. Against
+# the earlier grid from -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, this one reads
+# within 0.0001 fC and the ripple within 0.1% at tt, slow and fast, at 79% of the time points (doc/notes, the
+# pump bench's cost).
 GRID = (-50e-12, 600e-12, 10e-12)
 LOCKED_GRID_STEP = 100e-12
 

@@ -112,3 +112,108 @@ The same decks cost more at fast. There the oscillator runs take about 2.4 ms of
 against 1.6 ms at tt with the same number of iterations (an ngspice rusage of each corner's gain deck, run by hand
 one after the other on the same core), and the whole run costs 33 s. The times above were all read on a loaded
 machine, and no run on a quiet core was made.
+
+## CI's cost: brackets, grid, kick and operating points
+
+CI runs the bench 90 times, once for each of the 30 mismatch samples at tt, slow and fast. The bench now prints
+cpu_s, the sum of each ngspice run's own CPU (from wait4) and the script's, and bench.log lists every run's share.
+The figures are read against the CI run of commit 9e09b74, whose sample folders (build/signoff/pll/spec/pump/
+CORNER_sample_N) hold the figures of the bench before this work. The bench of commit de0b127, which only adds
+cpu_s, prints the same figures to the last digit (runs before_tt4 and base_tt2 below).
+
+| Setting | Before | After | Largest move at tt, 30 samples | Bound |
+|---|---|---|---|---|
+| Bracketing runs | two cycles, of which only the first is read | one cycle and 0.2 ns | none: the charges agree to 0.0001 fC | none allowed |
+| Locked run's breakpoints | every 10 ps from -100 to 700 ps around each edge, steps of up to 50 ps between | every 10 ps from -50 to 600 ps, steps of up to 100 ps between | static_phase_error_ps 0.0005 ps, overlap_ps 0.001 ps, ripple 0.1% (spur_dbc 0.008 dB) | 0.01 ps, 0.1 ps, 0.05 dB |
+| Kick runs | both modes, the other mode only to bench.log | the bench's own mode | none | none allowed |
+| Operating points of the pump's decks | Newton from zero (100 iterations, fails), then source stepping | source stepping at once (noopiter) | none at tt; icp_r_v 0.0002 V at fast | 0.001 V |
+| Gain runs | two 3 ns runs at 3.3 ps | unchanged | | |
+
+The brackets stop 25 ps before the reference edge that closes their second cycle, so only the first cycle was
+ever measured. The second cycle is no longer run, and the charges of both brackets come out the same. The same
+25 ps leave the locked run's charge on its third cycle, not the fourth as this note said above (see below).
+
+The locked run's grid was first cut to 400 ps after each edge, which at tt moved nothing past its bound. At slow,
+though, the pump's pulses end about 500 ps after the edge and the current settles by 700 ps, and that grid moved
+slow sample 1's static phase error by 0.33 ps and its overlap by 0.76 ps. A grid to 500 ps read the slow ripple
+1.1% high, and one to 600 ps 0.1%, so the grid ends at 600 ps. With the locked run at the same offset, slow
+sample 1 read within 0.0001 fC and 0.1% of the ripple, and fast sample 1 within 0.00001 fC and 0.05%.
+
+The kick's other mode is the pump_fallback bench's own figure, which that bench still measures. Its figures at tt
+move by at most 0.0003 ps (static phase error) with the new bench, against the bench of de0b127 (runs
+before_fallback_tt and after_fallback_tt).
+
+### Figures at tt, 30 samples
+
+`signoff sim signoff/pll.toml pump --corner tt --samples 30 -j 2` on commit 3e01696 (run new2_tt30), against
+the CI run of 9e09b74. Both draw the samples with seeds 1 to 30.
+
+| Figure | Before, range | After, range | Before, mean and 3 sigma | After, mean and 3 sigma |
+|---|---|---|---|---|
+| icp_r_v (V) | 12.471 to 13.020 | 12.471 to 13.020 | 12.284 to 13.169 | 12.284 to 13.169 |
+| static_phase_error_ps | -9.649 to +10.598 | -9.649 to +10.598 | -13.441 to +13.947 | -13.441 to +13.947 |
+| overlap_ps | 160.852 to 173.620 | 160.853 to 173.620 | 156.684 to 176.810 | 156.685 to 176.810 |
+| kick_decay_ratio | 18.812 to 20.898 | 18.812 to 20.898 | 18.163 to 21.074 | 18.163 to 21.074 |
+| spur_dbc | -89.024 to -81.059 | -89.031 to -81.066 | -90.505 to -78.953 | -90.513 to -78.959 |
+
+Sample by sample, the largest moves are 0.0005 ps on the static phase error, 0.001 ps on the overlap, 0.0001 on
+the kick ratio, 0.008 dB on the spur and none on icp_r_v.
+
+### CPU a sample
+
+Seconds of CPU at tt, read from bench.log, samples 1 to 4 run two at a time. The bench of de0b127 ran in
+before_tt4 and the new one in after_tt4 right after it, on the same machine. The 30 samples of new2_tt30 took 20.8
+to 27.8 s each (22.5 s on average), and the first run of de0b127 on a busier machine (base_tt2, samples 1 and 2)
+took 37.1 and 38.0 s.
+
+| Deck | Before | After |
+|---|---|---|
+| pump current | 0.5 | 0.5 |
+| bracketing runs | 2.8 | 2.3 |
+| locked run | 4.4 | 4.0 |
+| kick runs | 3.8 | 1.8 |
+| gain runs | 13.7 | 13.8 |
+| cpu_s | 24.6 to 26.9 (25.3) | 21.5 to 23.8 (22.6) |
+
+### Slow and fast
+
+Samples 1 and 2 at slow and fast on commit 3e01696 (runs new2_slow2 and new2_fast2, `--samples 2 -j 2`)
+against the same samples of the CI run of 9e09b74.
+
+| Figure | Slow 1, before | Slow 1, after | Fast 1, before | Fast 1, after |
+|---|---|---|---|---|
+| icp_r_v (V) | 11.5521 | 11.5521 | 13.6944 | 13.6946 |
+| static_phase_error_ps | 1.66236 | 1.66214 | -1.15768 | -1.15767 |
+| overlap_ps | 234.485 | 234.485 | 125.020 | 125.020 |
+| kick_decay_ratio | 18.096 | 18.096 | 21.5637 | 21.5637 |
+| spur_dbc | -84.8083 | -84.7992 | -86.8785 | -86.8826 |
+| cpu_s | | 19.1 | | 23.2 |
+
+Sample 2 moves by at most 0.0013 ps (static phase error at slow), 0.009 ps (overlap at slow) and 0.008 dB (spur).
+
+### Gain runs
+
+The gain runs are the larger part of the cost, and none of the cheaper settings tried kept the gain within 1% of
+its figure before. The gain is the difference of two frequencies near 6 GHz about 2.9 MHz apart, each from its
+own operating point and start-up, and it already scatters by about 2% with changes that should not move it:
+
+| Change to the gain runs, tt | Sample 1 | Sample 2 | Sample 3 |
+|---|---|---|---|
+| noopiter on their operating points alone | -1.9% | 0.0% | +2.1% |
+| stop at 2.5 ns, measured from 1.0 ns | +0.03% | -0.44% | +0.78% |
+| steps of up to 5 ps | -4.9% | | |
+| steps of up to 6.6 ps | -7.6% | | |
+
+The shorter window was read from the runs' own waveforms (CI run of 9e09b74), which also put samples 4 and 5 at
++2.6% and +3.0%, and slow sample 1 at +14%. The other two rows are scratch runs of the same deck on the samples'
+headers. Steps of up to 5 ps took only 7% fewer time points (6.6 ps, 10%), because
+the truncation error and not the limit sets most steps. The gain runs are therefore unchanged. A spur_dbc scatter of about
+0.2 dB from them stands 40 dB inside the limit.
+
+### Charge on the third cycle
+
+The locked run ends 4 periods after the first reference edge, and the fourth cycle's closing edge crosses 25 ps
+later, so the net charge is read on the third cycle. A 5-cycle locked run of tt sample 1 (scratch, at +1.40 ps)
+read +0.0259, +0.0122, +0.0261 and +0.0326 fC on cycles 1 to 4. The third and fourth cycles differ by 0.0065 fC,
+which is 0.016 ps of static phase error, against 0.003 fC stated above. The bench still reads the third cycle, as
+moving to the fourth would lengthen the run and move every sample's figure.
