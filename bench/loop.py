@@ -55,9 +55,12 @@ SAVED = ["v(xpll.ref)", "v(fb)", "v(vctrl)", "i(vsupply)"]
 # The fit: the model's settled runs of the oscillator level at the preset codes, over the comparators' window
 FIT_CENTRE = 0.6
 # The settling run has no 6 GHz node, so its steps follow the detector and pump; the fitted feedback runs
-# steadily from the operating point, so a short start serves.
+# steadily from the operating point, so a short start serves. The pump's charge a cycle is a small difference of
+# two pulses, so the run tightens the truncation error's tolerance (trtol 1 against ngspice's 7) to resolve the
+# pulses and lets the steps stretch to 80 ps between them (doc/notes, the loop bench's cost).
 SETTLING_START = 30e-9
-SETTLING_TMAX = 10e-12
+SETTLING_TMAX = 80e-12
+SETTLING_OPTIONS = "trtol=1"
 SETTLING_PERIOD_EDGES = (2, 5)
 # The run in lock starts with vctrl and the filter's zero node at the settling run's final values and the
 # feedback divider held in restart. It is released 6 ps off lock, feedback late, because a loop that holds lock
@@ -65,6 +68,9 @@ SETTLING_PERIOD_EDGES = (2, 5)
 # ten cycles through the proportional path.
 LOCKED_START = 70e-9
 LOCKED_PERIOD_EDGES = (6, 9)
+# The run in lock stops once the eleventh reference edge after the release, which closes the tenth cycle, has
+# its pump pulse in (half a period later), with 0.3 ns to spare
+LOCKED_AFTER = (HOLD_CYCLES + 1) * PERIOD + 0.3e-9
 LOCKED_STEP = 6e-12
 LOCKED_SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)"]
 LEAST_SPREAD = 2e-12
@@ -149,7 +155,8 @@ def preset_codes():
 @dataclass
 class Run:
     """One loop run: the level it simulates, the files it includes, its start, phase step and time after the
-    release, its step limit, the feedback edges that give the free-running period, and the vectors it saves."""
+    release, its step limit, the feedback edges that give the free-running period, and the vectors it saves. With
+    until, the run stops that long after the release instead of at its start plus 1.5 periods plus after."""
 
     name: str
     top: str
@@ -163,6 +170,8 @@ class Run:
     params: str = ""
     preset: bool = True
     hold: dict = None
+    options: str = ""
+    until: float = None
 
 
 def deck(run_, vdd):
@@ -189,10 +198,13 @@ def deck(run_, vdd):
     holds = "\n".join(f"Vhold{k} hold{k} 0 {value:.6f}\nRhold{k} {node} hold{k} 10" for k, (node, value) in
                        enumerate(held.items()))
     freed = "\n".join(f"alter @rhold{k}[resistance] = 1e12" for k in range(len(held)))
+    ending = ""
+    if run_.until is not None:
+        ending = f"let ending = release + {run_.until:.6e}\nstop when time = $&ending\n"
     # A release at 1 s is a placeholder that the control script moves before the run resumes.
     text = f"""* {run_.name}
 {chr(10).join(f'.include "{path}"' for path in run_.includes)}
-.options method=trap
+.options method=trap {run_.options}
 {run_.params}
 
 * supply, reference and controls
@@ -234,7 +246,7 @@ print fb_period target release delay
 alter @vreference[pulse] = [ 0 {vdd} $&delay {EDGE} {EDGE} {high:.6e} {PERIOD:.9e} ]
 {f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]" if run_.preset else ""}
 alter @vpfd_en[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
-resume
+{ending}resume
 wrdata {run_.name}.txt {saved}
 .endc
 .end
@@ -279,8 +291,8 @@ def settling(data, release, vdd):
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
     (folder() / "release.txt").write_text(f"{release:.9e}\n")
-    held = data["time"] >= times[-HOLD_CYCLES - 1]
-    final = {name: float(np.mean(data[name][held])) for name in ("v(vctrl)", FILTER_ZERO) if name in data}
+    final = {name: measure.time_average(data["time"], data[name], times[-HOLD_CYCLES - 1], data["time"][-1])
+             for name in ("v(vctrl)", FILTER_ZERO) if name in data}
     say("over the hold: " + ", ".join(f"{name} {value:.4f} V" for name, value in final.items()))
     return times - release, offsets, measure.phase_error(offsets, HOLD_CYCLES), final
 
@@ -321,7 +333,7 @@ def two_runs(vdd):
     fitted = [header, str(cell_file), str(level("behav/oscillator_fit.spice")), str(level("spice/pll_fitted.spice"))]
     data, release = simulate(Run("settling", "pll_fitted", fitted, SETTLING_START, PHASE_STEP,
                                     SETTLE + (HOLD_CYCLES + 0.5) * PERIOD, SETTLING_TMAX, SETTLING_PERIOD_EDGES,
-                                    SAVED + [FILTER_ZERO], params), vdd)
+                                    SAVED + [FILTER_ZERO], params, options=SETTLING_OPTIONS), vdd)
     after, offsets, settling_error, final = settling(data, release, vdd)
 
     # the model from the same state: the same codes, the same step, and vctrl released from preset at the level
@@ -337,9 +349,9 @@ def two_runs(vdd):
 
     includes = [header, str(cell_file)] + [str(level(part)) for part in LEVELS]
     start_state = {"vctrl": final["v(vctrl)"], FILTER_ZERO[2:-1]: final[FILTER_ZERO]}
-    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, LOCKED_STEP, (HOLD_CYCLES + 0.5) * PERIOD,
+    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, LOCKED_STEP, LOCKED_AFTER,
                                     TMAX, LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED + [FILTER_ZERO], preset=False,
-                                    hold=start_state), vdd)
+                                    hold=start_state, until=LOCKED_AFTER), vdd)
     reference = edges(data, "v(xpll.ref)", vdd)
     feedback = edges(data, "v(fb)", vdd)
     times, offsets = measure.step_offsets(reference, feedback, release)

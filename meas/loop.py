@@ -48,18 +48,28 @@ def settling_time(times, offsets, band):
     return float(times[outside[-1] + 1])
 
 
+def time_average(time, values, start, stop):
+    """Mean of a waveform over start to stop, weighted by time, so that a run's short steps around its edges do
+    not weigh more than its long ones."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("a time average needs two or more samples, each with its time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) < 0):
+        raise MeasureError("the samples are not finite or their times do not rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(span, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / (stop - start))
+
+
 def average_power(time, supply_current, vdd, start, stop):
     """Mean power drawn from a supply source over start to stop, from its branch current.
 
     A source that delivers power carries a negative branch current in ngspice.
     """
-    time, current = np.asarray(time, float), np.asarray(supply_current, float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"power window {start * 1e9:.4g} to {stop * 1e9:.4g} ns lies outside the run")
-    inside = (time > start) & (time < stop)
-    span = np.concatenate(([start], time[inside], [stop]))
-    power = -vdd * np.interp(span, time, current)
-    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(span)) / (stop - start))
+    return -vdd * time_average(time, supply_current, start, stop)
 
 
 def tuning_fit(controls, frequencies, centre):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas.loop import (average_power, check_step, correction_slope, cycle_counts, phase_error, settling_time,
-                       step_offsets, trajectory_gap, tuning_fit)
+                       step_offsets, time_average, trajectory_gap, tuning_fit)
 from meas.wave import MeasureError
 
 PERIOD = 1 / 187.5e6
@@ -72,6 +72,27 @@ def test_average_power_fails_outside_the_run():
         average_power(time, -np.ones(11), 1.2, 5e-9, 11e-9)
     with pytest.raises(MeasureError):
         average_power(time, -np.ones(11), 1.2, 6e-9, 5e-9)
+
+
+def test_time_average_weighs_by_time_not_by_sample():
+    # a 10% pulse of 1 V sampled ten times as densely as the rest, as a run steps around a pump pulse
+    time = np.concatenate((np.linspace(0, 1e-9, 101), np.linspace(1.1e-9, 10e-9, 90)))
+    level = np.where(time <= 1e-9, 1.0, 0.0)
+    assert np.mean(level) > 0.5
+    assert time_average(time, level, 0, 10e-9) == pytest.approx(0.105, abs=1e-3)
+    ramp = np.linspace(0, 2, 11)
+    steps = np.linspace(0, 10e-9, 11)
+    assert time_average(steps, ramp, 0, 10e-9) == pytest.approx(1.0)
+    assert time_average(steps, ramp, 5e-9, 10e-9) == pytest.approx(1.5)
+    assert time_average(steps, ramp, 0, 5e-9) == pytest.approx(0.5)
+
+
+def test_time_average_fails_on_a_bad_window_or_garbled_samples():
+    time = np.linspace(0, 10e-9, 11)
+    for args in ((time, np.ones(11), 5e-9, 11e-9), (time, np.ones(11), 6e-9, 5e-9), (time, np.ones(10), 0, 5e-9),
+                 (time, np.full(11, np.nan), 0, 5e-9), (time[::-1], np.ones(11), 0, 5e-9), (time[:1], np.ones(1), 0, 0)):
+        with pytest.raises(MeasureError):
+            time_average(*args)
 
 
 def test_behavioural_views_have_the_leaf_ports():
