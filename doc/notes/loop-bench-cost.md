@@ -52,3 +52,99 @@ is the start-up of the two transistor runs: the fit's first point and the run in
 50 ns start-up bypass ends, and the ten reference cycles in lock cost about 250 s by themselves. Holding the bypass for less in the run in
 lock alone would change the oscillator's age against the fit's (doc/notes, the oscillator's drift after
 start-up) and was not tried. Slow was not rerun.
+
+## Second round: the settling run's steps and the end of the run in lock
+
+CI's run of 9e09b74 took 1191, 1058 and 1286 s of CPU at tt, slow and fast. At tt the run in lock took 605 s and
+the settling run 259 s, and the block runs with the three-point fit the rest, about 325 s. Each setting below was
+first tried on a copy of that run's deck at tt (scratch folders named in the table, run by hand with the bench's
+start-up file), and compared with the figures in its folder. A setting is taken when every figure stays within its
+bound.
+
+The settling run took a step of exactly 10 ps almost everywhere (96% of its 101788 steps), so its step limit, not
+the circuit, set its cost. With the truncation error's tolerance tightened from 7 to 1, ngspice shortens the steps
+around each detector and pump pulse by itself and stretches them between the pulses. Its vctrl then carries
+dense samples on every pump spike, so the bench now takes vctrl and the zero node over the hold as time averages
+(`meas.loop.time_average`). The sample mean read 1.5 mV low at 40 ps steps, and both means agree within 0.02 mV at
+10 ps steps.
+
+The run in lock ran 1.5 periods past its start plus ten and a half periods, which at tt left 11.8 periods after the
+release and twelve reference edges. It now stops at a time that the control script sets from the release, half a
+period after the eleventh edge (11 periods and 0.3 ns), so ten cycles follow the first edge. The largest offset
+over the last ten then includes the second edge after the release, which is why phase_error_ps moves by 0.11 ps.
+
+| Setting | Run | Steps | CPU (s) | Figures at tt, before and after | Bound | Taken |
+|---|---|---|---|---|---|---|
+| Settling run as before, 10 ps | s10 | 101788 | 198 | settling error 0.765 ps, model gap 9.663%, hold vctrl 0.64813 V | | |
+| Settling run, 20 ps, trtol 1 | s20t1 | 60736 | 166 * | settling error 0.853 ps, gap 9.718%, trajectory within 0.22 ps | 0.2 ps, 1 point, 0.5 ps, 1 mV | no, slower than 80 ps |
+| Settling run, 40 ps, trtol 1 | s40t1 | 39665 | 131 * | 0.818 ps, 9.803%, within 0.21 ps, vctrl 0.64801 V | as above | no, slower than 80 ps |
+| Settling run, 40 ps, trtol 2 | s40t2 | 35272 | 102 * | 0.915 ps, 9.398%, within 0.29 ps | as above | no, error moves 0.15 ps |
+| Settling run, 80 ps, trtol 1 | s80t1 | 30301 | 104 * | 0.788 ps, 9.727%, within 0.24 ps, vctrl 0.64820 V | as above | yes |
+| Settling run, 200 ps, trtol 1 | s200t1 | 24549 | 87 * | 0.737 ps, 9.626%, first offset 51.42 ps, trajectory 1.23 ps off | as above | no, trajectory |
+| Run in lock ends at the release plus 11 periods | L1 | 50122 | 476 * | phase error 5.995 to 6.110 ps, slope 0.5584 to 0.5584 fC/ps, power 14.5534 to 14.5538 mW, count 32 | 0.5 ps, 0.02 fC/ps, 0.1 mW | yes |
+| L1 with the period over edges 6 to 8 and the start at 65 ns | L2 | 48096 | 475 * | phase error 6.476 ps, first offset 6.16 ps against 5.49 ps, slope 0.5516 fC/ps | as above | no, error moves 0.48 ps |
+
+CPU marked * was read with two runs side by side on a loaded machine. The runs before were CI's, on the decks of
+9e09b74.
+
+The bench with both settings taken (commit ad2506c, `signoff sim signoff/pll.toml loop --corner tt`, folder
+final_tt) gave these figures against CI's run of 9e09b74.
+
+| Figure | CI, 9e09b74 | ad2506c | Move | Bound |
+|---|---|---|---|---|
+| phase_error_ps | 5.99544 | 6.1175 | +0.12 | 0.5 |
+| locked_phase_error_ps | 5.99544 | 6.1175 | +0.12 | 0.5 |
+| settling_phase_error_ps | 0.76534 | 0.78783 | +0.02 | 0.2 |
+| model_error_pct | 9.6634 | 9.7274 | +0.06 | 1 |
+| power_mw | 14.5534 | 14.554 | +0.0006 | 0.1 |
+| correction_fc_per_ps | 0.558364 | 0.5578 | -0.0006 | 0.02 |
+| locked_count | 32 | 32 | 0 | 0 |
+| steps (run in lock) | 51566 | 50180 | -1386 | |
+| cpu_s | 1191.48 | 832.94 | -358 | |
+
+The settling run took 98.9 s (30301 steps) against 258.7 s in CI and 198 s by hand on this machine, and the run in
+lock 448 s (8.9 ms a step) against 605 s (11.7 ms a step). Most of that second drop is the machine's load, since
+the run in lock lost only 3% of its steps.
+
+The same commit at slow and fast (folders final_slow and final_fast, one run at a time) against CI's run of
+9e09b74:
+
+| Figure | slow, CI | slow, ad2506c | fast, CI | fast, ad2506c |
+|---|---|---|---|---|
+| phase_error_ps | 5.60197 | 5.8402 | 6.03719 | 6.213 |
+| settling_phase_error_ps | 4.99175 | 4.9752 | 3.44006 | 2.9108 |
+| model_error_pct | 7.33188 | 6.6448 | 8.8672 | 8.9752 |
+| power_mw | 12.5325 | 12.532 | 16.8761 | 16.876 |
+| correction_fc_per_ps | 0.398244 | 0.39844 | 0.682637 | 0.68878 |
+| locked_count | 32 | 32 | 32 | 32 |
+| cpu_s | 1058.34 | 811.47 | 1286.26 | 976.59 |
+
+At slow the run in lock follows CI's offsets within 0.01 ps, and phase_error_ps moves by 0.24 ps only because the
+last ten offsets now start at the second edge after the release (5.84 ps). At fast the settling run's offsets
+over the hold sit 0.5 ps above CI's (-2.77 ps against -3.27 ps on average). Two scratch runs of CI's fast deck
+settle this (folders f10t1 and f40t1). With trtol 1 at CI's own 10 ps limit (106653 steps) the hold averaged
+-2.773 ps and the error read 2.924 ps, and the whole trajectory stayed within 0.10 ps of the bench's new run.
+The 0.5 ps was therefore the error of the old steps, which trtol 7 let run through the pump pulses at 10 ps.
+
+## What was not changed
+
+The run in lock and the fit share their oscillator's step, and the trapezoidal rule lowers a 6 GHz oscillator's
+frequency by about (omega h)^2/12, some 5 MHz at the 2.4 ps median step that both take. A megahertz between the
+two moves the offsets by about 0.9 ps a reference cycle, so neither step nor tolerance of the run in lock was
+tried. The same holds for its lead-in. In CI's run in lock at tt the free-running oscillator rose from 6.8 MHz
+under 6 GHz at 5 to 10 ns to 0.9 MHz under at 45 to 50 ns, while the start-up bypass was still held, so a
+shorter bypass would start the run at another frequency than the fit's. Starting one feedback period earlier (L2)
+already moved the phase error by 0.48 ps.
+
+A settling run of 0.8 us instead of 0.9 us was judged from CI's waveforms without a run. It would move the settling
+error by 0.14 ps at tt but by 1.9 ps at slow, where the loop settles within 5 ps only 0.69 us after the release,
+so the length stays.
+
+The fit's dwell was not changed. Its runs are made inside the block measurements that the model bench shares,
+and each of its points sits 20 ns later than the one before, so the oscillator's drift after start-up (about
+0.1 MHz in 5 ns there) is part of the fitted slope. A shorter dwell would move the settling run's final vctrl and
+with it the start of the run in lock.
+
+The bench still needs about 830 s at tt on this machine, against 450 s asked. The run in lock (about 450 to 600 s)
+and the fit (most of the 280 s that the block runs took with it) are transistor runs of the 6 GHz oscillator whose steps and start-up couple to each
+other, and neither can shrink without moving the phase error past its bound.
