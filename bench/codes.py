@@ -44,7 +44,7 @@ def main():
     say(f"codes at {settings['name']}: {vdd} V, {settings['temp']} C, coil Q {settings['coil_q']}")
 
     # early scan over the bands, each from its own operating point
-    found = vco.simulate([(band, SCAN_SEGMENTS, CONTROL, 0) for band in SCAN], "scan")
+    found, _, _ = vco.simulate([(band, SCAN_SEGMENTS, CONTROL, 0) for band in SCAN], "scan")
     early = {band: found[(band, SCAN_SEGMENTS, CONTROL, 0)] for band in SCAN}
     for band in SCAN:
         say(f"early: band {band}, {SCAN_SEGMENTS} segments: {early[band] / 1e9:.5f} GHz")

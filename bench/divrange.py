@@ -133,7 +133,7 @@ def measure(report=None):
             divider_ma=-np.mean(wave["i(vdivider)"][stable]) * 1e3,
             converter_ma=-np.mean(wave["i(vconverter)"][stable]) * 1e3,
             load_ma=-np.mean(wave["i(vload)"][stable]) * 1e3,
-            duty_at_ends={grid[index]: results[index][0][2] for index in (bottom, top)})
+            duty_at_ends={grid[index]: results[index][0][2] for index in (bottom, top)}, cpu_s=cpu)
     return float(grid[bottom]), float(grid[top])
 
 

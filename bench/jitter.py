@@ -27,15 +27,16 @@ BAND = (10e3, 100e6)
 # offsets of the phase noise tables, three a decade over the integration band
 OFFSETS = np.logspace(4, 8, 13)
 
-# Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 6 cycles after the last,
-# read alone before the next, with one doubled differential kick at the phase of the first for the linearity check
+# Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 5 cycles after the last,
+# read alone before the next, with one doubled differential kick at the phase of the first for the linearity check.
+# Five cycles leave a kick four crossings of its own even when the next kick falls within its guard of a crossing.
 DIFFERENTIAL_KICKS = 16
 COMMON_KICKS = 8
 KICK_CHARGE = 5e-15
 KICK_SIGMA = 2e-12
-KICK_CYCLES = 6
+KICK_CYCLES = 5
 START_CYCLES = 18
-STEPS_A_CYCLE = 200
+STEPS_A_CYCLE = 100
 LINEARITY_TOLERANCE = 0.05
 # the reference run keeps its last points of every held net for the frozen cycle
 TAIL_POINTS = 800

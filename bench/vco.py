@@ -22,8 +22,12 @@ GAIN_CODE = 4
 FALLBACK_SWEEP = (0.55, 0.65)
 TARGET = 6.0e9
 
-STOP = 3.2e-9
+# Each case runs from its own operating point. The swing is within 2% of its final value by 1.4 ns, and from there
+# to 2.6 ns (six or more periods) the frequency reads within 0.5 MHz of the 1.4 to 3.2 ns reading (doc/notes, the
+# vco bench's cost).
+STOP = 2.6e-9
 SETTLED = 1.4e-9
+LEAST_EDGES = 6
 STEP = 3.3e-12
 WORKERS = 2
 
@@ -73,16 +77,25 @@ def stressed_devices():
     return devices(subcircuits(text), "vco", VCO, "xvco")
 
 
+def case_sources(vdd, band, segments, control, follow):
+    """alter lines that set the code and control sources to one case. A reset (after alterparam) would parse the
+    netlist again for every case, and after it the saved device vectors of the tail kept their operating-point
+    values through the transient."""
+    lines = [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]
+    lines += [f"alter vseg{bit} dc = {vdd * (segments > bit):g}" for bit in range(7)]
+    return lines + [f"alter vfallback dc = {vdd * follow:g}", f"alter vtune dc = {control:g}"]
+
+
 def batch_deck(name, cases, stressed=(), vectors=()):
     """One deck that runs each case in turn and writes its tank waveform, and for the stressed cases the
     vectors given too."""
+    vdd = corner()["vdd"]
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1"]
     if vectors:
         lines.append("save all " + " ".join(TAIL_VECTORS))
     for index, (band, segments, control, follow) in enumerate(cases):
-        lines += [f"alterparam band={band}", f"alterparam segments={segments}", f"alterparam control={control}",
-                  f"alterparam follow={follow}", "reset", f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata {name}_{index}.txt v(outp) v(outn)"]
+        lines += case_sources(vdd, band, segments, control, follow)
+        lines += [f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}", f"wrdata {name}_{index}.txt v(outp) v(outn)"]
         if (band, segments, control, follow) in stressed:
             lines.append(f"wrdata {name}_{index}_stress.txt {' '.join(vectors)}")
         lines.append("destroy all")
@@ -103,8 +116,8 @@ def stress(path, found):
 
 
 def simulate(cases, name, stressed=()):
-    """Frequencies of every case, keyed by case, from WORKERS decks run side by side; with stressed cases, also
-    their oxide peaks and the tail's margin, keyed by case."""
+    """Frequencies of every case, keyed by case, from WORKERS decks run side by side; the oxide peaks and the tail's
+    margin of the stressed cases, keyed by case; and the runs' CPU seconds."""
     cases = list(dict.fromkeys(cases))
     found = stressed_devices() if stressed else []
     vectors = nodes(found) + list(TAIL_VECTORS) if stressed else []
@@ -119,14 +132,15 @@ def simulate(cases, name, stressed=()):
             label = f"band {case[0]}, {case[1]} segments, {case[2]} V, fallback {case[3]}"
             wave = read_wrdata(folder() / f"{name}{worker}_{index}.txt")
             try:
-                results[case] = settled_frequency(wave["time"], wave["v(outp)"], wave["v(outn)"], SETTLED)
+                results[case] = settled_frequency(wave["time"], wave["v(outp)"], wave["v(outn)"], SETTLED,
+                                                  least_edges=LEAST_EDGES)
                 if case in stressed:
                     stresses[case] = stress(folder() / f"{name}{worker}_{index}_stress.txt", found)
             except MeasureError as problem:
                 raise MeasureError(f"{label}: {problem}")
     if set(stresses) != set(stressed):
         raise SimulationError(f"{name}: stressed cases {sorted(set(stressed) - set(stresses))} were not run")
-    return (results, stresses) if stressed else results
+    return results, stresses, cpu
 
 
 def report_stress(stresses):
@@ -152,7 +166,7 @@ def main():
 
     # Band ends
     ends = [(band, 0, WINDOW[0], 0) for band in range(BANDS)] + [(band, CODES - 1, WINDOW[1], 0) for band in range(BANDS)]
-    frequencies, stresses = simulate(ends, "ends", [case for case in ends if case[0] in STRESS_BANDS])
+    frequencies, stresses, cpu = simulate(ends, "ends", [case for case in ends if case[0] in STRESS_BANDS])
     table.update(frequencies)
     lowest = [table[(band, 0, WINDOW[0], 0)] for band in range(BANDS)]
     highest = [table[(band, CODES - 1, WINDOW[1], 0)] for band in range(BANDS)]
@@ -167,7 +181,9 @@ def main():
     detail += [(middle, GAIN_CODE, control, 0) for control in GAIN_SWEEP]
     detail += [(middle, GAIN_CODE, control, 1) for control in FALLBACK_SWEEP]
     detail += [(neighbour, code, CENTRE, 0) for code in range(CODES)]
-    table.update(simulate(detail, "detail"))
+    found, _, seconds = simulate(detail, "detail")
+    table.update(found)
+    cpu += seconds
 
     sweep = [table[(middle, GAIN_CODE, control, 0)] for control in GAIN_SWEEP]
     # a gain peak outside the sweep is a result, so it withholds only its own figure
@@ -211,9 +227,11 @@ def main():
     if not (ROOT / "bench" / "divrange.py").is_file():
         raise SimulationError("divider range not measured: bench/divrange.py is missing")
     from bench import divrange
-    divider_low, divider_high = divrange.measure()
+    report = {}
+    divider_low, divider_high = divrange.measure(report)
     figure("div_fmin_ghz", divider_low)
     figure("div_fmax_ghz", divider_high)
+    figure("cpu_s", cpu + report["cpu_s"])
 
 
 if __name__ == "__main__":

@@ -276,3 +276,14 @@ def test_read_raw(tmp_path):
         read_raw(tmp_path / "text.raw")
     with pytest.raises(MeasureError):
         read_raw(tmp_path / "missing.raw")
+
+
+def test_bench_kick_plan_leaves_each_kick_its_crossings():
+    from bench.jitter import COMMON_KICKS, DIFFERENTIAL_KICKS, KICK_CYCLES, KICK_SIGMA, START_CYCLES, plan_kicks
+    reference = crossings()
+    plan = plan_kicks(reference, PERIOD, START_CYCLES * PERIOD)
+    assert len(plan.times) == DIFFERENTIAL_KICKS + 1 + COMMON_KICKS
+    assert np.diff(plan.times).min() > (KICK_CYCLES - 1) * PERIOD
+    shifts = np.linspace(-4e-3, 5e-3, len(plan.times))
+    found = kick_shifts(reference, kicked_run(reference, plan.times, shifts), plan.times, guard=5 * KICK_SIGMA)
+    assert found == pytest.approx(shifts, rel=1e-6)
