@@ -1,16 +1,37 @@
-"""Preset band and segment count for a corner that the loop bench has no codes for: nearest 6 GHz at 0.6 V."""
+"""Preset band and segment count by corner, and for a corner without them the code nearest 6 GHz at 0.6 V."""
+
+import os
 
 import numpy as np
 
 from bench import oscillator, vco
-from bench.ngspice import corner, figure, guarded, say
+from bench.ngspice import SimulationError, corner, figure, guarded, say
 from meas.tuning import nearest_code
+
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
+# bench.oscillator's settled schedule on the working tree of 2026-12-23 (the bank with its extraction's wire loads,
+# the coil at 0.85 nH) put 6 GHz near 0.64 V for band 14 with 3 segments at typical, near 0.53 V for band 13 with 5
+# at slow and near 0.67 V for band 18 with 2 at fast.
+CODES = {"tt": (14, 3), "slow": (13, 5), "fast": (18, 2)}
+PUMP_CODE = 8
 
 SCAN = range(32)
 SCAN_SEGMENTS = 4
 SEGMENTS = (0, 4, 7)
 CONTROL = 0.6
 TARGET = 6.0e9
+
+
+def preset_codes():
+    """The preset band and segment count of this corner, or those that the corner sets as parameters (the
+    crossings of bench/crossings.toml, as main below finds them)."""
+    name = corner()["name"]
+    if name in CODES:
+        return CODES[name]
+    band, segments = os.environ.get("SIGNOFF_PRESET_BAND"), os.environ.get("SIGNOFF_PRESET_SEGMENTS")
+    if band is None or segments is None:
+        raise SimulationError(f"no preset codes for corner {name}")
+    return int(float(band)), int(float(segments))
 
 
 def candidates(early, band, settled):

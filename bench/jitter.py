@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from bench import model as blocks
-from bench.loop import PUMP_CODE, preset_codes
+from bench import blocks
+from bench.codes import PUMP_CODE, preset_codes
 from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, run, say
 from bench.oscillator import BIAS, loads
 from bench.oscillator import frequencies as oscillator_frequencies

@@ -1,13 +1,14 @@
 """Closed-loop bench: the PLL from preset codes with a 50 ps phase step, run until settled and held."""
 
 import argparse
-import os
 import re
 import resource
 from dataclasses import dataclass
 
 import numpy as np
 
+from bench.blocks import measure_blocks, phase_step
+from bench.codes import PUMP_CODE, preset_codes
 from bench.ngspice import SimulationError, corner, environment, figure, folder, guarded, level, measures, run, say
 from bench.oscillator import STARTUP_HOLD
 from meas import loop as measure
@@ -16,13 +17,6 @@ from meas.wave import crossings, read_wrdata
 LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "outbuf", "vcomp",
           "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
-
-# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
-# bench.oscillator's settled schedule on the working tree of 2026-12-23 (the bank with its extraction's wire loads,
-# the coil at 0.85 nH) put 6 GHz near 0.64 V for band 14 with 3 segments at typical, near 0.53 V for band 13 with 5
-# at slow and near 0.67 V for band 18 with 2 at fast.
-CODES = {"tt": (14, 3), "slow": (13, 5), "fast": (18, 2)}
-PUMP_CODE = 8
 
 REFERENCE_HZ = 187.5e6
 DIVISION = 32
@@ -132,18 +126,6 @@ def cells(behavioural):
     path = folder() / "cells.spice"
     path.write_text("\n".join(parts))
     return path
-
-
-def preset_codes():
-    """The preset band and segment count of this corner, or those that the corner sets as parameters (the
-    crossings of bench/crossings.toml, from bench.codes)."""
-    name = corner()["name"]
-    if name in CODES:
-        return CODES[name]
-    band, segments = os.environ.get("SIGNOFF_PRESET_BAND"), os.environ.get("SIGNOFF_PRESET_SEGMENTS")
-    if band is None or segments is None:
-        raise SimulationError(f"no preset codes for corner {name}")
-    return int(float(band)), int(float(segments))
 
 
 @dataclass
@@ -307,7 +289,6 @@ def two_runs(vdd):
     band, segments = preset_codes()
 
     # block measurements at the corner, whose settled oscillator runs also give the settling run its fit
-    from bench.model import measure_blocks, phase_step
     parameters, pieces = measure_blocks(band, segments, full=False)
     tuned = sorted((point[2], point[4]) for point in pieces["points"]
                    if point[:2] == (band, segments) and not point[3])

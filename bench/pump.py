@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from bench.loop import preset_codes
+from bench.codes import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, run, say
 from bench.oscillator import BIAS, loads, started
 from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,

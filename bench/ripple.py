@@ -5,7 +5,7 @@ runs the four decks side by side (one thread each) and measures what they wrote.
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-from bench.loop import preset_codes
+from bench.codes import preset_codes
 from bench.ngspice import ROOT, SimulationError, corner, environment, figure, folder, guarded, run, say
 from meas.ripple import ripple_jitter
 from meas.wave import differential_crossings, read_wrdata

@@ -1,7 +1,6 @@
 import pytest
 
-from bench.codes import candidates, choose
-from bench.loop import preset_codes
+from bench.codes import candidates, choose, preset_codes
 from bench.ngspice import SimulationError
 
 

@@ -4,8 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
+from bench.blocks import DECKS, PERIOD
 from bench.jitter import pump_lines, tuning_gains
-from bench.model import DECKS, FALLBACK_STROBE, FALLBACK_WRITE, PERIOD, fallback_deck
+from bench.model import FALLBACK_STROBE, FALLBACK_WRITE, fallback_deck
 from bench.ngspice import SimulationError
 from bench.oscillator import code_lines
 

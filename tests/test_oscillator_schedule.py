@@ -1,6 +1,6 @@
 import pytest
 
-from bench.model import neighbours
+from bench.blocks import neighbours
 from bench.oscillator import BAND_DWELL, BIT_DWELL, FIRST, FIRST_DWELL, schedule
 
 

@@ -9,7 +9,7 @@ showed the same sign (locked at 0.73 V against 0.91 V predicted).
 
 Both the preset switch and the detector change state at the release, and the pump then puts a ripple of
 about 0.1 V peak to peak on vctrl every reference cycle. Which of these moves the tank was not found. The
-bench picks its codes with this offset taken into account (see the code constants in bench/loop.py), and
+bench picks its codes with this offset taken into account (see the code constants in bench/codes.py), and
 the model will not reproduce the transistor loop's start until the cause is known.
 
 Part of the shift is the oscillator's own slow start. An open-loop run of the oscillator level with the bias
