@@ -133,11 +133,12 @@ def staircase(values, starts, rise=EDGE):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
 
 
-def settled(vdd, points, name="oscillator", dwell=DWELL, lead=0.0):
+def settled(vdd, points, name="oscillator", dwell=DWELL, lead=0.0, step=STEP, options=""):
     """Settled oscillator frequency at each point (band, segments, control, fallback), all in one run. dwell is the
     length of a point that follows a step of vctrl, the segments or fallback, one for all or one for each point.
     With a lead (V), vctrl starts that far below the first point's control and ramps to it from FIRST, so that
-    the first point lags its step as the later points of a sweep with that spacing do."""
+    the first point lags its step as the later points of a sweep with that spacing do. step is the run's largest
+    time step, and options go on a .options line of the run's own."""
     points = [tuple(point) for point in points]
     if not points:
         raise MeasureError("no oscillator points to run")
@@ -161,11 +162,11 @@ def settled(vdd, points, name="oscillator", dwell=DWELL, lead=0.0):
     startup = f"pwl(0 {vdd} {STARTUP_HOLD:.4g} {vdd} {STARTUP_HOLD + EDGE:.4g} 0)"
     body = f"""
 {circuit(vdd, lines, startup)}
-.control
+{f".options {options}{chr(10)}" if options else ""}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {STEP:.3g} {stop:.6g} {FIRST - 1e-9:.6g} {STEP:.3g}
+tran {step:.3g} {stop:.6g} {FIRST - 1e-9:.6g} {step:.3g}
 wrdata {name}.txt v(outp) v(outn) v(vctrl)
 .endc
 """

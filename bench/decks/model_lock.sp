@@ -3,8 +3,8 @@
 * measured.spice, which the model bench writes from its block measurements (subcircuit pll_measured, the ports of
 * pll_model, whose bias follows the bias block's measured settling from time 0), with the project's root on the
 * sourcepath. The supply ramps from 0 in 1 us as in the bias block's run, and rst_n is released at the end of the
-* ramp. The run stops 1 us after lock is first set, or at its end. The detector senses edges within 10 ps here,
-* which moved the lock time by under a nanosecond against 2 ps, at two thirds of the CPU.
+* ramp. The run stops 0.2 us after lock is first set, or at its end. The detector senses edges within 20 ps here,
+* which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) at a tenth less CPU.
 
 .control
 pre_osdi oscillator.osdi
@@ -13,7 +13,7 @@ pre_osdi oscillator.osdi
 .include model/pll_model.spice
 .include model/pll_ctrl.spice
 .include measured.spice
-.param vdd=1.2 detune=0 phase0=0 edge_step=10e-12 ramp=1e-6 stop=25e-6 hold=1e-6
+.param vdd=1.2 detune=0 phase0=0 edge_step=20e-12 ramp=1e-6 stop=25e-6 hold=0.2e-6
 .csparam stop={stop} hold={hold} supply={vdd}
 .options method=trap
 
