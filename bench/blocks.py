@@ -35,11 +35,10 @@ TABLE_CONTROL = 0.6
 WINDOW = np.linspace(0.42, 0.78, 7)
 # The loop bench's own fit: three points at its codes that span the settling run's excursion of vctrl
 CODE_CONTROLS = (0.45, 0.6, 0.75)
-# The far band's run of its own solves with KLU and a 5 ps step limit, at three quarters of its CPU; its reading
-# moved by -0.28 MHz, 0.5% of the band step. The run at the loop's codes keeps the sparse solver and 3.3 ps,
-# because KLU alone moved its readings by up to 50 kHz and the gain at the window's end by 1.6% (doc/notes, the
-# model bench's cost).
-BAND_STEP = 5e-12
+# The far band's run of its own solves with KLU, at seven eighths of its CPU; that moved its reading by 10 kHz.
+# The run at the loop's codes keeps the sparse solver, because KLU moved its readings by up to 50 kHz and the gain
+# at the window's end by 1.6%. A 5 ps step on the far band moved its reading by 0.3 MHz at tt but by 2.3 MHz at
+# slow (doc/notes, the model bench's cost).
 BAND_OPTIONS = "klu"
 
 # The filter's R and C1 from its admittance over 100 kHz to 10 MHz, where neither its leakage nor the mode
@@ -255,8 +254,8 @@ def tuning(band, segments, full=True):
     codes.append((near, segments, TABLE_CONTROL, False))
     runs = [(codes, "tuning", TUNING_DWELL, SEGMENTED_CONTROLS[1] - SEGMENTED_CONTROLS[0])]
     if far is not None:
-        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL, 0.0, BAND_STEP,
-                     BAND_OPTIONS))
+        runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL, 0.0,
+                     oscillator.STEP, BAND_OPTIONS))
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(lambda item: oscillator.settled(vdd, *item), runs))
     points = [(*point, value) for run_points, values in zip((item[0] for item in runs), found)

@@ -4,7 +4,7 @@
 * pll_model, whose bias follows the bias block's measured settling from time 0), with the project's root on the
 * sourcepath. The supply ramps from 0 in 1 us as in the bias block's run, and rst_n is released at the end of the
 * ramp. The run stops 0.2 us after lock is first set, or at its end. The detector senses edges within 20 ps here,
-* which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) at a tenth less CPU.
+* which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) in 6% fewer time points.
 
 .control
 pre_osdi oscillator.osdi

@@ -70,3 +70,39 @@ bench's two runs and 581 and 194 s for the new, 1157 s against 775 s.
 The bench stays over its 500 s target. What remains is the start-up of the two oscillator runs (120 ns, about
 300 s), the five cold starts of the model (150 to 200 s) and the block runs (about 30 s). Fewer start-ups would need the
 far band in the main run, which a band step that turns off a larger bit cannot give within 50 ns.
+
+## Settings tried against the CI run of 9e09b74
+
+The before figures are those of the CI run of commit 9e09b74 at tt (build/signoff/pll/spec/model/tt in that
+run's copy, cpu_s 1202.67 on a machine shared with the other benches). Each setting was run through
+`signoff sim signoff/pll.toml model --corner tt` on commit a42fd83 with the setting applied, or as the tuning
+run of the far band (band 13, one point) or one cold start (lock_measured) on their own from the CI run's decks,
+timed by /usr/bin/time. Run folders are /work/runs/model/LABEL on this machine, 2026-12-24.
+
+| Setting | Run | What moved at tt | Bound | CPU | Taken |
+|---|---|---|---|---|---|
+| Far band run with KLU | probe_band_klu | band 13 reading -8 kHz | 0.1 MHz | 192 s against 221 s (probe_band) | with the next |
+| Far band run with KLU and a 5 ps step | probe_band_klu_s5.0 | band 13 reading -0.28 MHz, band line 0.925% to 0.930% a band | 0.5% of the band step | 163 s | yes |
+| Far band run with KLU and a 6.6 ps step | probe_band_klu_s6.6 | band 13 reading -0.31 MHz | 0.5% of the band step | 166 s, no gain over 5 ps | no |
+| Far band run with KLU and trtol=50 at 3.3 ps | probe_band_klu_tr_s3.3 | band 13 reading -2.76 MHz | 0.5% of the band step | 127 s | no |
+| Far band run with KLU and trtol=50 at 5 ps | probe_band_klu_tr_s5.0 | band 13 reading -8.25 MHz | 0.5% of the band step | 110 s | no |
+| Neighbour bands from three runs at the operating point (bench.oscillator.started), the step added to the settled centre band | started | band 15 step 25.84 MHz against 29.28 MHz settled, band 13 step 26.17 against 26.23 MHz | 0.5% of the band step | 27 s for three runs | no |
+| Both tuning runs with KLU and trtol=50, cold starts as in the last rows | try1_tt | bandwidth +2.40%, fallback bandwidth -8.02%, fallback margin -0.34 deg, lock time 12.056 to 11.288 us (lock_measured took another path, 10.456 us) | 1%, 0.5 deg, 0.2 us | cpu_s 654.6 | no |
+| Both tuning runs with KLU, cold starts as in the last rows | try2_tt | readings up to 50 kHz apart, Kvco at 0.78 V -1.6%, bandwidth -1.63%, margin -0.05 deg, fallback bandwidth -0.18%, lock time unchanged | 1% | cpu_s 772.8 | no |
+| Cold start held 0.2 us after lock instead of 1 us | lock_hold | lock time 12.0558 us unchanged, 224530 time points against 239592 | 0.2 us | 26.5 s against 36.7 s (probe_lock) | yes |
+| Cold start with 20 ps edge sensing instead of 10 ps | lock_edge20 | lock time unchanged, vctrl 1 us after lock 0.6058 V against 0.6047 V, 224867 time points | 0.2 us | 27.9 s | yes |
+| Cold start with 40 ps edge sensing | lock_edge40 | lock time unchanged, vctrl 1 us after lock 0.5884 V, 215093 time points | 0.2 us, and vctrl within 5 mV | 28.1 s | no |
+
+The lone runs shared the machine with other runs, so their CPU varies by about a fifth, and the time points are
+the steadier measure for the cold starts. The tuning run at the loop's codes is very sensitive to the solver.
+KLU alone moved its readings by up to 50 kHz, and the quadratic through the five window points turned that
+into 1.6% on the gain at 0.78 V, where the segmented bandwidth is worst. A loose truncation limit (trtol=50)
+puts every step at the 3.3 ps limit, which reads 6 GHz about 0.05% lower as the trapezoidal rule predicts. The
+fallback readings moved unevenly, though, and the lock_measured cold start, which sits near a decision of the
+segment calibration, took another path after a 2.8 MHz shift of the fit. That run stays as it was (sparse
+solver, 3.3 ps), so its deck equals the CI run's and every figure drawn from it is unchanged.
+
+## What the bench runs now
+
+| Corner | Run folder | Bandwidth | Margin | Fallback bandwidth | Fallback margin | Bias settled | Lock time | cpu_s |
+|---|---|---|---|---|---|---|---|---|
