@@ -73,20 +73,20 @@ far band in the main run, which a band step that turns off a larger bit cannot g
 
 ## Settings tried against the CI run of 9e09b74
 
-The before figures are those of the CI run of commit 9e09b74 at tt (build/signoff/pll/spec/model/tt in that
-run's copy, cpu_s 1202.67 on a machine shared with the other benches). Each setting was run through
-`signoff sim signoff/pll.toml model --corner tt` on commit a42fd83 with the setting applied, or as the tuning
-run of the far band (band 13, one point) or one cold start (lock_measured) on their own from the CI run's decks,
-timed by /usr/bin/time. Run folders are /work/runs/model/LABEL on this machine, 2026-12-24.
+The before figures are those of the CI run of commit 9e09b74 (build/signoff/pll/spec/model/CORNER in that run's
+copy), whose cpu_s was 1202.67 at tt on a machine shared with the other benches. Each setting was run through
+`signoff sim signoff/pll.toml model --corner tt` on commit a42fd83 with the setting applied, or as the far band's
+tuning run (band 13, one point) or one cold start (lock_measured) on their own from the CI run's decks, timed by
+/usr/bin/time. Run folders are /work/runs/model/LABEL on this machine, 2026-12-24.
 
 | Setting | Run | What moved at tt | Bound | CPU | Taken |
 |---|---|---|---|---|---|
-| Far band run with KLU | probe_band_klu | band 13 reading -8 kHz | 0.1 MHz | 192 s against 221 s (probe_band) | with the next |
-| Far band run with KLU and a 5 ps step | probe_band_klu_s5.0 | band 13 reading -0.28 MHz, band line 0.925% to 0.930% a band | 0.5% of the band step | 163 s | yes |
-| Far band run with KLU and a 6.6 ps step | probe_band_klu_s6.6 | band 13 reading -0.31 MHz | 0.5% of the band step | 166 s, no gain over 5 ps | no |
-| Far band run with KLU and trtol=50 at 3.3 ps | probe_band_klu_tr_s3.3 | band 13 reading -2.76 MHz | 0.5% of the band step | 127 s | no |
-| Far band run with KLU and trtol=50 at 5 ps | probe_band_klu_tr_s5.0 | band 13 reading -8.25 MHz | 0.5% of the band step | 110 s | no |
-| Neighbour bands from three runs at the operating point (bench.oscillator.started), the step added to the settled centre band | started | band 15 step 25.84 MHz against 29.28 MHz settled, band 13 step 26.17 against 26.23 MHz | 0.5% of the band step | 27 s for three runs | no |
+| Far band run with KLU | probe_band_klu | band 13 reading -8 kHz | 0.5% of the band step (0.13 MHz) | 192 s against 221 s (probe_band) | yes |
+| Far band run with KLU and a 5 ps step | probe_band_klu_s5.0, final_tt, final_slow | band 13 reading -0.28 MHz, band line 0.925% to 0.930% a band, figures otherwise unchanged; at slow band 14 read 2.25 MHz low and the band line went from 0.961% to 0.924% | as above | 163 s | no |
+| Far band run with KLU and a 6.6 ps step | probe_band_klu_s6.6 | band 13 reading -0.31 MHz | as above | 166 s | no |
+| Far band run with KLU and trtol=50 at 3.3 ps | probe_band_klu_tr_s3.3 | band 13 reading -2.76 MHz | as above | 127 s | no |
+| Far band run with KLU and trtol=50 at 5 ps | probe_band_klu_tr_s5.0 | band 13 reading -8.25 MHz | as above | 110 s | no |
+| Neighbour bands from runs at the operating point (bench.oscillator.started), their step added to the settled centre band | started | band 15 step 25.84 MHz against 29.28 MHz settled, band 13 step 26.17 against 26.23 MHz | as above | 27 s for three runs | no |
 | Both tuning runs with KLU and trtol=50, cold starts as in the last rows | try1_tt | bandwidth +2.40%, fallback bandwidth -8.02%, fallback margin -0.34 deg, lock time 12.056 to 11.288 us (lock_measured took another path, 10.456 us) | 1%, 0.5 deg, 0.2 us | cpu_s 654.6 | no |
 | Both tuning runs with KLU, cold starts as in the last rows | try2_tt | readings up to 50 kHz apart, Kvco at 0.78 V -1.6%, bandwidth -1.63%, margin -0.05 deg, fallback bandwidth -0.18%, lock time unchanged | 1% | cpu_s 772.8 | no |
 | Cold start held 0.2 us after lock instead of 1 us | lock_hold | lock time 12.0558 us unchanged, 224530 time points against 239592 | 0.2 us | 26.5 s against 36.7 s (probe_lock) | yes |
@@ -100,9 +100,34 @@ into 1.6% on the gain at 0.78 V, where the segmented bandwidth is worst. A loose
 puts every step at the 3.3 ps limit, which reads 6 GHz about 0.05% lower as the trapezoidal rule predicts. The
 fallback readings moved unevenly, though, and the lock_measured cold start, which sits near a decision of the
 segment calibration, took another path after a 2.8 MHz shift of the fit. That run stays as it was (sparse
-solver, 3.3 ps), so its deck equals the CI run's and every figure drawn from it is unchanged.
+solver, 3.3 ps), so its deck equals the CI run's and every figure drawn from it is unchanged. A larger step
+limit helps the far band's run only where the truncation limit does not already hold the step below it, which
+was the case at tt but not at slow.
+
+The waveforms of the CI run were also read again for the near band, the run's last point, which lasts 60 ns
+after its bit-0 step. Ending the run after 50 ns would read it 0.004 MHz lower at tt, 0.001 MHz at slow and
+0.096 MHz higher at fast, where it still drifts by about 0.05 MHz every 5 ns. That would save 10 ns of 255, and
+it was not run.
 
 ## What the bench runs now
 
+The tuning run at the loop's codes as before, the far band's run with KLU, and the five cold starts with 20 ps
+edge sensing, held 0.2 us after lock. Every figure that signoff reads is printed as before.
+
 | Corner | Run folder | Bandwidth | Margin | Fallback bandwidth | Fallback margin | Bias settled | Lock time | cpu_s |
 |---|---|---|---|---|---|---|---|---|
+| tt | klu_tt | 2.5197 MHz | 63.64 deg | 2.2346 MHz | 59.29 deg | 1.3175 us | 12.056 us | 921.9 |
+| slow | klu_slow | 2.5851 MHz | 64.58 deg | 2.2059 MHz | 61.57 deg | 1.4325 us | 11.309 us | 798.6 |
+| fast | klu_fast | 2.1654 MHz | 60.36 deg | 2.1816 MHz | 56.08 deg | 1.2325 us | 11.309 us | 994.3 |
+
+All runs are of commit 6895cf1. Every row figure equals the CI run's at its corner, to the digits printed. The far band read
+10 kHz lower at tt, the same at slow and 30 kHz lower at fast (band line 0.799% to 0.800% a band). The lock
+cases' own times moved by 0.011 us at most, and the worst of them did not move.
+
+CI's cpu_s for the same bench was 1202.67, 1074.17 and 1295.17 at tt, slow and fast, on a busier machine, so
+most of the difference to the table is the machine. What the settings save, timed on their own, is about 29 s
+on the far band's run and 12% of the cold starts' time points (about 20 s of their 150 s), about 50 s a corner.
+The bench stays at 800 to 1000 s here, twice the 400 s a corner that CI's budget asks. Most of what remains is
+the run at the loop's codes (255 ns of transient), then the far band's run (80 ns), the cold starts and the
+block runs (about 30 s). Going lower needs a change to that run that holds its readings within about 10 kHz, and
+neither the solver nor the step limit did that.
