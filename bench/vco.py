@@ -4,7 +4,8 @@ import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bench.ngspice import ROOT, SimulationError, corner, deck, environment, figure, folder, guarded, level, run, say
+from bench.ngspice import (ROOT, SimulationError, corner, deck, environment, figure, folder, guarded, level, measures,
+                           run, say)
 from bench.oscillator import TANK_LOADS
 from bench.oxide import VCO
 from meas.oxide import devices, least_margin, nodes, peaks, subcircuits, worst_over
@@ -34,6 +35,10 @@ WORKERS = 2
 STRESS_BANDS = (0, 15, 16, 31)
 TAIL = "@n.xvco.xcore.xmpt.nsg13_lv_pmos"
 TAIL_VECTORS = (f"{TAIL}[vds]", f"{TAIL}[vdss]")
+
+# Varactor gate bias against the replica's tap, and the segment taps, at the operating point
+BIAS = {"vgate_t68_v": "v(xvco.xbank.vgate) - v(xvco.xbank.t68)", "tap_high_v": "v(xvco.xbank.tap_hi)",
+        "tap_low_v": "v(xvco.xbank.tap_lo)"}
 
 # Bench side of the block: code and control sources with their source resistance, and the loop filter's C2.
 SOURCES = """
@@ -129,6 +134,21 @@ def simulate(cases, name, stressed=()):
     return (results, stresses) if stressed else results
 
 
+def bias_point(band):
+    """The BIAS voltages (V) at the operating point of one band with the gain code at the centre."""
+    lines = [".control", "set num_threads=1", f"alterparam band={band}", f"alterparam segments={GAIN_CODE}",
+             f"alterparam control={CENTRE}", "alterparam follow=0", "reset", "op"]
+    lines += [f"let {name} = {expression}" for name, expression in BIAS.items()]
+    lines += ["print " + " ".join(BIAS), ".endc"]
+    text, cpu = run(deck("bias", SOURCES + CIRCUIT + "\n".join(lines), includes=("spice/coil.spice", "spice/vco.spice")))
+    found = measures(text)
+    missing = [name for name in BIAS if name not in found]
+    if missing:
+        raise MeasureError(f"bias.log has no {', '.join(missing)}")
+    say(f"bias at band {band}, {GAIN_CODE} segments, {CENTRE} V: {cpu:.1f} s of CPU")
+    return {name: found[name] for name in BIAS}
+
+
 def report_stress(stresses):
     """Each stressed case's figures, then the worst oxide pair voltages and the least tail margin as figures."""
     for case in sorted(stresses):
@@ -205,6 +225,8 @@ def main():
     figure("fallback_kvco_mhz_v", fallback_kvco / 1e6)
     figure("band_at_6ghz", band)
     figure("seg_at_6ghz", segments)
+    for name, volts in bias_point(middle).items():
+        figure(name, volts)
     report_stress(stresses)
 
     # The divider's own range search lives with the divider.

@@ -164,18 +164,18 @@ cellname create vco_bank
 load vco_bank
 
 # Floorplan
-set spine0 22.0
+set spine0 19.0
 set xbank 40.0
-set yn -114.8
-set yp -89.3
+set yn -116.6
+set yp -91.1
 channel top 53.0 1
 channel sw -6.3 -1
 channel bot -53.8 -1
 channel psd [expr {$yp + 5.0}] 1
 channel gate [expr {$yp - 4.5}] -1
 channel nsd [expr {$yn - 3.0}] -1
-channel rtop -145.3 -1
-set yres -183.3
+channel rtop -148.9 -1
+set yres -186.9
 channel rbot [expr {$yres - 1.5}] -1
 
 # vctrl takes the track next to each logic row and an empty one beside it: every fF on the loop filter's node
@@ -369,13 +369,18 @@ foreach row {n p} {
 }
 nmos 1 1 10 ibias ibias vss
 nmos 1 1 2 rep_p ibias vss
-nmos 1 1 2 t68 ibias vss
-nmos 2 0.2 1 vrep vrep t68
+nmos 1 2 1 rep_s rep_g vss
+nmos 2 0.2 1 vrep vrep rep_s
+nmos 1 1 1 rep_t ibias vss
+nmos 2 1 2 rep_a rep_s rep_t
+nmos 2 1 2 rep_g t68 rep_t
 nmos 0.5 0.13 1 startup_n startup vss
 nmos 2 0.13 1 t75 startup tap_hi
 nmos 2 0.13 1 t45 startup tap_lo
 pmos 6 1 8 rep_p rep_p vdd
 pmos 6 1 8 vrep rep_p vdd
+pmos 2 2 1 rep_a rep_a vdd
+pmos 2 2 1 rep_g rep_a vdd
 pmos 1 0.13 1 startup_n startup vdd
 pmos 1 0.13 1 vgate startup_n vrep
 pmos 2 0.13 1 tap_hi startup_n t75
@@ -444,7 +449,7 @@ hook rbot off_level [lindex $b 0] [lindex $b 1]
 set ycap [expr {$yres - 10.0}]
 set x [expr {$xbank + 2.0}]
 set plane $x
-foreach {net units} {tap_hi 2 tap_lo 2 vgate 2 t68 1} {
+foreach {net units} {tap_hi 2 tap_lo 2 vgate 2 t68 1 rep_g 1} {
     set c [expr {$units == 2 ? 26.0 : 30.0}]
     set left $x
     for {set i 0} {$i < $units} {incr i} {

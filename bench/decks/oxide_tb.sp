@@ -89,7 +89,8 @@ Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
 + v(xvco.xbank.mux2) v(xvco.xbank.mux3) v(xvco.xbank.mux4) v(xvco.xbank.mux5) v(xvco.xbank.mux6)
 + v(xvco.xbank.mux7) v(xvco.xbank.off0) v(xvco.xbank.off1) v(xvco.xbank.off2) v(xvco.xbank.off3)
 + v(xvco.xbank.off4) v(xvco.xbank.off_level) v(xvco.xbank.on0) v(xvco.xbank.on1) v(xvco.xbank.on2)
-+ v(xvco.xbank.on3) v(xvco.xbank.on4) v(xvco.xbank.rep_p) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
++ v(xvco.xbank.on3) v(xvco.xbank.on4) v(xvco.xbank.rep_a) v(xvco.xbank.rep_g) v(xvco.xbank.rep_p)
++ v(xvco.xbank.rep_s) v(xvco.xbank.rep_t) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
 + v(xvco.xbank.seg_n3) v(xvco.xbank.seg_n4) v(xvco.xbank.seg_n5) v(xvco.xbank.seg_n6)
 + v(xvco.xbank.seg_n7) v(xvco.xbank.startup_n) v(xvco.xbank.t45) v(xvco.xbank.t68) v(xvco.xbank.t75)
 + v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.pd)
@@ -113,7 +114,8 @@ wrdata oxide_tb.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(fallback) v(i
 + v(xvco.xbank.mux2) v(xvco.xbank.mux3) v(xvco.xbank.mux4) v(xvco.xbank.mux5) v(xvco.xbank.mux6)
 + v(xvco.xbank.mux7) v(xvco.xbank.off0) v(xvco.xbank.off1) v(xvco.xbank.off2) v(xvco.xbank.off3)
 + v(xvco.xbank.off4) v(xvco.xbank.off_level) v(xvco.xbank.on0) v(xvco.xbank.on1) v(xvco.xbank.on2)
-+ v(xvco.xbank.on3) v(xvco.xbank.on4) v(xvco.xbank.rep_p) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
++ v(xvco.xbank.on3) v(xvco.xbank.on4) v(xvco.xbank.rep_a) v(xvco.xbank.rep_g) v(xvco.xbank.rep_p)
++ v(xvco.xbank.rep_s) v(xvco.xbank.rep_t) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
 + v(xvco.xbank.seg_n3) v(xvco.xbank.seg_n4) v(xvco.xbank.seg_n5) v(xvco.xbank.seg_n6)
 + v(xvco.xbank.seg_n7) v(xvco.xbank.startup_n) v(xvco.xbank.t45) v(xvco.xbank.t68) v(xvco.xbank.t75)
 + v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.pd)
