@@ -4,8 +4,8 @@ import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bench.ngspice import (ROOT, SimulationError, corner, deck, environment, figure, folder, guarded, level, measures,
-                           run, say)
+from bench.ngspice import ROOT, SimulationError, corner, deck, environment, figure, folder, guarded, level, run, say
+from bench.ngspice import measures
 from bench.oscillator import TANK_LOADS
 from bench.oxide import VCO
 from meas.oxide import devices, least_margin, nodes, peaks, subcircuits, worst_over
@@ -140,7 +140,8 @@ def bias_point(band):
              f"alterparam control={CENTRE}", "alterparam follow=0", "reset", "op"]
     lines += [f"let {name} = {expression}" for name, expression in BIAS.items()]
     lines += ["print " + " ".join(BIAS), ".endc"]
-    text, cpu = run(deck("bias", SOURCES + CIRCUIT + "\n".join(lines), includes=("spice/coil.spice", "spice/vco.spice")))
+    path = deck("bias", SOURCES + CIRCUIT + "\n".join(lines), includes=("spice/coil.spice", "spice/vco.spice"))
+    text, cpu = run(path)
     found = measures(text)
     missing = [name for name in BIAS if name not in found]
     if missing:

@@ -22,7 +22,8 @@ def fake_run(log, decks):
 
 def test_reads_each_voltage_by_its_own_name(run_folder, monkeypatch):
     decks = []
-    log = "Doing analysis at TEMP = 27.000000\ntap_low_v = 4.497127e-01\nvgate_t68_v = 4.794361e-01\ntap_high_v = 7.502851e-01\n"
+    log = ("Doing analysis at TEMP = 27.000000\ntap_low_v = 4.497127e-01\nvgate_t68_v = 4.794361e-01\n"
+           "tap_high_v = 7.502851e-01\n")
     monkeypatch.setattr(vco, "run", fake_run(log, decks))
     found = vco.bias_point(14)
     assert found == {"vgate_t68_v": pytest.approx(0.4794361), "tap_high_v": pytest.approx(0.7502851),
