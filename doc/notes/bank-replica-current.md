@@ -8,7 +8,7 @@ RFG and CFG, is vgate. A sink (MNRET) mirrored from ibias took the replica curre
 
 MPRS runs out of headroom. MREP needs about 0.50 V above t68 at 10 uA (0.59 V at slow-cold, since its source sits
 0.64 V above the substrate), so the replica asks for 1.18 V at tt and 1.23 V at slow-cold, against a supply of
-1.2 and 1.14 V. MPRS is then in triode at every corner (46 to 75 mV across it against 94 to 161 mV of saturation
+1.2 and 1.14 V. MPRS is then in triode at every corner (21 to 75 mV across it against 94 to 161 mV of saturation
 voltage) and sources less than MNRET sinks. The difference came out of the divider, which has about 15 kOhm at
 t68, so t68 and both segment taps sagged: at slow the low tap sat at 0.396 V, on the low comparator's trip.
 
@@ -31,7 +31,7 @@ an 8 mV limit cycle, so CFM stays on t68.
 
 The layout gains the five transistors in the bias group under bit 4 and CRG beside CFM. Their trunks pushed the
 logic rows down by 1.8 um and the resistor and capacitor rows by 3.6 um, and the spines left of the block take 3 um
-more. The area went from 99 628 to about 101 700 um2.
+more. The area went from 99 628 to 101 729 um2 (328.9 by 309.3 um).
 
 ## Not fixed: MPRS out of saturation
 
@@ -99,6 +99,23 @@ bench match the operating points above. With t68 back on its ratio the gain peak
 (0.568 to 0.599 V). Kvco at 0.6 V moved by +2.9% (tt), -1.6% (slow) and -0.5% (fast), and the fallback gain by
 +2.2%, +2.9% and -0.3%. At fast the code nearest 6 GHz is now band 18 with two segments, which the loop bench
 already uses there.
+
+## Start-up
+
+The return loop sits behind the start-up bypass, so we checked that it does not slow the bias down after
+start-up. The drift testbench (bench/decks/vco_drift_tb.sp, the bypass held 50 ns, vctrl held at 0.6 V through
+the loop filter) was run at tt on the loop's codes (band 14, three segments) up to 300 ns, on the netlists of
+37ab896 and efd0de7 (scratch copies /work/runs/replica/drift/drift_before.sp and drift_after.sp). Frequencies over
+60 cycles from each window's start, in GHz:
+
+| Window start | 20 ns | 95 ns | 145 ns | 200 ns | 235 ns | vgate at 45 / 290 ns (V) |
+|---|---|---|---|---|---|---|
+| before | 5.99742 | 5.99897 | 5.99929 | 5.99952 | 5.99962 | 1.13805 / 1.13818 |
+| after | 5.99807 | 5.99967 | 5.99996 | 6.00017 | 6.00025 | 1.15364 / 1.15395 |
+
+The oscillator runs 0.6 MHz faster and drifts 0.29 MHz from 145 to 235 ns, against 0.33 MHz before, and vgate is
+settled within 0.3 mV by the end of the bypass. At 290 ns t68 and the taps read 0.6751, 0.7507 and 0.4501 V, against
+0.6470, 0.7265 and 0.4313 V before. Slow and fast were not run.
 
 ## Drawn bank
 
