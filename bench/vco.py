@@ -149,7 +149,7 @@ def simulate(cases, name, stressed=()):
 
 
 def bias_point(band):
-    """The BIAS voltages (V) at the operating point of one band with the gain code at the centre."""
+    """The BIAS voltages (V) at the operating point of one band with the gain code at the centre, and its CPU."""
     lines = [".control", "set num_threads=1", f"alterparam band={band}", f"alterparam segments={GAIN_CODE}",
              f"alterparam control={CENTRE}", "alterparam follow=0", "reset", "op"]
     lines += [f"let {name} = {expression}" for name, expression in BIAS.items()]
@@ -161,7 +161,7 @@ def bias_point(band):
     if missing:
         raise MeasureError(f"bias.log has no {', '.join(missing)}")
     say(f"bias at band {band}, {GAIN_CODE} segments, {CENTRE} V: {cpu:.1f} s of CPU")
-    return {name: found[name] for name in BIAS}
+    return {name: found[name] for name in BIAS}, cpu
 
 
 def report_stress(stresses):
@@ -242,7 +242,9 @@ def main():
     figure("fallback_kvco_mhz_v", fallback_kvco / 1e6)
     figure("band_at_6ghz", band)
     figure("seg_at_6ghz", segments)
-    for name, volts in bias_point(middle).items():
+    voltages, seconds = bias_point(middle)
+    cpu += seconds
+    for name, volts in voltages.items():
         figure(name, volts)
     report_stress(stresses)
 

@@ -25,9 +25,10 @@ def test_reads_each_voltage_by_its_own_name(run_folder, monkeypatch):
     log = ("Doing analysis at TEMP = 27.000000\ntap_low_v = 4.497127e-01\nvgate_t68_v = 4.794361e-01\n"
            "tap_high_v = 7.502851e-01\n")
     monkeypatch.setattr(vco, "run", fake_run(log, decks))
-    found = vco.bias_point(14)
+    found, cpu = vco.bias_point(14)
     assert found == {"vgate_t68_v": pytest.approx(0.4794361), "tap_high_v": pytest.approx(0.7502851),
                      "tap_low_v": pytest.approx(0.4497127)}
+    assert cpu == 0.4
     assert "alterparam band=14" in decks[0] and f"alterparam segments={vco.GAIN_CODE}" in decks[0]
     assert "let vgate_t68_v = v(xvco.xbank.vgate) - v(xvco.xbank.t68)" in decks[0]
 
