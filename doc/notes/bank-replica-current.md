@@ -100,6 +100,13 @@ bench match the operating points above. With t68 back on its ratio the gain peak
 +2.2%, +2.9% and -0.3%. At fast the code nearest 6 GHz is now band 18 with two segments, which the loop bench
 already uses there.
 
+At the slow-cold crossing (`signoff sim bench/crossings.toml vco --corner slow_cold -j 2`, outside CI) the
+change matters most. On 37ab896 (folder /work/runs/replica/vco_slow_cold_before) the bench withheld the gain peak
+(largest gain at 0.271 V, outside its sweep); on efd0de7 (folder /work/runs/replica/vco_slow_cold) the peak is at
+0.482 V, still short of the plan's 0.5 V because vgate stays clipped there. Kvco at 0.6 V went from 28.54 to
+29.74 MHz/V and the fallback gain from 198.8 to 205.1 MHz/V. The rows stay met (5.618 and 6.680 GHz, 81.4%
+overlap, against 5.615, 6.674 and 80.3% before), and the new figures read 0.493, 0.713 and 0.427 V.
+
 ## Start-up
 
 The return loop sits behind the start-up bypass, so we checked that it does not slow the bias down after
