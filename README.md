@@ -229,8 +229,8 @@ it, and the datasheet's Known limits says each in plain words. In short:
   bench on the schematics, CI run of 2f543a1), because the core's PMOS tail has no saturation headroom at tt and
   slow (tail_margin_v -0.020 V at tt, -0.058 V at slow and +0.019 V at fast, least over the settled part of each
   run, vco bench in the same run) and the supply reaches the tank through it (doc/notes, supply ripple through the
-  tail). The stretch rows for the phase noise at 1 MHz (every corner) and
-  for the fallback supply jitter (fast) are missed for the same tail.
+  tail). The stretch rows for the phase noise at 1 MHz (every corner) and for the fallback supply jitter (fast)
+  are missed for the same tail.
 - At the crossings of the ranges (`make crossings` on commit d5f1463: schematics, with the loop model for the
   bandwidth; doc/notes, crossing runs) the slow-cold oscillator starts
   too slowly for the pump, jitter and model benches to finish; the random-jitter estimate at fast-hot and 1.14 V
