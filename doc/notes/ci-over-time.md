@@ -96,3 +96,5 @@ same; the flow bench (390 s of CPU) is new.
 
 The same benches took about a third more CPU than in the run of 10274ac on the same commands; the cause was not
 looked into. The whole is three times the 200 minutes that a 2-core machine allows.
+
+The round after this one, with every bench cheaper a run, is in doc/notes, CI's cost.

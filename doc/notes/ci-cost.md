@@ -1,0 +1,69 @@
+# CI's cost
+
+CI must fit in 200 minutes of CPU (user plus system, from `time bash .ci/run`) so that a 2-core machine still
+lands inside its 120 minutes. The CI run of commit 9e09b74 took 598 minutes. This round made every bench cheaper a
+run without dropping a row, corner, sample or case, and the CI run of commit 2f543a1 took 406 minutes (395 user, 11 system) and 78 min 20 s of
+wall time against 101 min 14 s, so the budget is still missed and ci_time stays in signoff/pending.
+
+Both runs are `.ci/run` on a clean clone with an empty HOME on the 8-core machine, 2026-12-23 and 2026-12-24.
+Each bench's CPU is its own cpu_s figure (each ngspice child's CPU from wait4, plus the script's); the vco and
+pump benches printed none before this round, so their earlier figures are the sum of their decks' wall times,
+which overstates CPU.
+
+| Bench | Runs | CPU a corner, 9e09b74 (s) | CPU a corner, 2f543a1 (s) | Where the saving came from |
+|---|---|---|---|---|
+| ripple | one corner | 3734 to 3838 | 509 to 565 | one rippled run a mode instead of a clean and a rippled one, two ripple periods instead of four, 100 steps a cycle instead of 200 |
+| pump | 30 samples a corner | about 1620 to 2560 (wall time) | 741 to 1034 (25 to 34 a sample) | one bracketing cycle, a coarser grid in the locked run, the kick in the bench's own mode, no failed Newton attempt |
+| vco | one corner | about 1340 to 1410 (wall time) | 698 to 756 | cases set by alter without a reset, each read 1.4 to 2.6 ns after start |
+| model | one corner | 1074 to 1295 | 1073 to 1236 | KLU in the far band's run, cold starts held 0.2 us after lock with 20 ps edges |
+| loop | one corner | 1058 to 1286 | 1003 to 1200 | settling run up to 80 ps a step with trtol 1, run in lock ends after its eleventh reference edge |
+| jitter | one corner | 751 to 957 | 579 to 651 | ISF runs at 100 steps a cycle, kicks 5 cycles apart |
+| logic | no corner | 609 (sum of its cases) | 719 | none |
+| flow | no corner | 390 | 497 | none |
+| faults | three, in all | 7671 (the model bench twice at 1030 to 1258 a corner, logic 670) | 7901 (the model bench twice at 982 to 1422 a corner, logic 695) | none; two of them rerun the model bench at three corners |
+
+The spec check took 4218 s of wall time before and 2676 s after. Summed over the corners, the benches took about
+32 500 s of CPU before (with the vco and pump benches' wall times) and 16 200 s after, and the faults 7700 and
+7900 s. The faults, all three caught in both runs, are now a third of CI's CPU.
+
+The table's "after" column reads above the figures the same benches gave on a quieter machine during the work
+(ripple 354 to 368 s, jitter 412 to 471 s, vco 522 to 563 s, model 799 to 994 s, loop 811 to 977 s, pump 19 to 23 s
+a sample; each bench's own note). With every core busy each step costs more CPU, up to half as much again, so
+the model and loop benches show almost none of their saving here.
+
+## How far each setting moves its figures
+
+Each cheaper setting was run at tt against the CI run of 9e09b74 and taken only inside a stated bound. The
+tables with every setting tried, rejected ones included, are in each bench's own note.
+
+| Bench | Setting | Largest move at tt | Bound | Note |
+|---|---|---|---|---|
+| ripple | two periods, one run a mode with the drift fitted, 100 steps a cycle | -0.030 ps segmented, -0.016 ps fallback (-0.035 and +0.003 at slow, -0.031 and -0.018 at fast) | 0.05 ps | ripple bench: cost of its runs |
+| pump | brackets, grid, kick, operating point | 0.0005 ps static phase error, 0.008 dB spur over 30 samples | 0.01 ps, 0.05 dB | pump bench: cost of a run |
+| vco | alter without reset, reading 1.4 to 2.6 ns | 0.05 MHz on fmin and fmax, +0.78 point overlap, -0.4% Kvco | 0.5 MHz, 1 point, 1% | the vco bench's cost |
+| jitter | 100 steps a cycle, kicks 5 cycles apart | +0.001 ps random jitter, 0.02 dB phase noise | 0.02 ps, 0.5 dB | the jitter bench's cost |
+| model | KLU in the far band's run, cold-start hold and edges | 10 kHz on the far band, lock time unchanged | 0.5% of the band step, 0.2 us | the model bench's cost |
+| loop | settling run's step and tolerance, end of the run in lock | +0.12 ps phase error, +0.06 point model gap | 0.5 ps, 1 point | the loop bench's cost |
+
+The ripple bench's figures read 0.03 ps low against the two-run method at every corner. The vco bench's
+tail_margin_v moved from -0.004 to -0.020 V at tt because the old decks read one instant of a frozen vector, not
+because of the cost cut (doc/notes, the vco bench's tail-margin reading).
+
+## Faults
+
+A fault with fails = "spec:ROW" reruns that row's bench at each of its corners and samples. filter_zero_short
+and pump_source_fingers rerun the model bench at three corners, so the model bench counts nine times in CI. One
+fault must move a model row, and filter_zero_short does (loop_bandwidth). pump_source_fingers halves the pump's up
+current, which the pump bench would show at a fraction of the cost, but on the patched copy the pump bench stops
+with "balance at 3.42e-10 lies far outside the offsets run, so the fit cannot be trusted" instead of printing a
+failing static phase error (`signoff sim signoff/pll.toml pump --corner tt --samples 2` on a scratch clone of commit
+2f543a1 with tests/faults/pump_source_fingers.patch applied, 2026-12-24), and a stopped bench does not count as a catch. The fault stays on
+loop_bandwidth until the pump bench re-centres its charge runs as the model bench does.
+
+## What is left
+
+The largest costs are now the faults' model reruns, the model bench's main tuning run at the loop's codes (255 ns
+of the transistor oscillator level, whose fit turns any change of solver into 1.6 to 2.4% of gain at the window's
+end), the loop bench's run in lock (about 450 s a corner at 2.4 ps steps, which the fit's frequency needs) and
+the pump's 90 gain runs. The extracted bank, which the specification asks for in every bench, would roughly
+double each oscillator step on top of that.
