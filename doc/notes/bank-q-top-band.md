@@ -2,7 +2,7 @@
 
 The bank's own bench (bench/decks/bank_q_tb.sp: 1 V differential at 6 GHz on outp and outn, vctrl 0.6 V, four
 segments at the high tap) read the least Q over the 32 band codes as 29.29 at tt, at band 31, on the schematic of
-commit d0f2890 with its wire loads (scratch runs in /tmp, 2026-12-23). At slow the worst was 30.19 at band 0 and at
+commit d0f2890 with its wire loads (scratch runs, 2026-12-23). At slow the worst was 30.19 at band 0 and at
 fast 27.08 at band 31, against the specification's 30.
 
 At band 31 every switch is off and its drain and source hang on the 21 kOhm resistors RBP and RBN. Each off

@@ -47,11 +47,11 @@ tuning plan rather than to this circuit.
 
 ## Operating points
 
-Scratch decks /work/runs/replica/op/before_CORNER.sp (netlist of 37ab896) and after_CORNER.sp (netlist of
+Scratch decks scratch folder replica/op/before_CORNER.sp (netlist of 37ab896) and after_CORNER.sp (netlist of
 efd0de7): vco_bank with the bias block feeding ib_bank, band 12, four segments, vctrl 0.6 V, the tank nodes at
 0.55 V, operating point only. Slow-cold is mos_ss, res_wcs and cap_wcs at 1.14 V and -40 C. The bias block
 gives the bank 48.9, 55.8, 46.8 and 31.0 uA at tt, slow, fast and slow-cold. The loop figures above come from
-/work/runs/replica/op/loopgain.py (loop broken at MNRET's gate).
+scratch folder replica/op/loopgain.py (loop broken at MNRET's gate).
 
 | Corner | | MPRS (uA) | Return (uA) | From divider (uA) | MPRS Vds / Vdsat (mV) | vgate (V) | t68 (V) | vgate - t68 (V) | tap_hi (V) | tap_lo (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ above at slow, 10.0 mV below at fast and 7.1 mV below at slow-cold.
 
 The bench now prints vgate less t68 and both taps (vgate_t68_v, tap_high_v, tap_low_v) from an operating point
 of the band nearest 6 GHz with four segments at 0.6 V. No row reads them. Runs of `signoff sim signoff/pll.toml
-vco --corner CORNER -j 2` on efd0de7, folders /work/runs/replica/vco_CORNER/spec/vco/CORNER, against the CI run
+vco --corner CORNER -j 2` on efd0de7, folders scratch folder replica/vco_CORNER/spec/vco/CORNER, against the CI run
 of 9e09b74:
 
 | Figure | tt, 9e09b74 | tt, efd0de7 | slow, 9e09b74 | slow, efd0de7 | fast, 9e09b74 | fast, efd0de7 |
@@ -101,8 +101,8 @@ bench match the operating points above. With t68 back on its ratio the gain peak
 already uses there.
 
 At the slow-cold crossing (`signoff sim bench/crossings.toml vco --corner slow_cold -j 2`, outside CI) the
-change matters most. On 37ab896 (folder /work/runs/replica/vco_slow_cold_before) the bench withheld the gain peak
-(largest gain at 0.271 V, outside its sweep); on efd0de7 (folder /work/runs/replica/vco_slow_cold) the peak is at
+change matters most. On 37ab896 (folder scratch folder replica/vco_slow_cold_before) the bench withheld the gain peak
+(largest gain at 0.271 V, outside its sweep); on efd0de7 (folder scratch folder replica/vco_slow_cold) the peak is at
 0.482 V, still short of the plan's 0.5 V because vgate stays clipped there. Kvco at 0.6 V went from 28.54 to
 29.74 MHz/V and the fallback gain from 198.8 to 205.1 MHz/V. The rows stay met (5.618 and 6.680 GHz, 81.4%
 overlap, against 5.615, 6.674 and 80.3% before), and the new figures read 0.493, 0.713 and 0.427 V.
@@ -112,7 +112,7 @@ overlap, against 5.615, 6.674 and 80.3% before), and the new figures read 0.493,
 The return loop sits behind the start-up bypass, so we checked that it does not slow the bias down after
 start-up. The drift testbench (bench/decks/vco_drift_tb.sp, the bypass held 50 ns, vctrl held at 0.6 V through
 the loop filter) was run at tt on the loop's codes (band 14, three segments) up to 300 ns, on the netlists of
-37ab896 and efd0de7 (scratch copies /work/runs/replica/drift/drift_before.sp and drift_after.sp). Frequencies over
+37ab896 and efd0de7 (scratch copies scratch folder replica/drift/drift_before.sp and drift_after.sp). Frequencies over
 60 cycles from each window's start, in GHz:
 
 | Window start | 20 ns | 95 ns | 145 ns | 200 ns | 235 ns | vgate at 45 / 290 ns (V) |

@@ -18,7 +18,7 @@ kick_shifts refuses the run. The 16 differential and 8 common kicks, the doubled
 
 Each setting was run at tt on the netlists of commit 9e09b74's CI run (its header.spice and cells.spice), with the
 bench's own code and the constants changed by a scratch wrapper (jvariant.py, isf.py), run folders under
-/work/runs/vcojit/scratch in this copy.
+scratch folder vcojit/scratch.
 
 | Setting | Run | rj_ps | pn_1mhz_dbc | oscillator_pn_1mhz_dbc | bandwidth_mhz | Linearity | Sensitivity runs' CPU | Taken |
 |---|---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ by +0.001 ps, both phase noise figures by +0.015 dB and the bandwidth not at all
 
 ## Corners
 
-Runs on commit 6f7399e, /work/runs/vcojit/jitter_tt, jitter_slow and jitter_fast in this copy, one at a time,
+Runs on commit 6f7399e, scratch folder vcojit/jitter_tt, jitter_slow and jitter_fast, one at a time,
 against the CI run of 9e09b74. The CPU before is CI's cpu_s, the CPU after is cpu_s on this machine, which
 carried six to eight other runs at the time.
 

@@ -9,7 +9,7 @@ fault aimed at one of its rows. About 1100 s of that were two settled runs of th
 
 The waveforms of the lr4 model runs (build/signoff/lr4_model_CORNER, tuning.txt and tuning_bands.txt) were read
 again point by point, with the frequency over a 2 ns window at each time after the point's start (scratch
-scripts build/pm/settle.py and build/pm/dwell.py in this copy).
+scripts build/pm/settle.py and build/pm/dwell.py).
 
 | Step | Error at 12 ns | At 14 ns | At 17 ns |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The pump and jitter benches call bench.oscillator as before and keep its 20 ns p
 ## Runs
 
 `signoff sim signoff/pll.toml model` at tt on the netlists of commit c719e30 (C1 8 pF) and with C1 at 12 pF, and
-at fast with C1 at 12 pF, 2026-12-22, run folders in this copy. The figures are the bench's worst over the
+at fast with C1 at 12 pF, 2026-12-22, run folders. The figures are the bench's worst over the
 window.
 
 | Run folder | Bench | C1 | Bandwidth, segmented | Margin, segmented | Bandwidth, fallback | Margin, fallback | Lock time | Transient | cpu_s |
@@ -77,7 +77,7 @@ The before figures are those of the CI run of commit 9e09b74 (build/signoff/pll/
 copy), whose cpu_s was 1202.67 at tt on a machine shared with the other benches. Each setting was run through
 `signoff sim signoff/pll.toml model --corner tt` on commit a42fd83 with the setting applied, or as the far band's
 tuning run (band 13, one point) or one cold start (lock_measured) on their own from the CI run's decks, timed by
-/usr/bin/time. Run folders are /work/runs/model/LABEL on this machine, 2026-12-24.
+/usr/bin/time. Run folders are scratch folders model/LABEL, 2026-12-24.
 
 | Setting | Run | What moved at tt | Bound | CPU | Taken |
 |---|---|---|---|---|---|

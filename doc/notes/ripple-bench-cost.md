@@ -68,7 +68,7 @@ gives the total against the CI run.
 | 50 steps a cycle (3.333 ps), not taken | 2.751 | 2.666 | -0.032, -0.014 | -0.062, -0.030 | 138 s | 2 | s50 |
 | 3 ns lead-in instead of 6 ns, not taken | 2.783 | 2.687 | +0.000, +0.007 | -0.030, -0.009 | about 185 s (85/88 of s100) | 2 | s100 from 3 to 85 ns |
 
-The scratch runs are in /work/runs/ripple/ (s200, s100, s50 at tt and slow100 at slow, all stopping at 88 ns and
+The scratch runs are in scratch folder ripple/ (s200, s100, s50 at tt and slow100 at slow, all stopping at 88 ns and
 saving from 2 ns). Their decks are the CI run's rippled decks with only the tran line changed. They ran two at a
 time beside other benches, and CPU a run is the user and system time of each ngspice process. The CI run's CPU is
 its cpu_s over four, read on a more loaded machine, so its 4.8 ms a time point reads about 25% above the 3.8 ms of
@@ -81,7 +81,7 @@ lead-in was read from the s100 runs between 3 and 85 ns. At slow it moved the fa
 100 steps read within 0.003 ps of the one-run figures at 200 steps.
 
 The bench at all three corners, from the branch's commit 289d9dc (`signoff sim ... --corner C -j 2`, one corner at
-a time, in /work/runs/ripple/final_tt, final_slow and final_fast):
+a time, in scratch folder ripple/final_tt, final_slow and final_fast):
 
 | Corner | Segmented (ps pp) | Fallback (ps pp) | Against CI | cpu_s | CI cpu_s |
 |---|---|---|---|---|---|

@@ -13,7 +13,7 @@ is the operating point (0.7 s) and, before, a reset that parsed the netlist agai
 ## What the bench runs now
 
 - Each case is set with alter on the band, segment, fallback and control sources, with no reset. The frequencies
-  are those of the reset decks within 0.01 MHz (four cases at tt, scratch decks mreset and malter in /work/runs/vcojit/scratch/vco1). This also
+  are those of the reset decks within 0.01 MHz (four cases at tt, scratch decks mreset and malter in scratch folder vcojit/scratch/vco1). This also
   fixes the tail margin, which the reset had frozen (doc/notes, the vco bench's tail margin read at one instant).
 - Each case runs to 2.6 ns instead of 3.2 ns and is read from 1.4 ns on, which needs six rising crossings instead
   of eight. The swing is within 2% of its final value by 1.4 ns, but the frequency still falls by about 0.2 MHz a
@@ -23,7 +23,7 @@ is the operating point (0.7 s) and, before, a reset that parsed the netlist agai
 ## Settings tried
 
 Windows were first tried on CI's own waveforms of 9e09b74 at tt, slow and fast, cut at the new stop and read with
-the bench's figures (scratch script /work/runs/vcojit/scratch/eval_vco.py in this copy). The moves below are at tt unless a corner is named.
+the bench's figures (scratch script scratch folder vcojit/scratch/eval_vco.py). The moves below are at tt unless a corner is named.
 
 | Setting | Move of the figures | Bound | Taken |
 |---|---|---|---|
@@ -32,7 +32,7 @@ the bench's figures (scratch script /work/runs/vcojit/scratch/eval_vco.py in thi
 | read 1.4 to 2.5 ns | kvco_mhz_v +0.29 MHz/V (1.0%) | 1% | no |
 | read 1.3 to 2.4 ns | overlap_pct +0.71 point, kvco_mhz_v +0.25 MHz/V at fast | | no |
 | read 1.0 to 2.0 ns, five crossings | band_at_6ghz and seg_at_6ghz move at tt and fast (14, 4 to 15, 0); kvco_mhz_v +0.95 MHz/V at fast; overlap_pct +1.5 point | | no |
-| gminsteps 0 (source stepping for every operating point) | CPU of four cases 20.0 s to 17.4 s, but each case moves by up to 0.24 MHz and overlap_pct by +0.60 point with the shorter window (run /work/runs/vcojit/vco_tt_gmin0) | | no |
+| gminsteps 0 (source stepping for every operating point) | CPU of four cases 20.0 s to 17.4 s, but each case moves by up to 0.24 MHz and overlap_pct by +0.60 point with the shorter window (run scratch folder vcojit/vco_tt_gmin0) | | no |
 | step limit 4 or 5 ps in place of 3.3 ps | the same number of time points (the truncation error sets the step) | | no saving |
 | trtol 14 | 30 to 45% fewer time points, frequencies 9 to 14 MHz low | 0.5 MHz | no |
 | tank started with 0.8 V across it, or by a 1 mA kick, instead of 30 mV | the swing overshoots, or starts later, and the 1.4 to 3.2 ns reading moves by up to 10 MHz | | no |
@@ -45,7 +45,7 @@ differences, moves by up to about 0.5 point for no change of the circuit. Its bo
 
 ## Figures at tt
 
-Runs of `signoff sim signoff/pll.toml vco` on commit 6f7399e, /work/runs/vcojit/vco_tt (this copy), against the
+Runs of `signoff sim signoff/pll.toml vco` on commit 6f7399e, scratch folder vcojit/vco_tt, against the
 CI run of 9e09b74 (build/signoff/pll/spec/vco/tt).
 
 | Figure | Before | After | Move | Bound |
@@ -65,7 +65,7 @@ CI run of 9e09b74 (build/signoff/pll/spec/vco/tt).
 
 ## Corners
 
-Runs on commit 6f7399e, /work/runs/vcojit/vco_tt, vco_slow and vco_fast in this copy, one at a time with -j 2,
+Runs on commit 6f7399e, scratch folder vcojit/vco_tt, vco_slow and vco_fast, one at a time with -j 2,
 against the CI run of 9e09b74. The CPU before is the sum of bench.log's three phases on the CI machine, the CPU
 after is cpu_s on this machine, which carried six to eight other runs at the time.
 
