@@ -12,7 +12,7 @@ from bench.codes import PUMP_CODE
 from bench.ngspice import ROOT, SimulationError, corner, folder, measures, run, say
 from meas import model as measure
 from meas.loop import check_step, step_offsets
-from meas.pump import overlap
+from meas.pump import BalanceOutside, overlap
 from meas.wave import MeasureError, crossings, read_wrdata
 from model.build import osdi
 
@@ -141,14 +141,30 @@ def detector():
     return buffer, (up + down) / 2, both
 
 
+def centred(charges_at, balance):
+    """Charge runs about a centre offset, first in step and then on the balance's estimate while balance raises
+    BalanceOutside, up to CHARGE_TRIES sets with the centre within CHARGE_REACH. charges_at(centre) runs one set
+    and returns its offsets and charges. Returns balance's result with the last set's offsets and charges."""
+    centre = 0.0
+    for attempt in range(CHARGE_TRIES):
+        offsets, charges = charges_at(centre)
+        try:
+            return balance(offsets, charges), offsets, charges
+        except BalanceOutside as outside:
+            if attempt == CHARGE_TRIES - 1 or abs(outside.estimate) > CHARGE_REACH:
+                raise
+            say(f"  {outside}; runs centred again there")
+            centre = round(outside.estimate, 12)
+
+
 def pump_dynamics(tables):
     """The pump's charge per cycle through the transistor detector with the feedback early, at a centre offset and
     late: the gains of the up and down pulses' extra width over the table's currents around the balance, and the
     offset of balance. The runs start centred in step, and move to the balance's estimate while it lies outside."""
     grid, up, down = tables["segmented"]
     level = CHARGE_LEVEL
-    centre = 0.0
-    for attempt in range(CHARGE_TRIES):
+
+    def charges_at(centre):
         offsets = (centre - CHARGE_OFFSET, centre, centre + CHARGE_OFFSET)
         values = {f"icp{k}": (PUMP_CODE >> k) & 1 for k in range(4)}
         values.update(level=level, offset=offsets[0], centre=centre, late=offsets[2], cycles=CHARGE_CYCLES)
@@ -161,17 +177,15 @@ def pump_dynamics(tables):
         charges = [found[name] / CHARGE_CYCLES for name in names]
         say(f"pump charge a cycle at {level} V: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.2f} fC" for o, q in
             zip(offsets, charges)))
-        try:
-            up_gain, down_gain, balance = measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
-                                                              float(np.interp(level, grid, down)))
-        except measure.BalanceOutside as outside:
-            if attempt == CHARGE_TRIES - 1 or abs(outside.estimate) > CHARGE_REACH:
-                raise
-            say(f"  {outside}; runs centred again there")
-            centre = round(outside.estimate, 12)
-            continue
-        say(f"  gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance {balance * 1e12:+.2f} ps")
-        return up_gain, down_gain, balance
+        return offsets, charges
+
+    def balance(offsets, charges):
+        return measure.pump_charge(offsets, charges, float(np.interp(level, grid, up)),
+                                   float(np.interp(level, grid, down)))
+
+    (up_gain, down_gain, offset), _, _ = centred(charges_at, balance)
+    say(f"  gains over the table up {up_gain:.3f}, down {down_gain:.3f}, balance {offset * 1e12:+.2f} ps")
+    return up_gain, down_gain, offset
 
 
 def bias():

@@ -184,10 +184,9 @@ def frequencies(vdd, band, segments, controls, name="oscillator"):
     return settled(vdd, [(band, segments, control, 0) for control in controls], name)
 
 
-def started(vdd, band, segments, controls, name="started", fallback=False, runner=run):
+def started(vdd, band, segments, controls, name="started", fallback=False):
     """Oscillator frequency at each control voltage on one set of codes, in segmented mode unless fallback, each
-    from its own operating point with the start-up bypass held. runner runs the deck (bench.ngspice.run, or a
-    caller's own that counts its CPU)."""
+    from its own operating point with the start-up bypass held, and the run's CPU seconds."""
     runs = []
     for index, control in enumerate(controls):
         if index:
@@ -205,10 +204,10 @@ set wr_vecnames
 {chr(10).join(runs)}
 .endc
 """
-    runner(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
+    _, cpu = run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
     found = []
     for index, control in enumerate(controls):
         wave = read_wrdata(folder() / f"{name}_{index}.txt")
         label = f"band {band}, {segments} segments, {control} V{', fallback' if fallback else ''}"
         found.append(measured(wave, START_STOP - START_MEASURED, START_STOP, control, label, name))
-    return found
+    return found, cpu

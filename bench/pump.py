@@ -7,6 +7,7 @@ import resource
 import numpy as np
 
 from bench import ngspice
+from bench.blocks import centred
 from bench.codes import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, say
 from bench.oscillator import BIAS, loads, started
@@ -255,17 +256,26 @@ def main():
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
     figure(f"{prefix}icp_r_v", icp * resistor)
 
-    waves = lock_deck(vdd, OFFSETS, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback, BRACKET_TAIL)
-    charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
-    estimate = round(balance_offset(OFFSETS, charges), 13)
-    say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC" for o, q in zip(OFFSETS, charges)))
+    def charges_at(centre):
+        offsets = tuple(centre + offset for offset in OFFSETS)
+        waves = lock_deck(vdd, offsets, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback,
+                          BRACKET_TAIL)
+        charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
+        say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC"
+                                                  for o, q in zip(offsets, charges)))
+        return offsets, charges
+
+    # A pump that balances far from step (an up current at half the down current puts it near 0.5 ns) gets its
+    # brackets centred again on the estimate, as the model bench's charge runs are.
+    estimate, offsets, charges = centred(charges_at, balance_offset)
+    estimate = round(estimate, 13)
 
     # The charge is not quite linear in the offset, so the locked run's own charge refines the estimate
     # against the offset on the other side of zero.
     (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES), fallback)
     residual = net_charge(locked, vdd, CYCLES)
     other = 0 if (charges[0] > 0) != (residual > 0) else 1
-    balance = balance_offset((estimate, OFFSETS[other]), (residual, charges[other])) if residual else estimate
+    balance = balance_offset((estimate, offsets[other]), (residual, charges[other])) if residual else estimate
     say(f"in lock at {estimate * 1e12:+.2f} ps: net charge per cycle {residual * 1e15:+.4f} fC, "
         f"balance {balance * 1e12:+.2f} ps")
     figure(f"{prefix}static_phase_error_ps", balance * 1e12)
@@ -288,7 +298,9 @@ def main():
     figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
 
     band, segments = preset_codes()
-    frequencies = started(vdd, band, segments, CONTROLS, fallback=fallback, runner=run)
+    frequencies, cpu = started(vdd, band, segments, CONTROLS, fallback=fallback)
+    SPENT.append(cpu)
+    say(f"started: {cpu:.1f} s CPU")
     kvco = gain(frequencies, CONTROLS)
     say(f"oscillator band {band}, {segments} segments{', fallback' if fallback else ''}: "
         f"{frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from meas.pump import BalanceOutside
 from meas.wave import MeasureError, crossings
 
 
@@ -359,15 +360,6 @@ def code_tuning(points, band, count, vdd, tap_low, tap_high, f_norm=6e9, toleran
         if miss > tolerance:
             raise MeasureError(f"the tuning fit misses band {band}, {count} segments, {vctrl} V by {miss / 1e6:.2f} MHz")
     return tuning
-
-
-class BalanceOutside(MeasureError):
-    """The charge balances outside the offsets run; estimate is the balance extrapolated along the nearer side's
-    rate, where the next runs should be centred."""
-
-    def __init__(self, message, estimate):
-        super().__init__(message)
-        self.estimate = estimate
 
 
 def pump_charge(offsets, charges, up_current, down_current):

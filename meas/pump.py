@@ -7,6 +7,15 @@ import numpy as np
 from meas.wave import MeasureError, crossings
 
 
+class BalanceOutside(MeasureError):
+    """The charge balances outside the offsets run; estimate is the balance extrapolated from the runs, where the
+    next runs should be centred."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
+
+
 def charge_per_cycle(time, current, edges, cycles):
     """Mean charge of a current per edge interval over the last `cycles` intervals.
 
@@ -33,7 +42,8 @@ def balance_offset(offsets, charges):
     """The offset at which the net charge per cycle is zero, from a straight-line fit of charge against offset.
 
     A later feedback edge (larger offset) must give more charge, since the up pulse then outlasts the
-    down pulse; a fit that falls instead means the detector or pump is wired the wrong way round.
+    down pulse; a fit that falls instead means the detector or pump is wired the wrong way round. A balance more
+    than twice the offsets' span beyond them raises BalanceOutside with the fit's estimate.
     """
     offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
     if len(offsets) != len(charges) or len(offsets) < 2:
@@ -48,8 +58,9 @@ def balance_offset(offsets, charges):
     zero = -intercept / slope
     span = offsets.max() - offsets.min()
     if zero < offsets.min() - 2 * span or zero > offsets.max() + 2 * span:
-        raise MeasureError(f"balance at {zero:.3g} lies far outside the offsets run, so the fit cannot be trusted")
-    return zero
+        raise BalanceOutside(f"balance at {zero:.3g} lies far outside the offsets run, so the fit cannot be trusted",
+                             float(zero))
+    return float(zero)
 
 
 def pulses(time, value, level, active_low):
