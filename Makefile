@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings crossing-codes fallback vco pump model jitter ripple logic flow signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings crossing-codes fallback vco pump model jitter ripple logic flow pump-match band-search signoff clean
 
 all: netlists
 
@@ -56,6 +56,13 @@ logic:
 # the control logic's stock flow and its timing at the slow and fast Liberty corners; no corner either
 flow:
 	signoff sim signoff/pll.toml flow --corner tt
+
+# own checks outside the rows: the pump's up/down mismatch at the loop's code at tt, and the band search's logic cases
+pump-match: netlists
+	signoff sim signoff/pll.toml pump_match --corner tt
+
+band-search:
+	signoff sim signoff/pll.toml band_search --corner tt
 
 # the lock transient plot comes from the run folder that signoff sim leaves: the settling run of the two runs
 loop: netlists

@@ -38,6 +38,8 @@ def read_case(path):
         case = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise CaseError(f"{path.name}: {problem}") from None
+    except OSError as problem:
+        raise CaseError(f"{path.name}: {problem.strerror}") from None
     for key in ("title", "stimulus", "check"):
         if key not in case:
             raise CaseError(f"{path.name} has no {key}")
@@ -187,6 +189,38 @@ def reset_test(top):
     return unknown
 
 
+def run_cases(cases, top):
+    """Every point of the cases in its own folder under top, SIMULTANEOUS at a time, each judged as it ends.
+    Returns the names of the failed cases, the failed checks as lines of text, whether a run crashed, and the
+    runs' CPU seconds."""
+    model_osdi = osdi(top)
+    runs = [(case, prepare(case, point, index, top, model_osdi))
+            for case in cases for index, point in enumerate(points(case))]
+
+    def one(item):
+        case, run_folder = item
+        try:
+            return case, run_folder, *simulate(run_folder), None
+        except SimulationError as problem:
+            return case, run_folder, None, 0.0, str(problem)
+
+    failed_cases, misses, crashed, total = set(), [], False, 0.0
+    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
+        for case, run_folder, text, cpu, problem in pool.map(one, runs):
+            say(f"{run_folder.name}: {case['title']} ({cpu:.0f} s of CPU)")
+            total += cpu
+            if problem:
+                say(f"  FAIL simulation: {problem}")
+                failed_cases.add(case["name"])
+                crashed = True
+                continue
+            missed = judge(case, run_folder, text)
+            if missed:
+                failed_cases.add(case["name"])
+                misses += missed
+    return failed_cases, misses, crashed, total
+
+
 def main():
     top = folder()
     unknown = reset_test(top)
@@ -199,29 +233,7 @@ def main():
     if not paths:
         raise SimulationError(f"no logic cases in {CASES}")
     cases = [read_case(path) for path in paths]
-    model_osdi = osdi(top)
-    runs = [(case, prepare(case, point, index, top, model_osdi))
-            for case in cases for index, point in enumerate(points(case))]
-
-    def one(item):
-        case, run_folder = item
-        try:
-            return case, run_folder, *simulate(run_folder), None
-        except SimulationError as problem:
-            return case, run_folder, None, 0.0, str(problem)
-
-    failed_cases, crashed, total = set(), False, 0.0
-    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
-        for case, run_folder, text, cpu, problem in pool.map(one, runs):
-            say(f"{run_folder.name}: {case['title']} ({cpu:.0f} s of CPU)")
-            total += cpu
-            if problem:
-                say(f"  FAIL simulation: {problem}")
-                failed_cases.add(case["name"])
-                crashed = True
-                continue
-            if judge(case, run_folder, text):
-                failed_cases.add(case["name"])
+    failed_cases, _, crashed, total = run_cases(cases, top)
 
     say(f"CPU of the case runs: {total:.0f} s")
     say("failed cases: " + (", ".join(sorted(failed_cases)) or "none"))

@@ -265,7 +265,7 @@ def main():
                                                   for o, q in zip(offsets, charges)))
         return offsets, charges
 
-    # A pump that balances far from step (an up current at half the down current puts it near 0.5 ns) gets its
+    # A pump that balances far from step (an up current at half the down current puts it past 0.6 ns at tt) gets its
     # brackets centred again on the estimate, as the model bench's charge runs are.
     estimate, offsets, charges = centred(charges_at, balance_offset)
     estimate = round(estimate, 13)

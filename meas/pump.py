@@ -173,3 +173,21 @@ def kick_decay_ratio(time, value, kick, window, delay):
     if later <= 0:
         raise MeasureError("the value is exactly flat after the delay, so the ratio is undefined")
     return float(first / later)
+
+
+def worst_mismatch(grid, up, down, low, high):
+    """The up current's largest departure from the down current, (up - down) over their mean, at the grid points
+    from low to high (V): the mismatch and the point where it lies."""
+    grid, up, down = (np.asarray(values, float) for values in (grid, up, down))
+    if grid.ndim != 1 or grid.shape != up.shape or grid.shape != down.shape:
+        raise MeasureError("the grid, up and down currents must be three lists of the same length")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("a grid point or current is not finite")
+    inside = (grid >= low - 1e-9) & (grid <= high + 1e-9)
+    if not inside.any():
+        raise MeasureError(f"no grid point lies from {low} to {high} V")
+    if not (np.all(up[inside] > 0) and np.all(down[inside] > 0)):
+        raise MeasureError("the pump's currents must be positive")
+    mismatch = (up[inside] - down[inside]) / ((up[inside] + down[inside]) / 2)
+    worst = int(np.argmax(np.abs(mismatch)))
+    return float(mismatch[worst]), float(grid[inside][worst])

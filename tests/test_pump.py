@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
-                        spur_dbc)
+                        spur_dbc, worst_mismatch)
 from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 1 / 187.5e6
@@ -218,3 +218,36 @@ def test_kick_decay_ratio_rejects_bad_input():
         kick_decay_ratio(time[::-1], value, 10e-9, 5e-9, 10e-9)
     with pytest.raises(MeasureError):
         kick_decay_ratio(time, value[:-5], 10e-9, 5e-9, 10e-9)
+
+
+def test_worst_mismatch_over_the_window():
+    grid = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+    down = [400e-6] * 7
+    up = [300e-6, 404e-6, 398e-6, 410e-6, 401e-6, 399e-6, 500e-6]
+    mismatch, level = worst_mismatch(grid, up, down, 0.4, 0.8)
+    assert mismatch == pytest.approx(10 / 405, rel=1e-9)
+    assert level == pytest.approx(0.6)
+    # the same departure with the currents swapped is as large, of the other sign
+    mismatch, level = worst_mismatch(grid, down, up, 0.4, 0.8)
+    assert mismatch == pytest.approx(-10 / 405, rel=1e-9)
+    assert level == pytest.approx(0.6)
+    # a low up current ahead of a high one is still the worst when larger
+    up = [400e-6, 370e-6, 400e-6, 420e-6, 400e-6, 400e-6, 400e-6]
+    assert worst_mismatch(grid, up, down, 0.4, 0.8) == pytest.approx((-30 / 385, 0.4), rel=1e-9)
+    assert worst_mismatch(grid[::-1], up[::-1], down, 0.4, 0.8) == pytest.approx((-30 / 385, 0.4), rel=1e-9)
+
+
+def test_half_an_up_current_reads_as_two_thirds():
+    mismatch, _ = worst_mismatch([0.6], [200e-6], [400e-6], 0.4, 0.8)
+    assert mismatch == pytest.approx(-2 / 3, rel=1e-9)
+
+
+def test_worst_mismatch_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        worst_mismatch([0.4, 0.5], [1e-4], [1e-4, 1e-4], 0.4, 0.8)
+    with pytest.raises(MeasureError):
+        worst_mismatch([0.4, 0.5], [1e-4, float("nan")], [1e-4, 1e-4], 0.4, 0.8)
+    with pytest.raises(MeasureError):
+        worst_mismatch([0.1, 0.2], [1e-4, 1e-4], [1e-4, 1e-4], 0.4, 0.8)
+    with pytest.raises(MeasureError):
+        worst_mismatch([0.4, 0.5], [0.0, 1e-4], [1e-4, 1e-4], 0.4, 0.8)
