@@ -8,8 +8,9 @@ from bench.blocks import pump
 from bench.ngspice import figure, guarded, say
 from meas.pump import worst_mismatch
 
-# The equalising loop holds the up and down currents within 4% at 3 sigma (design review, DR-4). Without mismatch
-# every table point from 0.4 to 0.8 V, which spans the comparator window, must hold that in both modes.
+# The equalising loop holds the up and down currents within 4% at 3 sigma (design review of the architecture,
+# DR-4). Without mismatch every table point from 0.4 to 0.8 V, which spans the comparator window, must hold that in
+# both modes.
 BUDGET = 0.04
 LEVELS = (0.4, 0.8)
 

@@ -51,18 +51,43 @@ because of the cost cut (doc/notes, the vco bench's tail-margin reading).
 
 ## Faults
 
-A fault with fails = "spec:ROW" reruns that row's bench at each of its corners and samples. filter_zero_short
-and pump_source_fingers rerun the model bench at three corners, so the model bench counts nine times in CI. One
-fault must move a model row, and filter_zero_short does (loop_bandwidth). pump_source_fingers halves the pump's up
-current, which the pump bench would show at a fraction of the cost, but on the patched copy the pump bench stops
-with "balance at 3.42e-10 lies far outside the offsets run, so the fit cannot be trusted" instead of printing a
-failing static phase error (`signoff sim signoff/pll.toml pump --corner tt --samples 2` on a scratch clone of commit
-2f543a1 with tests/faults/pump_source_fingers.patch applied, 2026-12-24), and a stopped bench does not count as a catch. The fault stays on
-loop_bandwidth until the pump bench re-centres its charge runs as the model bench does.
+A fault with fails = "spec:ROW" reruns that row's bench at each of its corners and samples, and a fault with a
+command runs the command twice, on a clean copy and on the patched one. Each fault now goes to the cheapest run
+that shows it.
+
+| Fault | Caught by | CPU in the CI run of af5a84e (s) | CPU now (s) |
+|---|---|---|---|
+| filter_zero_short | loop_bandwidth, the model bench at three corners | 3615 (1071 to 1365 a corner) | the same |
+| pump_source_fingers | `make pump-match`, the pump's table deck at tt | 3708 (the model bench, 1149 to 1341 a corner) | 7.2 (3.3 clean, 3.9 patched) |
+| band_search_sense | `make band-search`, the divider phase sweep's three cold starts | 720 (the logic bench's cases) | 158 (80.2 clean, 77.6 patched) |
+
+The faults took 7901 s in the CI run of 2f543a1 and 8043 s in that of af5a84e, and would now take about 3780 s, a
+saving of about 71 minutes of CPU. One fault must still move a model row, and filter_zero_short does.
+
+The two own checks are benches that no row reads, so `signoff run` leaves them out. pump_match runs the model
+bench's pump table deck at the loop's code and holds the up and down currents within 4% of their mean at every
+table point from 0.4 to 0.8 V in both modes, the equalising loop's budget (design review of the architecture, DR-4). band_search runs
+the logic bench's divider phase sweep, which ends 0.6 us after the band search and checks that it left band 16.
+Each exits 1 and names what missed on its last line, which signoff sim quotes. A crashed run exits 1 as well but
+names nothing, so it is no catch.
+
+Each was run with /usr/bin/time on scratch clones of commit 8a4f862, one clean and one with the fault's patch,
+2026-12-24 (the CPU above is user plus system).
+
+| Command | Clean copy | Patched copy |
+|---|---|---|
+| `make pump-match` | exit 0, segmented_mismatch_pct 0.069, fallback 0.518 | exit 2, "pump mismatch outside the 4% budget: segmented -70.3% at 0.4 V, fallback -70.6% at 0.7 V" |
+| `make band-search` | exit 0, failures 0 | exit 2, "band search cases failed: logic_divider_phase_0: band 16: band at 9.1 us = 31 (outside 16 to 16)", three checks failed |
+
+The pump bench would also catch pump_source_fingers now that it centres its brackets again on a far balance
+(doc/notes, pump bench: a pump that balances far from step), but static_phase_error runs 30 samples at three
+corners, about 2700 s. The model bench's own centring moved into shared code and gives the patched copy the same
+charge runs as before at tt (balance +640.50 ps, up gain 0.712, down gain 0.345, as in the CI run of af5a84e;
+run folder model_fault_tt of a scratch clone of commit 0fda27b).
 
 ## What is left
 
-The largest costs are now the faults' model reruns, the model bench's main tuning run at the loop's codes (255 ns
+The largest costs are now the model bench's three reruns for filter_zero_short, the model bench's main tuning run at the loop's codes (255 ns
 of the transistor oscillator level, whose fit turns any change of solver into 1.6 to 2.4% of gain at the window's
 end), the loop bench's run in lock (about 450 s a corner at 2.4 ps steps, which the fit's frequency needs) and
 the pump's 90 gain runs. The extracted bank, which the specification asks for in every bench, would roughly

@@ -16,7 +16,7 @@ Two more things were wrong for such a pump:
 Fix:
 
 - The charge runs are centred again on the balance's estimate while it lies outside them, up to four sets within
-  1 ns (bench.blocks.pump_dynamics).
+  1 ns (bench.blocks.centred, which the pump bench shares since; doc/notes, pump bench: a pump that balances far from step).
 - The linear loop's Icp is each table current scaled by the gain that the charge runs measure around the
   balance.
 - A balance wider than the detector's delay adds to both flops' delays in pll_model.
