@@ -49,7 +49,8 @@ SHUNT_BAND = (1e6, 3e7)
 # The pump's charge per cycle (model_charge): two cycles measured at vctrl 0.6 V with the feedback edge 30 ps early,
 # in step and 30 ps late, which spans the offsets of the loop's phase step after its first cycles. Where the charge
 # balances outside those runs, they are centred again on its estimate, up to CHARGE_TRIES sets in all, with the
-# centre kept within CHARGE_REACH, a fifth of the reference period, where the pulses stay apart.
+# centre kept within CHARGE_REACH, a fifth of the reference period, where the pulses stay apart. The pump bench's
+# brackets follow a far balance in the same way (centred).
 CHARGE_LEVEL = 0.6
 CHARGE_OFFSET = 30e-12
 CHARGE_CYCLES = 2

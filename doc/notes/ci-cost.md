@@ -79,6 +79,11 @@ Each was run with /usr/bin/time on scratch clones of commit 8a4f862, one clean a
 | `make pump-match` | exit 0, segmented_mismatch_pct 0.069, fallback 0.518 | exit 2, "pump mismatch outside the 4% budget: segmented -70.3% at 0.4 V, fallback -70.6% at 0.7 V" |
 | `make band-search` | exit 0, failures 0 | exit 2, "band search cases failed: logic_divider_phase_0: band 16: band at 9.1 us = 31 (outside 16 to 16)", three checks failed |
 
+signoff's own faults check then planted both in a scratch clone of commit 1bce49e whose configuration left
+filter_zero_short out (`signoff run signoff/pll.toml --only faults -j 2`, run folder faults_only, 2026-12-24). It
+passed both, "the command exited with 2 and printed" each says, in 99 s of wall time and 153 s of CPU (129 user,
+25 system) with the copies, the clean runs and the patched ones.
+
 The pump bench would also catch pump_source_fingers now that it centres its brackets again on a far balance
 (doc/notes, pump bench: a pump that balances far from step), but static_phase_error runs 30 samples at three
 corners, about 2700 s. The model bench's own centring moved into shared code and gives the patched copy the same
