@@ -7,6 +7,15 @@ import numpy as np
 from meas.wave import MeasureError, crossings
 
 
+class BalanceOutside(MeasureError):
+    """The charge balances outside the offsets run; estimate is the balance extrapolated from the runs, where the
+    next runs should be centred."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
+
+
 def charge_per_cycle(time, current, edges, cycles):
     """Mean charge of a current per edge interval over the last `cycles` intervals.
 
@@ -33,7 +42,8 @@ def balance_offset(offsets, charges):
     """The offset at which the net charge per cycle is zero, from a straight-line fit of charge against offset.
 
     A later feedback edge (larger offset) must give more charge, since the up pulse then outlasts the
-    down pulse; a fit that falls instead means the detector or pump is wired the wrong way round.
+    down pulse; a fit that falls instead means the detector or pump is wired the wrong way round. A balance more
+    than twice the offsets' span beyond them raises BalanceOutside with the fit's estimate.
     """
     offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
     if len(offsets) != len(charges) or len(offsets) < 2:
@@ -48,8 +58,9 @@ def balance_offset(offsets, charges):
     zero = -intercept / slope
     span = offsets.max() - offsets.min()
     if zero < offsets.min() - 2 * span or zero > offsets.max() + 2 * span:
-        raise MeasureError(f"balance at {zero:.3g} lies far outside the offsets run, so the fit cannot be trusted")
-    return zero
+        raise BalanceOutside(f"balance at {zero:.3g} lies far outside the offsets run, so the fit cannot be trusted",
+                             float(zero))
+    return float(zero)
 
 
 def pulses(time, value, level, active_low):
@@ -162,3 +173,21 @@ def kick_decay_ratio(time, value, kick, window, delay):
     if later <= 0:
         raise MeasureError("the value is exactly flat after the delay, so the ratio is undefined")
     return float(first / later)
+
+
+def worst_mismatch(grid, up, down, low, high):
+    """The up current's largest departure from the down current, (up - down) over their mean, at the grid points
+    from low to high (V): the mismatch and the point where it lies."""
+    grid, up, down = (np.asarray(values, float) for values in (grid, up, down))
+    if grid.ndim != 1 or grid.shape != up.shape or grid.shape != down.shape:
+        raise MeasureError("the grid, up and down currents must be three lists of the same length")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("a grid point or current is not finite")
+    inside = (grid >= low - 1e-9) & (grid <= high + 1e-9)
+    if not inside.any():
+        raise MeasureError(f"no grid point lies from {low} to {high} V")
+    if not (np.all(up[inside] > 0) and np.all(down[inside] > 0)):
+        raise MeasureError("the pump's currents must be positive")
+    mismatch = (up[inside] - down[inside]) / ((up[inside] + down[inside]) / 2)
+    worst = int(np.argmax(np.abs(mismatch)))
+    return float(mismatch[worst]), float(grid[inside][worst])
