@@ -94,7 +94,8 @@ make test    # netlists, then the tests of the measurement scripts and the netli
 runs the logic bench, `make flow` runs pll_ctrl through the stock OpenROAD flow, and `make signoff` runs the whole
 sign-off. Outside CI, `make crossings` runs the ripple, model, jitter, vco and pump benches at the four crossings
 of bench/crossings.toml, `make fallback` runs the pump, jitter and model benches in fallback mode at every corner,
-and `make loop-whole` runs the whole transistor loop in one run.
+`make loop-whole` runs the whole transistor loop in one run, and `make pump-match` and `make band-search` run
+the two own checks that two planted faults use.
 
 ## Ports and registers
 
@@ -120,6 +121,7 @@ corner, codes and includes, and measure what the decks wrote.
 | flow | pll_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.sh, flow/config.mk, flow/pll_ctrl.sdc), then the routed netlist with its extracted parasitics timed at the slow and at the fast Liberty corner (flow/timing.tcl); no simulation corner | slow_setup_slack_ns, slow_hold_slack_ns, fast_setup_slack_ns, fast_hold_slack_ns, route_violations, electrical_violations, cells, cell_area_um2, core_area_um2 |
 | pump_fallback, jitter_fallback, model_fallback | the pump, jitter and model benches with the mode written to fallback; no row reads them, outside CI (`make fallback`) | as the benches they run |
 | loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
+| pump_match, band_search | the pump's table deck at the loop's code at tt, against the equalising loop's 4% mismatch budget over 0.4 to 0.8 V in both modes (`make pump-match`), and the logic bench's divider-phase cases of the band search alone (`make band-search`); no row reads them, and the planted faults pump_source_fingers and band_search_sense run them | segmented_mismatch_pct, fallback_mismatch_pct; failures |
 
 Every bench but logic and bank also prints cpu_s, the CPU seconds it spent (the flow bench wall_s as well), and
 no row reads it. Each bench's cost and the settings that keep it down are in doc/notes, one note a bench.
