@@ -56,3 +56,8 @@ at the loop's preset codes read, at 0.6 V:
 
 so the wire loads in the schematic leave the oscillator 8 to 9 MHz slower than the extraction, a little more than
 one segment step, and the preset codes must be taken again when the extraction returns to the loop.
+
+The extraction now joins each drawn device's fingers as the kit's model describes them, which brings its step cost
+near the schematic's and lowers bank_q and Kvco (vco_bank extraction: each drawn device whole, as the kit's model
+describes it). The band-end run of 3.2 ns at slow above read 17.8 s of CPU on Magic's netlist and 9.9 s on the
+joined one, against 7.0 s on the schematic, in runs of commit d5b1e4a.
