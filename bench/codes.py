@@ -8,11 +8,12 @@ from bench import oscillator, vco
 from bench.ngspice import SimulationError, corner, figure, guarded, say
 from meas.tuning import nearest_code
 
-# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, for the settled oscillator: scratch runs of
-# bench.oscillator's settled schedule on the working tree of 2026-12-23 (the bank with its extraction's wire loads,
-# the coil at 0.85 nH) put 6 GHz near 0.64 V for band 14 with 3 segments at typical, near 0.53 V for band 13 with 5
-# at slow and near 0.67 V for band 18 with 2 at fast.
-CODES = {"tt": (14, 3), "slow": (13, 5), "fast": (18, 2)}
+# Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, from the codes bench (bench/crossings.toml) on
+# the bank with its switches as drawn, 2026-12-24: band 15 with 2 segments at typical (5.9978 GHz), band 14 with 3
+# at slow (5.9965 GHz) and band 19 with 3 at fast (6.0023 GHz). The codes bench reads 2 to 4 MHz under the model
+# bench's tuning runs at the same codes (doc/notes, the loop at slow after the replica repair), which at fast would
+# put 6 GHz near vc_lo with 3 segments, so fast takes 2 segments, one step (5.8 MHz) lower.
+CODES = {"tt": (15, 2), "slow": (14, 3), "fast": (19, 2)}
 PUMP_CODE = 8
 
 SCAN = range(32)
