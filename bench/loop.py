@@ -57,9 +57,10 @@ SETTLING_TMAX = 80e-12
 SETTLING_OPTIONS = "trtol=1"
 SETTLING_PERIOD_EDGES = (2, 5)
 # The run in lock starts with vctrl and the filter's zero node at the settling run's final values and the
-# feedback divider held in restart. It is released 6 ps off lock, feedback late, because a loop that holds lock
-# spreads its offsets under the 2 ps over which the pump's correction has a sign; 6 ps decays by about 3 ps in
-# ten cycles through the proportional path.
+# feedback divider held in restart. It is released 6 ps later than the settling run's final offset, because a
+# loop that holds lock spreads its offsets under the 2 ps over which the pump's correction has a sign; 6 ps
+# decays by about 3 ps in ten cycles through the proportional path. Counted from zero instead, the step vanished
+# where the loop's own static offset is near +6 ps (band 13 and four segments at slow).
 LOCKED_START = 70e-9
 LOCKED_PERIOD_EDGES = (6, 9)
 # The run in lock stops once the eleventh reference edge after the release, which closes the tenth cycle, has
@@ -265,7 +266,7 @@ def settling(data, release, vdd):
     times, offsets = measure.step_offsets(edges(data, "v(xpll.ref)", vdd), edges(data, "v(fb)", vdd), release)
     say(f"first offset after the release {offsets[0] * 1e12:.2f} ps (set {PHASE_STEP * 1e12:.0f} ps)")
     measure.check_step(offsets[0], PHASE_STEP, STEP_TOLERANCE)
-    final = np.mean(offsets[-HOLD_CYCLES:])
+    final = measure.static_offset(offsets, HOLD_CYCLES)
     settled = measure.settling_time(times, offsets - final, SETTLED_BAND)
     say("settled within {:.0f} ps of the final {:.2f} ps at {}".format(
         SETTLED_BAND * 1e12, final * 1e12,
@@ -329,16 +330,17 @@ def two_runs(vdd):
     say(f"model against the settling run: largest gap {model_error:.2f}% of the {PHASE_STEP * 1e12:.0f} ps step")
 
     includes = [header, str(cell_file)] + [str(level(part)) for part in LEVELS]
+    locked_step = measure.static_offset(offsets, HOLD_CYCLES) + LOCKED_STEP
     start_state = {"vctrl": final["v(vctrl)"], FILTER_ZERO[2:-1]: final[FILTER_ZERO]}
-    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, LOCKED_STEP, LOCKED_AFTER,
+    data, release = simulate(Run("locked", "pll", includes, LOCKED_START, locked_step, LOCKED_AFTER,
                                     TMAX, LOCKED_PERIOD_EDGES, SAVED + LOCKED_SAVED + [FILTER_ZERO], preset=False,
                                     hold=start_state, until=LOCKED_AFTER), vdd)
     reference = edges(data, "v(xpll.ref)", vdd)
     feedback = edges(data, "v(fb)", vdd)
     times, offsets = measure.step_offsets(reference, feedback, release)
     say(f"locked: vctrl at the release {np.interp(release, data['time'], data['v(vctrl)']):.4f} V, first offset "
-        f"{offsets[0] * 1e12:.2f} ps (set {LOCKED_STEP * 1e12:.0f} ps)")
-    measure.check_step(offsets[0], LOCKED_STEP, STEP_TOLERANCE)
+        f"{offsets[0] * 1e12:.2f} ps (set {locked_step * 1e12:.2f} ps)")
+    measure.check_step(offsets[0], locked_step, STEP_TOLERANCE)
     after = feedback[feedback > release - PERIOD / 2]
     tank = crossings(data["time"], data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0, "rise")
     counts = measure.cycle_counts(tank, after)

@@ -15,7 +15,7 @@ def check_step(first_offset, step, tolerance):
         raise MeasureError("the tolerance must be positive")
     if not abs(first_offset - step) <= tolerance:
         raise MeasureError(f"the first offset after the release is {first_offset * 1e12:.2f} ps, "
-                           f"not the {step * 1e12:.0f} ps step within {tolerance * 1e12:.0f} ps")
+                           f"not the {step * 1e12:.2f} ps step within {tolerance * 1e12:.0f} ps")
 
 
 def step_offsets(reference_edges, feedback_edges, release):
@@ -33,6 +33,16 @@ def phase_error(offsets, cycles=10):
     if len(offsets) < cycles:
         raise MeasureError(f"{len(offsets)} offsets, {cycles} needed")
     return float(np.max(np.abs(offsets[-cycles:])))
+
+
+def static_offset(offsets, cycles=10):
+    """Mean of the last cycles offsets, where the settled loop sits."""
+    offsets = np.asarray(offsets, float)
+    if len(offsets) < cycles or cycles < 1:
+        raise MeasureError(f"{len(offsets)} offsets, {cycles} needed")
+    if not np.all(np.isfinite(offsets[-cycles:])):
+        raise MeasureError("an offset over the hold is not finite")
+    return float(np.mean(offsets[-cycles:]))
 
 
 def settling_time(times, offsets, band):

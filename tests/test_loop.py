@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas.loop import (average_power, check_step, correction_slope, cycle_counts, phase_error, settling_time,
-                       step_offsets, time_average, trajectory_gap, tuning_fit)
+                       static_offset, step_offsets, time_average, trajectory_gap, tuning_fit)
 from meas.wave import MeasureError
 
 PERIOD = 1 / 187.5e6
@@ -44,6 +44,19 @@ def test_phase_error_takes_the_largest_of_the_last_cycles_in_either_order():
     assert phase_error([1e-12, 4e-12, -2e-12], 3) == pytest.approx(4e-12)
     with pytest.raises(MeasureError):
         phase_error([1e-12], 3)
+
+
+def test_static_offset_is_the_mean_of_the_last_cycles():
+    offsets = [50e-12, 20e-12, 5e-12, -3e-12, -1e-12]
+    assert static_offset(offsets, 2) == pytest.approx(-2e-12)
+    assert static_offset(offsets[::-1], 2) == pytest.approx(35e-12)
+    assert static_offset([6e-12] * 10) == pytest.approx(6e-12)
+
+
+def test_static_offset_fails_on_too_few_or_garbled_offsets():
+    for offsets, cycles in (([1e-12], 2), ([1e-12, float("nan")], 2), ([], 1), ([1e-12], 0)):
+        with pytest.raises(MeasureError):
+            static_offset(offsets, cycles)
 
 
 def test_settling_time_of_a_decaying_error():
