@@ -44,6 +44,7 @@ tables with every setting tried, rejected ones included, are in each bench's own
 | jitter | 100 steps a cycle, kicks 5 cycles apart | +0.001 ps random jitter, 0.02 dB phase noise | 0.02 ps, 0.5 dB | the jitter bench's cost |
 | model | KLU in the far band's run, cold-start hold and edges | 10 kHz on the far band, lock time unchanged | 0.5% of the band step, 0.2 us | the model bench's cost |
 | loop | settling run's step and tolerance, end of the run in lock | +0.12 ps phase error, +0.06 point model gap | 0.5 ps, 1 point | the loop bench's cost |
+| loop | run in lock released 6 ps from the settling run's final offset, lead-in unchanged | -0.32 ps locked and phase error (the step is 5.69 ps at tt), +0.3% correction, CPU unchanged | none, a change of method | the loop bench's cost |
 
 The ripple bench's figures read 0.03 ps low against the two-run method at every corner. The vco bench's
 tail_margin_v moved from -0.004 to -0.020 V at tt because the old decks read one instant of a frozen vector, not

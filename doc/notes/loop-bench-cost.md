@@ -148,3 +148,69 @@ with it the start of the run in lock.
 The bench still needs about 830 s at tt on this machine, against 450 s asked. The run in lock (about 450 to 600 s)
 and the fit (most of the 280 s that the block runs took with it) are transistor runs of the 6 GHz oscillator whose steps and start-up couple to each
 other, and neither can shrink without moving the phase error past its bound.
+
+## Third round: the run in lock's release point and lead-in
+
+The run in lock was released 6 ps off lock counted from zero offset. At slow with band 13 and four segments the
+loop's own static offset is +5.86 ps (doc/notes, the loop at slow after the replica's return was mended), so the
+offsets then barely moved and the bench stopped on a correction of undecided sign. The run is now released 6 ps
+later than the settling run's final offset (`meas.loop.static_offset`, the mean of its last ten offsets), so the
+loop always starts 6 ps from where it settles.
+
+At tt the settling run ends at -0.31 ps, so the step is now 5.69 ps instead of 6 ps. The largest of the last ten
+offsets, which is the second or third after the release, drops by about as much. locked_phase_error_ps moves from
+6.028 to 5.710 ps, and phase_error_ps with it, because lock_corners reads the larger of the settling error
+(0.485 ps) and the locked one. At slow (five segments) the settling run ends at -10.51 ps, and the release at
+-4.51 ps now lies on the same side of lock as the static offset. The locked offsets run from -4.55 to -7.53 ps
+instead of +5.85 to -0.61 ps, and locked_phase_error_ps reads 7.53 ps instead of 5.85 ps. phase_error_ps stays
+at the settling run's 11.38 ps there.
+
+Figures of commit fb51151 (`signoff sim signoff/pll.toml loop --corner CORNER -j 1`, run folders tt_release and
+slow_release, 2026-12-24, with other benches running on the machine) against the CI run of af5a84e:
+
+| Figure | tt, CI | tt, fb51151 | slow, CI | slow, fb51151 |
+|---|---|---|---|---|
+| phase_error_ps | 6.02815 | 5.7096 | 11.3757 | 11.376 |
+| locked_phase_error_ps | 6.02815 | 5.7096 | 5.8546 | 7.5342 |
+| settling_phase_error_ps | 0.484725 | 0.48473 | 11.3757 | 11.376 |
+| model_error_pct | 8.0048 | 8.0048 | 13.1635 | 13.164 |
+| power_mw | 14.554 | 14.554 | 12.522 | 12.518 |
+| correction_fc_per_ps | 0.549891 | 0.55159 | 0.390336 | 0.38145 |
+| locked_count | 32 | 32 | 32 | 32 |
+| first offset in lock (set) | 5.52 ps (6) | 5.21 ps (5.69) | 5.75 ps (6) | -4.76 ps (-4.51) |
+| steps (run in lock) | 50138 | 50108 | 45706 | 45718 |
+| run in lock CPU (s) | 605.1 | 514.0 | 527.6 | 448.5 |
+| cpu_s | 1095.4 | 946.39 | 1000.96 | 877.03 |
+
+The settling run and the model are unchanged, figure for figure. The correction moves by +0.3% at tt and -2.3% at
+slow. The run in lock takes the same steps as before, so its CPU is unchanged apart from the machine's load.
+
+### A shorter lead-in, tried
+
+In the CI run in lock at tt the oscillator ran 6.5 MHz low at 5 ns and rose to 0.9 MHz under 6 GHz by 50 ns,
+while the start-up bypass was still held. A run of the oscillator level alone on its loads (band 14, three
+segments, vctrl 0.6096 V, bypass held to 50 ns, 70 ns, 26855 steps, 160 s CPU, folder osc) shows what moves
+under the bypass. The swing builds within 2.5 ns without a kick, so the kick that `started` uses buys nothing
+here. What drifts is the tail gate and the varactor bias, each behind its bypass switch on a large capacitor.
+
+| Window start | 5 ns | 25 ns | 45 ns | 55 ns, bypass open |
+|---|---|---|---|---|
+| Frequency (GHz) | 5.99301 | 5.99709 | 5.99961 | 5.99971 |
+| Tail gate tg (V) | 0.6417 | 0.6447 | 0.6463 | 0.6465 |
+| Tail node vt (V) | 1.0024 | 0.9944 | 0.9899 | 0.9894 |
+| Varactor bias vgate (V) | 1.1381 | 1.1371 | 1.1409 | 1.1414 |
+
+The lead-in tried holds tg and vgate at their 55 ns values to 10 ns (a switch of 10 ohm to a source), holds
+the bypass to 12 ns and the divider's restart to 3 ns, takes the feedback period over edges 2 to 5 and starts at
+32 ns. It ran on a copy of the tt_release deck by hand (folder lead) and was measured as the bench measures.
+
+| Setting | Release | Steps | CPU (s) | Oscillator before the release | Figures against tt_release | Bound | Taken |
+|---|---|---|---|---|---|---|---|
+| As before, tt_release | 71.29 ns | 50108 | 514 | 5.99936 GHz | | | |
+| tg and vgate held to 10 ns, bypass to 12 ns, start 32 ns | 33.09 ns | 35453 | 346 | 6.0006 GHz | locked error 6.320 ps (+0.61), correction 0.4815 fC/ps (-12.7%), power 14.5414 mW (-0.013), count 32 | 0.5 ps, 5%, 0.1 mW | no |
+
+The held nodes start the oscillator 1.2 MHz above the old run's, so its offsets fall by about 1.2 ps a cycle
+(from +5.36 to -6.32 ps) and both the error and the correction move past their bounds. The run before the
+release cost 15 000 steps less, about 170 s at tt. The held values would have to come from the fit's own
+oscillator run at each corner instead of a separate run, and tg and vgate alone do not fix the frequency, so
+the lead-in stays at 70 ns for now.

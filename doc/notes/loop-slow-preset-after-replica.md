@@ -39,4 +39,5 @@ With four segments the loop settles 0.09 V above the centre instead of 0.16 V un
 changes sign. The run in lock is released 6 ps late, which is now almost the loop's own static offset, so its
 offsets barely move and the bench cannot tell the correction's sign. The model's gap grew as well. Neither code
 centres the loop, so five segments stay until the codes are taken again on the extracted bank. The run in lock
-should then be released 6 ps away from the settling run's final offset rather than from zero.
+is now released 6 ps away from the settling run's final offset rather than from zero (doc/notes, the loop
+bench's cost, third round).
