@@ -116,7 +116,7 @@ The same commit at slow and fast (folders final_slow and final_fast, one run at 
 | model_error_pct | 7.33188 | 6.6448 | 8.8672 | 8.9752 |
 | power_mw | 12.5325 | 12.532 | 16.8761 | 16.876 |
 | correction_fc_per_ps | 0.398244 | 0.39844 | 0.682637 | 0.68878 |
-| locked_count | 32 | 32 | 32 | 32 |
+| locked_count | 32 | 32 | 32 | 32 | 32 | 32 |
 | cpu_s | 1058.34 | 811.47 | 1286.26 | 976.59 |
 
 At slow the run in lock follows CI's offsets within 0.01 ps, and phase_error_ps moves by 0.24 ps only because the
@@ -163,27 +163,28 @@ offsets, which is the second or third after the release, drops by about as much.
 (0.485 ps) and the locked one. At slow (five segments) the settling run ends at -10.51 ps, and the release at
 -4.51 ps now lies on the same side of lock as the static offset. The locked offsets run from -4.55 to -7.53 ps
 instead of +5.85 to -0.61 ps, and locked_phase_error_ps reads 7.53 ps instead of 5.85 ps. phase_error_ps stays
-at the settling run's 11.38 ps there.
+at the settling run's 11.38 ps there. At fast the settling run ends at -2.73 ps, the step is 3.27 ps, and
+locked_phase_error_ps and phase_error_ps drop from 6.04 to 3.34 ps.
 
-Figures of commit fb51151 (`signoff sim signoff/pll.toml loop --corner CORNER -j 1`, run folders tt_release and
-slow_release, 2026-12-24, with other benches running on the machine) against the CI run of af5a84e:
+Figures of commit fb51151 (`signoff sim signoff/pll.toml loop --corner CORNER -j 1`, run folders tt_release,
+slow_release and fast_release, 2026-12-24, with other benches running on the machine) against the CI run of af5a84e:
 
-| Figure | tt, CI | tt, fb51151 | slow, CI | slow, fb51151 |
-|---|---|---|---|---|
-| phase_error_ps | 6.02815 | 5.7096 | 11.3757 | 11.376 |
-| locked_phase_error_ps | 6.02815 | 5.7096 | 5.8546 | 7.5342 |
-| settling_phase_error_ps | 0.484725 | 0.48473 | 11.3757 | 11.376 |
-| model_error_pct | 8.0048 | 8.0048 | 13.1635 | 13.164 |
-| power_mw | 14.554 | 14.554 | 12.522 | 12.518 |
-| correction_fc_per_ps | 0.549891 | 0.55159 | 0.390336 | 0.38145 |
-| locked_count | 32 | 32 | 32 | 32 |
-| first offset in lock (set) | 5.52 ps (6) | 5.21 ps (5.69) | 5.75 ps (6) | -4.76 ps (-4.51) |
-| steps (run in lock) | 50138 | 50108 | 45706 | 45718 |
-| run in lock CPU (s) | 605.1 | 514.0 | 527.6 | 448.5 |
-| cpu_s | 1095.4 | 946.39 | 1000.96 | 877.03 |
+| Figure | tt, CI | tt, fb51151 | slow, CI | slow, fb51151 | fast, CI | fast, fb51151 |
+|---|---|---|---|---|---|---|
+| phase_error_ps | 6.02815 | 5.7096 | 11.3757 | 11.376 | 6.04449 | 3.3406 |
+| locked_phase_error_ps | 6.02815 | 5.7096 | 5.8546 | 7.5342 | 6.04449 | 3.3406 |
+| settling_phase_error_ps | 0.484725 | 0.48473 | 11.3757 | 11.376 | 2.87524 | 2.8752 |
+| model_error_pct | 8.0048 | 8.0048 | 13.1635 | 13.164 | 6.43873 | 6.4387 |
+| power_mw | 14.554 | 14.554 | 12.522 | 12.518 | 16.8755 | 16.874 |
+| correction_fc_per_ps | 0.549891 | 0.55159 | 0.390336 | 0.38145 | 0.660324 | 0.66678 |
+| locked_count | 32 | 32 | 32 | 32 | 32 | 32 |
+| first offset in lock (set) | 5.52 ps (6) | 5.21 ps (5.69) | 5.75 ps (6) | -4.76 ps (-4.51) | 5.75 ps (6) | 3.03 ps (3.27) |
+| steps (run in lock) | 50138 | 50108 | 45706 | 45718 | 50786 | 50780 |
+| run in lock CPU (s) | 605.1 | 514.0 | 527.6 | 448.5 | 670.1 | 607.8 |
+| cpu_s | 1095.4 | 946.39 | 1000.96 | 877.03 | 1211.09 | 1109.9 |
 
-The settling run and the model are unchanged, figure for figure. The correction moves by +0.3% at tt and -2.3% at
-slow. The run in lock takes the same steps as before, so its CPU is unchanged apart from the machine's load.
+The settling run and the model are unchanged, figure for figure. The correction moves by +0.3% at tt, -2.3% at
+slow and +1.0% at fast. The run in lock takes the same steps as before, so its CPU is unchanged apart from the machine's load.
 
 ### A shorter lead-in, tried
 
