@@ -10,9 +10,10 @@ from meas.tuning import nearest_code
 
 # Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, from the codes bench (bench/crossings.toml) on
 # the bank with its switches as drawn, 2026-12-24: band 15 with 2 segments at typical (5.9978 GHz), band 14 with 3
-# at slow (5.9965 GHz) and band 19 with 3 at fast (6.0023 GHz). The codes bench reads 2 to 4 MHz under the model
-# bench's tuning runs at the same codes (doc/notes, the loop at slow after the replica repair), which at fast would
-# put 6 GHz near vc_lo with 3 segments, so fast takes 2 segments, one step (5.8 MHz) lower.
+# at slow (5.9965 GHz) and band 19 with 3 at fast (6.0023 GHz). The codes bench read up to 4 MHz under the model
+# bench's tuning runs before, which at fast would have put 6 GHz near vc_lo, so fast takes 2 segments, one step
+# (5.8 MHz) lower. The loop bench's fit then read 6 GHz at 0.625 V at typical, 0.645 V at slow and 0.711 V at fast
+# (scratch runs stage/loop_CORNER, 2026-12-24).
 CODES = {"tt": (15, 2), "slow": (14, 3), "fast": (19, 2)}
 PUMP_CODE = 8
 
