@@ -198,12 +198,19 @@ vctrl at 0.6 V and four segments high (bench/decks/bank_q_tb.sp), on the extract
 
 On the extraction at commit beb08ac (doc/notes, bank layout coupling), the extraction added about 51 fF to each tank net and a capacitance between the two plates of each bit across
 its open switch (2.9 fF a unit slice), which lowered the top of the tuning range by about 5%. The coil went from
-0.935 to 0.85 nH to restore it (doc/notes, bank layout coupling). The extracted bank also doubles the cost of
-every oscillator step in ngspice (its switches, resistor pieces and varactor fingers are separate devices, and
-its 1749 coupling capacitors triple the matrix fill-in), which would take CI past its 120 minutes. Until the
-benches are cheaper, the pll configuration simulates the bank's schematic, which carries the extraction's wire
-loads as `Cwire_*` capacitors that LVS leaves out (`lvs_ignore`), and every figure of the pll rows is a schematic
-figure. This is listed in `signoff/pending`.
+0.935 to 0.85 nH to restore it (doc/notes, bank layout coupling).
+
+Magic's extraction writes every varactor finger and switch slice as a device of its own, and the kit's model gives
+a lone finger another C-V than the multi-finger device that the kit documents (dC/dV at 0.6 V of -20.9 against
+-17.9 fF/V for one segment varactor at fast). `layout/pex.py`, run by `make layout`, joins each drawn device's
+fingers into one device with its ng and like slices into one with m, and moves couplings under 1 fF that touch
+neither tank net to ground at both ends, so that every net keeps its total. `signoff/bank.toml` signs off on that
+netlist. A 3.2 ns band-end run at slow costs 6.8 ms a step on it, against 5.1 ms on the schematic and 14.7 ms on
+Magic's own netlist (doc/notes, the bank's extraction with each device whole). The pll configuration still
+simulates the bank's schematic, which carries the extraction's wire loads as `Cwire_*` capacitors that LVS leaves
+out (`lvs_ignore`), and every figure of the pll rows is a schematic figure. This is listed in `signoff/pending`.
+The schematic's switches now read as the drawn two-finger slices, which lowered the top band by 46 MHz at fast, so
+the preset codes were taken again (`bench/codes.py`).
 
 ### The control logic's flow
 
