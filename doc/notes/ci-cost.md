@@ -93,8 +93,20 @@ run folder model_fault_tt of a scratch clone of commit 0fda27b).
 
 ## What is left
 
-The largest costs are now the model bench's three reruns for filter_zero_short, the model bench's main tuning run at the loop's codes (255 ns
-of the transistor oscillator level, whose fit turns any change of solver into 1.6 to 2.4% of gain at the window's
-end), the loop bench's run in lock (about 450 s a corner at 2.4 ps steps, which the fit's frequency needs) and
-the pump's 90 gain runs. The extracted bank, which the specification asks for in every bench, would roughly
-double each oscillator step on top of that.
+The largest costs are now the model bench's three reruns for filter_zero_short, the model bench's main tuning run
+at the loop's codes (255 ns of the transistor oscillator level, whose fit turns any change of solver into 1.6 to
+2.4% of gain at the window's end), the loop bench's run in lock (about 450 s a corner, half of it the 70 ns
+lead-in before the release) and the pump's 90 gain runs.
+
+Splitting the model bench would not pay. A shorter bench for the bandwidth and margin would still need the tuning
+run at the loop's codes, which is most of the model bench's cost, and the cold starts that it would leave behind
+need the same run for their fit. The split would run that tuning run twice a corner in the spec check and save
+only the cold starts and the far band's run in filter_zero_short's reruns.
+
+A shorter lead-in for the run in lock was tried and not taken (doc/notes, the loop bench's cost, third round): with
+the tail gate and varactor bias held at their settled values and the release at 33 ns, the run took 346 s of CPU
+against 514 s, but the oscillator started 1.2 MHz high and the locked error moved 0.61 ps against a bound of 0.5.
+
+The extracted bank, which the specification asks for in every bench, now costs about a third more a step than the
+schematic once each drawn device is joined into one (6.8 against 5.1 ms a step in a band-end run at slow; doc/notes,
+the bank's extraction with each device whole), against twice as much on Magic's own netlist.
