@@ -26,23 +26,23 @@ the one drawn block.
 
 ## Summary
 
-Worst figures over the typical, slow and fast corners, from the CI run of commit 2f543a1 (see Results for every
+Worst figures over the typical, slow and fast corners, from the CI run of commit e147932 (see Results for every
 row at every corner and its run).
 
 | Parameter | Figure | Specification |
 |---|---|---|
 | Output | 6.000 GHz, 32 times a 187.5 MHz reference, differential CML into 100 fF a side | |
 | Supply, temperature | 1.2 V ±5%, -40 to 125 C, sg13_lv devices | |
-| Tuning range over bands, segments and window | covers 5.632 to 6.361 GHz at every corner (5.604 to 6.661 GHz over the three) | at most 5.85 and at least 6.15 GHz |
-| Kvco at 0.6 V, segmented / fallback | 29.0 to 30.4 / 218 to 227 MHz/V | |
-| Loop bandwidth, segmented / fallback | 2.14 to 2.47 / 2.18 to 2.20 MHz | 2 to 4 MHz |
-| Phase margin, segmented / fallback | 60.3 / 56.1 deg at the least | at least 55 deg |
-| Lock time from power-up, calibration included | 12.07 us at the most | at most 20 us |
-| Random jitter, 10 kHz to 100 MHz (estimate) | 1.17 ps at the most | at most 1.5 ps |
-| Supply-ripple jitter, 10 mV pp at 25 MHz | 4.08 ps pp at fast (2.78 at tt, 2.03 at slow): **missed** | at most 2 ps pp |
+| Tuning range over bands, segments and window | covers 5.632 to 6.315 GHz at every corner (5.604 to 6.593 GHz over the three) | at most 5.85 and at least 6.15 GHz |
+| Kvco at 0.6 V, segmented / fallback | 28.2 to 30.2 / 218 to 228 MHz/V | |
+| Loop bandwidth, segmented / fallback | 2.18 to 2.51 / 2.18 to 2.20 MHz | 2 to 4 MHz |
+| Phase margin, segmented / fallback | 60.4 / 56.1 deg at the least | at least 55 deg |
+| Lock time from power-up, calibration included | 14.70 us at the most | at most 20 us |
+| Random jitter, 10 kHz to 100 MHz (estimate) | 1.26 ps at the most | at most 1.5 ps |
+| Supply-ripple jitter, 10 mV pp at 25 MHz | 4.07 ps pp at fast (2.75 at tt, 1.95 at slow): **missed** | at most 2 ps pp |
 | Static phase error, mean ± 3 sigma of 30 samples | -17.0 to +17.3 ps | within ±25 ps |
 | Reference spur, 30 samples | -77.6 dBc at the most | at most -42 dBc |
-| Phase error over the last ten reference cycles, two runs | 11.4 ps at the most (settling run at slow), 6.04 ps in the whole transistor loop | at most 25 ps |
+| Phase error over the last ten reference cycles, two runs | 9.94 ps at the most (run in lock at slow), 4.29 ps in the settling run | at most 25 ps |
 | Power of the locked loop at typical | 14.55 mW | at most 36 mW |
 | Control logic timing after routing | 0.281 / 0.369 ns setup / hold at slow, 1.229 / 0.095 ns at fast, no route violation | slack at least 0 |
 | Area | vco_bank 101 729 um² (drawn); pll_ctrl 318.1 by 318.1 um through the stock flow | |
@@ -97,11 +97,11 @@ effect through a full recalibration, either by the recalibrate bit or by a loss 
 **Segmented (mode 0).** Segment 0 follows vctrl and segments 1 to 7 are each tied to the filtered 0.45 V tap (high
 capacitance) or the 0.75 V tap (low capacitance) by the thermometer code seg[6:0]. A code step moves the frequency
 by what the tracking segment sweeps across the control window, so adjacent codes overlap and calibration always
-finds a code with vctrl inside the window. Kvco at 0.6 V is 29.9 MHz/V at tt, 30.4 at slow and 29.0 at fast with
-the pump at 8 units (vco bench, the CI run of commit 2f543a1).
+finds a code with vctrl inside the window. Kvco at 0.6 V is 30.0 MHz/V at tt, 30.2 at slow and 28.2 at fast with
+the pump at 8 units (vco bench, the CI run of commit e147932).
 
 **Fallback (mode 1).** Every segment follows vctrl and the pump unit drops to an eighth by mirror ratio, so the
-bandwidth holds with about seven times the gain (218 to 227 MHz/V in the same run). There is no segment search: after the band search the band is
+bandwidth holds with about seven times the gain (218 to 228 MHz/V in the same run). There is no segment search: after the band search the band is
 trimmed on the comparators with the loop closed, at most twice. Fallback is the safe setting when the segment
 calibration cannot settle, at the cost of supply and noise sensitivity (see the comparison below).
 
@@ -122,8 +122,9 @@ search's length depending on the oscillator and the trials it needs:
 | Tracking | vc_hi or vc_lo held for 16 cycles steps the count by one towards the centre, then waits 384 cycles | while locked |
 | Watch | two windows in a row off by 2 or more clear lock and rerun the calibration | while locked |
 
-The loop model with the RTL through d_cosim locks from power-up in 12.07 us at its worst over its cold starts
-(model bench at tt, the CI run of commit 2f543a1), in 11.30 us at slow and in 11.29 us at fast. If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
+The loop model with the RTL through d_cosim locks from power-up in 12.05 us at its worst over its cold starts
+(model bench at tt, the CI run of commit e147932), in 12.05 us at slow and in 14.70 us at fast, where the cold
+start detuned towards band 1 ended its band search on band 2 and locked after one band move. If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
 If the last band move also fails, the loop stays closed on the code that left vctrl nearest the window and
 cal_fail is set until a recalibrate or a count error.
 
@@ -133,7 +134,7 @@ Every row of the specification at each corner. The corners are typical (tt, 1.2 
 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12). Source says
 where the figure comes from: the schematics (every analog block on transistors, the bank's schematic with the wire
 loads of its extraction), the extracted bank, the loop model on block runs of the schematics at the same corner,
-the RTL, or the routed netlist of the logic's flow. The figures come from the CI run of commit 2f543a1 (`.ci/run`
+the RTL, or the routed netlist of the logic's flow. The figures come from the CI run of commit e147932 (`.ci/run`
 on a clean clone with an empty HOME, 2026-12-24, on the 8-core machine; run folders build/signoff/pll/spec and
 build/signoff/bank/spec of that clone), and the tables were written from those folders by bench/results_table.py.
 The status is the sign-off's own; a row that is missed stands in signoff/pending (see Known limits). That run ended
@@ -142,26 +143,26 @@ and is pending). All three of the pll's planted faults were caught, and the pll 
 OPEN. A dash is a corner that the row does not hold, because the specification sets it at typical or no
 corner bears on it.
 
-<!-- generated by bench/results_table.py from the CI run of commit 2f543a1 -->
+<!-- generated by bench/results_table.py from the CI run of commit e147932 -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | tuning_low: lowest frequency over bands, segments and control window | at most 5.85 GHz | 5.632 | 5.604 | 5.607 | schematic | met on the schematic |
-| tuning_high: highest frequency over bands, segments and control window | at least 6.15 GHz | 6.541 | 6.661 | 6.361 | schematic | met on the schematic |
-| band_overlap: least overlap of adjacent bands, in percent of the band step | at least 30 % | 108.2 | 84.38 | 146.5 | schematic | met on the schematic |
-| loop_bandwidth: closed-loop bandwidth, segmented mode | 2 to 4 MHz | 2.445 | 2.469 | 2.145 | loop model on block runs of the schematics | met on the schematic |
-| phase_margin: phase margin, segmented mode | at least 55 deg | 63.52 | 64.52 | 60.26 | loop model on block runs of the schematics | met on the schematic |
-| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.199 | 2.18 | 2.181 | loop model on block runs of the schematics | met on the schematic |
-| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 59.13 | 61.27 | 56.08 | loop model on block runs of the schematics | met on the schematic |
-| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 12.07 | 11.3 | 11.29 | loop model on block runs of the schematics | met on the schematic |
-| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.7963 | 1.171 | 1.059 | schematic noise, loop model | met on the schematic |
-| phase_noise_1mhz: oscillator phase noise at 1 MHz offset, estimate | at most -104 dBc/Hz (stretch) | -96.65 | -99.29 | -92.82 | schematic noise, loop model | missed on the schematic (stretch) |
-| supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, segmented mode | at most 2 ps | 2.782 | 2.026 | 4.081 | schematic | missed on the schematic |
-| fallback_supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, fallback mode | at most 3 ps (stretch) | 2.66 | 1.866 | 3.968 | schematic | missed on the schematic (stretch) |
+| tuning_high: highest frequency over bands, segments and control window | at least 6.15 GHz | 6.484 | 6.593 | 6.315 | schematic | met on the schematic |
+| band_overlap: least overlap of adjacent bands, in percent of the band step | at least 30 % | 135.5 | 103.6 | 182.3 | schematic | met on the schematic |
+| loop_bandwidth: closed-loop bandwidth, segmented mode | 2 to 4 MHz | 2.506 | 2.444 | 2.181 | loop model on block runs of the schematics | met on the schematic |
+| phase_margin: phase margin, segmented mode | at least 55 deg | 63.6 | 64.5 | 60.43 | loop model on block runs of the schematics | met on the schematic |
+| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.195 | 2.184 | 2.199 | loop model on block runs of the schematics | met on the schematic |
+| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 59.13 | 61.27 | 56.14 | loop model on block runs of the schematics | met on the schematic |
+| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 12.05 | 12.05 | 14.7 | loop model on block runs of the schematics | met on the schematic |
+| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.7935 | 1.155 | 1.263 | schematic noise, loop model | met on the schematic |
+| phase_noise_1mhz: oscillator phase noise at 1 MHz offset, estimate | at most -104 dBc/Hz (stretch) | -96.69 | -99.84 | -90.93 | schematic noise, loop model | missed on the schematic (stretch) |
+| supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, segmented mode | at most 2 ps | 2.748 | 1.949 | 4.071 | schematic | missed on the schematic |
+| fallback_supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, fallback mode | at most 3 ps (stretch) | 2.672 | 1.884 | 3.961 | schematic | missed on the schematic (stretch) |
 | static_phase_error: static phase error at the detector inputs, untrimmed, mean and 3 sigma | within ±25 ps | -13.44 to 13.95 (mean ∓ 3sigma of 30 samples) | -17 to 17.35 (mean ∓ 3sigma of 30 samples) | -13.01 to 9.236 (mean ∓ 3sigma of 30 samples) | schematic | met on the schematic |
-| reference_spur: reference spur from the control-voltage ripple and the oscillator gain | at most -42 dBc | -88.58 to -80.75 (30 samples) | -90.19 to -77.61 (30 samples) | -89.63 to -83.16 (30 samples) | schematic | met on the schematic |
-| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 6.028 | – | – | schematic, two runs | met on the schematic |
-| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 6.028 | 11.38 | 6.044 | schematic, two runs | met on the schematic |
-| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 8.005 | 13.16 | 6.439 | schematic, two runs | met on the schematic |
+| reference_spur: reference spur from the control-voltage ripple and the oscillator gain | at most -42 dBc | -88.51 to -80.81 (30 samples) | -90.05 to -77.6 (30 samples) | -89.43 to -83.46 (30 samples) | schematic | met on the schematic |
+| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 6.298 | – | – | schematic, two runs | met on the schematic |
+| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 6.298 | 9.942 | 3.359 | schematic, two runs | met on the schematic |
+| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 8.731 | 12.05 | 11.31 | schematic, two runs | met on the schematic |
 | power: supply power of the locked loop on transistors | at most 36 mW | 14.55 | – | – | schematic, two runs | met on the schematic |
 | logic_bench: failed cases of the self-checking bench around the loop model | at most 0 | 0 | – | – | RTL | met |
 | logic_cases: cases run by the self-checking bench | at least 8 | 14 | – | – | RTL | met |
@@ -172,10 +173,10 @@ corner bears on it.
 | slack_fast_hold: worst hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0949 | – | – | routed netlist | met |
 | route_violations: detailed-route violations after the stock flow | at most 0 | 0 | – | – | routed netlist | met |
 
-<!-- generated by bench/results_table.py from the CI run of commit 2f543a1 -->
+<!-- generated by bench/results_table.py from the CI run of commit e147932 -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_q: least quality factor of the bank's differential admittance at 6 GHz over all 32 band codes, segments at the window's centre | at least 30 | 38.43 | 32.02 | 36.87 | extracted layout | met |
+| bank_q: least quality factor of the bank's differential admittance at 6 GHz over all 32 band codes, segments at the window's centre | at least 30 | 34.19 | 31.15 | 32.25 | extracted layout | met |
 
 Random jitter and phase noise are estimates from impulse sensitivity and .noise at frozen points of the cycle,
 shaped by the loop, and not from a noisy transient, since ngspice's devices are silent in a transient. The lock
@@ -186,62 +187,63 @@ run's state.
 
 ## Figures the benches print beside the rows
 
-From the CI run of commit 2f543a1.
+From the CI run of commit e147932.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band and segment count nearest 6 GHz at 0.6 V (vco bench, 1.4 to 2.6 ns after start) | 14, 4 | 13, 5 | 18, 2 |
-| vctrl of the oscillator's peak gain (V) | 0.597 | 0.597 | 0.579 |
-| Tracking sweep over one segment step in the window | 1.34 | 1.44 | 1.26 |
+| Band and segment count nearest 6 GHz at 0.6 V (vco bench, 1.4 to 2.6 ns after start) | 15, 3 | 14, 3 | 19, 3 |
+| vctrl of the oscillator's peak gain (V) | 0.603 | 0.598 | 0.577 |
+| Tracking sweep over one segment step in the window | 1.35 | 1.45 | 1.26 |
 | Varactor gate bias above the tap t68, at the band nearest 6 GHz, four segments, 0.6 V (V) | 0.479 | 0.464 | 0.478 |
 | Segment taps, high and low (V) | 0.750, 0.450 | 0.713, 0.428 | 0.788, 0.472 |
-| Core tail's least margin over saturation, over the settled part of each run (V) | -0.020 | -0.058 | +0.019 |
-| Largest drain-source voltage of any thin-oxide device in the band-end runs (V) | 1.219 | 1.155 | 1.283 |
+| Core tail's least margin over saturation, over the settled part of each run (V) | -0.020 | -0.058 | +0.018 |
+| Largest drain-source voltage of any thin-oxide device in the band-end runs (V) | 1.227 | 1.164 | 1.291 |
 | Highest divider input (GHz) | 11.4 | 9.1 | 9.5 |
-| Free-running oscillator phase noise at 1 MHz (dBc/Hz, estimate) | -92.4 | -96.6 | -88.4 |
+| Free-running oscillator phase noise at 1 MHz (dBc/Hz, estimate) | -92.5 | -96.7 | -88.4 |
 | Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
-| Settling run / run in lock: largest offset (ps) | 0.48 / 6.03 | 11.38 / 5.85 | 2.88 / 6.04 |
-| Power of the locked loop (mW, run in lock) | 14.55 | 12.52 | 16.88 |
+| Settling run / run in lock: largest offset (ps) | 0.27 / 6.30 | 4.29 / 9.94 | 3.36 / 2.95 |
+| Power of the locked loop (mW, run in lock) | 14.55 | 12.54 | 16.88 |
 
-At slow the oscillator fitted at the preset codes (band 13, five segments) reads 6.0001 GHz at 0.45 V against
-5.9980 GHz in the CI run of commit 9e09b74, so the settling run now settles with vctrl at 0.44 V and a final offset
-of -10.5 ps, against 0.51 V and -4.5 ps in that run (bench.log of loop/slow in each run). Its largest offset,
-11.38 ps, is now the worst figure of the lock rows.
+The preset codes were taken again after the bank's switches came to read as their drawn slices (band 15 with two
+segments at tt, band 14 with three at slow, band 19 with two at fast; bench/codes.py). The settling run now settles
+with vctrl at 0.625, 0.645 and 0.711 V, and the run in lock is released 6 ps from the settling run's final offset
+(bench.log of loop/CORNER in the same run). Its largest offset at slow, 9.94 ps, is the worst figure of the lock
+rows.
 
 ## Segmented and fallback modes compared
 
 Both modes from the same benches at the same corners. Segmented figures and the figures that the vco, model and
-ripple benches print for fallback in their own runs come from the CI run of commit 2f543a1 (marked CI). The
+ripple benches print for fallback in their own runs come from the CI run of commit e147932 (marked CI). The
 fallback runs of the pump, jitter and model benches come from `make fallback` on commit d5f1463 (marked F, folder
 build/signoff/fallback, 2026-12-23), and the segmented pump without mismatch from the same commit (marked N,
 `signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 0`, folder build/signoff/segmented_nominal).
 Commit d5f1463 has the circuits and benches of the CI run of 9e09b74. The F and N rows therefore predate the bank's
-new replica return and the cheaper benches of 2f543a1, and were not run again. doc/notes (segmented and fallback
+new replica return, the switches as drawn and the new preset codes, and were not run again. doc/notes (segmented and fallback
 modes side by side) says what each difference comes from.
 
 | Figure | Mode | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Kvco at 0.6 V (MHz/V) | segmented | 29.9 | 30.4 | 29.0 | CI (vco) |
-| | fallback | 219 | 227 | 218 | CI (vco) |
-| Bandwidth (MHz) | segmented | 2.445 | 2.469 | 2.145 | CI (model) |
-| | fallback | 2.199 | 2.180 | 2.181 | CI (model) |
-| Phase margin (deg) | segmented | 63.5 | 64.5 | 60.3 | CI (model) |
+| Kvco at 0.6 V (MHz/V) | segmented | 30.0 | 30.2 | 28.2 | CI (vco) |
+| | fallback | 219 | 228 | 218 | CI (vco) |
+| Bandwidth (MHz) | segmented | 2.506 | 2.444 | 2.181 | CI (model) |
+| | fallback | 2.195 | 2.184 | 2.199 | CI (model) |
+| Phase margin (deg) | segmented | 63.6 | 64.5 | 60.4 | CI (model) |
 | | fallback | 59.1 | 61.3 | 56.1 | CI (model) |
-| Lock time from power-up, worst of the cold starts (us) | segmented | 12.07 | 11.30 | 11.29 | CI (model) |
+| Lock time from power-up, worst of the cold starts (us) | segmented | 12.05 | 12.05 | 14.70 | CI (model) |
 | | fallback | 10.48 | 10.51 | 10.50 | F (model) |
-| Supply-ripple jitter, 10 mV pp at 25 MHz (ps pp) | segmented | 2.78 | 2.03 | 4.08 | CI (ripple) |
-| | fallback | 2.66 | 1.87 | 3.97 | CI (ripple) |
-| Random jitter, 10 kHz to 100 MHz, estimate (ps) | segmented | 0.796 | 1.171 | 1.059 | CI (jitter) |
+| Supply-ripple jitter, 10 mV pp at 25 MHz (ps pp) | segmented | 2.75 | 1.95 | 4.07 | CI (ripple) |
+| | fallback | 2.67 | 1.88 | 3.96 | CI (ripple) |
+| Random jitter, 10 kHz to 100 MHz, estimate (ps) | segmented | 0.794 | 1.155 | 1.263 | CI (jitter) |
 | | fallback | 0.941 | 1.234 | 1.236 | F (jitter) |
-| Phase noise at 1 MHz, locked, estimate (dBc/Hz) | segmented | -96.6 | -99.3 | -92.8 | CI (jitter) |
+| Phase noise at 1 MHz, locked, estimate (dBc/Hz) | segmented | -96.7 | -99.8 | -90.9 | CI (jitter) |
 | | fallback | -94.8 | -97.7 | -91.3 | F (jitter) |
 | Reference spur, no mismatch (dBc) | segmented | -84.3 | -82.8 | -86.7 | N (pump) |
 | | fallback | -66.8 | -64.4 | -69.0 | F (pump) |
-| Reference spur, worst of 30 samples (dBc) | segmented | -80.7 | -77.6 | -83.2 | CI (pump) |
+| Reference spur, worst of 30 samples (dBc) | segmented | -80.8 | -77.6 | -83.5 | CI (pump) |
 | Static phase error, no mismatch (ps) | segmented | +0.10 | +0.20 | -2.07 | N (pump) |
 | | fallback | -10.9 | -4.9 | -23.1 | F (pump) |
 
-Fallback trades about seven times the oscillator gain for the segment search: it locks about a microsecond sooner,
+Fallback trades about seven times the oscillator gain for the segment search: it locks 1.5 to 4.2 us sooner,
 holds the bandwidth within 2.18 to 2.20 MHz with the pump unit at an eighth, and loses 3 to 5 degrees of margin.
 Its spur is 17 to 18 dB higher, and its static phase error reaches -23.1 ps at fast without mismatch, because
 the same offsets act on a current eight times smaller. The supply-ripple jitter is about the same in both modes,
@@ -279,8 +281,8 @@ The control logic pll_ctrl is not in this figure.
 
 | Block | Size | Area | Source |
 |---|---|---|---|
-| vco_bank (drawn) | 328.9 by 309.3 um | 101 729 um² | layout/vco_bank.tcl, DRC clean and LVS matched (bank sign-off in the CI run of commit 2f543a1) |
-| pll_ctrl | 318.1 by 318.1 um (core 79 082 um²) | 101 184 um², of which 27 260 um² of cells (1747 cells) | the stock OpenROAD flow (flow bench, the CI run of commit 2f543a1) |
+| vco_bank (drawn) | 328.9 by 309.3 um | 101 729 um² | layout/vco_bank.tcl, DRC clean and LVS matched (bank sign-off in the CI run of commit e147932) |
+| pll_ctrl | 318.1 by 318.1 um (core 79 082 um²) | 101 184 um², of which 27 260 um² of cells (1747 cells) | the stock OpenROAD flow (flow bench, the CI run of commit e147932) |
 
 The other analog blocks and the coil are not drawn, so no area is given for them.
 
@@ -289,17 +291,17 @@ The other analog blocks and the coil are not drawn, so no area is given for them
 ![Tuning curves at typical](vco_tuning_tt.png)
 
 Tuning curves at typical: every band end and the codes of the band nearest 6 GHz over the control window, from
-the vco bench's tuning table (bench/plot_tuning.py) in the CI run of commit 2f543a1 (folder vco/tt).
+the vco bench's tuning table (bench/plot_tuning.py) in the CI run of commit e147932 (folder vco/tt).
 
 ![Lock transient at typical](loop_lock_tt.png)
 
 Lock transient at typical: the loop bench's settling run on the fitted oscillator and divider after a 50 ps step,
-with the loop model's response to the same step (bench/plot_loop.py), the CI run of commit 2f543a1 (folder loop/tt).
+with the loop model's response to the same step (bench/plot_loop.py), the CI run of commit e147932 (folder loop/tt).
 
 ![Phase noise by source at typical, estimate](phase_noise_tt.png)
 
 Phase noise by source at typical, an estimate from impulse sensitivity and .noise at frozen points of the cycle,
-shaped by the loop (bench/plot_jitter.py), the CI run of commit 2f543a1 (folder jitter/tt).
+shaped by the loop (bench/plot_jitter.py), the CI run of commit e147932 (folder jitter/tt).
 
 ![vco_bank layout](vco_bank_layout.png)
 
@@ -312,13 +314,13 @@ among it) under bit 4, and the tap divider, filter resistors and filter capacito
 
 Every item below stands in signoff/pending, which CI prints, and each figure names its run.
 
-- **Supply jitter (row supply_jitter, missed).** 10 mV pp of 25 MHz ripple on vdd moves the output 4.08 ps pp at
-  fast (2.78 at tt, 2.03 at slow) against 2 ps pp (ripple bench on the schematics, the CI run of commit 2f543a1).
+- **Supply jitter (row supply_jitter, missed).** 10 mV pp of 25 MHz ripple on vdd moves the output 4.07 ps pp at
+  fast (2.75 at tt, 1.95 at slow) against 2 ps pp (ripple bench on the schematics, the CI run of commit e147932).
   The core's PMOS tail has no saturation headroom at tt and slow (tail_margin_v, the least over the settled part of
-  each run, -0.020 V at tt, -0.058 V at slow, +0.019 V at fast, vco bench in the same run), so the supply reaches
+  each run, -0.020 V at tt, -0.058 V at slow, +0.018 V at fast, vco bench in the same run), so the supply reaches
   the tank through it, and no regulated supply feeds the core. The stretch row for fallback mode (3 ps) is missed
-  at fast, 3.97 ps pp against 3 (2.66 at tt, 1.87 at slow).
-- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -92.8 dBc/Hz at fast, -96.6 at tt and -99.3 at
+  at fast, 3.96 ps pp against 3 (2.67 at tt, 1.88 at slow).
+- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -90.9 dBc/Hz at fast, -96.7 at tt and -99.8 at
   slow, against -104 dBc/Hz (jitter bench estimates on the schematics, the same run); the core's tail device
   dominates.
 - **The crossings.** At slow-cold the oscillator starts so slowly that the pump, jitter and model benches stop
@@ -330,23 +332,26 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
 - **Accumulation-mode varactor not used.** The kit's sg13_hv_svaricap is a thick-oxide device and stops ngspice
   transients above 50 C, so the segments are sg13_lv_nmos devices with rfmode=1 used as MOS varactors.
 - **Tracking slew not built.** A tracking step switches a segment line at once and moves the locked oscillator by
-  a whole segment step; the slew input of vco_bank is unused.
+  a whole segment step; the slew input of vco_bank is unused. A slewed line (an RC of 3.3 MOhm and 1.95 pF a
+  segment behind a bypass) has been designed and gave 5.2 ps of phase excursion on the loop model, but the bank's
+  floorplan has no room for its devices yet.
 - **Pump equaliser in fallback.** In fallback the pump's equalising loop lets a kick decay only 4.0 to 6.6 times in
   10 ns against ten (pump bench on the schematics, `make fallback` on commit d5f1463), and at slow with vctrl at 0.9 V the loop has no gain because its replica and main sources are
   in triode.
 - **Oxide stress of the tracking varactor.** Its gate-source voltage passes the thin oxide's 1.32 V when vctrl
   falls under about 0.32 V at fast, which a cold start reaches; every other thin-oxide device stays under 1.32 V
-  (oxide_vds_max 1.283 V at fast, vco bench in the CI run of 2f543a1; the tracking varactor's figure is from
+  (oxide_vds_max 1.291 V at fast, vco bench in the CI run of e147932; the tracking varactor's figure is from
   bench.oxide on the bank's schematic before its drawing, doc/notes, bank oxide stress).
 - **Settling of the oscillator.** With the 50 ns start-up bypass the oscillator still lies 0.43 (fast) to 1.19 MHz
   (slow) under its value at 1 us, 100 ns after power-up (vco_drift_tb.sp on the schematics of commit 2092499; doc/notes, start-up drift of
   the filtered bias nodes); the vco bench measures each case 1.4 to 2.6 ns after its own operating point, so
   it reads a few MHz low, and a settled run reads the gain between 0.55 and 0.65 V as 34.4 or 26.7 MHz/V at tt, with its points rising or falling (doc/notes, the pump bench's gain runs).
 - **The bank's extraction is not in the loop.** The pll rows are judged on the bank's schematic with the wire loads
-  of its extraction; the bank's own row bank_q is judged on the extraction. Simulating the extraction doubles
-  each oscillator step, which CI's time does not allow yet.
-- CI's time. CI took 78 min 20 s of wall time and 406 minutes of CPU (395 user, 11 system) on 8 cores (CI run of
-  commit 2f543a1), against 120 minutes and at most 200 minutes of CPU (doc/notes, CI's cost).
+  of its extraction; the bank's own row bank_q is judged on the extraction, with each drawn device joined into one
+  as the kit's model describes it. On that extraction an oscillator step costs about a third more than on the
+  schematic, and CI's time does not allow it in every bench yet.
+- CI's time. CI took 62 min 29 s of wall time and 281 minutes of CPU (275 user, 6 system) on 8 cores (CI run of
+  commit e147932), against 120 minutes and at most 200 minutes of CPU (doc/notes, CI's cost).
 - **The control logic's flow** meets its four slacks and routes clean (see Results), with one fanout violator of
   9 against 8 at each Liberty corner, where detailed routing added an antenna diode to a net of eight loads; no
   row reads it (doc/notes, the band counter's adder in half a cycle).

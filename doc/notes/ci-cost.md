@@ -31,6 +31,29 @@ The table's "after" column reads above the figures the same benches gave on a qu
 a sample; each bench's own note). With every core busy each step costs more CPU, up to half as much again, so
 the model and loop benches show almost none of their saving here.
 
+## Second round
+
+The faults moved to their cheapest runs (below), the pump bench centres its charge runs again on a far balance,
+and the run in lock is released from the settling run's own final offset. The CI run of commit e147932 (`.ci/run`
+on a clean clone with an empty HOME on the 8-core machine, 2026-12-24) took 281 minutes of CPU (275 user, 6
+system) and 62 min 29 s of wall time, against 432 minutes and 81 min 12 s for af5a84e, and exited with the bank
+at SIGNOFF PASS and the pll at SIGNOFF OPEN. The budget is still missed by 81 minutes.
+
+| Bench | CPU a corner, 2f543a1 (s) | CPU a corner, e147932 (s) |
+|---|---|---|
+| ripple | 509 to 565 | 395 to 446 |
+| pump (30 samples) | 741 to 1034 | 673 to 919 |
+| vco | 698 to 756 | 610 to 653 |
+| model | 1073 to 1236 | 909 to 1069 |
+| loop | 1003 to 1200 | 860 to 1001 |
+| jitter | 579 to 651 | 471 to 523 |
+| flow (no corner) | 497 | 375 |
+| faults, in all | 7901 | about 3080 (filter_zero_short's model reruns 808 to 1133 a corner, and the two own checks) |
+
+Apart from the faults, no bench's settings changed since the CI run of 2f543a1 (the loop bench's run in lock took
+50 210 steps at tt against 50 138). The lower figures most likely come from less contention, with the model bench
+no longer run six times by the faults beside the other benches.
+
 ## How far each setting moves its figures
 
 Each cheaper setting was run at tt against the CI run of 9e09b74 and taken only inside a stated bound. The
