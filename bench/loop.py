@@ -266,10 +266,10 @@ def settling(data, release, vdd):
     times, offsets = measure.step_offsets(edges(data, "v(xpll.ref)", vdd), edges(data, "v(fb)", vdd), release)
     say(f"first offset after the release {offsets[0] * 1e12:.2f} ps (set {PHASE_STEP * 1e12:.0f} ps)")
     measure.check_step(offsets[0], PHASE_STEP, STEP_TOLERANCE)
-    final = measure.static_offset(offsets, HOLD_CYCLES)
-    settled = measure.settling_time(times, offsets - final, SETTLED_BAND)
+    static = measure.static_offset(offsets, HOLD_CYCLES)
+    settled = measure.settling_time(times, offsets - static, SETTLED_BAND)
     say("settled within {:.0f} ps of the final {:.2f} ps at {}".format(
-        SETTLED_BAND * 1e12, final * 1e12,
+        SETTLED_BAND * 1e12, static * 1e12,
         "the end only" if settled is None else f"{(settled - release) * 1e6:.3f} us after the release"))
     np.savetxt(folder() / "loop_offsets.txt", np.column_stack([times - release, offsets]),
                header="time_after_release_s offset_s")
