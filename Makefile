@@ -30,7 +30,8 @@ build/layout/vco_bank.pex.spice: build/layout/vco_bank.gds build/lvs/vco_bank.sp
 	signoff extract signoff/bank.toml -D pex= vco_bank
 	$(PYTHON) layout/pex.py build/extracted/vco_bank.spice $@
 
-# The bank's netlist for LVS leaves out the wire loads that its schematic estimates from the extraction
+# The bank's netlist for LVS, written with lvs_ignore set so that an estimate drawn on the sheet would stay out of
+# the match (the sheet holds none since the extraction is simulated in every bench)
 build/lvs/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) build/xschem_lvs "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \

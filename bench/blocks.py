@@ -24,15 +24,17 @@ PERIOD = 1 / REFERENCE_HZ
 DIVISION = 32
 SEGMENTS = 7
 
-# Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode, its ends and
-# middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. After 15 ns each point
-# of the window still reads about 0.1 MHz low, so the run starts one step below the window, and the first point
-# lags as the others do (doc/notes, the model bench's cost).
-SEGMENTED_CONTROLS = (0.42, 0.51, 0.6, 0.69, 0.78)
-FALLBACK_CONTROLS = (0.42, 0.6, 0.78)
+# Tuning runs of the oscillator level at the loop's codes: the comparator window in segmented mode at five points,
+# its ends and middle in fallback, one segment step, and the two bands next to the loop's band at 0.6 V. The window
+# runs from vc_lo's trip on a falling vctrl to vc_hi's on a rising one, as measured at the corner, the farthest the
+# loop rests at either end before a tracking step (design review, LR-12); the gains are read at seven points over
+# it. After 15 ns each point of the window still reads about 0.1 MHz low, so the run starts one step below the
+# window, and the first point lags as the others do (doc/notes, the model bench's cost).
+SEGMENTED_POINTS = 5
+FALLBACK_POINTS = 3
+WINDOW_POINTS = 7
 TUNING_DWELL = 15e-9
 TABLE_CONTROL = 0.6
-WINDOW = np.linspace(0.42, 0.78, 7)
 # The loop bench's own fit: three points at its codes that span the settling run's excursion of vctrl
 CODE_CONTROLS = (0.45, 0.6, 0.75)
 # The far band's run of its own solves with KLU, at seven eighths of its CPU; that moved its reading by 10 kHz.
@@ -207,7 +209,9 @@ def bias():
 
 
 def comparators():
-    """The window comparators' thresholds (the middle of each hysteresis loop) and their mean hysteresis."""
+    """The window comparators' thresholds (the middle of each hysteresis loop), their mean hysteresis and the
+    window that the loop can rest in: from vc_lo's trip on a falling vctrl to vc_hi's on a rising one; and the
+    four trips by name."""
     run(fill("model_vcomp", {}))
     half = corner()["vdd"] / 2
     rising = read_wrdata(folder() / "vcomp_rising.txt", "v-sweep")
@@ -220,7 +224,17 @@ def comparators():
         raise MeasureError(f"the comparators' trip points are out of order: vc_lo {low_on:.4f}/{low_off:.4f} V, "
                            f"vc_hi {high_off:.4f}/{high_on:.4f} V")
     say(f"comparators: vc_hi {high_off:.4f} to {high_on:.4f} V, vc_lo {low_on:.4f} to {low_off:.4f} V")
-    return (high_on + high_off) / 2, (low_on + low_off) / 2, ((high_on - high_off) + (low_off - low_on)) / 2
+    trips = {"low_on": low_on, "low_off": low_off, "high_off": high_off, "high_on": high_on}
+    return (high_on + high_off) / 2, (low_on + low_off) / 2, ((high_on - high_off) + (low_off - low_on)) / 2, \
+        (low_on, high_on), trips
+
+
+def window_controls(window, count):
+    """count control voltages evenly over the window's ends, rounded to 0.1 mV so the decks read them exactly."""
+    low, high = window
+    if not low < TABLE_CONTROL < high:
+        raise MeasureError(f"the comparator window {low:.4f} to {high:.4f} V does not hold {TABLE_CONTROL} V")
+    return tuple(float(value) for value in np.round(np.linspace(low, high, count), 4))
 
 
 def filter_operating_points():
@@ -247,9 +261,10 @@ def neighbours(band):
     return near, far if 0 <= far <= 31 else None
 
 
-def tuning(band, segments, full=True):
-    """Transistor runs of the oscillator level at the loop's codes, and the model's tuning fitted to them. Without
-    full, one run at the loop's codes alone, segmented, whose tuning holds at those codes only."""
+def tuning(band, segments, window, full=True):
+    """Transistor runs of the oscillator level at the loop's codes over the comparator window (low, high), and the
+    model's tuning fitted to them. Without full, one run at the loop's codes alone, segmented, whose tuning holds
+    at those codes only."""
     vdd = corner()["vdd"]
     if not full:
         codes = [(band, segments, control, False) for control in CODE_CONTROLS]
@@ -259,15 +274,18 @@ def tuning(band, segments, full=True):
         for point in points:
             say(f"  fit at band {band}, {segments} segments, {point[2]:.2f} V: "
                 f"{(fit.frequency(*point[:4]) - point[4]) / 1e6:+.3f} MHz")
-        return fit, {}, points
+        return fit, {}, points, np.array(window_controls(window, WINDOW_POINTS))
+    segmented_controls = window_controls(window, SEGMENTED_POINTS)
+    fallback_controls = window_controls(window, FALLBACK_POINTS)
+    gain_controls = np.array(window_controls(window, WINDOW_POINTS))
     other = segments - 1 if segments else segments + 1
     near, far = neighbours(band)
     # the loop's codes over the window, the neighbouring segment count, fallback and the band next in bit 0, in
     # one run; the other neighbouring band in a second run beside it
-    codes = [(band, segments, v, False) for v in SEGMENTED_CONTROLS] + [(band, other, TABLE_CONTROL, False)]
-    codes += [(band, segments, v, True) for v in FALLBACK_CONTROLS]
+    codes = [(band, segments, v, False) for v in segmented_controls] + [(band, other, TABLE_CONTROL, False)]
+    codes += [(band, segments, v, True) for v in fallback_controls]
     codes.append((near, segments, TABLE_CONTROL, False))
-    runs = [(codes, "tuning", TUNING_DWELL, SEGMENTED_CONTROLS[1] - SEGMENTED_CONTROLS[0])]
+    runs = [(codes, "tuning", TUNING_DWELL, segmented_controls[1] - segmented_controls[0])]
     if far is not None:
         runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL, 0.0,
                      oscillator.STEP, BAND_OPTIONS))
@@ -286,14 +304,14 @@ def tuning(band, segments, full=True):
     say(f"tuning fit: {fit.cap_band * 100:.3f}% a band, segment {fit.cap_segment:.5f}, tracking {fit.cap_track:.5f}, "
         f"shapes {fit.square:.3f} and {fit.segment_square:.3f}; taps {low:.3f} and {high:.3f} of the supply")
     gains = {}
-    for mode, controls, fallback in (("segmented", SEGMENTED_CONTROLS, False), ("fallback", FALLBACK_CONTROLS, True)):
+    for mode, controls, fallback in (("segmented", segmented_controls, False), ("fallback", fallback_controls, True)):
         found = [point[4] for point in points if point[0] == band and point[1] == segments and point[3] == fallback]
         if not found:
             continue
-        gains[mode] = measure.gain_curve(controls, found, WINDOW)
+        gains[mode] = measure.gain_curve(controls, found, gain_controls)
         say(f"Kvco {mode}: " + ", ".join(f"{g / 1e6:.1f}" for g in gains[mode]) + " MHz/V at "
-            + ", ".join(f"{v:.2f}" for v in WINDOW) + " V")
-    return fit, gains, points
+            + ", ".join(f"{v:.3f}" for v in gain_controls) + " V")
+    return fit, gains, points, gain_controls
 
 
 def measure_blocks(band, segments, full=True):
@@ -305,10 +323,10 @@ def measure_blocks(band, segments, full=True):
     buffer, delay, both = detector()
     up_gain, down_gain, balance = pump_dynamics(tables)
     settled, times, shares = bias()
-    high, low, hysteresis = comparators()
+    high, low, hysteresis, window, _ = comparators()
     _, _, preset_level, preset_resistance = filter_operating_points()
     say(f"preset: {preset_level:.4f} of the supply through {preset_resistance / 1e3:.2f} kOhm")
-    fit, gains, points = tuning(band, segments, full)
+    fit, gains, points, gain_controls = tuning(band, segments, window, full)
 
     parameters = fit.parameters()
     parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
@@ -325,7 +343,8 @@ def measure_blocks(band, segments, full=True):
     parameters.update({f"bias_t{k}": float(value) for k, value in enumerate(times)})
     parameters.update({f"bias_i{k}": float(value) for k, value in enumerate(shares)})
     pieces = {"tables": tables, "r": r, "c1": c1, "c2": c2, "pole": pole, "delay": delay, "fit": fit, "gains": gains,
-              "bias_settled": settled, "vdd": vdd, "points": points, "up_gain": up_gain, "down_gain": down_gain}
+              "bias_settled": settled, "vdd": vdd, "points": points, "up_gain": up_gain, "down_gain": down_gain,
+              "window": gain_controls}
     return parameters, pieces
 
 

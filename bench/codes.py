@@ -9,12 +9,11 @@ from bench.ngspice import SimulationError, corner, figure, guarded, say
 from meas.tuning import nearest_code
 
 # Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, from the codes bench (bench/crossings.toml) on
-# the bank with its switches as drawn, 2026-12-24: band 15 with 2 segments at typical (5.9978 GHz), band 14 with 3
-# at slow (5.9965 GHz) and band 19 with 3 at fast (6.0023 GHz). The codes bench read up to 4 MHz under the model
-# bench's tuning runs before, which at fast would have put 6 GHz near vc_lo, so fast takes 2 segments, one step
-# (5.8 MHz) lower. The loop bench's fit then read 6 GHz at 0.625 V at typical, 0.645 V at slow and 0.711 V at fast
-# (scratch runs stage/loop_CORNER, 2026-12-24).
-CODES = {"tt": (15, 2), "slow": (14, 3), "fast": (19, 2)}
+# the bank's joined extraction, 2026-12-24 (run folder codes_pex): band 12 with 3 segments at typical (5.9986 GHz),
+# band 11 with 7 at slow (5.9995 GHz) and band 15 with 3 at fast (5.9990 GHz). 6 GHz falls three to four band codes
+# lower than on the schematic with its wire loads (15 with 2, 14 with 3, 19 with 2; doc/notes, the bank's
+# extraction in the loop).
+CODES = {"tt": (12, 3), "slow": (11, 7), "fast": (15, 3)}
 PUMP_CODE = 8
 
 SCAN = range(32)

@@ -1,5 +1,5 @@
 """Random jitter and phase noise estimate: the oscillator's impulse sensitivity and frozen-point device noise,
-and the loop's own sources, shaped by the loop model."""
+and the loop's own sources, shaped by the loop model at both ends of the comparator window."""
 
 import argparse
 import math
@@ -24,8 +24,11 @@ CARRIER = 6e9
 REFERENCE_HZ = 187.5e6
 DIVISION = 32
 BAND = (10e3, 100e6)
-# offsets of the phase noise tables, three a decade over the integration band
+# offsets of the noise runs, three a decade over the integration band. Each source's density at the loop's input
+# is taken as a power law between them onto FINE_OFFSETS, where the loop's transfers are applied and the jitter is
+# integrated: on the 13 points alone the loop's peaking read the jitter about 4% low at fast (design review, LR-11).
 OFFSETS = np.logspace(4, 8, 13)
+FINE_OFFSETS = measure.fine_offsets(*BAND, 40)
 
 # Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 5 cycles after the last,
 # read alone before the next, with one doubled differential kick at the phase of the first for the linearity check.
@@ -562,21 +565,30 @@ def tuning_gains(varactors, ports, bank, state, tuning, fallback=False):
 
 # The oscillator's part
 
-TUNING_CONTROLS = (0.45, 0.6, 0.75)
 TUNING_CENTRE = 0.6
-WINDOW = (0.45, 0.75)
 
 
-def oscillator_part(budget, vdd, band, segments, fallback=False):
-    """Tuning at the loop's codes, the impulse sensitivity at the vctrl of 6 GHz, and the frozen-point noise."""
+def tuning_controls(window):
+    """This bench's tuning points: the comparator window's two ends, the farthest the loop rests at either end
+    before a tracking step, and TUNING_CENTRE between them, each to 0.1 mV as the decks read them, so that the
+    oscillator's gain at either end is measured, not extrapolated (design review, LR-11)."""
+    low, high = (round(float(value), 4) for value in window)
+    if not low < TUNING_CENTRE < high:
+        raise SimulationError(f"the comparator window {low:.4f} to {high:.4f} V does not hold {TUNING_CENTRE} V")
+    return low, TUNING_CENTRE, high
+
+
+def oscillator_part(budget, vdd, band, segments, controls, fallback=False):
+    """Tuning at the loop's codes at controls (the window's ends and its centre), the impulse sensitivity at the
+    vctrl of 6 GHz, and the frozen-point noise."""
     if fallback:
-        found = oscillator_settled(vdd, [(band, segments, control, 1) for control in TUNING_CONTROLS], "tuning")
+        found = oscillator_settled(vdd, [(band, segments, control, 1) for control in controls], "tuning")
     else:
-        found = oscillator_frequencies(vdd, band, segments, TUNING_CONTROLS, "tuning")
-    tuning = Tuning(*tuning_fit(TUNING_CONTROLS, found, TUNING_CENTRE), TUNING_CENTRE)
-    vctrl, reached = tuning.control_for(CARRIER, *WINDOW)
+        found = oscillator_frequencies(vdd, band, segments, controls, "tuning")
+    tuning = Tuning(*tuning_fit(controls, found, TUNING_CENTRE), TUNING_CENTRE)
+    vctrl, reached = tuning.control_for(CARRIER, controls[0], controls[-1])
     say(f"tuning at band {band}, {segments} segments{', fallback' if fallback else ''}: " + ", ".join(f"{f / 1e9:.5f} GHz at {v} V" for v, f in
-        zip(TUNING_CONTROLS, found)) + f"; {CARRIER / 1e9:g} GHz " + (f"at {vctrl:.4f} V" if reached else
+        zip(controls, found)) + f"; {CARRIER / 1e9:g} GHz " + (f"at {vctrl:.4f} V" if reached else
         f"out of the window, nearest at {vctrl:.4f} V") + f", gain there {tuning.gain(vctrl) / 1e6:.2f} MHz/V")
 
     texts = [open(environment("SIGNOFF_NETLIST")).read()] + [level(part).read_text() for part in LEVELS[:2]]
@@ -915,72 +927,110 @@ def edge_circuit_frozen(circuit, vdd):
 
 # The loop
 
-def loop_point(band, segments, vctrl, tuning, fallback=False, lagged=0.0):
-    """The loop at this corner from the model bench's block measurements, with the oscillator's gain at vctrl
-    from this bench's own tuning runs. Returns the loop and the detector's up/down overlap (s). In fallback the
-    share lagged of the gain, which reaches the parked segments' lines, lags behind the lines' pole as in the
-    model bench."""
-    mode = "fallback" if fallback else "segmented"
-    grid, up, down = blocks.pump()[mode]
+# The comparator window's two ends, where the loop is evaluated besides the vctrl of 6 GHz; the worse gives the figures
+ENDS = ("low end", "high end")
+# ngspice gives an exact zero for a source that an ideal hold keeps from the node read; such a density is kept at
+# NOTHING, as the table writes it, so that the power law between points is defined. Negative or missing densities
+# still fail.
+NOTHING = 1e-300
+
+
+def loop_blocks(band, segments):
+    """The model bench's block measurements that the loop needs at this corner: the pump's tables and the charge
+    gains of its up and down pulses around the balance (measured in segmented mode and used in both, as the model
+    bench does), the filter and its loads, and the detector's delay and up/down overlap (s)."""
+    tables = blocks.pump()
+    up_gain, down_gain, _ = blocks.pump_dynamics(tables)
     r, c1, c2, pole = blocks.filter_and_loads(band, segments)
     _, delay, overlap = blocks.detector()
-    icp = float(np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
-    extra = {"kvco_lagged": tuning.gain(vctrl) * lagged, "kvco_pole": pole} if fallback else {}
-    point = loop.Loop(icp=icp, r=r, c1=c1, c2=c2[mode], kvco=tuning.gain(vctrl), division=DIVISION,
-                      delay=1 / REFERENCE_HZ / 2 + delay, **extra)
-    say(f"loop at {vctrl:.3f} V: Icp {icp * 1e6:.1f} uA, R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 "
-        f"{point.c2 * 1e15:.1f} fF, Kvco {point.kvco / 1e6:.2f} MHz/V, detector delay {delay * 1e12:.1f} ps, "
-        f"overlap {overlap * 1e12:.1f} ps; bandwidth {loop.bandwidth(point) / 1e6:.3f} MHz, "
-        f"margin {loop.phase_margin(point):.1f} deg")
-    return point, overlap
+    return {"tables": tables, "up_gain": up_gain, "down_gain": down_gain, "r": r, "c1": c1, "c2": c2, "pole": pole,
+            "delay": delay, "overlap": overlap}
 
 
-def output_phase_noise(point, overlap, oscillator, pump, vctrl_noise, timing):
-    """Phase noise (rad^2/Hz) of the locked output at OFFSETS by source, and the free-running oscillator's."""
-    s = 2j * math.pi * OFFSETS
-    from_oscillator = np.abs(loop.oscillator_transfer(point, s)) ** 2
-    from_reference = np.abs(loop.reference_transfer(point, s)) ** 2
-    from_vctrl = from_oscillator * np.abs(loop.oscillator_gain(point, s) / s) ** 2
-    free, locked = {}, {}
+def loop_point(pieces, vctrl, tuning, fallback=False, lagged=0.0):
+    """The loop at vctrl: Icp from the pump's table currents, each scaled by its pulse's charge gain, as the model
+    bench forms it over the window, and the oscillator's gain at vctrl from this bench's own tuning runs. In
+    fallback the share lagged of the gain, which reaches the parked segments' lines, lags behind the lines' pole
+    as in the model bench."""
+    mode = "fallback" if fallback else "segmented"
+    grid, up, down = pieces["tables"][mode]
+    table = float(np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
+    icp = float(np.interp(vctrl, grid, up) * pieces["up_gain"]
+                + np.interp(vctrl, grid, down) * pieces["down_gain"]) / 2
+    extra = {"kvco_lagged": tuning.gain(vctrl) * lagged, "kvco_pole": pieces["pole"]} if fallback else {}
+    point = loop.Loop(icp=icp, r=pieces["r"], c1=pieces["c1"], c2=pieces["c2"][mode], kvco=tuning.gain(vctrl),
+                      division=DIVISION, delay=1 / REFERENCE_HZ / 2 + pieces["delay"], **extra)
+    say(f"loop at {vctrl:.4f} V: Icp {icp * 1e6:.1f} uA (table {table * 1e6:.1f} uA, gains up "
+        f"{pieces['up_gain']:.3f}, down {pieces['down_gain']:.3f}), R {pieces['r'] / 1e3:.2f} kOhm, C1 "
+        f"{pieces['c1'] * 1e12:.3f} pF, C2 {point.c2 * 1e15:.1f} fF, Kvco {point.kvco / 1e6:.2f} MHz/V, detector "
+        f"delay {pieces['delay'] * 1e12:.1f} ps, overlap {pieces['overlap'] * 1e12:.1f} ps; bandwidth "
+        f"{loop.bandwidth(point) / 1e6:.3f} MHz, margin {loop.phase_margin(point):.1f} deg")
+    return point
 
-    def add(table, label, value):
-        table[label] = table.get(label, 0) + value
+
+def loop_inputs(oscillator, pump, vctrl_noise, timing, overlap):
+    """Each source's density where it enters the loop, at OFFSETS, by label and entry: the free-running
+    oscillator's phase noise (rad^2/Hz) at "oscillator", the pump's current gated by the overlap (A^2/Hz) at
+    "pump", the voltage at vctrl (V^2/Hz) at "vctrl", and the edges' timing (s^2/Hz) at "reference"."""
+    inputs = {}
+
+    def add(label, entry, value):
+        inputs[label, entry] = inputs.get((label, entry), 0) + value
 
     for name, (injected, moved) in oscillator.items():
-        label = source_of(name, OSCILLATOR_SOURCES)
-        add(free, label, injected + moved)
-        add(locked, label, from_oscillator * (injected + moved))
+        add(source_of(name, OSCILLATOR_SOURCES), "oscillator", injected + moved)
 
     frequencies, densities = pump
     slow = frequencies <= OFFSETS[-1] * 1.001
-    if not np.allclose(frequencies[slow], OFFSETS, rtol=1e-6):
+    if np.count_nonzero(slow) != len(OFFSETS) or not np.allclose(frequencies[slow], OFFSETS, rtol=1e-6):
         raise SimulationError("the pump's noise sweep does not fall on the offsets")
     upper = (frequencies >= PUMP_WHITE[0]) & (frequencies <= PUMP_WHITE[1])
     duty = overlap * REFERENCE_HZ
     for name, density in densities.items():
-        if name == "onoise_spectrum":
-            continue
-        gated = measure.gated_density(density[slow], float(np.mean(density[upper])), duty)
-        add(locked, source_of(name, LOOP_SOURCES), from_reference * (2 * math.pi / point.icp) ** 2 * gated)
+        if name != "onoise_spectrum":
+            gated = measure.gated_density(density[slow], float(np.mean(density[upper])), duty)
+            add(source_of(name, LOOP_SOURCES), "pump", gated)
 
     frequencies, densities = vctrl_noise
+    slow = frequencies <= OFFSETS[-1] * 1.001
+    if np.count_nonzero(slow) != len(OFFSETS) or not np.allclose(frequencies[slow], OFFSETS, rtol=1e-6):
+        raise SimulationError("the filter's noise sweep does not fall on the offsets")
     for name, density in densities.items():
         if name != "onoise_spectrum":
-            add(locked, source_of(name, LOOP_SOURCES), from_vctrl * density[slow])
+            add(source_of(name, LOOP_SOURCES), "vctrl", density[slow])
 
     for name, density in timing.items():
         if name != "onoise_spectrum":
-            add(locked, source_of(name, LOOP_SOURCES), from_reference * (2 * math.pi * REFERENCE_HZ) ** 2 * density)
+            add(source_of(name, LOOP_SOURCES), "reference", density)
+    return {key: np.where(np.asarray(value) == 0, NOTHING, value) for key, value in inputs.items()}
+
+
+def output_phase_noise(point, inputs):
+    """Phase noise (rad^2/Hz) of the locked output at FINE_OFFSETS by source, and the free-running oscillator's:
+    each source's density at the loop's input taken as a power law between OFFSETS, then through the loop's
+    transfer at point, whose Icp turns the pump's current into phase."""
+    s = 2j * math.pi * FINE_OFFSETS
+    from_oscillator = np.abs(loop.oscillator_transfer(point, s)) ** 2
+    from_reference = np.abs(loop.reference_transfer(point, s)) ** 2
+    transfers = {"oscillator": from_oscillator, "pump": from_reference * (2 * math.pi / point.icp) ** 2,
+                 "vctrl": from_oscillator * np.abs(loop.oscillator_gain(point, s) / s) ** 2,
+                 "reference": from_reference * (2 * math.pi * REFERENCE_HZ) ** 2}
+    free, locked = {}, {}
+    for (label, entry), density in inputs.items():
+        fine = measure.log_interpolated(OFFSETS, density, FINE_OFFSETS)
+        locked[label] = locked.get(label, 0) + transfers[entry] * fine
+        if entry == "oscillator":
+            free[label] = free.get(label, 0) + fine
     return free, locked
 
 
-def write_table(free, locked):
+def write_table(free, locked, at):
     """phase_noise.txt: L(f) in dBc/Hz, estimates, of the free-running oscillator, of the locked output and of
-    each source in it."""
-    labels = sorted(locked, key=lambda label: -locked[label][6])
+    each source in it, at FINE_OFFSETS, the sources in order of their share at index at."""
+    labels = sorted(locked, key=lambda label: -locked[label][at])
     total_free = sum(free.values())
     total = sum(locked.values())
-    columns = [OFFSETS, measure.single_sideband(total_free), measure.single_sideband(total)]
+    columns = [FINE_OFFSETS, measure.single_sideband(total_free), measure.single_sideband(total)]
     columns += [measure.single_sideband(np.maximum(locked[label], 1e-300)) for label in labels]
     names = ["offset_hz", "free_running", "locked"] + [label.replace(" ", "_") for label in labels]
     np.savetxt(folder() / "phase_noise.txt", np.column_stack(columns), fmt="%.6g", header=" ".join(names))
@@ -1007,28 +1057,47 @@ def main():
         + (", fallback mode" if fallback else "") + "; random jitter and phase noise "
         "here are estimates from impulse sensitivity and frozen-point .noise runs, not from a noisy transient")
     budget = Budget()
-    tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments, fallback)
+    _, _, _, window, _ = blocks.comparators()
+    controls = tuning_controls(window)
+    tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments, controls, fallback)
     lagged = parked_share() if fallback else 0.0
     if fallback:
         say(f"fallback: {lagged * 100:.1f}% of the varactor width follows vctrl through the segment lines")
-    point, overlap = loop_point(band, segments, vctrl, tuning, fallback, lagged)
+    pieces = loop_blocks(band, segments)
+    voltages = {"6 GHz point": vctrl, ENDS[0]: controls[0], ENDS[-1]: controls[-1]}
+    points = {name: loop_point(pieces, value, tuning, fallback, lagged) for name, value in voltages.items()}
     pump = pump_noise(budget, vdd, vctrl, fallback)
     vctrl_noise = filter_noise(budget, vdd, band, segments, vctrl, fallback)
     timing = edge_noise(budget, vdd, vctrl, sensitivity, fallback)
-    free, locked = output_phase_noise(point, overlap, oscillator, pump, vctrl_noise, timing)
-    total_free, total, labels = write_table(free, locked)
+    # The oscillator's own noise and the loop sources' densities are those at the vctrl of 6 GHz at every point;
+    # only the loop's transfer, with its Icp and Kvco, moves to each end of the window.
+    say(f"the oscillator's own noise and the loop sources' densities are those at the vctrl of 6 GHz ({vctrl:.4f} "
+        "V) at every point; only the loop's transfer (Icp and Kvco) is taken at each end of the window")
+    inputs = loop_inputs(oscillator, pump, vctrl_noise, timing, pieces["overlap"])
+    shaped = {name: output_phase_noise(point, inputs) for name, point in points.items()}
+    jitters = {name: measure.rms_jitter(FINE_OFFSETS, sum(locked.values()), CARRIER, *BAND)
+               for name, (_, locked) in shaped.items()}
+    say("estimate, locked output: " + ", ".join(f"{jitters[name] * 1e12:.3f} ps rms at the {name} "
+                                                  f"({value:.4f} V)" for name, value in voltages.items()))
+    end, jitter = measure.worst_of({name: jitters[name] for name in ENDS})
+    say(f"worst: the window's {end} ({voltages[end]:.4f} V), {jitter * 1e12:.3f} ps; the figures and "
+        "phase_noise.txt below are that end's")
+    if jitters["6 GHz point"] > jitter:
+        say(f"the 6 GHz point reads {jitters['6 GHz point'] * 1e12:.3f} ps, more than either end of the window")
+    point = points[end]
+    free, locked = shaped[end]
+    at = int(np.argmin(np.abs(FINE_OFFSETS - 1e6)))
+    total_free, total, labels = write_table(free, locked, at)
 
-    at = int(np.argmin(np.abs(OFFSETS - 1e6)))
-    jitter = measure.rms_jitter(OFFSETS, total, CARRIER, *BAND)
     for label in labels:
-        share = measure.rms_jitter(OFFSETS, np.maximum(locked[label], 1e-300), CARRIER, *BAND)
+        share = measure.rms_jitter(FINE_OFFSETS, np.maximum(locked[label], 1e-300), CARRIER, *BAND)
         say(f"estimate, {label}: {share * 1e15:.1f} fs rms, {measure.single_sideband(locked[label][at]):.1f} "
             "dBc/Hz at 1 MHz")
-    free_jitter = measure.rms_jitter(OFFSETS, total_free, CARRIER, *BAND)
+    free_jitter = measure.rms_jitter(FINE_OFFSETS, total_free, CARRIER, *BAND)
     say(f"estimate, free-running oscillator: {measure.single_sideband(total_free[at]):.1f} dBc/Hz at 1 MHz, "
         f"{free_jitter * 1e12:.3f} ps rms over 10 kHz to 100 MHz")
-    say(f"estimate, locked output: {measure.single_sideband(total[at]):.1f} dBc/Hz at 1 MHz, {jitter * 1e12:.3f} "
-        "ps rms over 10 kHz to 100 MHz")
+    say(f"estimate, locked output at the {end}: {measure.single_sideband(total[at]):.1f} dBc/Hz at 1 MHz, "
+        f"{jitter * 1e12:.3f} ps rms over 10 kHz to 100 MHz")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(part.ru_utime + part.ru_stime for part in usage)
     say(f"CPU {cpu:.0f} s, of which ngspice runs of this bench's own decks {budget.seconds:.0f} s")

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import rtl
-from bench.blocks import DIVISION, IGNORED, PERIOD, REFERENCE_HZ, WINDOW, fill, measure_blocks, write_measured
+from bench.blocks import DIVISION, IGNORED, PERIOD, REFERENCE_HZ, fill, measure_blocks, write_measured
 from bench.codes import preset_codes
 from bench.ngspice import ERRORS, SimulationError, corner, figure, folder, guarded, say
 from meas import model as measure
@@ -45,7 +45,7 @@ def loops_over_window(pieces, mode):
     tracking segment's reaches vctrl through the segment lines' pole."""
     grid, up, down = pieces["tables"][mode]
     points = []
-    for index, vctrl in enumerate(WINDOW):
+    for index, vctrl in enumerate(pieces["window"]):
         icp = (np.interp(vctrl, grid, up) * pieces["up_gain"]
                + np.interp(vctrl, grid, down) * pieces["down_gain"]) / 2
         kvco = pieces["gains"][mode][index]
@@ -57,13 +57,19 @@ def loops_over_window(pieces, mode):
 
 
 def loop_figures(pieces):
+    """Bandwidth and margin, the worst over the comparator window, in both modes; the window's ends and the C2
+    that each mode sees at vctrl (design review, LR-9 and LR-12)."""
+    figure("window_low_v", pieces["window"][0])
+    figure("window_high_v", pieces["window"][-1])
+    for mode in ("segmented", "fallback"):
+        figure(f"c2_{mode}_ff", pieces["c2"][mode] * 1e15)
     for mode, prefix in (("segmented", ""), ("fallback", "fallback_")):
         points = loops_over_window(pieces, mode)
         for vctrl, point in points:
-            say(f"{mode} at {vctrl:.2f} V: Icp {point.icp * 1e6:.1f} uA, Kvco {point.kvco / 1e6:.2f} MHz/V, "
+            say(f"{mode} at {vctrl:.3f} V: Icp {point.icp * 1e6:.1f} uA, Kvco {point.kvco / 1e6:.2f} MHz/V, "
                 f"bandwidth {loop.bandwidth(point) / 1e6:.3f} MHz, margin {loop.phase_margin(point):.2f} deg")
         width, margin, narrow, least = loop.worst([point for _, point in points], *BANDWIDTH_LIMITS)
-        say(f"{mode}: worst bandwidth at {points[narrow][0]:.2f} V, least margin at {points[least][0]:.2f} V")
+        say(f"{mode}: worst bandwidth at {points[narrow][0]:.3f} V, least margin at {points[least][0]:.3f} V")
         figure(f"{prefix}bandwidth_mhz", width / 1e6)
         figure(f"{prefix}phase_margin_deg", margin)
 

@@ -12,7 +12,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-WINDOW = (0.45, 0.75)
 
 
 def newest_table(corner):
@@ -34,6 +33,19 @@ def load(path):
     return rows
 
 
+def band_window(rows):
+    """The window of the band ends: the one control at which every band's 0-segment end was run, and the one of
+    its 7-segment end (the vco bench reads both at the comparators' inner trips of its corner)."""
+    bands = {band for band, *_ in rows}
+    low = [control for control in {row[2] for row in rows if row[1] == 0 and not row[3]}
+           if {row[0] for row in rows if row[1] == 0 and row[2] == control and not row[3]} == bands]
+    high = [control for control in {row[2] for row in rows if row[1] == 7 and not row[3]}
+            if {row[0] for row in rows if row[1] == 7 and row[2] == control and not row[3]} == bands]
+    if len(low) != 1 or len(high) != 1:
+        raise SystemExit(f"the table has no single band-end control: {sorted(low)} and {sorted(high)}")
+    return low[0], high[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="tuning.csv from a vco bench run (default: newest at the corner)")
@@ -48,10 +60,11 @@ def main():
     curves = defaultdict(list)
     for band, segments, control, follow, frequency in rows:
         curves[(band, segments, follow)].append((control, frequency))
+    window = band_window(rows)
     lowest = {band: frequency for band, segments, control, follow, frequency in rows
-              if segments == 0 and control == WINDOW[0] and not follow}
+              if segments == 0 and control == window[0] and not follow}
     highest = {band: frequency for band, segments, control, follow, frequency in rows
-               if segments == 7 and control == WINDOW[1] and not follow}
+               if segments == 7 and control == window[1] and not follow}
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     # Segmented curves swept at three or more controls; fallback is eight times steeper and would flatten them.
@@ -60,7 +73,7 @@ def main():
             continue
         points.sort()
         left.plot(*zip(*points), marker=".", label=f"band {band}, {segments} seg")
-    left.axvspan(*WINDOW, color="0.9")
+    left.axvspan(*window, color="0.9")
     left.set_xlabel("vctrl (V)")
     left.set_ylabel("frequency (GHz)")
     left.set_title("segmented mode, window shaded", fontsize=8)
@@ -72,7 +85,7 @@ def main():
     right.axhspan(5.85, 6.15, color="0.9")
     right.set_xlabel("band")
     right.set_ylabel("frequency (GHz)")
-    right.set_title("each band from 0 seg at 0.45 V to 7 seg at 0.75 V", fontsize=8)
+    right.set_title(f"each band from 0 seg at {window[0]:.3f} V to 7 seg at {window[1]:.3f} V", fontsize=8)
     right.grid(True, linewidth=0.3)
 
     figure.tight_layout()

@@ -2,6 +2,7 @@
 
 
 import argparse
+import math
 import resource
 
 import numpy as np
@@ -11,8 +12,8 @@ from bench.blocks import centred
 from bench.codes import preset_codes
 from bench.ngspice import SimulationError, corner, deck, figure, folder, guarded, measures, say
 from bench.oscillator import BIAS, loads, started
-from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
-                        spur_dbc)
+from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio,
+                        latest_pulse_end, overlap, spur_dbc)
 from meas.wave import read_wrdata
 
 REFERENCE = 187.5e6
@@ -39,20 +40,28 @@ BRACKET_TAIL = 0.2e-9
 # moves by under 0.005 ps from 50 to 200 ps with trtol 1.
 BRACKET_STEP = 100e-12
 BRACKET_OPTIONS = ".options trtol=1"
-# The locked run instead takes breakpoints every 10 ps from 50 ps before each reference edge to 600 ps after it,
-# where the pulses and their first settling lie, and steps of up to 100 ps between them. The pulses end 500 ps
-# after the edge at slow, and a grid that ends at 400 or 500 ps there reads the ripple 0.5 to 1.1% off. Against
-# the earlier grid from -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, this one reads
-# within 0.0001 fC and the ripple within 0.1% at tt, slow and fast, at 79% of the time points (doc/notes, the
-# pump bench's cost).
+# The locked run instead takes breakpoints from 50 ps before each reference edge to 600 ps after it, where the
+# pulses and their first settling lie, and steps of up to 100 ps between them. The pulses end 500 ps after the
+# edge at slow, and a grid that ends at 400 or 500 ps there reads the ripple 0.5 to 1.1% off. Against the earlier
+# grid from -100 to 700 ps with 50 ps steps, which read within 0.004 fC of a 2 ps run, a grid of 10 ps throughout
+# reads within 0.0001 fC and the ripple within 0.1% at tt, slow and fast, at 79% of the time points (doc/notes,
+# the pump bench's cost). The grid is 10 ps up to 20 ps after the latest end of a pulse in the bracketing runs
+# (the pulses end about 400 ps after the edge at tt, 540 ps at slow, 305 ps at fast) and at most 20 ps from there
+# to 600 ps: the settling current after the pulses reads the same on it, within 0.0015 ps of static phase error
+# at each corner, at 90% of the time points at tt. A grid of 10 ps to 400 ps at every corner moved slow by
+# 0.03 ps (doc/notes, the pump bench's cost, extraction round).
 GRID = (-50e-12, 600e-12, 10e-12)
+PULSE_MARGIN = 20e-12
+SETTLING_SPACING = 20e-12
 LOCKED_GRID_STEP = 100e-12
 
 CONTROLS = (0.55, 0.65)
 
 # Kick: 2.5 uA for 1 ns into vctrl and the same back at once, 4 to 6 mV. The pair leaves no charge, so vctrl
 # comes back and what follows is the pump's own loops. A run without the kick is subtracted, which takes out the
-# slow settling after the preset's release.
+# slow settling after the preset's release. Both runs follow the locked run in its deck, with the detector held
+# reset and its inputs, the grid and the kick's shape set by alter, which saves a deck's parse and a reset (its
+# ratio moved by 0.001% against a deck of its own).
 KICK = 6e-9
 KICK_CURRENT = 2.5e-6
 KICK_WIDTH = 1e-9
@@ -129,31 +138,84 @@ print down_current
         raise SimulationError(f"pump_current printed no {missing}") from None
 
 
-def breakpoints(cycles):
-    """A source on a node of its own whose corners lie on the grid around each reference edge."""
+def fine_count(pulse_end=None):
+    """Steps of 10 ps from GRID's start to PULSE_MARGIN past pulse_end, or to GRID's end without pulse_end or when
+    that lies beyond it."""
     before, after, spacing = GRID
+    count = int(round((after - before) / spacing))
+    if pulse_end is None:
+        return count
+    return max(0, min(count, int(math.ceil((pulse_end + PULSE_MARGIN - before) / spacing - 1e-6))))
+
+
+def grid_times(pulse_end=None):
+    """The grid's corners after a reference edge: every 10 ps for fine_count(pulse_end) steps from GRID's start,
+    then in equal steps of at most SETTLING_SPACING to GRID's end."""
+    before, after, spacing = GRID
+    fine = before + np.arange(fine_count(pulse_end) + 1) * spacing
+    settling = int(math.ceil((after - fine[-1]) / SETTLING_SPACING - 1e-6))
+    return np.concatenate([fine, np.linspace(fine[-1], after, settling + 1)[1:]]) if settling > 0 else fine
+
+
+def breakpoints(cycles, pulse_end=None):
+    """A source on a node of its own whose corners lie on the grid around each reference edge."""
     corners = []
     for cycle in range(cycles):
         edge = FIRST_EDGE + cycle * PERIOD
-        count = int(round((after - before) / spacing))
-        corners += [(edge + before + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
+        corners += [(edge + time, 1e-3 * (index % 2)) for index, time in enumerate(grid_times(pulse_end))]
     return (f"Vgrid grid 0 pwl({' '.join(f'{time:.6g} {value:g}' for time, value in corners)})\n"
             f"Rgrid grid 0 1k")
 
 
-def lock_deck(vdd, offsets, name, step, cycles, options="", fallback=False, tail=0.0):
+def kick_shape():
+    """Corners of the kick's shape: up at KICK for KICK_WIDTH, then down for as long."""
+    edge = 20e-12
+    return [(0, 0), (KICK, 0), (KICK + edge, 1), (KICK + KICK_WIDTH, 1), (KICK + KICK_WIDTH + 2 * edge, -1),
+            (KICK + 2 * KICK_WIDTH + edge, -1), (KICK + 2 * KICK_WIDTH + 2 * edge, 0)]
+
+
+def kick_runs(fallback=False, name="kick"):
+    """Control lines that follow a lock deck's runs: the detector held reset, its inputs at 0 V, the grid gone and
+    the kick's shape in place, then runs without and with the kick, written to name_MODE_KICK.txt."""
+    stop = KICK + KICK_DELAY + KICK_WINDOW + 1e-9
+    mode = int(fallback)
+    runs = [f"alter @{source}[pwl] = [ 0 0 1 0 ]" for source in ("venable", "vref", "vfb", "vgrid")]
+    runs.append(f"alter @vshape[pwl] = [ {' '.join(f'{time:.6g} {value}' for time, value in kick_shape())} ]")
+    for kick in (0, 1):
+        if kick:
+            runs.append(f"alter @gkick[gain] = {KICK_CURRENT:.3g}")
+        runs += [f"tran 2p {stop:.6g} 0 {KICK_STEP:.3g}",
+                 f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
+    return runs
+
+
+def kick_waves(fallback=False, name="kick"):
+    """The runs without and with the kick that kick_runs wrote."""
+    return [read_wrdata(folder() / f"{name}_{int(fallback)}_{kick}.txt") for kick in (0, 1)]
+
+
+def lock_deck(vdd, offsets, name, step, cycles, options="", fallback=False, tail=0.0, kick=False):
     """One transient per offset of the feedback edge, each written to its own file, over cycles reference periods
-    from the first edge and tail after them."""
+    from the first edge and tail after them; with kick, the kick runs after them (kick_runs, read by kick_waves).
+    Each later offset moves the feedback edge by alter, without a reset: the deck is parsed once (its brackets
+    moved by at most 0.00001 ps against a reset before each)."""
     stop = FIRST_EDGE + cycles * PERIOD + tail
+    high = PERIOD / 2 - EDGE
+
+    def feedback(offset):
+        return f"0 {vdd} {FIRST_EDGE + offset:.10g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g}"
+
     runs = []
     for index, offset in enumerate(offsets):
         if index:
-            runs += [f"alterparam offset={offset:.6g}", "reset"]
+            runs.append(f"alter @vfb[pulse] = [ {feedback(offset)} ]")
         runs += [f"tran 2p {stop:.6g} 0 {step:.3g}",
                  f"wrdata {name}_{index}.txt v(ref) v(fb) v(upb) v(dn) v(vctrl) i(vsense)"]
-    high = PERIOD / 2 - EDGE
+    if kick:
+        runs += kick_runs(fallback)
+    # the kick's source, idle until kick_runs shapes it
+    kicker = "Vshape shape 0 pwl(0 0 1 0)\nGkick 0 vctrl shape 0 0" if kick else ""
     body = f"""
-.param offset={offsets[0]:.6g}
 Vsupply vdd 0 {vdd}
 {BIAS}
 {loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
@@ -163,7 +225,7 @@ Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 Venable pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
 Vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
 Rref ref_source ref {SOURCE_OHMS}
-Vfb fb_source 0 pulse(0 {vdd} {{{FIRST_EDGE:.6g}+offset}} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
+Vfb fb_source 0 pulse({feedback(offsets[0])})
 Rfb fb_source fb {SOURCE_OHMS}
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb pump icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
@@ -171,6 +233,7 @@ Vsense pump vctrl 0
 Xlpf vctrl preset fallback vdd 0 lpf
 Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
 Coscillator vctrl 0 {OSCILLATOR_LOADS[int(fallback)]:.4g}
+{kicker}
 {OPERATING_POINT}
 {options}
 .control
@@ -183,50 +246,6 @@ set wr_vecnames
     path = deck(name, body)
     run(path)
     return [read_wrdata(folder() / f"{name}_{index}.txt") for index in range(len(offsets))]
-
-
-def kick_deck(vdd, fallback=False, name="kick"):
-    """The pump idle in lock (detector held reset), without and with a kick into vctrl, in normal or fallback
-    mode; the files are name_MODE_KICK.txt."""
-    stop = KICK + KICK_DELAY + KICK_WINDOW + 1e-9
-    mode = int(fallback)
-    runs = []
-    for kick in (0, 1):
-        if kick:
-            runs += [f"alterparam kick={kick}", "reset"]
-        runs += [f"tran 2p {stop:.6g} 0 {KICK_STEP:.3g}",
-                 f"wrdata {name}_{mode}_{kick}.txt v(vctrl) v(xcp.rep) v(xcp.pgate) v(xcp.dump)"]
-    edge = 20e-12
-    shape = [(0, 0), (KICK, 0), (KICK + edge, 1), (KICK + KICK_WIDTH, 1), (KICK + KICK_WIDTH + 2 * edge, -1),
-             (KICK + 2 * KICK_WIDTH + edge, -1), (KICK + 2 * KICK_WIDTH + 2 * edge, 0)]
-    body = f"""
-.param fallback={mode} kick=0
-Vsupply vdd 0 {vdd}
-{BIAS}
-{loads("ib_vco", "ib_div", "ib_c2c", "ib_out", "ib_bank")}
-{code_sources(vdd)}
-Vfallback fallback 0 {{fallback*{vdd}}}
-Vpreset preset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-Venable pfd_en 0 0
-Vref ref 0 0
-Vfb fb 0 0
-Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ib_cp vdd 0 cp
-Xlpf vctrl preset fallback vdd 0 lpf
-Xcomparators vctrl vc_hi vc_lo ib_cmp vdd 0 vcomp
-Coscillator vctrl 0 {{{OSCILLATOR_LOADS[0]:.4g}+fallback*{OSCILLATOR_LOADS[1] - OSCILLATOR_LOADS[0]:.4g}}}
-{OPERATING_POINT}
-Vshape shape 0 pwl({" ".join(f"{time:.6g} {value}" for time, value in shape)})
-Gkick 0 vctrl shape 0 {{kick*{KICK_CURRENT:.3g}}}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(runs)}
-.endc
-"""
-    run(deck(name, body))
-    return [read_wrdata(folder() / f"{name}_{mode}_{kick}.txt") for kick in (0, 1)]
 
 
 def kick_response(still, kicked, node):
@@ -256,10 +275,13 @@ def main():
         f"mismatch {(up - down) / icp * 100:.2f}%, filter resistor {resistor / 1e3:.2f} kOhm")
     figure(f"{prefix}icp_r_v", icp * resistor)
 
+    brackets = []
+
     def charges_at(centre):
         offsets = tuple(centre + offset for offset in OFFSETS)
         waves = lock_deck(vdd, offsets, "offsets", BRACKET_STEP, BRACKET_CYCLES, BRACKET_OPTIONS, fallback,
                           BRACKET_TAIL)
+        brackets[:] = waves
         charges = [net_charge(wave, vdd, BRACKET_CYCLES) for wave in waves]
         say("net charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.4f} fC"
                                                   for o, q in zip(offsets, charges)))
@@ -270,9 +292,17 @@ def main():
     estimate, offsets, charges = centred(charges_at, balance_offset)
     estimate = round(estimate, 13)
 
+    # The locked run's grid is fine through the pulses of the last brackets run, which lie either side of its own.
+    edges = FIRST_EDGE + np.arange(BRACKET_CYCLES + 1) * PERIOD
+    pulse_end = max(latest_pulse_end(wave["time"], wave["v(upb)"], wave["v(dn)"], vdd / 2, edges)
+                    for wave in brackets)
+    say(f"bracket pulses end {pulse_end * 1e12:.1f} ps after the reference edge: locked grid of 10 ps to "
+        f"{(GRID[0] + fine_count(pulse_end) * GRID[2]) * 1e12:.0f} ps")
+
     # The charge is not quite linear in the offset, so the locked run's own charge refines the estimate
-    # against the offset on the other side of zero.
-    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES), fallback)
+    # against the offset on the other side of zero. The kick runs follow in the same deck.
+    (locked,) = lock_deck(vdd, (estimate,), "locked", LOCKED_GRID_STEP, CYCLES, breakpoints(CYCLES, pulse_end),
+                          fallback, kick=True)
     residual = net_charge(locked, vdd, CYCLES)
     other = 0 if (charges[0] > 0) != (residual > 0) else 1
     balance = balance_offset((estimate, offsets[other]), (residual, charges[other])) if residual else estimate
@@ -288,7 +318,7 @@ def main():
     # The figure is pgate's ringing in the mode of the lock runs above: pgate is the gate of the up sources. The
     # equalising error (rep - vctrl) and dump go to the log. The other mode's kick is its own bench's figure
     # (pump_fallback), so it is not run here.
-    still, kicked = kick_deck(vdd, fallback)
+    still, kicked = kick_waves(fallback)
     for wave in (still, kicked):
         wave["error"] = wave["v(xcp.rep)"] - wave["v(vctrl)"]
     ratios = {node: kick_decay_ratio(*kick_response(still, kicked, node), KICK, KICK_WINDOW, KICK_DELAY)

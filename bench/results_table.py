@@ -15,14 +15,14 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
 
-# where each bench's figure comes from
+# where each bench's figure comes from: every bench with vco_bank in its cells simulates the bank's extraction
 SOURCES = {
-    "vco": "schematic",
-    "pump": "schematic",
-    "ripple": "schematic",
-    "jitter": "schematic noise, loop model",
-    "model": "loop model on block runs of the schematics",
-    "loop": "schematic, two runs",
+    "vco": "schematic, bank extracted",
+    "pump": "schematic, bank extracted",
+    "ripple": "schematic, bank extracted",
+    "jitter": "schematic noise, bank extracted, loop model",
+    "model": "loop model on block runs, bank extracted",
+    "loop": "schematic, bank extracted, two runs",
     "logic": "RTL",
     "flow": "routed netlist",
     "bank": "extracted layout",

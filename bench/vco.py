@@ -15,8 +15,9 @@ from meas.wave import MeasureError, read_wrdata
 
 BANDS = 32
 CODES = 8
-WINDOW = (0.45, 0.75)
-THRESHOLDS = (0.42, 0.78)
+# The band ends, the range and the code overlap are read at the comparator window's inner trips measured at the
+# corner (vc_lo's on a rising vctrl, vc_hi's on a falling one), the narrowest window that the loop holds without a
+# tracking step, so range and overlap are taken at their least (design review, LR-12)
 CENTRE = 0.6
 GAIN_SWEEP = (0.35, 0.42, 0.5, 0.6, 0.7, 0.78, 0.85)
 GAIN_CODE = 4
@@ -180,17 +181,32 @@ def report_stress(stresses):
     figure("tail_margin_v", margin)
 
 
+def inner_window():
+    """The comparators' inner trips at this corner, to the millivolt: vc_lo's on a rising vctrl, vc_hi's on a
+    falling one."""
+    from bench.blocks import comparators  # here, since bench.blocks imports bench.codes, which imports this module
+    _, _, _, _, trips = comparators()
+    window = (round(trips["low_off"], 3), round(trips["high_off"], 3))
+    if not window[0] < CENTRE < window[1]:
+        raise SimulationError(f"the comparator window {window[0]} to {window[1]} V does not hold {CENTRE} V")
+    say(f"window: {window[0]:.3f} to {window[1]:.3f} V, the comparators' inner trips")
+    figure("window_low_v", window[0])
+    figure("window_high_v", window[1])
+    return window
+
+
 def main():
     settings = corner()
     say(f"corner {settings['name']}: {settings['vdd']} V, {settings['temp']} C, coil Q {settings['coil_q']}")
     table = {}
+    window = inner_window()
 
     # Band ends
-    ends = [(band, 0, WINDOW[0], 0) for band in range(BANDS)] + [(band, CODES - 1, WINDOW[1], 0) for band in range(BANDS)]
+    ends = [(band, 0, window[0], 0) for band in range(BANDS)] + [(band, CODES - 1, window[1], 0) for band in range(BANDS)]
     frequencies, stresses, cpu = simulate(ends, "ends", [case for case in ends if case[0] in STRESS_BANDS])
     table.update(frequencies)
-    lowest = [table[(band, 0, WINDOW[0], 0)] for band in range(BANDS)]
-    highest = [table[(band, CODES - 1, WINDOW[1], 0)] for band in range(BANDS)]
+    lowest = [table[(band, 0, window[0], 0)] for band in range(BANDS)]
+    highest = [table[(band, CODES - 1, window[1], 0)] for band in range(BANDS)]
     overlap, worst_band = band_overlap(lowest, highest)
     say(f"least overlap between bands {worst_band} and {worst_band + 1}")
 
@@ -198,7 +214,7 @@ def main():
     middle = min(range(BANDS), key=lambda band: abs((lowest[band] + highest[band]) / 2 - TARGET))
     neighbour = middle - 1 if TARGET < (lowest[middle] + highest[middle]) / 2 else middle + 1
     neighbour = min(max(neighbour, 0), BANDS - 1)
-    detail = [(middle, code, control, 0) for code in range(CODES) for control in (THRESHOLDS[0], CENTRE, THRESHOLDS[1])]
+    detail = [(middle, code, control, 0) for code in range(CODES) for control in (window[0], CENTRE, window[1])]
     detail += [(middle, GAIN_CODE, control, 0) for control in GAIN_SWEEP]
     detail += [(middle, GAIN_CODE, control, 1) for control in FALLBACK_SWEEP]
     detail += [(neighbour, code, CENTRE, 0) for code in range(CODES)]
@@ -216,8 +232,8 @@ def main():
     kvco = gain_at(GAIN_SWEEP, sweep, CENTRE)
     fallback = [table[(middle, GAIN_CODE, control, 1)] for control in FALLBACK_SWEEP]
     fallback_kvco = (fallback[1] - fallback[0]) / (FALLBACK_SWEEP[1] - FALLBACK_SWEEP[0])
-    ratio, worst_code = code_overlap([table[(middle, code, THRESHOLDS[0], 0)] for code in range(CODES)],
-                                     [table[(middle, code, THRESHOLDS[1], 0)] for code in range(CODES)],
+    ratio, worst_code = code_overlap([table[(middle, code, window[0], 0)] for code in range(CODES)],
+                                     [table[(middle, code, window[1], 0)] for code in range(CODES)],
                                      [table[(middle, code, CENTRE, 0)] for code in range(CODES)])
     say(f"band {middle}: least code overlap at {worst_code} segments")
     centred = {(band, code): table[(band, code, CENTRE, 0)] for band in (middle, neighbour) for code in range(CODES)}
@@ -231,7 +247,7 @@ def main():
             writer.writerow([*key, f"{table[key]:.6e}"])
 
     window = [value for (_, _, control, follow), value in table.items()
-              if follow == 0 and WINDOW[0] <= control <= WINDOW[1]]
+              if follow == 0 and window[0] <= control <= window[1]]
     figure("fmin_ghz", min(window) / 1e9)
     figure("fmax_ghz", max(window) / 1e9)
     figure("overlap_pct", overlap)

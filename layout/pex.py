@@ -2,8 +2,10 @@
 
 Magic writes every MOS finger as a device of its own, which the kit's model does not describe: a finger alone gets
 the charge length and fringe of a one-finger device. We join the fingers of each drawn device into one with its ng,
-and identical parallel devices into one with m. Coupling capacitors below a size, other than those on the tank nets,
-go to ground at both ends, so every net keeps its total capacitance while the matrix loses most of its non-zeros.
+and identical parallel devices into one with m. Coupling capacitors under 1 fF (LUMP) go to ground at both ends, so
+every net keeps its total capacitance while the matrix loses most of its non-zeros; a coupling that touches a net
+carrying the tank's swing is kept whatever its size: outp and outn, and the plates and gates of every band bit and
+segment (bp, bn, gp and gn with their index), which swing with the tank through their capacitors.
 
 Resistor pieces in series stay apart. The kit's rppd puts half its body capacitance at each end, so one 80 um
 resistor on a band capacitor's plate hides most of its loss at 6 GHz, which the pieces show as a ladder.
@@ -19,7 +21,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TANK = ("outp", "outn")
+# Nets that carry the tank swing: a coupling to one of them moves charge at 6 GHz and is never lumped
+TANK = re.compile(r"outp|outn|[bg][pn]\d*")
 GROUND = "vss"
 LUMP = 1e-15
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -159,11 +162,11 @@ def drop_floating(devices, capacitors, ports):
 
 
 def lump(capacitors, smallest, ground=GROUND, kept=TANK):
-    """Couplings under smallest farads between two nets that are neither the tank's nor ground go to ground at both
-    ends."""
+    """Couplings under smallest farads between two nets neither of which carries the tank swing (kept, a pattern
+    that matches the whole name) nor is ground go to ground at both ends."""
     lumped = defaultdict(float)
     for pair, value in capacitors.items():
-        if ground not in pair and value < smallest and not pair & set(kept):
+        if ground not in pair and value < smallest and not any(kept.fullmatch(net) for net in pair):
             for net in pair:
                 lumped[frozenset((net, ground))] += value
         else:

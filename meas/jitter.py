@@ -262,6 +262,43 @@ def integrate(frequencies, density, low, high):
     return total
 
 
+def fine_offsets(low, high, per_decade):
+    """Offsets (Hz) from low to high, evenly on a log scale with per_decade points a decade or more, both ends
+    included."""
+    if not (0 < low < high and per_decade >= 1):
+        raise MeasureError(f"offsets from {low:.4g} to {high:.4g} Hz at {per_decade} a decade: not a rising span")
+    return np.logspace(math.log10(low), math.log10(high), math.ceil(per_decade * math.log10(high / low)) + 1)
+
+
+def log_interpolated(frequencies, density, grid):
+    """A density at the grid's frequencies, taken as a power law between the given points (a straight line on
+    log-log axes), as integrate takes it. The frequencies must rise from above zero, every density must be
+    positive, and the grid must lie within the frequencies."""
+    frequencies, density, grid = (np.asarray(values, float) for values in (frequencies, density, grid))
+    if len(frequencies) < 2 or len(frequencies) != len(density) or len(grid) == 0:
+        raise MeasureError("interpolation needs two or more frequencies, each with its density, and a grid")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density)) and np.all(np.isfinite(grid))):
+        raise MeasureError("a frequency or a density is not finite")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0 or np.any(density <= 0):
+        raise MeasureError("frequencies must rise from above zero, and densities must be positive")
+    if np.min(grid) < frequencies[0] * (1 - 1e-9) or np.max(grid) > frequencies[-1] * (1 + 1e-9):
+        raise MeasureError(f"the grid {np.min(grid):.4g} to {np.max(grid):.4g} Hz reaches outside "
+                           f"{frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    return np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(density)))
+
+
+def worst_of(values):
+    """The name and value of the largest of named values (a mapping of name to value), such as the jitter at
+    each of a set of operating points; the first named wins a tie. Every value must be finite."""
+    values = dict(values)
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError("a value to pick the worst of is not finite")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
 def rms_jitter(frequencies, phase_density, carrier, low, high):
     """RMS jitter (s) of a one-sided phase noise (rad^2/Hz) on a carrier (Hz), integrated from low to high."""
     if not carrier > 0:

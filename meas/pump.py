@@ -94,6 +94,26 @@ def overlap(time, up_on, down_on, level, start=None):
     return float(np.mean(widths))
 
 
+def latest_pulse_end(time, up_on, down_on, level, edges):
+    """Latest end of an up or down pulse after the reference edge before it (s), over every pulse that ends after
+    the first edge. up_on is the active-low up drive (upb), down_on the active-high down drive (dn); a pulse still
+    on at the waveform's end does not count."""
+    time, up_on, down_on, edges = (np.asarray(values, float) for values in (time, up_on, down_on, edges))
+    if time.ndim != 1 or time.shape != up_on.shape or time.shape != down_on.shape or len(time) < 2:
+        raise MeasureError("time, up and down drives must be three lists of the same length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(up_on)) and np.all(np.isfinite(down_on))):
+        raise MeasureError("a time or drive value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every point")
+    if len(edges) < 1 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the reference edges must be given in rising order")
+    ends = [end for on, active_low in ((up_on, True), (down_on, False))
+            for _, end in pulses(time, on, level, active_low) if end >= edges[0]]
+    if not ends:
+        raise MeasureError("no up or down pulse ends after the first reference edge")
+    return float(max(end - edges[np.searchsorted(edges, end, side="right") - 1] for end in ends))
+
+
 def fundamental(time, value, frequency, cycles):
     """Amplitude of the component at `frequency` over the last `cycles` whole periods, linear trend removed."""
     time, value = np.asarray(time, float), np.asarray(value, float)

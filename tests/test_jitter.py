@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from meas.jitter import (device_totals, edge_timing_density, effective_isf, fourier_fit, fourier_value,
-                         gated_density, integrate, read_raw, kick_phases, kick_shifts, linearity, modulation_phase_noise,
-                         oscillator_phase_noise, rms_jitter, settled_tail, single_sideband)
+from meas.jitter import (device_totals, edge_timing_density, effective_isf, fine_offsets, fourier_fit, fourier_value,
+                         gated_density, integrate, log_interpolated, read_raw, kick_phases, kick_shifts, linearity,
+                         modulation_phase_noise, oscillator_phase_noise, rms_jitter, settled_tail, single_sideband,
+                         worst_of)
 from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 166.5e-12
@@ -216,6 +217,64 @@ def test_integral_refuses_garbled_input():
         integrate(frequencies, np.append(np.full(8, 1e-12), np.nan), 1e4, 1e8)
     with pytest.raises(MeasureError):
         integrate(frequencies, np.zeros(9), 1e4, 1e8)
+
+
+def test_fine_offsets_span_the_band_at_their_density():
+    grid = fine_offsets(1e4, 1e8, 40)
+    assert len(grid) == 161
+    assert grid[0] == pytest.approx(1e4) and grid[-1] == pytest.approx(1e8)
+    assert np.diff(np.log10(grid)) == pytest.approx(np.full(160, 0.025))
+    with pytest.raises(MeasureError):
+        fine_offsets(1e8, 1e4, 40)
+
+
+def test_interpolated_falling_density_integrates_to_its_known_value():
+    coarse = np.logspace(4, 8, 13)
+    fine = fine_offsets(1e4, 1e8, 20)
+    falling = log_interpolated(coarse, 1e-2 / coarse ** 2, fine)
+    assert falling == pytest.approx(1e-2 / fine ** 2, rel=1e-9)
+    assert integrate(fine, falling, 1e4, 1e8) == pytest.approx(1e-2 * (1e-4 - 1e-8), rel=1e-9)
+    # a corner at 1 MHz, a point of both grids: 1/f^2 below it, white above it
+    corner = np.where(coarse < 1e6, 1e-14 * (1e6 / coarse) ** 2, 1e-14)
+    found = integrate(fine, log_interpolated(coarse, corner, fine), 1e4, 1e8)
+    assert found == pytest.approx(1e-2 * (1e-4 - 1e-6) + 1e-14 * (1e8 - 1e6), rel=1e-9)
+
+
+def test_interpolation_is_a_power_law_between_points():
+    found = log_interpolated([1e4, 1e6], [1e-10, 1e-14], [1e5, 1e4, 1e6])
+    assert found == pytest.approx([1e-12, 1e-10, 1e-14], rel=1e-12)
+
+
+def test_interpolation_refuses_garbled_input():
+    coarse = np.logspace(4, 8, 13)
+    fine = fine_offsets(1e4, 1e8, 20)
+    density = 1e-2 / coarse ** 2
+    with pytest.raises(MeasureError):
+        log_interpolated(coarse[::-1], density, fine)
+    repeated = coarse.copy()
+    repeated[5] = repeated[4]
+    with pytest.raises(MeasureError):
+        log_interpolated(repeated, density, fine)
+    for bad in (0.0, -1e-12, math.nan):
+        garbled = density.copy()
+        garbled[3] = bad
+        with pytest.raises(MeasureError):
+            log_interpolated(coarse, garbled, fine)
+    with pytest.raises(MeasureError):
+        log_interpolated(coarse, density[:-1], fine)
+    with pytest.raises(MeasureError):
+        log_interpolated(coarse, density, fine_offsets(1e3, 1e8, 20))
+
+
+def test_worst_of_two_in_either_order():
+    assert worst_of({"low end": 1.288e-12, "high end": 1.355e-12}) == ("high end", 1.355e-12)
+    assert worst_of({"high end": 1.355e-12, "low end": 1.288e-12}) == ("high end", 1.355e-12)
+    assert worst_of({"low end": 1.40e-12, "high end": 1.355e-12}) == ("low end", 1.40e-12)
+    assert worst_of({"high end": 1.355e-12, "low end": 1.40e-12}) == ("low end", 1.40e-12)
+    with pytest.raises(MeasureError):
+        worst_of({})
+    with pytest.raises(MeasureError):
+        worst_of({"low end": math.nan, "high end": 1e-12})
 
 
 def test_single_sideband_of_a_known_density():

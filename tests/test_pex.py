@@ -98,3 +98,19 @@ def test_garbled_netlists_fail(text):
 def test_missing_input_fails(tmp_path):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_couplings_to_every_net_with_the_tank_swing_are_kept_whatever_their_size():
+    # gp0 to ctl1 at 0.62 fF and gn0 to ctl1 at 1.32 fF both stay; bp3 and bn3 to vss stay as they are; mux1 to
+    # ctl1 at 0.4 fF goes to ground at both ends
+    capacitors = {frozenset(("gp0", "ctl1")): 0.62e-15, frozenset(("gn0", "ctl1")): 1.32e-15,
+                  frozenset(("bp3", "off3")): 0.3e-15, frozenset(("bn12", "on3")): 0.2e-15,
+                  frozenset(("mux1", "ctl1")): 0.4e-15}
+    found = lump(capacitors, 1e-15)
+    for pair in list(capacitors)[:4]:
+        assert found[pair] == pytest.approx(capacitors[pair])
+    assert frozenset(("mux1", "ctl1")) not in found
+    assert found[frozenset(("mux1", "vss"))] == pytest.approx(0.4e-15)
+    assert found[frozenset(("ctl1", "vss"))] == pytest.approx(0.4e-15)
+    # a name that only starts like a swing net is not one
+    assert frozenset(("gpx", "ctl1")) not in lump({frozenset(("gpx", "ctl1")): 0.5e-15}, 1e-15)

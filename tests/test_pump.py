@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio, overlap,
-                        spur_dbc, worst_mismatch)
+from meas.pump import (balance_offset, charge_per_cycle, edge_times, fundamental, gain, kick_decay_ratio,
+                        latest_pulse_end, overlap, spur_dbc, worst_mismatch)
 from meas.wave import MeasureError, read_wrdata
 
 PERIOD = 1 / 187.5e6
@@ -120,6 +120,55 @@ def test_overlap_fails_without_common_time():
     time, up_on, down_on = pulses(1.0e-9, 1.2e-9, 2.0e-9, 2.2e-9)
     with pytest.raises(MeasureError):
         overlap(time, up_on, down_on, 0.6)
+
+
+def test_latest_pulse_end_of_known_pulses():
+    # the up drive is low from 1.00 to 1.30 ns of each period and the down drive high from 1.10 to 1.35 ns, on edges
+    # at 0.95 ns of each period: the down pulse ends last, 0.40 ns after its edge
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    edges = 0.95e-9 + np.arange(4) * PERIOD
+    assert latest_pulse_end(time, up_on, down_on, 0.6, edges) == pytest.approx(0.40e-9, abs=2e-12)
+
+
+def test_latest_pulse_end_takes_the_later_drive_in_either_order():
+    edges = 0.95e-9 + np.arange(4) * PERIOD
+    time, up_on, down_on = pulses(1.00e-9, 1.50e-9, 1.10e-9, 1.35e-9)
+    assert latest_pulse_end(time, up_on, down_on, 0.6, edges) == pytest.approx(0.55e-9, abs=2e-12)
+    time, up_on, down_on = pulses(1.00e-9, 1.35e-9, 1.10e-9, 1.50e-9)
+    assert latest_pulse_end(time, up_on, down_on, 0.6, edges) == pytest.approx(0.55e-9, abs=2e-12)
+
+
+def test_latest_pulse_end_counts_from_the_edge_before_each_pulse():
+    # a later cycle's pulse that ends later counts from its own edge, not the first
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    phase = np.mod(time, PERIOD)
+    down_on[(time > 2 * PERIOD) & (phase >= 1.35e-9) & (phase < 1.45e-9)] = 1.2
+    edges = 0.95e-9 + np.arange(4) * PERIOD
+    assert latest_pulse_end(time, up_on, down_on, 0.6, edges) == pytest.approx(0.50e-9, abs=2e-12)
+    # pulses that end before the first edge, as at the detector's enable, do not count
+    assert latest_pulse_end(time, up_on, down_on, 0.6, edges[3:]) == pytest.approx(0.50e-9, abs=2e-12)
+    early = down_on.copy()
+    early[(time > 0.2e-9) & (time < 0.9e-9)] = 1.2
+    assert latest_pulse_end(time, up_on, early, 0.6, edges) == pytest.approx(0.50e-9, abs=2e-12)
+
+
+def test_latest_pulse_end_rejects_bad_input():
+    time, up_on, down_on = pulses(1.00e-9, 1.30e-9, 1.10e-9, 1.35e-9)
+    edges = 0.95e-9 + np.arange(4) * PERIOD
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time, up_on, np.zeros_like(time), 0.6, edges[4:])
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time, np.full_like(time, 1.2), np.zeros_like(time), 0.6, edges)
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time, up_on[:-3], down_on, 0.6, edges)
+    garbled = down_on.copy()
+    garbled[500] = float("nan")
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time, up_on, garbled, 0.6, edges)
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time[::-1], up_on, down_on, 0.6, edges)
+    with pytest.raises(MeasureError):
+        latest_pulse_end(time, up_on, down_on, 0.6, edges[::-1])
 
 
 def test_fundamental_of_a_known_ripple():

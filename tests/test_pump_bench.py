@@ -90,13 +90,92 @@ def fake_ngspice(written, cpu=1.5):
 def test_kick_runs_only_the_benchs_mode(run_folder, monkeypatch, fallback):
     written = []
     monkeypatch.setattr(ngspice, "run", fake_ngspice(written))
-    still, kicked = pump.kick_deck(1.2, fallback)
+    pump.lock_deck(1.2, (1.4e-12,), "locked", pump.LOCKED_GRID_STEP, pump.CYCLES, pump.breakpoints(pump.CYCLES),
+                   fallback, kick=True)
+    still, kicked = pump.kick_waves(fallback)
     mode = int(fallback)
-    assert written == [f"kick_{mode}_0.txt", f"kick_{mode}_1.txt"]
-    text = (run_folder / "kick.sp").read_text()
-    assert f".param fallback={mode} kick=0" in text
-    assert "alterparam fallback" not in text
-    assert re.findall(r"(?m)^(alterparam \S+|reset)$", text) == ["alterparam kick=1", "reset"]
+    assert written == ["locked_0.txt", f"kick_{mode}_0.txt", f"kick_{mode}_1.txt"]
+    assert len(still["time"]) == len(kicked["time"]) == 5
+    text = (run_folder / "locked.sp").read_text()
+    assert f"Coscillator vctrl 0 {pump.OSCILLATOR_LOADS[mode]:.4g}" in text
+    assert not re.findall(r"(?m)^(alterparam|reset)", text)
+
+
+def test_kick_runs_follow_the_locked_run_with_the_detector_held(run_folder, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_ngspice([]))
+    pump.lock_deck(1.2, (1.4e-12,), "locked", pump.LOCKED_GRID_STEP, pump.CYCLES, pump.breakpoints(pump.CYCLES),
+                   kick=True)
+    control = (run_folder / "locked.sp").read_text().split(".control")[1]
+    lines = control.splitlines()
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 3
+    # the detector's enable, both inputs and the grid go flat, and the shape is set, before the first kick run
+    between = lines[trans[0]:trans[1]]
+    for source in ("venable", "vref", "vfb", "vgrid"):
+        assert f"alter @{source}[pwl] = [ 0 0 1 0 ]" in between
+    shape = next(line for line in between if line.startswith("alter @vshape[pwl]"))
+    values = [float(value) for value in shape.split("[")[2].split("]")[0].split()]
+    assert values[0::2] == pytest.approx([corner for corner, _ in pump.kick_shape()])
+    assert values[1::2] == [0, 0, 1, 1, -1, -1, 0]
+    # the kick comes on only for the last run, at its current
+    assert not any("gkick" in line for line in between)
+    assert f"alter @gkick[gain] = {pump.KICK_CURRENT:.3g}" in lines[trans[1]:trans[2]]
+    stops = [float(lines[index].split()[2]) for index in trans]
+    assert stops[0] == pytest.approx(pump.FIRST_EDGE + pump.CYCLES * pump.PERIOD, rel=1e-5)
+    assert stops[1:] == pytest.approx([pump.KICK + pump.KICK_DELAY + pump.KICK_WINDOW + 1e-9] * 2, rel=1e-5)
+
+
+def test_lock_deck_without_kick_has_no_kick_source(run_folder, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_ngspice([]))
+    pump.lock_deck(1.2, pump.OFFSETS, "offsets", pump.BRACKET_STEP, pump.BRACKET_CYCLES, pump.BRACKET_OPTIONS,
+                   tail=pump.BRACKET_TAIL)
+    body = (run_folder / "offsets.sp").read_text().split("cells.spice")[1]
+    assert "Gkick" not in body and "Vshape" not in body and "kick_" not in body
+    assert len(re.findall(r"(?m)^tran ", body)) == 2
+
+
+def test_brackets_move_the_feedback_edge_without_a_reset(run_folder, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", fake_ngspice([]))
+    pump.lock_deck(1.2, (-12.3e-12, 7.7e-12), "offsets", pump.BRACKET_STEP, pump.BRACKET_CYCLES,
+                   pump.BRACKET_OPTIONS, tail=pump.BRACKET_TAIL)
+    text = (run_folder / "offsets.sp").read_text()
+    assert not re.findall(r"(?m)^(alterparam|reset)", text)
+    first = re.search(r"(?m)^Vfb fb_source 0 pulse\(([^)]*)\)", text)[1].split()
+    later = re.search(r"(?m)^alter @vfb\[pulse\] = \[ ([^]]*) \]", text)[1].split()
+    assert len(first) == len(later) == 7
+    assert float(first[2]) == pytest.approx(pump.FIRST_EDGE - 12.3e-12, abs=1e-16)
+    assert float(later[2]) == pytest.approx(pump.FIRST_EDGE + 7.7e-12, abs=1e-16)
+    assert first[:2] + first[3:] == later[:2] + later[3:]
+    control = text.split(".control")[1]
+    assert control.index("tran ") < control.index("alter @vfb") < control.rindex("tran ")
+
+
+def test_grid_is_fine_through_the_pulses_and_coarser_after():
+    before, after, spacing = pump.GRID
+    # pulses ending 390 ps after the edge: 10 ps to 410 ps, then 19 ps steps to 600 ps
+    times = pump.grid_times(390e-12)
+    steps = np.diff(times)
+    fine = times[times <= 410e-12 + 1e-15]
+    assert fine[0] == pytest.approx(before, abs=1e-16) and fine[-1] == pytest.approx(410e-12, abs=1e-16)
+    assert np.diff(fine) == pytest.approx(np.full(len(fine) - 1, spacing), abs=1e-16)
+    assert times[-1] == pytest.approx(after, abs=1e-16)
+    assert steps.max() <= pump.SETTLING_SPACING + 1e-16
+    assert steps[len(fine) - 1:] == pytest.approx(np.full(len(steps) - len(fine) + 1, 19e-12), abs=1e-16)
+    # a later end moves the fine part later; past the grid's end it is the full 10 ps grid
+    assert len(pump.grid_times(530e-12)) > len(times)
+    full = pump.grid_times(None)
+    assert pump.grid_times(590e-12) == pytest.approx(full, abs=1e-16)
+    assert pump.grid_times(900e-12) == pytest.approx(full, abs=1e-16)
+    assert np.diff(full) == pytest.approx(np.full(len(full) - 1, spacing), abs=1e-16)
+
+
+def test_breakpoints_follow_the_pulse_end():
+    text = pump.breakpoints(2, 390e-12)
+    values = [float(number) for number in re.search(r"pwl\(([^)]*)\)", text)[1].split()]
+    times = np.array(values[0::2])
+    count = len(pump.grid_times(390e-12))
+    assert len(times) == 2 * count
+    assert times[count:2 * count] - times[:count] == pytest.approx(np.full(count, pump.PERIOD), abs=2e-14)
 
 
 def test_brackets_stop_after_their_tail(run_folder, monkeypatch):
@@ -109,8 +188,8 @@ def test_brackets_stop_after_their_tail(run_folder, monkeypatch):
 
 def test_cpu_of_each_run_is_counted(run_folder, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake_ngspice([], cpu=2.5))
-    pump.lock_deck(1.2, (0.0,), "locked", pump.LOCKED_GRID_STEP, pump.CYCLES)
-    pump.kick_deck(1.2)
+    pump.lock_deck(1.2, pump.OFFSETS, "offsets", pump.BRACKET_STEP, pump.BRACKET_CYCLES)
+    pump.lock_deck(1.2, (0.0,), "locked", pump.LOCKED_GRID_STEP, pump.CYCLES, kick=True)
     assert pump.SPENT == [2.5, 2.5]
     assert "locked: 2.5 s CPU" in (run_folder / "bench.log").read_text()
 
@@ -121,5 +200,5 @@ def test_failed_run_is_not_counted(run_folder, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run", failing)
     with pytest.raises(SimulationError):
-        pump.kick_deck(1.2)
+        pump.lock_deck(1.2, (0.0,), "locked", pump.LOCKED_GRID_STEP, pump.CYCLES, kick=True)
     assert pump.SPENT == []

@@ -137,13 +137,13 @@ C {lab_pin.sym} 1540 640 0 0 {name=l66 lab=fallback}
 C {lab_pin.sym} 1580 610 0 1 {name=l67 lab=normal}
 C {lab_pin.sym} 1580 640 0 1 {name=l68 lab=vdd}
 T {on when fallback is low, small drop} 1620 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 640 0 0 {name=Mslow l=1u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=7.4u pd=7.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 640 0 0 {name=Mslow l=1u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.17p ad=1.17p ps=8.4u pd=8.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 670 0 1 {name=l69 lab=slow}
 C {lab_pin.sym} 1880 640 0 0 {name=l70 lab=code}
 C {lab_pin.sym} 1920 610 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1920 640 0 1 {name=l72 lab=vdd}
-T {1:8 in fallback, narrower than a finger to offset the sinks at low current} 1960 580 0 0 0.2 0.2 {}
+T {fallback: 3.9 um against 32 um, so the pump's fallback current sits at the fallback gain's share (LR-18)} 1960 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 860 0 0 {name=Mslow_key l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 890 0 1 {name=l73 lab=unit}
@@ -172,76 +172,76 @@ C {lab_pin.sym} 1200 860 0 0 {name=l86 lab=unit}
 C {lab_pin.sym} 1240 890 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1240 860 0 1 {name=l88 lab=vss}
 T {100 uA diode, 20 uA a finger, long for low output conductance} 1280 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Msink l=2u w=126u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X as=19.8p ad=19.8p ps=138.6u pd=138.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Msink l=2u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X as=30.6p ad=28.8p ps=214.2u pd=201.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 830 0 1 {name=l89 lab=sink}
 C {lab_pin.sym} 1540 860 0 0 {name=l90 lab=unit}
 C {lab_pin.sym} 1580 890 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1580 860 0 1 {name=l92 lab=vss}
-T {21 fingers, 420 uA, saturated above 0.2 V} 1620 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 860 0 0 {name=Mdn l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=1.8p ps=19.8u pd=13.2u
+T {32 fingers at 20 uA each as before, 640 uA: the loop re-centred near 2.8 MHz (LR-18)} 1620 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 860 0 0 {name=Mdn l=0.13u w=18.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=3.45p ad=2.76p ps=26u pd=20.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 830 0 1 {name=l93 lab=vctrl}
 C {lab_pin.sym} 1880 860 0 0 {name=l94 lab=dn}
 C {lab_pin.sym} 1920 890 0 1 {name=l95 lab=sink}
 C {lab_pin.sym} 1920 860 0 1 {name=l96 lab=vss}
-T {0.15 V drop at 420 uA, compliance to 0.3 V} 1960 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1080 0 0 {name=Mdn_dump l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.7p ad=1.8p ps=19.8u pd=13.2u
+T {width with the current: 0.15 V drop at 640 uA} 1960 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1080 0 0 {name=Mdn_dump l=0.13u w=18.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=3.45p ad=2.76p ps=26u pd=20.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1050 0 1 {name=l97 lab=dump}
 C {lab_pin.sym} 180 1080 0 0 {name=l98 lab=dnb}
 C {lab_pin.sym} 220 1110 0 1 {name=l99 lab=sink}
 C {lab_pin.sym} 220 1080 0 1 {name=l100 lab=vss}
 T {same as the output switch} 260 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 1080 0 0 {name=Msource l=0.8u w=126u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X as=19.8p ad=19.8p ps=138.6u pd=138.6u
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1080 0 0 {name=Msource l=0.8u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X as=30.6p ad=28.8p ps=214.2u pd=201.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1110 0 1 {name=l101 lab=source}
 C {lab_pin.sym} 520 1080 0 0 {name=l102 lab=pgate}
 C {lab_pin.sym} 560 1050 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 560 1080 0 1 {name=l104 lab=vdd}
-T {21 fingers, 420 uA, saturated above 0.24 V} 600 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1080 0 0 {name=Mup l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.5p ad=3p ps=31.8u pd=21.2u
+T {32 fingers as the sink, 640 uA} 600 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1080 0 0 {name=Mup l=0.13u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=5.7p ad=4.56p ps=41u pd=32.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1110 0 1 {name=l105 lab=vctrl}
 C {lab_pin.sym} 860 1080 0 0 {name=l106 lab=upb}
 C {lab_pin.sym} 900 1050 0 1 {name=l107 lab=source}
 C {lab_pin.sym} 900 1080 0 1 {name=l108 lab=vdd}
-T {0.18 V drop at 420 uA, compliance to 0.9 V} 940 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1080 0 0 {name=Mup_dump l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.5p ad=3p ps=31.8u pd=21.2u
+T {width with the current: 0.18 V drop at 640 uA} 940 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1080 0 0 {name=Mup_dump l=0.13u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=5.7p ad=4.56p ps=41u pd=32.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1240 1110 0 1 {name=l109 lab=dump}
 C {lab_pin.sym} 1200 1080 0 0 {name=l110 lab=up}
 C {lab_pin.sym} 1240 1050 0 1 {name=l111 lab=source}
 C {lab_pin.sym} 1240 1080 0 1 {name=l112 lab=vdd}
 T {same as the output switch} 1280 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=Mrep_source l=0.8u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=10.8p ad=9p ps=75.6u pd=63u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1080 0 0 {name=Mrep_source l=0.8u w=90u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X as=14.4p ad=14.4p ps=100.8u pd=100.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1110 0 1 {name=l113 lab=rep_source}
 C {lab_pin.sym} 1540 1080 0 0 {name=l114 lab=pgate}
 C {lab_pin.sym} 1580 1050 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1580 1080 0 1 {name=l116 lab=vdd}
-T {10 of the source's 21 fingers, for matching} 1620 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1080 0 0 {name=Mrep_up l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.88p ad=1.44p ps=20.4u pd=10.2u
+T {15 of the source's 32 fingers, for matching} 1620 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1080 0 0 {name=Mrep_up l=0.13u w=14.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.24p ad=2.16p ps=23.4u pd=15.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 1110 0 1 {name=l117 lab=rep}
 C {lab_pin.sym} 1880 1080 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1920 1050 0 1 {name=l119 lab=rep_source}
 C {lab_pin.sym} 1920 1080 0 1 {name=l120 lab=vdd}
 T {on, like the up switch} 1960 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mrep_dn l=0.13u w=5.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.74p ad=0.87p ps=12.8u pd=6.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mrep_dn l=0.13u w=8.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=1.98p ad=1.32p ps=15u pd=10u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1270 0 1 {name=l121 lab=rep}
 C {lab_pin.sym} 180 1300 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 220 1330 0 1 {name=l123 lab=rep_sink}
 C {lab_pin.sym} 220 1300 0 1 {name=l124 lab=vss}
 T {on, like the down switch} 260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1300 0 0 {name=Mrep_sink l=2u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=10.8p ad=9p ps=75.6u pd=63u
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1300 0 0 {name=Mrep_sink l=2u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X as=14.4p ad=14.4p ps=100.8u pd=100.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 1270 0 1 {name=l125 lab=rep_sink}
 C {lab_pin.sym} 520 1300 0 0 {name=l126 lab=unit}
 C {lab_pin.sym} 560 1330 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 560 1300 0 1 {name=l128 lab=vss}
-T {10 of the sink's 21 fingers, for matching} 600 1240 0 0 0.2 0.2 {}
+T {15 of the sink's 32 fingers, for matching} 600 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1300 0 0 {name=Meq_tail l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 900 1270 0 1 {name=l129 lab=eq_tail}

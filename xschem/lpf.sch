@@ -10,36 +10,29 @@ C {ipin.sym} 40 230 0 0 {name=p2 lab=preset}
 C {ipin.sym} 40 260 0 0 {name=p3 lab=fallback}
 C {iopin.sym} 40 290 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 40 320 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=Rzero w=1e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=Rzero w=1e-6 l=92.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 200 230 0 1 {name=l2 lab=zero}
-T {30 kOhm, width as the vref_i resistor} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 540 200 0 0 {name=Czero model=cap_cmim w=89.4e-6 l=89.4e-6 m=1 spiceprefix=X}
+T {24 kOhm: with the pump at 1.5 times its old unit, the loop near 2.8 MHz, zero and pole in their old ratios to it (LR-18)} 260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 540 200 0 0 {name=Czero model=cap_cmim w=101.9e-6 l=101.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l3 lab=zero}
 C {lab_pin.sym} 540 230 0 1 {name=l4 lab=vss}
-T {12 pF: C1/C2 about 22 over the 0.55 pF on vctrl, for phase margin at fast} 600 140 0 0 0.2 0.2 {}
+T {15.6 pF: C1/C2 about 20 over the 0.77 pF on vctrl in both modes, 60 deg or more at fast} 600 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=Cpole model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 170 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 880 230 0 1 {name=l6 lab=vss}
 T {40 fF, the loads on vctrl already exceed 0.36 pF} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1220 200 0 0 {name=Cmode model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l7 lab=mode}
-C {lab_pin.sym} 1220 230 0 1 {name=l8 lab=vss}
-T {0.30 pF, the seven segment control sides that fallback adds} 1280 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=Mmode_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
+C {sg13g2_pr/cap_cmim.sym} 1220 200 0 0 {name=Cmode model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l7 lab=vctrl}
+C {lab_pin.sym} 1220 230 0 1 {name=l8 lab=mode}
+T {0.50 pF, what fallback adds on vctrl with the extracted segment lines (LR-9); its bottom plate is the switched end} 1280 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=Mmode_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.2p ad=0.6p ps=9.2u pd=4.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 170 0 1 {name=l9 lab=mode}
 C {lab_pin.sym} 1540 200 0 0 {name=l10 lab=fallback_b}
-C {lab_pin.sym} 1580 230 0 1 {name=l11 lab=vctrl}
+C {lab_pin.sym} 1580 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1580 200 0 1 {name=l12 lab=vss}
-T {pole near 200 MHz} 1620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=Mmode_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 230 0 1 {name=l13 lab=mode}
-C {lab_pin.sym} 1880 200 0 0 {name=l14 lab=fallback}
-C {lab_pin.sym} 1920 170 0 1 {name=l15 lab=vctrl}
-C {lab_pin.sym} 1920 200 0 1 {name=l16 lab=vdd}
-T {covers vctrl above 0.7 V} 1960 140 0 0 0.2 0.2 {}
+T {grounds Cmode's bottom plate in normal mode with the whole supply on its gate, near 0.2 kOhm at slow-cold, pole above 1 GHz; a switch at vctrl had 0.6 V of gate drive and no conduction there} 1620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=Mfallbackn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 390 0 1 {name=l17 lab=fallback_b}

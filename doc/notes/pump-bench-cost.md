@@ -217,3 +217,125 @@ later, so the net charge is read on the third cycle. A 5-cycle locked run of tt 
 read +0.0259, +0.0122, +0.0261 and +0.0326 fC on cycles 1 to 4. The third and fourth cycles differ by 0.0065 fC,
 which is 0.016 ps of static phase error, against 0.003 fC stated above. The bench still reads the third cycle, as
 moving to the fourth would lengthen the run and move every sample's figure.
+
+## Extraction round
+
+With the bank simulated from its extraction, a sample at tt cost 20.8 to 22.2 s of CPU (run pumpcost_base below),
+of which the two gain runs took 14.0 to 15.6 s, the locked run 2.7 to 3.5, the kick deck 1.4 to 1.8, the
+bracketing runs 1.8 to 1.9 and the pump current 0.3 to 0.4. Sample 1's decks, run by hand with no analysis and
+then with four resets, put each deck's parse at 0.23 to 0.48 s of CPU and each reset after an alterparam at a
+further 0.18 s (0.41 s in the gain deck), so parsing was about a fifth of the decks other than the gain runs.
+
+Runs: `signoff sim signoff/pll.toml pump --corner CORNER --samples N -j 1`, seeds 1 to N, on the working tree of
+commit be23ba6 with the bank's extraction and the preset codes band 12, 3 segments, 2026-12-24. The bench before
+this round ran in /tmp/runs/pumpcost_base (tt, 3 samples), pumpcost_base_slow and pumpcost_base_fast (2 samples
+each); the bench after it in pumpcost_new, pumpcost_new_slow and pumpcost_new_fast. The settings were tried in
+/tmp/runs/pumpcost_scratch: the gain runs as decks run by hand on the samples' headers (gain/), and the other
+decks through the bench with the gain read from the base run's own waveforms (var_*/).
+
+### Taken
+
+| Setting | Before | After |
+|---|---|---|
+| Bracketing runs | the second offset by alterparam and a reset | by alter of the feedback source, without a reset |
+| Kick runs | a deck of their own, the kick by alterparam and a reset | after the locked run in its deck: the detector's enable, both inputs and the grid set flat and the kick's shape set by alter, the kick by alter of its gain |
+| Locked run's grid | 10 ps from 50 ps before each edge to 600 ps after it | 10 ps to 20 ps past the latest end of a pulse in the bracketing runs (on the 10 ps grid), then steps of at most 20 ps to 600 ps |
+
+The pulses end about 400 ps after the edge at tt, 540 ps at slow and 305 ps at fast, so the fine grid ends at
+420, 560 and 330 ps, and the locked run takes 1461 to 1469 time points at tt against 1618 to 1622, 1577 to 1589 at
+slow against 1612 to 1625, and 1386 to 1393 at fast against 1618 to 1632. The grid is never coarser than before
+where a pulse of the brackets lies.
+
+Figures before and after, sample by sample (before / after). Bounds: static phase error 0.01 ps, overlap 0.2 ps,
+kick ratio 1%, spur 0.05 dB.
+
+| Corner, sample | icp_r_v | static_phase_error_ps | overlap_ps | kick_decay_ratio | spur_dbc |
+|---|---|---|---|---|---|
+| tt 1 | 12.5018 / 12.5018 | 1.33649 / 1.33607 (-0.0004) | 167.134 / 167.134 | 18.8566 / 18.8565 | -86.8810 / -86.8801 (+0.0009) |
+| tt 2 | 12.5465 / 12.5465 | -1.69898 / -1.70038 (-0.0014) | 171.143 / 171.143 | 19.0192 / 19.0191 | -87.6302 / -87.6302 |
+| tt 3 | 12.7880 / 12.7880 | 1.19356 / 1.19327 (-0.0003) | 164.954 / 164.954 | 19.1478 / 19.1477 | -86.2946 / -86.2937 (+0.0009) |
+| slow 1 | 11.5521 / 11.5521 | 1.66214 / 1.66198 (-0.0002) | 234.485 / 234.485 | 18.0960 / 18.0960 | -86.2248 / -86.2247 |
+| slow 2 | 11.5758 / 11.5758 | -1.62218 / -1.62233 (-0.0002) | 238.694 / 238.695 | 18.5177 / 18.5177 | -86.5116 / -86.5140 (-0.0024) |
+| fast 1 | 13.6946 / 13.6946 | -1.15767 / -1.15861 (-0.0009) | 125.020 / 125.020 | 21.5637 / 21.5636 | -88.5998 / -88.6001 |
+| fast 2 | 13.7656 / 13.7656 | -3.53409 / -3.53486 (-0.0008) | 128.387 / 128.387 | 21.1053 / 21.1052 | -89.1782 / -89.1788 |
+
+The gain runs are unchanged and read the same frequencies to the last printed digit in both runs, so the spur
+moves only with the ripple. The largest moves are 0.0014 ps of static phase error (the grid), 0.001 ps of
+overlap, 0.0005% of kick ratio and 0.0024 dB of spur. Apart, at tt on the three samples: the brackets without a
+reset moved the static phase error by at most 0.00001 ps, and the kick runs in the locked deck moved the ratio by
+0.001% (var_noreset, var_merged). In fallback mode (pump_fallback, tt sample 1's header) the static phase error
+moved by 0.002 ps and the kick ratio by 0.002% (var_fbhead, var_fbnew).
+
+CPU a sample. The full runs' cpu_s moved with the machine's load more than with the bench: the gain runs, the same
+computation in both, took 14.0 to 15.6 s in pumpcost_base and 15.3 to 17.2 s in pumpcost_new at tt. The decks
+other than the gain runs were therefore timed apart: the bench of be23ba6 and the new one, one after the other on
+samples 1 to 3, four rounds, with the gain read from the base run's waveforms (cpubench.out).
+
+| | Before | After |
+|---|---|---|
+| decks other than the gain runs, mean of 12 (s) | 7.61 (6.8 to 8.2) | 6.58 (5.9 to 7.1) |
+| gain runs at tt (s) | 14.0 to 15.6 | unchanged |
+| cpu_s at tt, pumpcost_base and pumpcost_new (s) | 21.0 to 22.3 | 21.8 to 24.2 (the machine busier) |
+
+So a sample saves about 1.0 s of 21 to 22, about 90 s of CPU over CI's 90 samples.
+
+### Tried and not taken: the gain runs
+
+The gain is the difference of two frequencies about 2.4 MHz apart near 6 GHz, and either frequency moves by 5 to
+70 kHz with any change in the arithmetic of its run, even one that leaves the circuit, the steps allowed and the
+tolerances as they were. That is 0.5 to 2% of the gain, up to 0.2 dB of spur and mostly past the bound of
+0.05 dB, so no change to the gain runs short of the same arithmetic can be taken under it. Each row is samples 1, 2 and 3 at tt
+against the base run (gain/s1 to s3).
+
+| Change to the gain runs | Gain | Spur (dB) | CPU saved a sample |
+|---|---|---|---|
+| second point by alter of the control source, without a reset | +0.82%, +1.06%, +1.72% | +0.071, +0.091, +0.148 | about 0.4 s (the reset's parse) |
+| noopiter on their operating points | -1.34%, -0.92%, -1.55% | -0.117, -0.081, -0.136 | about 0.25 s (100 Newton iterations a run) |
+| KLU | -2.22%, +1.47%, -0.51% | -0.195, +0.126, -0.045 | none seen: 15.2, 11.7, 11.4 s against 13.1, 12.3, 14.6 on a loaded machine |
+| stop at 2.5 ns and read from 1.0 ns (read from the base run's waveforms) | +0.62%, -0.49%, +0.97% | +0.054, -0.043, +0.084 | about 2.4 s |
+| one start: 0.55 V read over 1.5 to 3 ns, then 0.65 V from 3 ns, read over 4.5 to 6 ns | -60%, -58%, -60% | -7.9, -7.5, -8.0 | none: the run is as long as both |
+
+The one-start run reads 40% of the gain because each varactor's gate follows vctrl through 40 kOhm and its coupling
+capacitor, about 6 ns, so a second point from one start must wait tens of nanoseconds, longer than a second
+3 ns start. The alter without a reset shows the scale of the scatter best: the first point is the same to the last
+digit, and only the second operating point's route differs.
+
+### Tried and not taken: the other decks
+
+At tt, samples 1 to 3 (var_* in the scratch folder), and slow and fast samples 1 and 2 where noted.
+
+| Setting | Largest move | Time points of the locked run |
+|---|---|---|
+| grid on the third and fourth edges only | static phase error +0.176 ps | 1092 to 1098 |
+| grid on the second to fourth edges only | +0.059 ps | 1356 to 1361 |
+| grid on the fourth edge only | +2.53 ps, overlap +2.99 ps | 811 to 817 |
+| grid of 20 ps throughout | +0.091 ps, overlap +0.38 ps | 1027 to 1032 |
+| 10 ps to 300 ps, 20 ps to 600 | +0.089 ps | 1356 |
+| 10 ps to 200 ps, 20 ps to 600 | +0.235 ps, overlap +0.33 ps | 1264 |
+| 10 ps to 400 ps, 20 ps to 600, at every corner | tt 0.0015 ps, slow 1 -0.029 ps | 1445 at tt |
+| 10 ps to 400 ps, 50 ps to 600 | -0.0077 ps at tt | 1336 |
+| 10 ps to 400 ps, 100 ps to 600 | -0.0068 ps, spur +0.030 dB at tt | 1301 |
+| grid to 20 ps past the pulses, then 30 ps | -0.0028 ps | 1400 |
+| grid to 20 ps past the pulses, then 50 ps | -0.0058 ps, spur +0.013 dB | 1353 |
+| steps of up to 150 ps between the grids | -0.00007 ps, spur -0.009 dB | 1563 |
+| steps of up to 200 ps between the grids | -0.00014 ps, spur -0.020 dB | 1533 |
+
+Time points are sample 1's, or samples 1 to 3's. The charge read on the third cycle remembers how the first cycles
+were stepped, so leaving the grid off the early edges moves it well past the bound. The rows from "10 ps to
+400 ps, 50 ps to 600" down stay inside the bounds at tt, but each takes only 55 to 160 time points fewer than
+the grid taken or the grid before (0.1 to 0.3 s), while moving a figure by a fifth to three quarters of its bound;
+the first two of them would also need a run at slow, where a fine grid to 400 ps moved 0.029 ps. The grid taken
+moves the static phase error by a seventh of its bound at most, at every corner.
+
+Not tried: driving ngspice through a pipe, so that the bracketing, locked and kick runs share one parse (about
+0.4 s more a sample), and starting the locked deck's operating points from the brackets' own (about 0.1 s a
+point). The pump current deck (0.3 to 0.5 s) holds vctrl and the filter's nodes with sources and cannot share the
+lock deck.
+
+### What it leaves
+
+The gain runs are two thirds of a sample and cannot be made cheaper under a spur bound of 0.05 dB, since their
+own scatter reaches 0.07 to 0.2 dB. A cheaper gain route needs a wider bound on the spur figure (it stands about
+44 dB inside its limit), for example the 2.5 ns stop above, which saves about 2.4 s a sample and moved the spur
+by up to 0.084 dB. Across samples at tt the gain differs by about 3% (23.46 to 24.26 MHz/V), little more than
+that scatter.
