@@ -339,3 +339,47 @@ clean-clone CI run of b270adc, and found six more cases.
        now prints vgate_t68_v, tap_high_v and tap_low_v: 0.479, 0.750 and 0.450 V at tt, 0.464, 0.713 and
        0.428 V at slow, 0.478, 0.788 and 0.472 V at fast (CI run of commit 2f543a1). The bank's sign-off stays
        SIGNOFF PASS in the same run.
+   * - LR-9
+     - Every corner, fallback: C2 seen at vctrl was 575/832 fF (tt), 599/786 fF (slow) and 551/874 fF (fast),
+       segmented/fallback, since the segment lines' loads sit on vctrl in fallback only; the fallback margin at
+       fast was 1.1 degrees above its row.
+     - Moderate
+     - The mode capacitor is 0.50 pF, sized for the 197 fF that fallback adds at tt on the bank's extraction, and
+       hangs from vctrl with its bottom plate switched to ground by an NMOS with the whole supply on its gate (the
+       transmission gate it had did not conduct at slow-cold; doc/notes, the loop filter's mode switch). The model
+       bench prints c2_segmented_ff and c2_fallback_ff at every corner.
+     - Model bench on the extracted bank (run folder model_rc4, 2026-12-24): 772/777 fF at tt, 826/757 at slow,
+       721/797 at fast; the fallback margin is 61.5 degrees at fast. CI run of commit 7235092 prints both at
+       every corner.
+   * - LR-11
+     - Fast: the jitter bench took Icp from the raw pump table, evaluated the loop only at the preset's vctrl and
+       integrated on 13 points, which read 1.179 ps against about 1.40 ps at the window's high end.
+     - Moderate
+     - The jitter bench measures the comparators' window and the pump's charge gains at the corner, takes its
+       tuning points at both window ends and 0.6 V, shapes every source with the loop at each end, integrates on
+       40 points a decade, and prints the worse end (doc/notes, the jitter bench at its window's ends).
+     - Jitter bench at tt (run folder jit_tt): 0.918 ps at the 6 GHz point, 0.961 ps at the high end, printed;
+       at fast on the re-centred loop (jit_rc_fast): 1.009 ps at the 6 GHz point, 1.327 ps at the high end
+       (0.825 V), printed. CI run of commit 7235092 at tt, slow and fast.
+   * - LR-12
+     - Fast: the comparators trip at 0.437 to 0.447 and 0.815 to 0.825 V, while the model and vco benches read a
+       fixed 0.42 to 0.78 V; the gain at 0.825 V gave 2.04 MHz against the printed 2.165 MHz.
+     - Serious
+     - Both benches run the comparators' DC sweep at the corner. The model bench reads its tuning points and
+       gains over the outer window (vc_lo's falling trip to vc_hi's rising one); the vco bench reads band ends,
+       range and code overlap at the inner trips, the narrowest window (doc/notes, the bank's extraction in the
+       loop). Both print window_low_v and window_high_v.
+     - Model bench (run folder model_pex): windows 0.416 to 0.785 V (tt), 0.395 to 0.745 V (slow), 0.437 to
+       0.825 V (fast); the segmented bandwidth at fast fell to 1.793 MHz at 0.825 V before the re-centring
+       (LR-18). vco bench at tt (vco_rc_tt): 0.425 to 0.776 V. CI run of commit 7235092 at every corner.
+   * - LR-18
+     - Both modes sat at 2.18 MHz at their worst, and on the extraction at the measured window three of the six
+       bandwidths fell under 2 MHz (1.793 MHz segmented at fast, 1.756 MHz in fallback at slow).
+     - Serious
+     - The pump's output went from 420 to 640 uA (32 fingers at the old current a finger, switches and replica
+       scaled with it), the fallback mirror to 3.9 um, the filter to 24 kOhm and 15.6 pF (doc/notes, the loop
+       re-centred on the extracted gain).
+     - Model bench on the extracted bank (run folder model_rc4): 2.31 to 3.46 MHz segmented and 2.53 to 3.03 MHz
+       in fallback over the windows of tt, slow and fast, 61.4 degrees or more; at the crossings 2.13 to 4.10 MHz,
+       with fast_worst_passives over the row (4.104 MHz) and fast_hot under the 2.2 MHz target, both in
+       ``signoff/pending``. CI run of commit 7235092 at tt, slow and fast.

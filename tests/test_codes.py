@@ -11,7 +11,7 @@ def corner_environment(monkeypatch, name, **parameters):
 
 def test_preset_codes_of_a_locked_corner_ignore_the_parameters(monkeypatch):
     corner_environment(monkeypatch, "slow", SIGNOFF_PRESET_BAND="20", SIGNOFF_PRESET_SEGMENTS="1")
-    assert preset_codes() == (11, 7)
+    assert preset_codes() == (11, 6)
 
 
 def test_preset_codes_of_a_crossing_come_from_its_parameters(monkeypatch):

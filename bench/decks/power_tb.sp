@@ -1,4 +1,5 @@
 * power testbench: the pll's blocks wired as in spice/pll.spice, each on a supply of its own
+* The bank is its joined extraction (build/layout/vco_bank.pex.spice, made by make layout), as every bench has it.
 * Run from a corner folder two levels below the project (for example build/power_tt) that holds header.spice
 * (kit models, .temp, .param vdd coil_q) and the kit's .spiceinit. The loop is held open at the preset
 * (vctrl at half the supply, detector reset) with the reference, divider and output buffer running, which is
@@ -6,7 +7,7 @@
 
 .include header.spice
 .include ../../build/netlist/vco_core.spice
-.include ../../build/netlist/vco_bank.spice
+.include ../../build/layout/vco_bank.pex.spice
 .include ../../build/netlist/pfd.spice
 .include ../../build/netlist/cp.spice
 .include ../../build/netlist/lpf.spice
@@ -22,7 +23,7 @@
 .include ../../spice/divider.spice
 
 * typical preset codes of the loop, pump code 8
-.param band=14 segments=3
+.param band=12 segments=3
 
 * one supply a block
 Vrefbuf vdd_refbuf 0 {vdd}

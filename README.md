@@ -110,11 +110,11 @@ corner, codes and includes, and measure what the decks wrote.
 
 | Bench | What it runs | What it prints |
 |---|---|---|
-| vco | the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at the thresholds and centre and of its neighbour at the centre, a gain sweep and fallback, in two decks that set each case by alter without a reset; each case starts from its own operating point and is measured 1.4 to 2.6 ns after start; the oxide voltages of every thin-oxide device and the core tail's least margin over saturation over the same part of the band-end runs of bands 0, 15, 16 and 31; the bank's varactor gate bias and segment taps at an operating point of the band nearest 6 GHz; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, vgate_t68_v, tap_high_v, tap_low_v, oxide_vgs_max, oxide_vgd_max, oxide_vds_max, oxide_vgb_max, tail_margin_v, div_fmin_ghz, div_fmax_ghz |
+| vco | the comparators' DC sweep for the window's inner trips at the corner, then the oscillator level with its real loads at every band end, every code of the band nearest 6 GHz at those trips and centre and of its neighbour at the centre, a gain sweep and fallback, in two decks that set each case by alter without a reset; each case starts from its own operating point and is measured 1.4 to 2.6 ns after start; the oxide voltages of every thin-oxide device and the core tail's least margin over saturation over the same part of the band-end runs of bands 0, 15, 16 and 31; the bank's varactor gate bias and segment taps at an operating point of the band nearest 6 GHz; then the divider's range | fmin_ghz, fmax_ghz, overlap_pct, peak_gain_vctrl, code_overlap, kvco_mhz_v, fallback_kvco_mhz_v, band_at_6ghz, seg_at_6ghz, vgate_t68_v, tap_high_v, tap_low_v, oxide_vgs_max, oxide_vgd_max, oxide_vds_max, oxide_vgb_max, tail_margin_v, div_fmin_ghz, div_fmax_ghz |
 | pump | detector, pump and filter with the window comparators and the oscillator's load on vctrl: two one-cycle runs 10 ps either side of lock, then four cycles at the interpolated balance with the pump's net charge read on the third, and a kick into vctrl in the bench's own mode; over 30 mismatch samples, with two short gain runs of the oscillator | icp_r_v, static_phase_error_ps, overlap_ps, kick_decay_ratio, spur_dbc |
-| model | block measurements through the corner's netlists (a settled run of the oscillator at the loop's codes, and the far neighbouring band's run with the KLU solver), the loop's equations over the comparator window in both modes, and five cold starts of the model with pll_ctrl through d_cosim, each held 0.2 us after lock | bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
+| model | block measurements through the corner's netlists (a settled run of the oscillator at the loop's codes, and the far neighbouring band's run with the KLU solver), the loop's equations with the pump's charge gains over the comparator window measured at the corner (the comparators' DC sweep), in both modes, and five cold starts of the model with pll_ctrl through d_cosim, each held 0.2 us after lock | window_low_v, window_high_v, c2_segmented_ff, c2_fallback_ff, bandwidth_mhz, phase_margin_deg, fallback_bandwidth_mhz, fallback_phase_margin_deg, bias_settled_us, lock_time_us |
 | loop | the model's block measurements, the settling run on the oscillator fitted to them (steps of up to 80 ps with trtol 1), the model's response to the same step, and ten reference cycles of the whole transistor loop started from the settling run's state, which stops half a period after the eleventh reference edge after its release | phase_error_ps, settling_phase_error_ps, locked_phase_error_ps, model_error_pct, power_mw, locked_count, correction_fc_per_ps, steps |
-| jitter | impulse sensitivity from charge kicks 5 cycles apart at 100 steps a cycle, .noise of every block at frozen points of the cycle, shaped by the loop at the corner; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc, bandwidth_mhz |
+| jitter | impulse sensitivity from charge kicks 5 cycles apart at 100 steps a cycle, .noise of every block at frozen points of the cycle, shaped by the loop with the pump's charge gains at both ends of the comparator window measured at the corner, on 40 points a decade, the worse end printed; estimates | rj_ps, pn_1mhz_dbc, oscillator_pn_1mhz_dbc, bandwidth_mhz |
 | ripple | bench/decks/ripple_tb.sp (oscillator, bias, taps, buffer, and the divider's measured input load) with 10 mV pp at 25 MHz on vdd, one run a mode of 88 ns (6 ns to settle, two ripple periods and 2 ns more) at 100 steps a 6 GHz cycle; the drift after the operating point is fitted out of the edges with the ripple's harmonics | dj_pp_ps, fallback_dj_pp_ps |
 | logic | pll_ctrl through d_cosim around the behavioural loop over the cases in tests/cases, and the Icarus reset test (one corner) | failures, cases, reset_unknowns |
 | bank (signoff/bank.toml) | bench/decks/bank_q_tb.sp on the extracted bank: 1 V differential at 6 GHz on the tank nets over the 32 band codes | q_min, c_min_ff, c_max_ff |
@@ -143,8 +143,8 @@ is listed in `signoff/pending`, which also holds every part of the specification
 
 Each leaf block is an xschem schematic in `xschem/`, edited in xschem, with the reason for each size beside the
 device, junction areas on every transistor and estimated wire loads as `Cwire_*` capacitors. `make netlists` turns the schematics into SPICE
-under `build/netlist/`. The switched bank vco_bank is the one drawn block (below); its wire loads are taken from
-its extraction. The levels above the leaves (`spice/vco.spice`, `spice/divider.spice`,
+under `build/netlist/`. The switched bank vco_bank is the one drawn block (below); every bench simulates its
+extraction in place of its schematic. The levels above the leaves (`spice/vco.spice`, `spice/divider.spice`,
 `spice/pll.spice`) are hand-written and only instantiate leaves. The coil is a pi model (`spice/coil.spice`)
 whose series loss follows the corner's coil Q, because the kit has no inductor model.
 
@@ -204,11 +204,13 @@ Magic's extraction writes every varactor finger and switch slice as a device of 
 a lone finger another C-V than the multi-finger device that the kit documents (dC/dV at 0.6 V of -20.9 against
 -17.9 fF/V for one segment varactor at fast). `layout/pex.py`, run by `make layout`, joins each drawn device's
 fingers into one device with its ng and like slices into one with m, and moves couplings under 1 fF that touch
-neither tank net to ground at both ends, so that every net keeps its total. `signoff/bank.toml` signs off on that
+no net carrying the tank's swing (outp, outn, and bp, bn, gp and gn of every bit and segment) to ground at both
+ends, so that every net keeps its total. `signoff/bank.toml` signs off on that
 netlist. A 3.2 ns band-end run at slow costs 6.8 ms a step on it, against 5.1 ms on the schematic and 14.7 ms on
-Magic's own netlist (doc/notes, the bank's extraction with each device whole). The pll configuration still
-simulates the bank's schematic, which carries the extraction's wire loads as `Cwire_*` capacitors that LVS leaves
-out (`lvs_ignore`), and every figure of the pll rows is a schematic figure. This is listed in `signoff/pending`.
+Magic's own netlist (doc/notes, the bank's extraction with each device whole). Every bench of the pll
+configuration with vco_bank among its cells simulates that netlist too (its `[[cell]]` entry in
+`signoff/pll.toml`), and the bank's schematic carries no wire loads any more (doc/notes, the bank's extraction in
+the loop).
 The schematic's switches now read as the drawn two-finger slices, which lowered the top band by 46 MHz at fast, so
 the preset codes were taken again (`bench/codes.py`).
 
@@ -251,8 +253,6 @@ it, and the datasheet's Known limits says each in plain words. In short:
   tracking varactor's oxide passes 1.32 V under about 0.32 V of vctrl at fast (bench.oxide on the bank's
   schematic before its drawing; doc/notes, bank oxide stress), and the vco bench reads the oscillator 1.4 to 2.6 ns
   after each case's operating point, before its bias filters have settled.
-- The pll rows are judged on the bank's schematic with its extraction's wire loads, not on the extraction, because
-  CI's time does not yet allow the extraction, about a third dearer a step, in every bench.
 - CI's time. CI took 62 min 29 s of wall time and 281 minutes of CPU (275 user, 6 system) on 8 cores (CI run of
   commit e147932), against 120 minutes and at most 200 minutes of CPU, so a 2-core machine would not finish it.
   One planted fault reruns the model bench at three corners, and the other two run short own checks (doc/notes,

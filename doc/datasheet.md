@@ -252,28 +252,28 @@ specification's static phase error and spur rows are run in segmented mode only.
 
 ## Power by block at typical
 
-The loop draws 14.50 mW at typical, against 36 mW. The figures below come from the plain deck
-bench/decks/power_tb.sp, which wires the blocks as the pll level does but gives each its own supply. It holds the
-loop open at the preset (vctrl at 0.6 V, detector reset) on the typical preset codes (band 14, three segments)
-with the reference, the divider and the output buffer running, and averages each supply over four reference
-cycles from 128 ns. The oscillator ran at 5.999 GHz. The run was made at tt on the circuit of commit f908493
-(2026-12-23, folder build/power_tt, 63 314 time points). The detector's own share in lock, a few picoseconds of
-pump pulses a cycle, is left out. The loop bench's run in lock gave 14.55 mW for the whole loop at the same
-corner (CI run of commit 10274ac).
+The loop draws 14.89 mW at typical, against 36 mW. The figures below come from the plain deck
+bench/decks/power_tb.sp, which wires the blocks as the pll level does but gives each its own supply, with the bank
+as its joined extraction. It holds the loop open at the preset (vctrl at 0.6 V, detector reset) on the typical
+preset codes (band 12, three segments) with the reference, the divider and the output buffer running, and
+averages each supply over four reference cycles from 128 ns. The oscillator ran at 6.001 GHz. The run was made at
+tt on the circuit of commit 7235092 (2026-12-24, folder build/power_tt, 68 004 time points). The detector's own
+share in lock, a few picoseconds of pump pulses a cycle, is left out. The pump draws 0.39 mW more than on the
+circuit of commit f908493 (1.071 mW), since its unit went from 420 to 640 uA when the loop was re-centred.
 
 | Block | Power (mW) | Share |
 |---|---|---|
-| outbuf, CML into 100 fF a side | 6.053 | 42% |
-| vco (vco_core and vco_bank) | 3.526 | 24% |
-| divider (div_cml, cml2cmos, four TSPC stages, feedback refbuf, counter stage) | 3.162 | 22% |
-| cp | 1.071 | 7% |
-| bias | 0.516 | 4% |
+| outbuf, CML into 100 fF a side | 6.045 | 41% |
+| vco (vco_core and vco_bank) | 3.540 | 24% |
+| divider (div_cml, cml2cmos, four TSPC stages, feedback refbuf, counter stage) | 3.160 | 21% |
+| cp | 1.463 | 10% |
+| bias | 0.516 | 3% |
 | lpf (its preset divider, off in lock) | 0.067 | 0.5% |
 | vcomp | 0.055 | 0.4% |
 | refbuf (reference side) | 0.043 | 0.3% |
 | tspc_div2 for clk_ctl | 0.006 | |
 | pfd (held reset) | 0.000 | |
-| Total | 14.499 | |
+| Total | 14.895 | |
 
 The control logic pll_ctrl is not in this figure.
 
@@ -346,10 +346,6 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
   (slow) under its value at 1 us, 100 ns after power-up (vco_drift_tb.sp on the schematics of commit 2092499; doc/notes, start-up drift of
   the filtered bias nodes); the vco bench measures each case 1.4 to 2.6 ns after its own operating point, so
   it reads a few MHz low, and a settled run reads the gain between 0.55 and 0.65 V as 34.4 or 26.7 MHz/V at tt, with its points rising or falling (doc/notes, the pump bench's gain runs).
-- **The bank's extraction is not in the loop.** The pll rows are judged on the bank's schematic with the wire loads
-  of its extraction; the bank's own row bank_q is judged on the extraction, with each drawn device joined into one
-  as the kit's model describes it. On that extraction an oscillator step costs about a third more than on the
-  schematic, and CI's time does not allow it in every bench yet.
 - CI's time. CI took 62 min 29 s of wall time and 281 minutes of CPU (275 user, 6 system) on 8 cores (CI run of
   commit e147932), against 120 minutes and at most 200 minutes of CPU (doc/notes, CI's cost).
 - **The control logic's flow** meets its four slacks and routes clean (see Results), with one fanout violator of

@@ -83,3 +83,30 @@ Each crossing cost about 1.7 hours of CPU: the ripple bench 3076 to 3253 s, the 
 jitter bench about 700 s, the vco bench about 790 s (fast_hot: 394 s for its band ends, 309 s for its detail
 runs, 86 s for the divider's range) and the pump bench under a minute of wall time (it prints no CPU figure). The four crossings and the fallback runs
 together took about 70 minutes of wall time on 8 cores.
+
+## The model bench on the extracted bank, re-centred
+
+The model bench at the four crossings, and at tt, slow and fast beside them, on the bank's joined extraction with
+the loop re-centred (pump 640 uA, filter 24 kOhm and 15.6 pF, the mode capacitor on its bottom-plate switch) and the
+crossings' preset codes retaken on the extraction (slow_cold band 11 with 3 segments, fast_hot 12 with 6,
+slow_best_passives 4 with 5, fast_worst_passives 18 with 3): `signoff sim bench/crossings.toml model`, run folder
+model_rc4, 2026-12-24, the working tree that became commit 7235092. Least and largest bandwidth over the
+comparator window measured at each crossing, and the least margin:
+
+| Crossing | Window (V) | Segmented (MHz) | Margin (deg) | Fallback (MHz) | Margin (deg) | Lock time (us) |
+|---|---|---|---|---|---|---|
+| slow_cold | – | no figure | – | no figure | – | – |
+| fast_hot | 0.395 to 0.744 | 2.134 to 3.114 | 60.98 | 2.224 to 3.176 | 60.64 | 12.05 |
+| slow_best_passives | 0.396 to 0.745 | 2.373 to 2.578 | 61.75 | 2.289 to 2.532 | 60.85 | 11.30 |
+| fast_worst_passives | 0.436 to 0.825 | 3.213 to 4.104 | 61.47 | 3.382 to 3.678 | 62.69 | 12.06 |
+
+- slow_cold: the filter fit now holds (it missed by 17.4% before, the mode switch's transmission gate; doc/notes,
+  the loop filter's mode switch), but the tuning fit misses band 11 with 2 segments at 0.6 V by 1.93 MHz against
+  its 1.5 MHz, so the bench stops and prints no loop figure there.
+- fast_hot: every row holds; the segmented bandwidth is under the re-centring's 2.2 MHz target at the window's
+  high end.
+- slow_best_passives: the fallback bandwidth, 1.956 MHz in the runs of commit d5f1463, now holds at 2.289 MHz.
+- fast_worst_passives: the segmented bandwidth is 4.104 MHz at the window's low end, over the row's 4 MHz.
+
+The three misses stay in signoff/pending (doc/notes, the loop re-centred on the extracted gain, for why no
+centring holds both ends).
