@@ -26,24 +26,24 @@ the one drawn block.
 
 ## Summary
 
-Worst figures over the typical, slow and fast corners, from the CI run of commit e147932 (see Results for every
-row at every corner and its run).
+Worst figures over the typical, slow and fast corners, from the CI run of commit aaf1a20, with the bank as its
+joined extraction in every bench (see Results for every row at every corner and its run).
 
 | Parameter | Figure | Specification |
 |---|---|---|
 | Output | 6.000 GHz, 32 times a 187.5 MHz reference, differential CML into 100 fF a side | |
 | Supply, temperature | 1.2 V ±5%, -40 to 125 C, sg13_lv devices | |
-| Tuning range over bands, segments and window | covers 5.632 to 6.315 GHz at every corner (5.604 to 6.593 GHz over the three) | at most 5.85 and at least 6.15 GHz |
-| Kvco at 0.6 V, segmented / fallback | 28.2 to 30.2 / 218 to 228 MHz/V | |
-| Loop bandwidth, segmented / fallback | 2.18 to 2.51 / 2.18 to 2.20 MHz | 2 to 4 MHz |
-| Phase margin, segmented / fallback | 60.4 / 56.1 deg at the least | at least 55 deg |
-| Lock time from power-up, calibration included | 14.70 us at the most | at most 20 us |
-| Random jitter, 10 kHz to 100 MHz (estimate) | 1.26 ps at the most | at most 1.5 ps |
-| Supply-ripple jitter, 10 mV pp at 25 MHz | 4.07 ps pp at fast (2.75 at tt, 1.95 at slow): **missed** | at most 2 ps pp |
-| Static phase error, mean ± 3 sigma of 30 samples | -17.0 to +17.3 ps | within ±25 ps |
-| Reference spur, 30 samples | -77.6 dBc at the most | at most -42 dBc |
-| Phase error over the last ten reference cycles, two runs | 9.94 ps at the most (run in lock at slow), 4.29 ps in the settling run | at most 25 ps |
-| Power of the locked loop at typical | 14.55 mW | at most 36 mW |
+| Tuning range over bands, segments and window | covers 5.667 to 6.454 GHz at every corner (5.637 to 6.754 GHz over the three) | at most 5.85 and at least 6.15 GHz |
+| Kvco at 0.6 V, segmented / fallback | 24.2 to 25.7 / 186 to 194 MHz/V | |
+| Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.31 to 3.28 / 2.53 to 3.03 MHz | 2 to 4 MHz |
+| Phase margin, segmented / fallback | 61.4 / 61.5 deg at the least | at least 55 deg |
+| Lock time from power-up, calibration included | 15.49 us at the most | at most 20 us |
+| Random jitter, 10 kHz to 100 MHz (estimate, worse end of the window) | 1.33 ps at the most | at most 1.5 ps |
+| Supply-ripple jitter, 10 mV pp at 25 MHz | 4.04 ps pp at fast (2.73 at tt, 1.96 at slow): **missed** | at most 2 ps pp |
+| Static phase error, mean ± 3 sigma of 30 samples | -14.5 to +18.4 ps | within ±25 ps |
+| Reference spur, 30 samples | -80.0 dBc at the most | at most -42 dBc |
+| Phase error over the last ten reference cycles, two runs | 9.64 ps at the most (run in lock at slow), 3.69 ps in the settling run | at most 25 ps |
+| Power of the locked loop at typical | 14.95 mW | at most 36 mW |
 | Control logic timing after routing | 0.281 / 0.369 ns setup / hold at slow, 1.229 / 0.095 ns at fast, no route violation | slack at least 0 |
 | Area | vco_bank 101 729 um² (drawn); pll_ctrl 318.1 by 318.1 um through the stock flow | |
 
@@ -60,7 +60,7 @@ row at every corner and its run).
 | vctrl | analog | test | control voltage |
 | band0 to band4 | in | pll_ctrl band | capacitor bank code |
 | seg0 to seg6 | in | pll_ctrl seg | thermometer code of the parked varactor segments |
-| fallback | in | pll_ctrl fallback | every segment follows vctrl, pump unit at an eighth |
+| fallback | in | pll_ctrl fallback | every segment follows vctrl, pump unit at about a seventh |
 | slew | in | pll_ctrl slew | tracking slew of the segment lines (not built in the bank yet) |
 | startup | in | pll_ctrl startup | bypasses the oscillator's bias filters while high |
 | icp0 to icp3 | in | pll_ctrl icp | pump current code, 8 nominal |
@@ -97,11 +97,12 @@ effect through a full recalibration, either by the recalibrate bit or by a loss 
 **Segmented (mode 0).** Segment 0 follows vctrl and segments 1 to 7 are each tied to the filtered 0.45 V tap (high
 capacitance) or the 0.75 V tap (low capacitance) by the thermometer code seg[6:0]. A code step moves the frequency
 by what the tracking segment sweeps across the control window, so adjacent codes overlap and calibration always
-finds a code with vctrl inside the window. Kvco at 0.6 V is 30.0 MHz/V at tt, 30.2 at slow and 28.2 at fast with
-the pump at 8 units (vco bench, the CI run of commit e147932).
+finds a code with vctrl inside the window. Kvco at 0.6 V is 25.7 MHz/V at tt, 25.7 at slow and 24.2 at fast with
+the pump at 8 units, 640 uA (vco bench with the bank extracted, the CI run of commit aaf1a20).
 
-**Fallback (mode 1).** Every segment follows vctrl and the pump unit drops to an eighth by mirror ratio, so the
-bandwidth holds with about seven times the gain (218 to 228 MHz/V in the same run). There is no segment search: after the band search the band is
+**Fallback (mode 1).** Every segment follows vctrl and the pump's unit drops to about a seventh by mirror ratio
+(99 against 691 uA at 0.6 V at tt, model bench), so the bandwidth holds with about seven times the gain (186 to
+194 MHz/V in the same run). There is no segment search: after the band search the band is
 trimmed on the comparators with the loop closed, at most twice. Fallback is the safe setting when the segment
 calibration cannot settle, at the cost of supply and noise sensitivity (see the comparison below).
 
@@ -123,7 +124,7 @@ search's length depending on the oscillator and the trials it needs:
 | Watch | two windows in a row off by 2 or more clear lock and rerun the calibration | while locked |
 
 The loop model with the RTL through d_cosim locks from power-up in 12.05 us at its worst over its cold starts
-(model bench at tt, the CI run of commit e147932), in 12.05 us at slow and in 14.70 us at fast, where the cold
+(model bench at tt, the CI run of commit aaf1a20), in 11.30 us at slow and in 15.49 us at fast, where the cold
 start detuned towards band 1 ended its band search on band 2 and locked after one band move. If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
 If the last band move also fails, the loop stays closed on the code that left vctrl nearest the window and
 cal_fail is set until a recalibrate or a count error.
@@ -132,9 +133,9 @@ cal_fail is set until a recalibrate or a count error.
 
 Every row of the specification at each corner. The corners are typical (tt, 1.2 V, 27 C, coil Q 11), slow (ss,
 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12). Source says
-where the figure comes from: the schematics (every analog block on transistors, the bank's schematic with the wire
-loads of its extraction), the extracted bank, the loop model on block runs of the schematics at the same corner,
-the RTL, or the routed netlist of the logic's flow. The figures come from the CI run of commit e147932 (`.ci/run`
+where the figure comes from: the schematics with the bank as its joined extraction (every analog block on
+transistors), the extracted bank alone, the loop model on block runs at the same corner, the RTL, or the routed
+netlist of the logic's flow. The figures come from the CI run of commit aaf1a20 (`.ci/run`
 on a clean clone with an empty HOME, 2026-12-24, on the 8-core machine; run folders build/signoff/pll/spec and
 build/signoff/bank/spec of that clone), and the tables were written from those folders by bench/results_table.py.
 The status is the sign-off's own; a row that is missed stands in signoff/pending (see Known limits). That run ended
@@ -143,27 +144,27 @@ and is pending). All three of the pll's planted faults were caught, and the pll 
 OPEN. A dash is a corner that the row does not hold, because the specification sets it at typical or no
 corner bears on it.
 
-<!-- generated by bench/results_table.py from the CI run of commit e147932 -->
+<!-- generated by bench/results_table.py from the CI run of commit aaf1a20 -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| tuning_low: lowest frequency over bands, segments and control window | at most 5.85 GHz | 5.632 | 5.604 | 5.607 | schematic | met on the schematic |
-| tuning_high: highest frequency over bands, segments and control window | at least 6.15 GHz | 6.484 | 6.593 | 6.315 | schematic | met on the schematic |
-| band_overlap: least overlap of adjacent bands, in percent of the band step | at least 30 % | 135.5 | 103.6 | 182.3 | schematic | met on the schematic |
-| loop_bandwidth: closed-loop bandwidth, segmented mode | 2 to 4 MHz | 2.506 | 2.444 | 2.181 | loop model on block runs of the schematics | met on the schematic |
-| phase_margin: phase margin, segmented mode | at least 55 deg | 63.6 | 64.5 | 60.43 | loop model on block runs of the schematics | met on the schematic |
-| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.195 | 2.184 | 2.199 | loop model on block runs of the schematics | met on the schematic |
-| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 59.13 | 61.27 | 56.14 | loop model on block runs of the schematics | met on the schematic |
-| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 12.05 | 12.05 | 14.7 | loop model on block runs of the schematics | met on the schematic |
-| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.7935 | 1.155 | 1.263 | schematic noise, loop model | met on the schematic |
-| phase_noise_1mhz: oscillator phase noise at 1 MHz offset, estimate | at most -104 dBc/Hz (stretch) | -96.69 | -99.84 | -90.93 | schematic noise, loop model | missed on the schematic (stretch) |
-| supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, segmented mode | at most 2 ps | 2.748 | 1.949 | 4.071 | schematic | missed on the schematic |
-| fallback_supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, fallback mode | at most 3 ps (stretch) | 2.672 | 1.884 | 3.961 | schematic | missed on the schematic (stretch) |
-| static_phase_error: static phase error at the detector inputs, untrimmed, mean and 3 sigma | within ±25 ps | -13.44 to 13.95 (mean ∓ 3sigma of 30 samples) | -17 to 17.35 (mean ∓ 3sigma of 30 samples) | -13.01 to 9.236 (mean ∓ 3sigma of 30 samples) | schematic | met on the schematic |
-| reference_spur: reference spur from the control-voltage ripple and the oscillator gain | at most -42 dBc | -88.51 to -80.81 (30 samples) | -90.05 to -77.6 (30 samples) | -89.43 to -83.46 (30 samples) | schematic | met on the schematic |
-| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 6.298 | – | – | schematic, two runs | met on the schematic |
-| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 6.298 | 9.942 | 3.359 | schematic, two runs | met on the schematic |
-| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 8.731 | 12.05 | 11.31 | schematic, two runs | met on the schematic |
-| power: supply power of the locked loop on transistors | at most 36 mW | 14.55 | – | – | schematic, two runs | met on the schematic |
+| tuning_low: lowest frequency over bands, segments and control window | at most 5.85 GHz | 5.667 | 5.637 | 5.644 | schematic, bank extracted | met on the schematic |
+| tuning_high: highest frequency over bands, segments and control window | at least 6.15 GHz | 6.637 | 6.754 | 6.454 | schematic, bank extracted | met on the schematic |
+| band_overlap: least overlap of adjacent bands, in percent of the band step | at least 30 % | 76.22 | 52.51 | 110.5 | schematic, bank extracted | met on the schematic |
+| loop_bandwidth: closed-loop bandwidth, segmented mode | 2 to 4 MHz | 3.226 | 3.277 | 2.312 | loop model on block runs, bank extracted | met on the schematic |
+| phase_margin: phase margin, segmented mode | at least 55 deg | 63.36 | 63.03 | 61.38 | loop model on block runs, bank extracted | met on the schematic |
+| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.94 | 2.53 | 3.032 | loop model on block runs, bank extracted | met on the schematic |
+| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 63.27 | 64.22 | 61.46 | loop model on block runs, bank extracted | met on the schematic |
+| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 12.05 | 11.3 | 15.49 | loop model on block runs, bank extracted | met on the schematic |
+| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.8105 | 1.171 | 1.327 | schematic noise, bank extracted, loop model | met on the schematic |
+| phase_noise_1mhz: oscillator phase noise at 1 MHz offset, estimate | at most -104 dBc/Hz (stretch) | -96.81 | -99.54 | -90.93 | schematic noise, bank extracted, loop model | missed on the schematic (stretch) |
+| supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, segmented mode | at most 2 ps | 2.73 | 1.958 | 4.044 | schematic, bank extracted | missed on the schematic |
+| fallback_supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, fallback mode | at most 3 ps (stretch) | 2.575 | 1.806 | 3.871 | schematic, bank extracted | missed on the schematic (stretch) |
+| static_phase_error: static phase error at the detector inputs, untrimmed, mean and 3 sigma | within ±25 ps | -11.06 to 15.07 (mean ∓ 3sigma of 30 samples) | -14.51 to 18.43 (mean ∓ 3sigma of 30 samples) | -10.91 to 10.29 (mean ∓ 3sigma of 30 samples) | schematic, bank extracted | met on the schematic |
+| reference_spur: reference spur from the control-voltage ripple and the oscillator gain | at most -42 dBc | -87.7 to -81.51 (30 samples) | -89.47 to -80.03 (30 samples) | -88.16 to -82.9 (30 samples) | schematic, bank extracted | met on the schematic |
+| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 6.718 | – | – | schematic, bank extracted, two runs | met on the schematic |
+| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 6.718 | 9.644 | 3.07 | schematic, bank extracted, two runs | met on the schematic |
+| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 7.055 | 8.994 | 6.882 | schematic, bank extracted, two runs | met on the schematic |
+| power: supply power of the locked loop on transistors | at most 36 mW | 14.95 | – | – | schematic, bank extracted, two runs | met on the schematic |
 | logic_bench: failed cases of the self-checking bench around the loop model | at most 0 | 0 | – | – | RTL | met |
 | logic_cases: cases run by the self-checking bench | at least 8 | 14 | – | – | RTL | met |
 | logic_reset: outputs still unknown after reset in Icarus | at most 0 | 0 | – | – | RTL | met |
@@ -173,10 +174,10 @@ corner bears on it.
 | slack_fast_hold: worst hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0949 | – | – | routed netlist | met |
 | route_violations: detailed-route violations after the stock flow | at most 0 | 0 | – | – | routed netlist | met |
 
-<!-- generated by bench/results_table.py from the CI run of commit e147932 -->
+<!-- generated by bench/results_table.py from the CI run of commit aaf1a20 -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_q: least quality factor of the bank's differential admittance at 6 GHz over all 32 band codes, segments at the window's centre | at least 30 | 34.19 | 31.15 | 32.25 | extracted layout | met |
+| bank_q: least quality factor of the bank's differential admittance at 6 GHz over all 32 band codes, segments at the window's centre | at least 30 | 34.35 | 31.18 | 32.39 | extracted layout | met |
 
 Random jitter and phase noise are estimates from impulse sensitivity and .noise at frozen points of the cycle,
 shaped by the loop, and not from a noisy transient, since ngspice's devices are silent in a transient. The lock
@@ -187,68 +188,73 @@ run's state.
 
 ## Figures the benches print beside the rows
 
-From the CI run of commit e147932.
+From the CI run of commit aaf1a20, with the bank as its joined extraction.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band and segment count nearest 6 GHz at 0.6 V (vco bench, 1.4 to 2.6 ns after start) | 15, 3 | 14, 3 | 19, 3 |
-| vctrl of the oscillator's peak gain (V) | 0.603 | 0.598 | 0.577 |
-| Tracking sweep over one segment step in the window | 1.35 | 1.45 | 1.26 |
-| Varactor gate bias above the tap t68, at the band nearest 6 GHz, four segments, 0.6 V (V) | 0.479 | 0.464 | 0.478 |
+| Comparator window's inner trips, vco bench (V) | 0.425 to 0.776 | 0.403 to 0.736 | 0.447 to 0.815 |
+| Comparator window's outer trips, model bench (V) | 0.416 to 0.785 | 0.395 to 0.745 | 0.437 to 0.825 |
+| C2 seen at vctrl, segmented / fallback (fF, model bench) | 772 / 777 | 826 / 757 | 721 / 797 |
+| Band and segment count nearest 6 GHz at 0.6 V (vco bench, 1.4 to 2.6 ns after start) | 12, 4 | 11, 6 | 15, 3 |
+| vctrl of the oscillator's peak gain (V) | 0.617 | 0.626 | 0.585 |
+| Tracking sweep over one segment step in the window | 1.31 | 1.33 | 1.26 |
+| Varactor gate bias above the tap t68, at the band nearest 6 GHz, four segments, 0.6 V (V) | 0.479 | 0.464 | 0.477 |
 | Segment taps, high and low (V) | 0.750, 0.450 | 0.713, 0.428 | 0.788, 0.472 |
-| Core tail's least margin over saturation, over the settled part of each run (V) | -0.020 | -0.058 | +0.018 |
+| Core tail's least margin over saturation, over the settled part of each run (V) | -0.020 | -0.059 | +0.018 |
 | Largest drain-source voltage of any thin-oxide device in the band-end runs (V) | 1.227 | 1.164 | 1.291 |
 | Highest divider input (GHz) | 11.4 | 9.1 | 9.5 |
-| Free-running oscillator phase noise at 1 MHz (dBc/Hz, estimate) | -92.5 | -96.7 | -88.4 |
+| Free-running oscillator phase noise at 1 MHz (dBc/Hz, estimate) | -92.4 | -96.5 | -88.4 |
 | Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
-| Settling run / run in lock: largest offset (ps) | 0.27 / 6.30 | 4.29 / 9.94 | 3.36 / 2.95 |
-| Power of the locked loop (mW, run in lock) | 14.55 | 12.54 | 16.88 |
+| Settling run / run in lock: largest offset (ps) | 0.57 / 6.72 | 3.69 / 9.64 | 3.07 / 2.93 |
+| Power of the locked loop (mW, run in lock) | 14.95 | 12.84 | 17.38 |
 
-The preset codes were taken again after the bank's switches came to read as their drawn slices (band 15 with two
-segments at tt, band 14 with three at slow, band 19 with two at fast; bench/codes.py). The settling run now settles
-with vctrl at 0.625, 0.645 and 0.711 V, and the run in lock is released 6 ps from the settling run's final offset
-(bench.log of loop/CORNER in the same run). Its largest offset at slow, 9.94 ps, is the worst figure of the lock
-rows.
+The preset codes were taken again on the bank's extraction (band 12 with three segments at tt, band 11 with six at
+slow, band 15 with three at fast; bench/codes.py; doc/notes, the bank's extraction in the loop). The settling run
+settles with vctrl at 0.569, 0.588 and 0.544 V at tt, slow and fast (bench.log of loop/CORNER in the same run).
+The run in lock's largest offset at slow, 9.64 ps, is the worst figure of the lock rows.
 
 ## Segmented and fallback modes compared
 
 Both modes from the same benches at the same corners. Segmented figures and the figures that the vco, model and
-ripple benches print for fallback in their own runs come from the CI run of commit e147932 (marked CI). The
+ripple benches print for fallback in their own runs come from the CI run of commit aaf1a20 (marked CI), with the
+bank as its extraction and the loop re-centred. The
 fallback runs of the pump, jitter and model benches come from `make fallback` on commit d5f1463 (marked F, folder
 build/signoff/fallback, 2026-12-23), and the segmented pump without mismatch from the same commit (marked N,
 `signoff sim signoff/pll.toml pump --corner tt,slow,fast --samples 0`, folder build/signoff/segmented_nominal).
 Commit d5f1463 has the circuits and benches of the CI run of 9e09b74. The F and N rows therefore predate the bank's
-new replica return, the switches as drawn and the new preset codes, and were not run again. doc/notes (segmented and fallback
+new replica return, the switches as drawn, the bank's extraction in the benches and the re-centred pump and
+filter, and were not run again: they describe the earlier loop, not this one. doc/notes (segmented and fallback
 modes side by side) says what each difference comes from.
 
 | Figure | Mode | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Kvco at 0.6 V (MHz/V) | segmented | 30.0 | 30.2 | 28.2 | CI (vco) |
-| | fallback | 219 | 228 | 218 | CI (vco) |
-| Bandwidth (MHz) | segmented | 2.506 | 2.444 | 2.181 | CI (model) |
-| | fallback | 2.195 | 2.184 | 2.199 | CI (model) |
-| Phase margin (deg) | segmented | 63.6 | 64.5 | 60.4 | CI (model) |
-| | fallback | 59.1 | 61.3 | 56.1 | CI (model) |
-| Lock time from power-up, worst of the cold starts (us) | segmented | 12.05 | 12.05 | 14.70 | CI (model) |
+| Kvco at 0.6 V (MHz/V) | segmented | 25.7 | 25.7 | 24.2 | CI (vco) |
+| | fallback | 186 | 194 | 189 | CI (vco) |
+| Bandwidth, worst point of the window (MHz) | segmented | 3.226 | 3.277 | 2.312 | CI (model) |
+| | fallback | 2.940 | 2.530 | 3.032 | CI (model) |
+| Phase margin (deg) | segmented | 63.4 | 63.0 | 61.4 | CI (model) |
+| | fallback | 63.3 | 64.2 | 61.5 | CI (model) |
+| Lock time from power-up, worst of the cold starts (us) | segmented | 12.05 | 11.30 | 15.49 | CI (model) |
 | | fallback | 10.48 | 10.51 | 10.50 | F (model) |
-| Supply-ripple jitter, 10 mV pp at 25 MHz (ps pp) | segmented | 2.75 | 1.95 | 4.07 | CI (ripple) |
-| | fallback | 2.67 | 1.88 | 3.96 | CI (ripple) |
-| Random jitter, 10 kHz to 100 MHz, estimate (ps) | segmented | 0.794 | 1.155 | 1.263 | CI (jitter) |
+| Supply-ripple jitter, 10 mV pp at 25 MHz (ps pp) | segmented | 2.73 | 1.96 | 4.04 | CI (ripple) |
+| | fallback | 2.58 | 1.81 | 3.87 | CI (ripple) |
+| Random jitter, 10 kHz to 100 MHz, estimate (ps) | segmented | 0.810 | 1.171 | 1.327 | CI (jitter) |
 | | fallback | 0.941 | 1.234 | 1.236 | F (jitter) |
-| Phase noise at 1 MHz, locked, estimate (dBc/Hz) | segmented | -96.7 | -99.8 | -90.9 | CI (jitter) |
+| Phase noise at 1 MHz, locked, estimate (dBc/Hz) | segmented | -96.8 | -99.5 | -90.9 | CI (jitter) |
 | | fallback | -94.8 | -97.7 | -91.3 | F (jitter) |
 | Reference spur, no mismatch (dBc) | segmented | -84.3 | -82.8 | -86.7 | N (pump) |
 | | fallback | -66.8 | -64.4 | -69.0 | F (pump) |
-| Reference spur, worst of 30 samples (dBc) | segmented | -80.8 | -77.6 | -83.5 | CI (pump) |
+| Reference spur, worst of 30 samples (dBc) | segmented | -81.5 | -80.0 | -82.9 | CI (pump) |
 | Static phase error, no mismatch (ps) | segmented | +0.10 | +0.20 | -2.07 | N (pump) |
 | | fallback | -10.9 | -4.9 | -23.1 | F (pump) |
 
-Fallback trades about seven times the oscillator gain for the segment search: it locks 1.5 to 4.2 us sooner,
-holds the bandwidth within 2.18 to 2.20 MHz with the pump unit at an eighth, and loses 3 to 5 degrees of margin.
-Its spur is 17 to 18 dB higher, and its static phase error reaches -23.1 ps at fast without mismatch, because
-the same offsets act on a current eight times smaller. The supply-ripple jitter is about the same in both modes,
-since the ripple reaches the tank through the core's tail rather than through vctrl. The mismatch samples of the
-specification's static phase error and spur rows are run in segmented mode only.
+On the CI run of commit aaf1a20 both modes hold their bandwidth within 2.3 to 3.3 MHz at the worst point of
+each corner's window with 61 degrees of margin or more; fallback's pump runs at about a seventh of the normal
+unit against about seven times the gain. The F and N rows come from the earlier loop: there fallback locked 1.5 to
+4.2 us sooner, its spur was 17 to 18 dB higher and its static phase error reached -23.1 ps at fast without
+mismatch, because the same offsets act on a current several times smaller. The supply-ripple jitter is about the
+same in both modes, since the ripple reaches the tank through the core's tail rather than through vctrl. The
+mismatch samples of the specification's static phase error and spur rows are run in segmented mode only.
 
 ## Power by block at typical
 
@@ -281,8 +287,8 @@ The control logic pll_ctrl is not in this figure.
 
 | Block | Size | Area | Source |
 |---|---|---|---|
-| vco_bank (drawn) | 328.9 by 309.3 um | 101 729 um² | layout/vco_bank.tcl, DRC clean and LVS matched (bank sign-off in the CI run of commit e147932) |
-| pll_ctrl | 318.1 by 318.1 um (core 79 082 um²) | 101 184 um², of which 27 260 um² of cells (1747 cells) | the stock OpenROAD flow (flow bench, the CI run of commit e147932) |
+| vco_bank (drawn) | 328.9 by 309.3 um | 101 729 um² | layout/vco_bank.tcl, DRC clean and LVS matched (bank sign-off in the CI run of commit aaf1a20) |
+| pll_ctrl | 318.1 by 318.1 um (core 79 082 um²) | 101 184 um², of which 27 260 um² of cells (1747 cells) | the stock OpenROAD flow (flow bench, the CI run of commit aaf1a20) |
 
 The other analog blocks and the coil are not drawn, so no area is given for them.
 
@@ -291,17 +297,17 @@ The other analog blocks and the coil are not drawn, so no area is given for them
 ![Tuning curves at typical](vco_tuning_tt.png)
 
 Tuning curves at typical: every band end and the codes of the band nearest 6 GHz over the control window, from
-the vco bench's tuning table (bench/plot_tuning.py) in the CI run of commit e147932 (folder vco/tt).
+the vco bench's tuning table (bench/plot_tuning.py) in the CI run of commit aaf1a20 (folder vco/tt).
 
 ![Lock transient at typical](loop_lock_tt.png)
 
 Lock transient at typical: the loop bench's settling run on the fitted oscillator and divider after a 50 ps step,
-with the loop model's response to the same step (bench/plot_loop.py), the CI run of commit e147932 (folder loop/tt).
+with the loop model's response to the same step (bench/plot_loop.py), the CI run of commit aaf1a20 (folder loop/tt).
 
 ![Phase noise by source at typical, estimate](phase_noise_tt.png)
 
 Phase noise by source at typical, an estimate from impulse sensitivity and .noise at frozen points of the cycle,
-shaped by the loop (bench/plot_jitter.py), the CI run of commit e147932 (folder jitter/tt).
+shaped by the loop (bench/plot_jitter.py), the CI run of commit aaf1a20 (folder jitter/tt).
 
 ![vco_bank layout](vco_bank_layout.png)
 
@@ -314,21 +320,23 @@ among it) under bit 4, and the tap divider, filter resistors and filter capacito
 
 Every item below stands in signoff/pending, which CI prints, and each figure names its run.
 
-- **Supply jitter (row supply_jitter, missed).** 10 mV pp of 25 MHz ripple on vdd moves the output 4.07 ps pp at
-  fast (2.75 at tt, 1.95 at slow) against 2 ps pp (ripple bench on the schematics, the CI run of commit e147932).
+- **Supply jitter (row supply_jitter, missed).** 10 mV pp of 25 MHz ripple on vdd moves the output 4.04 ps pp at
+  fast (2.73 at tt, 1.96 at slow) against 2 ps pp (ripple bench with the bank extracted, the CI run of commit aaf1a20).
   The core's PMOS tail has no saturation headroom at tt and slow (tail_margin_v, the least over the settled part of
-  each run, -0.020 V at tt, -0.058 V at slow, +0.018 V at fast, vco bench in the same run), so the supply reaches
+  each run, -0.020 V at tt, -0.059 V at slow, +0.018 V at fast, vco bench in the same run), so the supply reaches
   the tank through it, and no regulated supply feeds the core. The stretch row for fallback mode (3 ps) is missed
-  at fast, 3.96 ps pp against 3 (2.67 at tt, 1.88 at slow).
-- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -90.9 dBc/Hz at fast, -96.7 at tt and -99.8 at
-  slow, against -104 dBc/Hz (jitter bench estimates on the schematics, the same run); the core's tail device
+  at fast, 3.87 ps pp against 3 (2.58 at tt, 1.81 at slow).
+- **Phase noise at 1 MHz (stretch row, missed)** at every corner, -90.9 dBc/Hz at fast, -96.8 at tt and -99.5 at
+  slow, against -104 dBc/Hz (jitter bench estimates with the bank extracted, the same run); the core's tail device
   dominates.
-- **The crossings.** At slow-cold the oscillator starts so slowly that the pump, jitter and model benches stop
-  there, and no loop or jitter figure exists at that crossing; at fast-hot and 1.14 V the random-jitter estimate
-  is 2.19 ps against 1.5, mostly from the feedback divider, which is not retimed; with slow transistors and
-  best-case passives the fallback bandwidth is 1.956 MHz against 2; with fast transistors and worst-case
-  passives the jitter bench's linearity check stops it (doc/notes, crossing runs; `make crossings` on commit
-  d5f1463).
+- **The crossings.** At slow-cold the oscillator starts so slowly that the pump and jitter benches stop there
+  (`make crossings` on commit d5f1463), and the model bench on the extracted bank stops on its tuning fit (1.93 MHz
+  against 1.5), so no loop or jitter figure exists at that crossing; at fast-hot and 1.14 V the random-jitter
+  estimate is 2.19 ps against 1.5, mostly from the feedback divider, which is not retimed; with fast transistors
+  and worst-case passives the jitter bench's linearity check stops it (doc/notes, crossing runs). On the extracted
+  bank with the re-centred loop the segmented bandwidth is 4.104 MHz against at most 4 with fast transistors and
+  worst-case passives, and 2.134 MHz at fast-hot (model bench, run folder model_rc4, 2026-12-24; doc/notes, the
+  loop re-centred on the extracted gain).
 - **Accumulation-mode varactor not used.** The kit's sg13_hv_svaricap is a thick-oxide device and stops ngspice
   transients above 50 C, so the segments are sg13_lv_nmos devices with rfmode=1 used as MOS varactors.
 - **Tracking slew not built.** A tracking step switches a segment line at once and moves the locked oscillator by
@@ -340,7 +348,7 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
   in triode.
 - **Oxide stress of the tracking varactor.** Its gate-source voltage passes the thin oxide's 1.32 V when vctrl
   falls under about 0.32 V at fast, which a cold start reaches; every other thin-oxide device stays under 1.32 V
-  (oxide_vds_max 1.291 V at fast, vco bench in the CI run of e147932; the tracking varactor's figure is from
+  (oxide_vds_max 1.291 V at fast, vco bench in the CI run of aaf1a20; the tracking varactor's figure is from
   bench.oxide on the bank's schematic before its drawing, doc/notes, bank oxide stress).
 - **Settling of the oscillator.** With the 50 ns start-up bypass the oscillator still lies 0.43 (fast) to 1.19 MHz
   (slow) under its value at 1 us, 100 ns after power-up (vco_drift_tb.sp on the schematics of commit 2092499; doc/notes, start-up drift of

@@ -15,7 +15,7 @@ three to four band codes lower than the schematic with its wire loads did:
 | Corner | Schematic with wire loads | Extraction | Frequency at 0.6 V |
 |---|---|---|---|
 | tt | band 15, 2 segments | band 12, 3 segments | 5.9986 GHz |
-| slow | band 14, 3 | band 11, 7 | 5.9995 GHz |
+| slow | band 14, 3 | band 11, 7 (taken: 11 with 6, below) | 5.9995 GHz |
 | fast | band 19, 2 | band 15, 3 | 5.9990 GHz |
 | slow_cold | band 13, 3 | band 11, 3 | 6.0003 GHz |
 | fast_hot | band 15, 3 | band 12, 6 | 5.9980 GHz |
@@ -23,8 +23,16 @@ three to four band codes lower than the schematic with its wire loads did:
 | fast_worst_passives | band 20, 4 | band 18, 3 | 6.0011 GHz |
 
 The extraction's varactors carry less capacitance than the schematic's (its joined devices are drawn with
-pre_layout=0, doc/notes, the bank's extraction with each device whole), so the tank is lighter at every code. At
-slow the nearest code has every segment on; the band above with one segment reads 2.6 MHz further off.
+pre_layout=0, doc/notes, the bank's extraction with each device whole), so the tank is lighter at every code.
+
+At slow the codes bench's reading did not hold in the loop: the model and loop benches' runs read band 11 with
+7 segments at 6.0067 GHz at 0.6 V, 6.5 MHz above the codes bench's settled reading, so the loop bench's settling
+run came to rest at vctrl 0.344 V, under vc_lo's trip, where the model's tuning line no longer holds, and
+model_agreement read 32.3% against its 20% (CI run of commit 7235092, the one row there that failed off the pending list). Slow now
+takes 6 segments (6.0012 GHz at 0.6 V in the model bench's run): the loop bench then settles at 0.588 V with a
+gap of 8.99% (run folder loop_slow_116, 2026-12-24), and the model bench's figures at slow move by under 0.1%
+(model_slow_116). The codes bench reads its settled points in a run of its own, which lies low against the model
+bench's tuning runs at slow as it did on the schematic; that is not mended.
 
 ## The window the model and vco benches read (LR-12)
 

@@ -133,3 +133,34 @@ against 514 s, but the oscillator started 1.2 MHz high and the locked error move
 The extracted bank, which the specification asks for in every bench, now costs about a third more a step than the
 schematic once each drawn device is joined into one (6.8 against 5.1 ms a step in a band-end run at slow; doc/notes,
 the bank's extraction with each device whole), against twice as much on Magic's own netlist.
+
+## Third round: the extraction in every bench
+
+The bank's joined extraction is now simulated in every bench with vco_bank among its cells, the model, vco and
+jitter benches measure the comparators' window at the corner, and the jitter bench measures the pump's charge
+gains; all of these add work. Each bench's CPU a corner, from its cpu_s figure:
+
+| Bench | CPU a corner, e147932 (s) | CPU a corner, 7235092 (s) | CPU a corner, aaf1a20 (s) | What changed |
+|---|---|---|---|---|
+| vco | 610 to 653 | 746 to 816 | 827 to 912 | the extraction; the comparators' sweep (about 2 s) |
+| model | 909 to 1069 | 961 to 1180 | 1025 to 1224 | the extraction |
+| loop | 860 to 1001 | 905 to 1092 | 979 to 1185 | the extraction |
+| jitter | 471 to 523 | 598 to 640 | 627 to 691 | the extraction; the comparators' sweep and the pump's charge runs (about 21 s); the loop at three points on 161 offsets (under 1 s) |
+| ripple | 395 to 446 | 436 to 463 | 426 to 484 | the extraction |
+| pump (30 samples) | 673 to 919 | 675 to 794 | 646 to 913 | the extraction; the bracketing and kick runs without a deck of their own and the locked run's grid fitted to its pulses (about 1 s a sample; doc/notes, the pump bench's cost, extraction round) |
+| flow (no corner) | 375 | 350 | 415 | none |
+
+The run of aaf1a20 differs from that of 7235092 only in the slow corner's preset code; at tt and fast, where the
+decks are the same, its figures read 3 to 15% higher; the cause was not looked for (the second round saw the
+same decks' CPU move by up to half with the machine's load).
+
+The CI run of commit 7235092 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores) was stopped
+after its spec check (2520 s of wall time for the spec check against 2676 s in the CI run of 2f543a1), while its
+faults ran, once model_agreement had failed at slow (doc/notes, the bank's extraction in the loop); its per-bench
+figures above are complete.
+
+The pump bench's settings were each held to a bound at tt, slow and fast, sample by sample (static phase error
+0.0014 ps against 0.01, spur 0.0024 dB against 0.05, kick ratio 0.0005% against 1%, overlap 0.001 ps against 0.2;
+run folders pumpcost_base and pumpcost_new). Its two gain runs, two thirds of a sample, were tried shorter, with
+one start, without a reset, with KLU and without the first Newton attempt: each moved the spur by 0.05 to 0.2 dB
+a sample, over its bound, and none was taken. No other bench's settings changed in this round.

@@ -34,6 +34,8 @@ ratios:
 | 1b | as 1 | as 1 | as 1 | 0.50 pF, bottom-plate switch | 3.20 to 3.49 / 3.02 to 3.51 / 2.47 to 3.74 | 3.01 to 3.15 / 2.70 to 3.24 / 3.15 to 3.25 | model_rc3 |
 | 2 | 32 fingers, 640 uA | 24 kOhm (92.6 um) | 15.6 pF | 0.50 pF, bottom-plate switch | 2.96 to 3.23 / 2.83 to 3.28 / 2.31 to 3.46 | 2.79 to 2.94 / 2.53 to 3.03 / 2.92 to 3.03 | model_rc4 |
 
+The runs above took slow at band 11 with 7 segments; slow now presets 6 segments (doc/notes, the bank's extraction in the loop), and the model bench there then reads 3.277 MHz and 63.0 degrees segmented and 2.530 MHz and 64.2 degrees in fallback (run folder model_slow_116), as before to 0.1%.
+
 Each range is the least and largest bandwidth over the seven window points (the bench prints the one nearer a
 limit). Round 2 is the design: the switches (Mup, Mdn and their dumps) and the replica's source, sink and switches
 (15 of the source's 32 fingers) scale with the output, so every drop and Vdsat stays as it was at 420 uA.
