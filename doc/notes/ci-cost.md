@@ -164,3 +164,10 @@ The pump bench's settings were each held to a bound at tt, slow and fast, sample
 run folders pumpcost_base and pumpcost_new). Its two gain runs, two thirds of a sample, were tried shorter, with
 one start, without a reset, with KLU and without the first Newton attempt: each moved the spur by 0.05 to 0.2 dB
 a sample, over its bound, and none was taken. No other bench's settings changed in this round.
+
+The CI run of commit aaf1a20 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 8 cores) took 74 min 6 s of
+wall time and 317 minutes of CPU (309 user, 9 system), against 281 minutes for e147932 on the schematic, and
+ended SIGNOFF PASS for the bank and SIGNOFF FAIL (its faults check; spec OPEN) for the pll. The budget of 200 minutes is still missed, and ci_time
+stays in signoff/pending. This is the third recorded round; what is left is the same as after the second: the
+model bench's tuning run at the loop's codes, three times more in filter_zero_short's reruns, the loop bench's run
+in lock and the pump's gain runs, now each on the extraction.

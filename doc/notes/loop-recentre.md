@@ -72,3 +72,13 @@ the tracking varactor's gain over the fast corner's wide window (17.7 to 27.7 MH
 the pump's bias current and the filter resistor, which do not track each other over the corners (Icp·R 15.6 V at
 tt). A bias whose current follows 1/R of the same resistor type would hold Icp·R; it is not built, and
 crossing_fast_worst_passives and crossing_fast_hot stay in signoff/pending with these figures.
+
+## A planted fault that no longer applied
+
+The pump's re-centring redrew Msource, and the planted fault pump_source_fingers, a patch of that line, no longer
+applied: the CI run of commit aaf1a20 ended its faults check in an error ("1 out of 1 hunk FAILED") and the pll
+in SIGNOFF FAIL, though its spec check was OPEN. The filter fault's patch had been redrawn with the filter and was
+caught (1.763 MHz segmented at tt). The pump fault's patch now draws the source with the replica's fifteen fingers
+instead of thirty-two; `make pump-match` on a patched copy exits 2 with "pump mismatch outside the 4% budget:
+segmented -71.7% at 0.4 V, fallback -72.0% at 0.7 V" and passes on the clean tree (0.072% and 0.479%), both run by
+hand on 2026-12-24. signoff's own faults check has not run on the new patch.
