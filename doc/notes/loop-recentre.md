@@ -82,3 +82,7 @@ caught (1.763 MHz segmented at tt). The pump fault's patch now draws the source 
 instead of thirty-two; `make pump-match` on a patched copy exits 2 with "pump mismatch outside the 4% budget:
 segmented -71.7% at 0.4 V, fallback -72.0% at 0.7 V" and passes on the clean tree (0.072% and 0.479%), both run by
 hand on 2026-12-24. signoff's own faults check has not run on the new patch.
+A later `signoff run signoff/pll.toml --only faults` on a clean clone of commit ed9fe8b (2026-12-24) applied the new
+patch and its command printed the same miss ("pump mismatch outside the 4% budget: segmented -71.7% at 0.4 V");
+that run was still rerunning the model bench for filter_zero_short when this note was written, so its verdict is
+not recorded here.
