@@ -191,6 +191,13 @@ def pump_dynamics(tables):
     return up_gain, down_gain, offset
 
 
+def charge_current(table, vctrl, up_gain, down_gain):
+    """The pump's gain at vctrl for the loop's equations: the table's up and down currents (grid, up, down of one
+    mode), each scaled by its pulse's charge per unit offset over the table (pump_dynamics), averaged."""
+    grid, up, down = table
+    return float(np.interp(vctrl, grid, up) * up_gain + np.interp(vctrl, grid, down) * down_gain) / 2
+
+
 def bias():
     """The pump's bias current after a supply ramp from 0: its settling time and a pwl of it."""
     run(fill("model_bias", {}))

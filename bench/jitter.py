@@ -927,7 +927,7 @@ def edge_circuit_frozen(circuit, vdd):
 
 # The loop
 
-# The comparator window's two ends, where the loop is evaluated besides the vctrl of 6 GHz; the worse gives the figures
+# The comparator window's two ends, where the loop is evaluated besides the vctrl of 6 GHz; the worst of the three gives the figures
 ENDS = ("low end", "high end")
 # ngspice gives an exact zero for a source that an ideal hold keeps from the node read; such a density is kept at
 # NOTHING, as the table writes it, so that the power law between points is defined. Negative or missing densities
@@ -955,8 +955,7 @@ def loop_point(pieces, vctrl, tuning, fallback=False, lagged=0.0):
     mode = "fallback" if fallback else "segmented"
     grid, up, down = pieces["tables"][mode]
     table = float(np.interp(vctrl, grid, up) + np.interp(vctrl, grid, down)) / 2
-    icp = float(np.interp(vctrl, grid, up) * pieces["up_gain"]
-                + np.interp(vctrl, grid, down) * pieces["down_gain"]) / 2
+    icp = blocks.charge_current(pieces["tables"][mode], vctrl, pieces["up_gain"], pieces["down_gain"])
     extra = {"kvco_lagged": tuning.gain(vctrl) * lagged, "kvco_pole": pieces["pole"]} if fallback else {}
     point = loop.Loop(icp=icp, r=pieces["r"], c1=pieces["c1"], c2=pieces["c2"][mode], kvco=tuning.gain(vctrl),
                       division=DIVISION, delay=1 / REFERENCE_HZ / 2 + pieces["delay"], **extra)
@@ -1079,11 +1078,9 @@ def main():
                for name, (_, locked) in shaped.items()}
     say("estimate, locked output: " + ", ".join(f"{jitters[name] * 1e12:.3f} ps rms at the {name} "
                                                   f"({value:.4f} V)" for name, value in voltages.items()))
-    end, jitter = measure.worst_of({name: jitters[name] for name in ENDS})
-    say(f"worst: the window's {end} ({voltages[end]:.4f} V), {jitter * 1e12:.3f} ps; the figures and "
+    end, jitter = measure.worst_of(jitters)
+    say(f"worst: the {end} ({voltages[end]:.4f} V), {jitter * 1e12:.3f} ps; the figures and "
         "phase_noise.txt below are that end's")
-    if jitters["6 GHz point"] > jitter:
-        say(f"the 6 GHz point reads {jitters['6 GHz point'] * 1e12:.3f} ps, more than either end of the window")
     point = points[end]
     free, locked = shaped[end]
     at = int(np.argmin(np.abs(FINE_OFFSETS - 1e6)))

@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import rtl
-from bench.blocks import DIVISION, IGNORED, PERIOD, REFERENCE_HZ, fill, measure_blocks, write_measured
+from bench.blocks import (DIVISION, IGNORED, PERIOD, REFERENCE_HZ, charge_current, fill, measure_blocks,
+                          write_measured)
 from bench.codes import preset_codes
 from bench.ngspice import ERRORS, SimulationError, corner, figure, folder, guarded, say
 from meas import model as measure
@@ -43,11 +44,9 @@ def loops_over_window(pieces, mode):
     around the balance (pump_dynamics, measured in segmented mode and used in both), so a pump that balances far
     from step, where only one pulse's width moves, has that pulse's current alone. In fallback the gain beyond the
     tracking segment's reaches vctrl through the segment lines' pole."""
-    grid, up, down = pieces["tables"][mode]
     points = []
     for index, vctrl in enumerate(pieces["window"]):
-        icp = (np.interp(vctrl, grid, up) * pieces["up_gain"]
-               + np.interp(vctrl, grid, down) * pieces["down_gain"]) / 2
+        icp = charge_current(pieces["tables"][mode], vctrl, pieces["up_gain"], pieces["down_gain"])
         kvco = pieces["gains"][mode][index]
         lagged = kvco - pieces["gains"]["segmented"][index] if mode == "fallback" else 0.0
         points.append((vctrl, loop.Loop(icp=float(icp), r=pieces["r"], c1=pieces["c1"], c2=pieces["c2"][mode],
