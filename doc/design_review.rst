@@ -349,8 +349,8 @@ clean-clone CI run of b270adc, and found six more cases.
        transmission gate it had did not conduct at slow-cold; doc/notes, the loop filter's mode switch). The model
        bench prints c2_segmented_ff and c2_fallback_ff at every corner.
      - Model bench on the extracted bank (run folder model_rc4, 2026-12-24): 772/777 fF at tt, 826/757 at slow,
-       721/797 at fast; the fallback margin is 61.5 degrees at fast. CI run of commit aaf1a20 prints both at
-       every corner.
+       721/797 at fast; the fallback margin is 61.5 degrees at fast. The CI runs of commits aaf1a20 and 97f6ed8
+       print both at every corner.
    * - LR-11
      - Fast: the jitter bench took Icp from the raw pump table, evaluated the loop only at the preset's vctrl and
        integrated on 13 points, which read 1.179 ps against about 1.40 ps at the window's high end.
@@ -360,7 +360,7 @@ clean-clone CI run of b270adc, and found six more cases.
        40 points a decade, and prints the worse end (doc/notes, the jitter bench at its window's ends).
      - Jitter bench at tt (run folder jit_tt): 0.918 ps at the 6 GHz point, 0.961 ps at the high end, printed;
        at fast on the re-centred loop (jit_rc_fast): 1.009 ps at the 6 GHz point, 1.327 ps at the high end
-       (0.825 V), printed. CI run of commit aaf1a20: 0.810, 1.171 and 1.327 ps at tt, slow and fast.
+       (0.825 V), printed. CI runs of commits aaf1a20 and 97f6ed8: 0.810, 1.171 and 1.327 ps at tt, slow and fast.
    * - LR-12
      - Fast: the comparators trip at 0.437 to 0.447 and 0.815 to 0.825 V, while the model and vco benches read a
        fixed 0.42 to 0.78 V; the gain at 0.825 V gave 2.04 MHz against the printed 2.165 MHz.
@@ -371,7 +371,8 @@ clean-clone CI run of b270adc, and found six more cases.
        loop). Both print window_low_v and window_high_v.
      - Model bench (run folder model_pex): windows 0.416 to 0.785 V (tt), 0.395 to 0.745 V (slow), 0.437 to
        0.825 V (fast); the segmented bandwidth at fast fell to 1.793 MHz at 0.825 V before the re-centring
-       (LR-18). vco bench at tt (vco_rc_tt): 0.425 to 0.776 V. CI run of commit aaf1a20 at every corner.
+       (LR-18). vco bench at tt (vco_rc_tt): 0.425 to 0.776 V. CI runs of commits aaf1a20 and 97f6ed8 at every
+       corner.
    * - LR-18
      - Both modes sat at 2.18 MHz at their worst, and on the extraction at the measured window three of the six
        bandwidths fell under 2 MHz (1.793 MHz segmented at fast, 1.756 MHz in fallback at slow).
@@ -382,4 +383,4 @@ clean-clone CI run of b270adc, and found six more cases.
      - Model bench on the extracted bank (run folder model_rc4): 2.31 to 3.46 MHz segmented and 2.53 to 3.03 MHz
        in fallback over the windows of tt, slow and fast, 61.4 degrees or more; at the crossings 2.13 to 4.10 MHz,
        with fast_worst_passives over the row (4.104 MHz) and fast_hot under the 2.2 MHz target, both in
-       ``signoff/pending``. CI run of commit aaf1a20: 3.226, 3.277 and 2.312 MHz segmented and 2.940, 2.530 and 3.032 MHz in fallback at tt, slow and fast, the worst point of each window.
+       ``signoff/pending``. CI runs of commits aaf1a20 and 97f6ed8: 3.226, 3.277 and 2.312 MHz segmented and 2.940, 2.530 and 3.032 MHz in fallback at tt, slow and fast, the worst point of each window.

@@ -171,3 +171,30 @@ ended SIGNOFF PASS for the bank and SIGNOFF FAIL (its faults check; spec OPEN) f
 stays in signoff/pending. This is the third recorded round; what is left is the same as after the second: the
 model bench's tuning run at the loop's codes, three times more in filter_zero_short's reruns, the loop bench's run
 in lock and the pump's gain runs, now each on the extraction.
+
+## Fourth round: shorter start-ups and other solvers, none taken
+
+Most of CI's CPU is the oscillator level's transient: about 2.4 s of CPU a simulated nanosecond on one idle core
+(the model bench's two tuning decks of the CI run of aaf1a20 at tt, run again alone with /usr/bin/time on
+2026-12-25: 624 s for the 255 ns run at the loop's codes and 181 s for the 80 ns far band's run), with 3.6 Newton
+iterations a time point, four fifths of it in the devices' load (the bank's extraction alone holds 133 MOS devices).
+So a cheaper bench needs fewer simulated nanoseconds or fewer steps for the same figure. Three routes were tried
+against the decks of that CI run (scratch folders osc_CORNER_hold_20_kick and osc_CORNER_started, from a scratch script that calls
+bench.oscillator on that run's netlists, 2026-12-25):
+
+| Route | What moved | Bound | Saving if taken | Taken |
+|---|---|---|---|---|
+| Start-up bypass held 20 ns instead of 50, the first point 10 ns after it, a 0.1 pC start kick | every tuning reading 1.8 to 3.8 MHz low at tt and 0.8 to 2.0 MHz at slow; segmented gain over the window +13% at tt (29.14 against 25.73 MHz/V) and +6% at slow | 0.1 MHz a reading, 1% on the gain | 30 ns of every settled run and of the run in lock's lead-in, about 1600 s of CI's CPU | no |
+| Neighbouring bands from runs at the operating point (bench.oscillator.started), as tried in the third round | bit-0 band step 29.64 against 32.04 MHz settled at tt (-7.5%), the other neighbour -1.1%; at slow +1.1% and +0.8%; the loop's own band read 6.5 MHz low at tt | 0.5% of the band step | 140 ns of each model bench run, about 2000 s | no |
+| KLU, or reltol 2e-3, on 15 ns of the tuning deck and of the run in lock's deck at tt | CPU 35.3 and 33.8 s against 38.9 s (tuning deck), 53.7 and 53.6 s against 58.6 s (run in lock); the figures were not rerun, since KLU on the tuning run had moved the window's end gain by 1.6% in the third round | 1% on the gain | 8 to 13% of each bench | no |
+
+The start-up result says more than the cost: the oscillator's frequency after the bypass opens depends on how
+long the bypass was held, by MHz, because its filtered bias nodes settle over hundreds of nanoseconds
+(oscillator_drift in signoff/pending). Every settled run therefore keeps its 50 ns hold and its 15 to 60 ns
+dwells, and the benches cannot be shortened without moving their figures until the core and its bias settle
+faster; that belongs to the oscillator core's redesign (design review, LR-3 and LR-15). ci_time stays in
+signoff/pending with the figure of the CI run of commit 97f6ed8 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-25): 69 min 44 s of wall time and 306 minutes of CPU (299 user, 7 system), with one ngspice process of other
+work beside it for about half of that time. Its benches took 789 to 877 s of CPU a corner (vco), 1040 to 1275
+(model), 873 to 1066 (loop), 634 to 789 (pump, 30 samples), 637 to 678 (jitter), 504 to 514 (ripple) and 368
+(flow), and filter_zero_short's model reruns 810 to 1026 s a corner, on the same decks as the run of aaf1a20.

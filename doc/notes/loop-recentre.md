@@ -86,3 +86,5 @@ A later `signoff run signoff/pll.toml --only faults` on a clean clone of commit 
 patch and its command printed the same miss ("pump mismatch outside the 4% budget: segmented -71.7% at 0.4 V");
 that run was still rerunning the model bench for filter_zero_short when this note was written, so its verdict is
 not recorded here.
+The CI run of commit 97f6ed8 (2026-12-25) then caught all three planted faults, pump_source_fingers with "the
+command exited with 2 and printed 'pump mismatch outside the 4% budget'", and the pll ended SIGNOFF OPEN.
