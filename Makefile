@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists layout test loop loop-whole crossings crossing-codes fallback vco pump model jitter ripple logic flow pump-match band-search signoff clean
+.PHONY: all netlists layout test loop loop-whole crossings crossing-codes fallback vco pump model jitter ripple logic flow pump-match band-search startup-margin signoff clean
 
 all: netlists
 
@@ -71,6 +71,10 @@ pump-match: netlists
 band-search:
 	signoff sim signoff/pll.toml band_search --corner tt
 
+# own check outside the rows: the oscillator core's start-up margin at both band ends at tt (design review, LR-15)
+startup-margin: netlists
+	signoff sim signoff/pll.toml startup --corner tt
+
 # the lock transient plot comes from the run folder that signoff sim leaves: the settling run of the two runs
 loop: netlists
 	signoff sim signoff/pll.toml loop --corner tt
@@ -87,7 +91,7 @@ CROSSINGS := slow_cold fast_hot slow_best_passives fast_worst_passives
 crossings: $(CROSSINGS:%=crossing-%)
 
 crossing-%: netlists
-	signoff sim bench/crossings.toml ripple model jitter vco pump --corner $* --samples 0 -j 2 --out build/signoff/crossing_$*
+	signoff sim bench/crossings.toml ripple model jitter vco pump startup --corner $* --samples 0 -j 2 --out build/signoff/crossing_$*
 
 # the preset codes of the crossings, to be copied into bench/crossings.toml whenever the oscillator changes
 crossing-codes: netlists

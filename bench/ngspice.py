@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -101,6 +102,17 @@ def measures(text):
 def figure(name, value):
     """A figure for signoff: the only lines a bench prints on standard output."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def own_check_end(misses, headline):
+    """The close of an own check: its CPU as the figure cpu_s, then, where anything missed, the headline and the
+    misses as the last line on standard error, where sign-off quotes it, and exit 1."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    if misses:
+        print(f"{headline}: {', '.join(misses)}", file=sys.stderr)
+        sys.exit(1)
 
 
 def say(text):

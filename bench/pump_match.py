@@ -1,11 +1,8 @@
 """The pump's up and down currents at the loop's code against the equalising loop's mismatch budget, from the model
 bench's table deck."""
 
-import resource
-import sys
-
 from bench.blocks import pump
-from bench.ngspice import figure, guarded, say
+from bench.ngspice import figure, guarded, own_check_end, say
 from meas.pump import worst_mismatch
 
 # The equalising loop holds the up and down currents within 4% at 3 sigma (design review of the architecture,
@@ -24,14 +21,7 @@ def main():
         figure(f"{mode}_mismatch_pct", mismatch * 100)
         if abs(mismatch) > BUDGET:
             misses.append(f"{mode} {mismatch * 100:+.1f}% at {level:.1f} V")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
-
-    # The reason goes to standard error as the last line, where sign-off quotes it
-    if misses:
-        print(f"pump mismatch outside the {BUDGET * 100:.0f}% budget: {', '.join(misses)}", file=sys.stderr)
-        sys.exit(1)
+    own_check_end(misses, f"pump mismatch outside the {BUDGET * 100:.0f}% budget")
 
 
 if __name__ == "__main__":

@@ -275,7 +275,9 @@ clean-clone CI run of b270adc, and found six more cases.
        tail's gate already follows vdd. Of two scratch attempts with a lower tail current and more headroom, the
        one at 1.4 mA cut the shift by 36% at tt and 44% at slow but missed 2 ps at tt and cost a fifth of the swing,
        and the one at 1.9 mA did not help at tt, so vco_core is unchanged (doc/notes, supply ripple through the
-       tail).
+       tail). Split-supply runs at tt, slow, fast and slow-cold on the extracted bank then showed the core's
+       supply reaching the frequency through the tail node alone, -270, -184 and -385 MHz/V for a supply step at
+       tt, slow and fast, and the redesign's candidates are weighed in doc/notes, the oscillator core's headroom.
      - ``ripple`` bench (bench/decks/ripple_tb.sp) in the CI run of commit 44b3f1f: 3.53, 2.44 and 5.18 ps pp
        segmented and 3.34, 2.34 and 4.78 ps pp in fallback at tt, slow and fast, against 2 and 3 ps. The ``vco``
        bench prints the tail's least margin over saturation (Vds less PSP's vdss, over the settled part of its
@@ -373,6 +375,18 @@ clean-clone CI run of b270adc, and found six more cases.
        0.825 V (fast); the segmented bandwidth at fast fell to 1.793 MHz at 0.825 V before the re-centring
        (LR-18). vco bench at tt (vco_rc_tt): 0.425 to 0.776 V. CI runs of commits aaf1a20 and 97f6ed8 at every
        corner.
+   * - LR-15
+     - ss, 1.14 V, -40 C, band 0, no segment, vctrl 0.35 V: the core passes 0.555 mA with 19 mV across its tail,
+       and its negative conductance is 1.32 times the tank's loss at 5.57 GHz (1.90 at band 31).
+     - Serious
+     - Not mended yet. A start-up margin bench (bench/decks/startup_tb.sp, ``startup``, also in ``make
+       crossings``) reads -Re(Ycore)/Re(Ytank) where Im(Ytotal) = 0 at both band ends with the start-up bypass
+       held, and a note measures today's core and weighs five candidates (doc/notes, the oscillator core's
+       headroom); it recommends a regulated core supply with a forward-biased PMOS well and wider pairs.
+     - Start-up bench on commit 97f6ed8 (run folders startup_CORNER, 2026-12-25): 1.32 and 1.89 at slow-cold,
+       2.01 and 2.93 at slow, 3.25 and 4.45 at tt, 4.99 and 6.50 at fast, 3.81 and 5.06 at fast_hot, 2.67 and
+       3.62 at slow_best_passives, 3.56 and 5.00 at fast_worst_passives (bottom and top). Listed in
+       ``signoff/pending`` as startup_margin.
    * - LR-18
      - Both modes sat at 2.18 MHz at their worst, and on the extraction at the measured window three of the six
        bandwidths fell under 2 MHz (1.793 MHz segmented at fast, 1.756 MHz in fallback at slow).

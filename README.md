@@ -125,6 +125,7 @@ corner, codes and includes, and measure what the decks wrote.
 | flow | pll_ctrl through the stock OpenROAD flow for ihp-sg13g2 (flow/run.sh, flow/config.mk, flow/pll_ctrl.sdc), then the routed netlist with its extracted parasitics timed at the slow and at the fast Liberty corner (flow/timing.tcl); no simulation corner | slow_setup_slack_ns, slow_hold_slack_ns, fast_setup_slack_ns, fast_hold_slack_ns, route_violations, electrical_violations, cells, cell_area_um2, core_area_um2 |
 | pump_fallback, jitter_fallback, model_fallback | the pump, jitter and model benches with the mode written to fallback; no row reads them, outside CI (`make fallback`) | as the benches they run |
 | loop_behav, loop_whole | the whole loop in one run, behavioural or on transistors; outside CI (`make loop-whole`) | phase_error_ps, power_mw |
+| startup | bench/decks/startup_tb.sp: the oscillator level with its real loads at its operating point with the start-up bypass held, and the core's and the tank's differential admittances from an AC run, at the bottom and top band ends of the window measured at the corner; no row reads it (`make startup-margin`, and `make crossings`), and it exits 1 under the design review's 2.5 | margin_bottom, margin_top, f0_bottom_ghz, f0_top_ghz |
 | pump_match, band_search | the pump's table deck at the loop's code at tt, against the equalising loop's 4% mismatch budget over 0.4 to 0.8 V in both modes (`make pump-match`), and the logic bench's divider-phase cases of the band search alone (`make band-search`); no row reads them, and the planted faults pump_source_fingers and band_search_sense run them | segmented_mismatch_pct, fallback_mismatch_pct; failures |
 
 Every bench but logic and bank also prints cpu_s, the CPU seconds it spent (the flow bench wall_s as well), and
@@ -246,6 +247,9 @@ it, and the datasheet's Known limits says each in plain words. In short:
   run, vco bench in the same run) and the supply reaches the tank through it (doc/notes, supply ripple through the
   tail). The stretch rows for the phase noise at 1 MHz (every corner) and for the fallback supply jitter (fast)
   are missed for the same tail.
+- The core's start-up margin is 1.32 at the bottom band end at slow-cold and 2.01 at slow, against the 2.5 that
+  the design review asks (start-up bench, run folders startup_CORNER, 2026-12-25; doc/notes, the oscillator core's
+  headroom), because the complementary pair's two thresholds take 1.04 V of the 1.14 V supply there.
 - At the crossings of the ranges (`make crossings` on commit d5f1463: schematics, with the loop model for the
   bandwidth; doc/notes, crossing runs) the slow-cold oscillator starts too slowly for the pump and jitter benches
   to finish, and the random-jitter estimate at fast-hot and 1.14 V is 2.19 ps against 1.5, mostly from the feedback

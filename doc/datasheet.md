@@ -330,6 +330,12 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
 - **Phase noise at 1 MHz (stretch row, missed)** at every corner, -90.9 dBc/Hz at fast, -96.8 at tt and -99.5 at
   slow, against -104 dBc/Hz (jitter bench estimates with the bank extracted, the same run); the core's tail device
   dominates.
+- **Start-up margin.** The core's small-signal gain over the tank's loss at its operating point, with the start-up
+  bypass held, is 1.32 at the bottom band end and 1.89 at the top at slow-cold (ss, 1.14 V, -40 C), and 2.01 at the
+  bottom at slow, against the 2.5 that the design review asks (3.25 and 4.45 at tt, 4.99 and 6.50 at fast; start-up
+  bench on commit 97f6ed8, run folders startup_CORNER, 2026-12-25). At ss and -40 C the two thresholds of the
+  complementary pair take 1.04 V of the supply, so the core passes only 0.555 mA before it swings. The oscillator
+  still starts at every corner, slowest at slow-cold (doubling every 0.97 ns at the bottom band).
 - **The crossings.** At slow-cold the oscillator starts so slowly that the pump and jitter benches stop there
   (`make crossings` on commit d5f1463), and the model bench on the extracted bank stops on its tuning fit (1.93 MHz
   against 1.5), so no loop or jitter figure exists at that crossing; at fast-hot and 1.14 V the random-jitter
