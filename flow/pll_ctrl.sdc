@@ -23,9 +23,23 @@ set_timing_derate -late 1.05
 # clock-domain crossing
 # The two clocks have no phase relation. The gate enters cnt_clk through two-flop synchronisers on each edge
 # (u_counter.u_gate_rising, u_counter.u_gate_falling), and the acknowledge toggle and the activity bit enter
-# clk_ctl through u_window.u_acknowledge and u_activity. The count bus is frozen before the acknowledge toggles
-# and is read only after the toggle has passed its synchroniser, two clk_ctl cycles later.
-set_clock_groups -asynchronous -group [get_clocks clk_ctl] -group [get_clocks cnt_clk]
+# clk_ctl through the first flops of u_window.u_acknowledge and u_activity: those crossings are cut.
+set_false_path -from [get_clocks clk_ctl] -to [get_clocks cnt_clk]
+set synchronisers [get_cells -quiet {u_window.u_acknowledge.first* u_activity.first*}]
+if {[llength $synchronisers] != 2} {
+    error "pll_ctrl.sdc: [llength $synchronisers] first synchroniser flops into clk_ctl found, 2 expected"
+}
+set_false_path -from [get_clocks cnt_clk] -to $synchronisers
+# The count bus (u_counter.count into u_window.count) is frozen before the acknowledge toggles and is taken only
+# after the toggle has passed its synchroniser, two clk_ctl cycles later. Its data path is bounded to one
+# clk_ctl period, so that placement and routing cannot eat that margin. OpenSTA has no -datapath_only: leaving
+# out the clocks' latencies and the hold check, as the two clocks have no phase relation, does the same.
+set count_bus [get_cells -quiet u_window.count*]
+if {[llength $count_bus] != 10} {
+    error "pll_ctrl.sdc: [llength $count_bus] count bus flops in clk_ctl found, 10 expected"
+}
+set_max_delay [expr {2.0 / 0.1875}] -ignore_clock_latency -from [get_clocks cnt_clk] -to $count_bus
+set_false_path -hold -from [get_clocks cnt_clk] -to $count_bus
 
 # asynchronous inputs
 # rst_n asserts at once and is released through the reset synchronisers u_reset (clk_ctl) and u_counter.u_reset

@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
 // Calibration and lock sequencer on clk_ctl. After start-up it searches the band by five count windows with
-// the control voltage preset, closes the loop, and then searches the segment count on the window comparators
-// (in fallback mode it trims the band instead), moving the band by one when the search ends outside. A short
-// count window sets lock, and while locked the windows keep running as the watch and the comparators step the
-// segment count to track drift. A calibration that cannot end in_window the window leaves the loop closed on the
-// last code tried and sets cal_fail.
+// the control voltage preset, closes the loop and searches the segment count on the window comparators (the band
+// in fallback mode), moving the band by one when that search ends outside. A short count window in range sets
+// lock; while locked the windows keep running as the watch, a comparator held for 16 cycles in a row or for half
+// of the last four 16-cycle blocks steps the segment count to track drift, and vctrl outside with no step left in
+// its direction for the set time recalibrates. A calibration that cannot end inside the window leaves the loop
+// closed on the last code tried and sets cal_fail.
 module pll_ctrl_sequencer #(
     parameter int STARTUP_MIN = 24,
     parameter int STARTUP_MAX = 94,
@@ -18,6 +19,7 @@ module pll_ctrl_sequencer #(
     parameter int SEGMENT_WAIT = 72,
     parameter int TRIM_WAIT = 94,
     parameter int TRACK_PERSIST = 16,
+    parameter int VOTE_BLOCKS = 4,
     parameter int INSIDE_SETTLE = 64,
     parameter int TRACK_WAIT = 384,
     parameter int OUTSIDE_LIMIT = 512,
@@ -63,6 +65,9 @@ module pll_ctrl_sequencer #(
 
     localparam logic [9:0] LONG_TARGET = 10'd256;
     localparam logic [9:0] SHORT_TARGET = 10'd64;
+    localparam int PHASE_BITS = $clog2(TRACK_PERSIST);
+    localparam int BLOCK_BITS = $clog2(TRACK_PERSIST + 1);
+    localparam int VOTE_BITS = $clog2(TRACK_PERSIST * VOTE_BLOCKS + 1);
 
     state_t     state;
     state_t     after_settle;
@@ -80,6 +85,14 @@ module pll_ctrl_sequencer #(
     logic [9:0] reference;
     logic [4:0] high_run;
     logic [4:0] low_run;
+    logic [PHASE_BITS-1:0] vote_phase;
+    logic [BLOCK_BITS-1:0] high_block;
+    logic [BLOCK_BITS-1:0] low_block;
+    logic [VOTE_BLOCKS-1:0][BLOCK_BITS-1:0] high_blocks;
+    logic [VOTE_BLOCKS-1:0][BLOCK_BITS-1:0] low_blocks;
+    logic [VOTE_BITS-1:0] high_votes;
+    logic [VOTE_BITS-1:0] low_votes;
+    logic       votes_new;
     logic [6:0] inside_run;
     logic [8:0] step_timer;
     logic [9:0] outside_timer;
@@ -87,8 +100,13 @@ module pll_ctrl_sequencer #(
     logic       in_window;
     logic       short_error;
     logic       drift_error;
+    logic       up_left;
+    logic       down_left;
+    logic       high_held;
+    logic       low_held;
     logic       step_up;
     logic       step_down;
+    logic       outside_stuck;
     logic       kept;
     logic [4:0] searched_band;
     logic [3:0] raised_low;
@@ -101,8 +119,29 @@ module pll_ctrl_sequencer #(
     // Against the reference in cal_fail we allow two counts, because a free-running oscillator quantises
     // separately on each edge and can read two apart from one window to the next.
     assign drift_error = window_count + 10'd3 <= reference || window_count >= reference + 10'd3;
-    assign step_up = !fallback && tracking_enable && segments != 3'd7 && high_run == 5'(TRACK_PERSIST);
-    assign step_down = !fallback && tracking_enable && segments != 3'd0 && low_run == 5'(TRACK_PERSIST);
+    // A tracking step needs its comparator held for TRACK_PERSIST cycles in a row, or for half of the last
+    // VOTE_BLOCKS blocks of TRACK_PERSIST cycles, judged as each block ends: a comparator chattering near 50%
+    // duty at a threshold never holds 16 in a row, and a single sweep through the window in a cycle slip (a few
+    // tens of ns) wins neither.
+    always_comb begin
+        high_votes = '0;
+        low_votes  = '0;
+        for (int block = 0; block < VOTE_BLOCKS; block++) begin
+            high_votes = high_votes + VOTE_BITS'(high_blocks[block]);
+            low_votes  = low_votes + VOTE_BITS'(low_blocks[block]);
+        end
+    end
+    assign votes_new = vote_phase == '0;
+    assign up_left = !fallback && tracking_enable && segments != 3'd7;
+    assign down_left = !fallback && tracking_enable && segments != 3'd0;
+    assign high_held = high_run == 5'(TRACK_PERSIST)
+                       || (votes_new && high_votes >= VOTE_BITS'(TRACK_PERSIST * VOTE_BLOCKS / 2));
+    assign low_held = low_run == 5'(TRACK_PERSIST)
+                      || (votes_new && low_votes >= VOTE_BITS'(TRACK_PERSIST * VOTE_BLOCKS / 2));
+    assign step_up = up_left && high_held;
+    assign step_down = down_left && low_held;
+    // outside with no tracking step left in the direction of vctrl (SR-1)
+    assign outside_stuck = (vc_high && !up_left) || (vc_low && !down_left);
     assign kept = window_count <= LONG_TARGET;
     assign searched_band = kept ? band : band & ~(5'd1 << bit_index);
 
@@ -130,6 +169,11 @@ module pll_ctrl_sequencer #(
             reference          <= '0;
             high_run           <= '0;
             low_run            <= '0;
+            vote_phase         <= '0;
+            high_block         <= '0;
+            low_block          <= '0;
+            high_blocks        <= '0;
+            low_blocks         <= '0;
             inside_run         <= '0;
             step_timer         <= '0;
             outside_timer      <= '0;
@@ -153,11 +197,23 @@ module pll_ctrl_sequencer #(
             out_of_range_event <= 1'b0;
             activity_seen      <= activity;
 
-            // how long each comparator, or neither, has held
+            // how long each comparator, or neither, has held, and each comparator's votes in the current
+            // block and the last VOTE_BLOCKS blocks
             if (!vc_high) high_run <= '0;
             else if (high_run != 5'(TRACK_PERSIST)) high_run <= high_run + 5'd1;
             if (!vc_low) low_run <= '0;
             else if (low_run != 5'(TRACK_PERSIST)) low_run <= low_run + 5'd1;
+            if (vote_phase == PHASE_BITS'(TRACK_PERSIST - 1)) begin
+                vote_phase  <= '0;
+                high_blocks <= {high_blocks[VOTE_BLOCKS-2:0], high_block + BLOCK_BITS'(vc_high)};
+                low_blocks  <= {low_blocks[VOTE_BLOCKS-2:0], low_block + BLOCK_BITS'(vc_low)};
+                high_block  <= '0;
+                low_block   <= '0;
+            end else begin
+                vote_phase <= vote_phase + PHASE_BITS'(1);
+                high_block <= high_block + BLOCK_BITS'(vc_high);
+                low_block  <= low_block + BLOCK_BITS'(vc_low);
+            end
             if (!in_window) inside_run <= '0;
             else if (inside_run != 7'(INSIDE_SETTLE)) inside_run <= inside_run + 7'd1;
 
@@ -393,8 +449,10 @@ module pll_ctrl_sequencer #(
 
                     // locked: the watch windows run back to back, and the comparators track drift
                     LOCKED: begin
-                        // A cycle slip sweeps vctrl through the window for a few tens of nanoseconds, so
-                        // only a settled stay inside clears the time spent outside with no step left.
+                        // Only time outside with no step left in that direction counts towards recalibration,
+                        // so a comparator chattering at a threshold cannot clear lock while steps remain. A cycle
+                        // slip sweeps vctrl through the window for a few tens of nanoseconds, so only a settled
+                        // stay inside clears that time.
                         if (step_timer != 0) step_timer <= step_timer - 9'd1;
                         if (inside_run == 7'(INSIDE_SETTLE)) begin
                             outside_timer <= '0;
@@ -402,7 +460,7 @@ module pll_ctrl_sequencer #(
                             segments      <= step_up ? segments + 3'd1 : segments - 3'd1;
                             step_timer    <= 9'(TRACK_WAIT);
                             outside_timer <= '0;
-                        end else if (step_timer == 0 && !in_window) begin
+                        end else if (step_timer == 0 && outside_stuck) begin
                             outside_timer <= outside_timer + 10'd1;
                         end
 

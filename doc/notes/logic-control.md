@@ -15,7 +15,7 @@ It runs on clk_ctl (the reference divided by two, 93.75 MHz) except for the band
 | pll_ctrl_sync | two-flop synchroniser on either edge, with a simulation-only metastable model |
 | pll_ctrl_reset | reset synchroniser: asserted at once, released on the second clock edge |
 
-`yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` synthesises it (216 flip-flops) and
+`yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` synthesises it (279 flip-flops) and
 `verilator --lint-only -Wall rtl/*.sv --top-module pll_ctrl` is clean. The two waivers in the sources are an
 unused parameter that only seeds the metastable model, and the top four write-data bits that no register uses.
 
@@ -48,14 +48,18 @@ off by 2 or more rerun everything from the band search.
 
 While locked the 64-cycle windows run back to back, and two in a row off by 2 or more clear lock and
 recalibrate. In segmented mode slew is high all the time the loop is locked, so a tracking step slews its
-segment line. vc_hi held for 16 cycles steps the count up by one and vc_lo down by one, followed by 384 cycles
-(4.1 us, two time constants of the line) before the next step. A tracking step does not restart the divider,
-because the slewed step keeps the loop in lock and a restart would put a phase step on the forwarded clock.
+segment line. vc_hi held for 16 cycles in a row, or for half of the last four 16-cycle blocks (64 cycles,
+0.68 us, judged as each block ends), steps the count up by one and vc_lo likewise down by one, followed by 384
+cycles (4.1 us, two time constants of the line) before the next step. The second rule lets a comparator that
+chatters near 50% duty at a threshold step (see the note on comparator chatter at a threshold). A tracking step
+does not restart the divider, because the slewed step keeps the loop in lock and a restart would put a phase step
+on the forwarded clock.
 
-With no step left (count 7 with vc_hi, count 0 with vc_lo, fallback, or tracking disabled) the time spent
-outside is counted, and 512 cycles (5.5 us) clear lock and recalibrate (second review, SR-1). Only 64 cycles in a
-row inside the window clear that time, because a cycle slip sweeps vctrl through the window for a few tens of
-nanoseconds (see the note on the outside time restarted by cycle slips).
+Only with no step left in the direction of vctrl (count 7 with vc_hi, count 0 with vc_lo, fallback, or
+tracking disabled) is the time spent outside counted, and 512 cycles (5.5 us) clear lock and recalibrate (second
+review, SR-1; design review, LR-13). Only 64 cycles in a row inside the window clear that time, because a cycle
+slip sweeps vctrl through the window for a few tens of nanoseconds (see the note on the outside time restarted by
+cycle slips).
 
 ## Failures
 
@@ -108,6 +112,7 @@ takes it. The activity divider's top bit and the acknowledge each pass a two-flo
 | ACQUIRE_WAIT, TRIM_WAIT | 94 | 1.0 us |
 | SEGMENT_WAIT | 72 | 0.77 us |
 | TRACK_PERSIST, TRACK_WAIT | 16, 384 | 171 ns, 4.1 us |
+| VOTE_BLOCKS of TRACK_PERSIST | 4 (64 cycles) | 0.68 us |
 | INSIDE_SETTLE, OUTSIDE_LIMIT | 64, 512 | 0.68 us, 5.5 us |
 
 ## The logic bench
