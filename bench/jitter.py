@@ -1,5 +1,7 @@
 """Random jitter and phase noise estimate: the oscillator's impulse sensitivity and frozen-point device noise,
-and the loop's own sources, shaped by the loop model at both ends of the comparator window."""
+and the loop's own sources, shaped by the loop model at both ends of the comparator window. pn_1mhz_dbc is the
+free-running oscillator's phase noise at 1 MHz, as the row phase_noise_1mhz reads it; the locked output's is
+locked_pn_1mhz_dbc."""
 
 import argparse
 import math
@@ -17,7 +19,7 @@ from bench.oscillator import frequencies as oscillator_frequencies
 from bench.oscillator import settled as oscillator_settled
 from meas import jitter as measure
 from meas.loop import tuning_fit
-from meas.wave import crossings, differential_crossings, read_wrdata
+from meas.wave import MeasureError, crossings, differential_crossings, read_wrdata
 from model import loop
 
 CARRIER = 6e9
@@ -29,6 +31,8 @@ BAND = (10e3, 100e6)
 # integrated: on the 13 points alone the loop's peaking read the jitter about 4% low at fast (design review, LR-11).
 OFFSETS = np.logspace(4, 8, 13)
 FINE_OFFSETS = measure.fine_offsets(*BAND, 40)
+# the offset of the phase noise figures, a point of FINE_OFFSETS
+FIGURE_OFFSET = 1e6
 
 # Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 5 cycles after the last,
 # read alone before the next, with one doubled differential kick at the phase of the first for the linearity check.
@@ -1024,8 +1028,8 @@ def output_phase_noise(point, inputs):
 
 
 def write_table(free, locked, at):
-    """phase_noise.txt: L(f) in dBc/Hz, estimates, of the free-running oscillator, of the locked output and of
-    each source in it, at FINE_OFFSETS, the sources in order of their share at index at."""
+    """phase_noise.txt: L(f) in dBc/Hz, estimates, of the free-running oscillator (free), of the locked output
+    and of each source in it (locked), at FINE_OFFSETS, the sources in order of their share at index at."""
     labels = sorted(locked, key=lambda label: -locked[label][at])
     total_free = sum(free.values())
     total = sum(locked.values())
@@ -1034,6 +1038,56 @@ def write_table(free, locked, at):
     names = ["offset_hz", "free_running", "locked"] + [label.replace(" ", "_") for label in labels]
     np.savetxt(folder() / "phase_noise.txt", np.column_stack(columns), fmt="%.6g", header=" ".join(names))
     return total_free, total, labels
+
+
+def figure_index():
+    """The index of FIGURE_OFFSET in FINE_OFFSETS, which must hold it."""
+    at = int(np.argmin(np.abs(FINE_OFFSETS - FIGURE_OFFSET)))
+    if not math.isclose(FINE_OFFSETS[at], FIGURE_OFFSET, rel_tol=1e-9):
+        raise SimulationError(f"the fine offsets hold no point at {FIGURE_OFFSET:g} Hz")
+    return at
+
+
+def at_figure_offset(density):
+    """L(f) (dBc/Hz) at FIGURE_OFFSET of a total phase noise (rad^2/Hz) at FINE_OFFSETS."""
+    density = np.asarray(density, float)
+    if density.shape != FINE_OFFSETS.shape or not np.all(np.isfinite(density)):
+        raise MeasureError(f"a phase noise needs a finite density at each of the {len(FINE_OFFSETS)} fine offsets")
+    return float(measure.single_sideband(density[figure_index()]))
+
+
+@dataclass
+class Figures:
+    """At each loop point: the locked output's rms jitter (s) and its L(f) at FIGURE_OFFSET, and the free-running
+    oscillator's L(f) there (dBc/Hz); end is the point of the worst jitter, free_point that of the worst
+    free-running phase noise."""
+
+    jitters: dict
+    locked_dbc: dict
+    free_dbc: dict
+    end: str
+    free_point: str
+
+
+def loop_figures(shaped):
+    """The figures of each point's free-running and locked phase noise by source, as output_phase_noise gives
+    them (a mapping of point to the pair). Each figure is judged at its worst point: rj_ps and the locked
+    output's L(f) at the point of the worst jitter, pn_1mhz_dbc at the point of the worst free-running L(f) at
+    1 MHz (the first named on a tie, as when the oscillator's noise is the same at every point). A point
+    without a source on either side fails."""
+    if not shaped:
+        raise SimulationError("no loop point to take the figures at")
+    jitters, locked_dbc, free_dbc = {}, {}, {}
+    for name, (free, locked) in shaped.items():
+        if not free or not locked:
+            raise SimulationError(f"the {name} has no {'free-running' if not free else 'locked'} phase noise")
+        total_free, total = sum(free.values()), sum(locked.values())
+        jitters[name] = measure.rms_jitter(FINE_OFFSETS, total, CARRIER, *BAND)
+        locked_dbc[name] = at_figure_offset(total)
+        free_dbc[name] = at_figure_offset(total_free)
+    end, _ = measure.worst_of(jitters)
+    free_point, _ = measure.worst_of(free_dbc)
+    return Figures(jitters, locked_dbc, free_dbc, end, free_point)
 
 
 def parked_share():
@@ -1074,34 +1128,40 @@ def main():
         "V) at every point; only the loop's transfer (Icp and Kvco) is taken at each end of the window")
     inputs = loop_inputs(oscillator, pump, vctrl_noise, timing, pieces["overlap"])
     shaped = {name: output_phase_noise(point, inputs) for name, point in points.items()}
-    jitters = {name: measure.rms_jitter(FINE_OFFSETS, sum(locked.values()), CARRIER, *BAND)
-               for name, (_, locked) in shaped.items()}
-    say("estimate, locked output: " + ", ".join(f"{jitters[name] * 1e12:.3f} ps rms at the {name} "
-                                                  f"({value:.4f} V)" for name, value in voltages.items()))
-    end, jitter = measure.worst_of(jitters)
-    say(f"worst: the {end} ({voltages[end]:.4f} V), {jitter * 1e12:.3f} ps; the figures and "
-        "phase_noise.txt below are that end's")
+    found = loop_figures(shaped)
+    say("estimate, locked output: " + ", ".join(
+        f"{found.jitters[name] * 1e12:.3f} ps rms and {found.locked_dbc[name]:.2f} dBc/Hz at 1 MHz at the {name} "
+        f"({value:.4f} V)" for name, value in voltages.items()))
+    end, jitter = found.end, found.jitters[found.end]
+    say(f"worst jitter: the {end} ({voltages[end]:.4f} V), {jitter * 1e12:.3f} ps; rj_ps, locked_pn_1mhz_dbc, "
+        "bandwidth_mhz, the lines by source and the locked columns of phase_noise.txt below are that end's")
+    say("estimate, free-running oscillator: " + ", ".join(
+        f"{found.free_dbc[name]:.2f} dBc/Hz at 1 MHz at the {name}" for name in voltages) + "; pn_1mhz_dbc (row "
+        f"phase_noise_1mhz) is the worst, at the {found.free_point}" + (
+            f". The oscillator's own noise runs only at the vctrl of 6 GHz ({vctrl:.4f} V), and the points differ "
+            "only in the loop's transfer, so the free-running figure is the same at each; no run takes the "
+            "oscillator's noise at a window end" if len(set(found.free_dbc.values())) == 1 else ""))
     point = points[end]
-    free, locked = shaped[end]
-    at = int(np.argmin(np.abs(FINE_OFFSETS - 1e6)))
-    total_free, total, labels = write_table(free, locked, at)
+    free, locked = shaped[found.free_point][0], shaped[end][1]
+    at = figure_index()
+    total_free, _, labels = write_table(free, locked, at)
 
     for label in labels:
         share = measure.rms_jitter(FINE_OFFSETS, np.maximum(locked[label], 1e-300), CARRIER, *BAND)
         say(f"estimate, {label}: {share * 1e15:.1f} fs rms, {measure.single_sideband(locked[label][at]):.1f} "
-            "dBc/Hz at 1 MHz")
+            "dBc/Hz at 1 MHz in the locked output")
     free_jitter = measure.rms_jitter(FINE_OFFSETS, total_free, CARRIER, *BAND)
-    say(f"estimate, free-running oscillator: {measure.single_sideband(total_free[at]):.1f} dBc/Hz at 1 MHz, "
-        f"{free_jitter * 1e12:.3f} ps rms over 10 kHz to 100 MHz")
-    say(f"estimate, locked output at the {end}: {measure.single_sideband(total[at]):.1f} dBc/Hz at 1 MHz, "
+    say(f"estimate, free-running oscillator at the {found.free_point}: {found.free_dbc[found.free_point]:.2f} "
+        f"dBc/Hz at 1 MHz, {free_jitter * 1e12:.3f} ps rms over 10 kHz to 100 MHz")
+    say(f"estimate, locked output at the {end}: {found.locked_dbc[end]:.2f} dBc/Hz at 1 MHz, "
         f"{jitter * 1e12:.3f} ps rms over 10 kHz to 100 MHz")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(part.ru_utime + part.ru_stime for part in usage)
     say(f"CPU {cpu:.0f} s, of which ngspice runs of this bench's own decks {budget.seconds:.0f} s")
 
     figure(f"{prefix}rj_ps", jitter * 1e12)
-    figure(f"{prefix}pn_1mhz_dbc", float(measure.single_sideband(total[at])))
-    figure(f"{prefix}oscillator_pn_1mhz_dbc", float(measure.single_sideband(total_free[at])))
+    figure(f"{prefix}pn_1mhz_dbc", found.free_dbc[found.free_point])
+    figure(f"{prefix}locked_pn_1mhz_dbc", found.locked_dbc[end])
     figure(f"{prefix}bandwidth_mhz", loop.bandwidth(point) / 1e6)
     figure("cpu_s", cpu)
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bench.jitter import (DIVISION, FINE_OFFSETS, NOTHING, OFFSETS, REFERENCE_HZ, Tuning, loop_inputs, loop_point,
-                          output_phase_noise, tuning_controls)
+from bench.jitter import (CARRIER, DIVISION, FINE_OFFSETS, NOTHING, OFFSETS, REFERENCE_HZ, Tuning, at_figure_offset,
+                          loop_figures, loop_inputs, loop_point, output_phase_noise, tuning_controls)
 from bench.ngspice import SimulationError
 from meas.wave import MeasureError
 
@@ -99,3 +99,63 @@ def test_loop_inputs_keep_an_exact_zero_and_refuse_garbled_sweeps(run_folder):
     inputs = loop_inputs({}, (frequencies, {}), (frequencies, {}), negative, 160e-12)
     with pytest.raises(MeasureError):
         output_phase_noise(loop_point(pieces(), 0.6, TUNING), inputs)
+
+
+# The figures: pn_1mhz_dbc from the free-running oscillator, locked_pn_1mhz_dbc from the locked output
+
+def falling(level):
+    """A phase noise of level (rad^2/Hz) at 1 MHz, falling 20 dB a decade, at the fine offsets."""
+    return level * (1e6 / FINE_OFFSETS) ** 2
+
+
+def flat(level):
+    return np.full(len(FINE_OFFSETS), level)
+
+
+def test_figures_read_the_free_running_and_the_locked_noise_at_1_mhz():
+    # two sources add: 4e-14 + 1e-14 rad^2/Hz at 1 MHz is -136.02 dBc/Hz (the tail alone -136.99, the next fine
+    # offset 0.5 dB lower, the density itself, not halved, -133.01); the locked output, white 4e-12, is -116.99
+    found = loop_figures({"6 GHz point": ({"tail": falling(4e-14), "core pair": falling(1e-14)},
+                                          {"pump": flat(4e-12)})})
+    assert found.free_dbc["6 GHz point"] == pytest.approx(-136.02, abs=0.005)
+    assert found.locked_dbc["6 GHz point"] == pytest.approx(-116.99, abs=0.005)
+    # white 4e-12 rad^2/Hz over 10 kHz to 100 MHz on 6 GHz: sqrt(4e-12 * (1e8 - 1e4)) / (2 pi 6 GHz) = 0.5305 ps
+    assert found.jitters["6 GHz point"] == pytest.approx(math.sqrt(4e-12 * (1e8 - 1e4)) / (2 * math.pi * CARRIER),
+                                                         rel=1e-6)
+    assert (found.end, found.free_point) == ("6 GHz point", "6 GHz point")
+
+
+@pytest.mark.parametrize("order", [("low end", "high end"), ("high end", "low end")])
+def test_each_figure_is_taken_at_its_own_worst_point_in_either_order(order):
+    # the high end has the worse locked output, the low end the worse free-running oscillator
+    noise = {"low end": ({"tail": falling(2e-14)}, {"pump": flat(1e-12)}),
+             "high end": ({"tail": falling(1e-14)}, {"pump": flat(3e-12)})}
+    found = loop_figures({name: noise[name] for name in order})
+    assert found.end == "high end"
+    assert found.free_point == "low end"
+    assert found.locked_dbc[found.end] == pytest.approx(10 * math.log10(1.5e-12), abs=1e-6)
+    assert found.free_dbc[found.free_point] == pytest.approx(10 * math.log10(1e-14), abs=1e-6)
+
+
+def test_free_running_noise_the_same_at_every_point_is_taken_at_the_first_named():
+    same = {"tail": falling(1e-14)}
+    found = loop_figures({"6 GHz point": (same, {"pump": flat(1e-12)}), "high end": (same, {"pump": flat(2e-12)})})
+    assert (found.free_point, found.end) == ("6 GHz point", "high end")
+
+
+def test_figures_refuse_missing_and_garbled_noise():
+    good = ({"tail": falling(1e-14)}, {"pump": flat(1e-12)})
+    with pytest.raises(SimulationError):
+        loop_figures({})
+    with pytest.raises(SimulationError):
+        loop_figures({"high end": ({}, good[1])})
+    with pytest.raises(SimulationError):
+        loop_figures({"high end": (good[0], {})})
+    with pytest.raises(MeasureError):
+        loop_figures({"high end": ({"tail": falling(1e-14)[::2]}, good[1])})
+    with pytest.raises(MeasureError):
+        loop_figures({"high end": ({"tail": np.where(FINE_OFFSETS == 1e6, np.nan, falling(1e-14))}, good[1])})
+    with pytest.raises(MeasureError):
+        loop_figures({"high end": ({"tail": -falling(1e-14)}, good[1])})
+    with pytest.raises(MeasureError):
+        at_figure_offset(flat(1e-12)[:-1])
