@@ -351,8 +351,22 @@ clean-clone CI run of b270adc, and found six more cases.
        transmission gate it had did not conduct at slow-cold; doc/notes, the loop filter's mode switch). The model
        bench prints c2_segmented_ff and c2_fallback_ff at every corner.
      - Model bench on the extracted bank (run folder model_rc4, 2026-12-24): 772/777 fF at tt, 826/757 at slow,
-       721/797 at fast; the fallback margin is 61.5 degrees at fast. The CI runs of commits aaf1a20 and 97f6ed8
-       print both at every corner.
+       721/797 at fast; the fallback margin is 61.5 degrees at fast. The CI runs of commits aaf1a20, 97f6ed8 and
+       9801d0b print both at every corner.
+   * - LR-10
+     - Every corner: pn_1mhz_dbc was printed from the locked output (-96.3, -99.5 and -91.6 dBc/Hz at tt, slow
+       and fast), while the row and the specification ask for the oscillator's phase noise (-92.5, -96.6 and
+       -88.5 dBc/Hz free-running).
+     - Moderate
+     - The jitter bench prints pn_1mhz_dbc from the free-running oscillator's own sources before the loop, and
+       the locked output's figure as locked_pn_1mhz_dbc, at the point of worst jitter; the second name for the
+       free-running figure is gone. The oscillator's noise runs at the vctrl of 6 GHz only, so the free-running
+       figure is the same at every loop point, and bench.log says so. The phase-noise plot names both totals
+       (doc/notes, the phase-noise row).
+     - Jitter bench at tt (run folder i23jit_tt, 2026-12-25): -92.40 dBc/Hz free-running, -96.81 locked, rj
+       0.810 ps as before; tests in tests/test_jitter_loop.py and tests/test_jitter_plot.py. CI run of commit 9801d0b: -92.40, -96.55 and -88.36 dBc/Hz free-running at tt, slow and fast (-96.81,
+       -99.54 and -90.93 locked). The stretch
+       row stays missed.
    * - LR-11
      - Fast: the jitter bench took Icp from the raw pump table, evaluated the loop only at the preset's vctrl and
        integrated on 13 points, which read 1.179 ps against about 1.40 ps at the window's high end.
@@ -375,6 +389,19 @@ clean-clone CI run of b270adc, and found six more cases.
        0.825 V (fast); the segmented bandwidth at fast fell to 1.793 MHz at 0.825 V before the re-centring
        (LR-18). vco bench at tt (vco_rc_tt): 0.425 to 0.776 V. CI runs of commits aaf1a20 and 97f6ed8 at every
        corner.
+   * - LR-13
+     - Locked in segmented mode at count 4 with vctrl at a threshold and a ripple, vc_hi (or vc_lo) chatters near
+       50% duty: no tracking step came (16 cycles in a row needed), and every outside cycle counted towards the
+       5.5 us limit whether or not a step was left, so lock cleared and calibration reran with steps left.
+     - Serious
+     - Time outside counts only with no step left in the direction of vctrl (the count at its end, fallback, or
+       tracking off). A step also comes when the comparator was high for half of the last four 16-cycle blocks
+       (0.68 us), beside the 16 in a row, so a steady comparator steps as before (doc/notes, comparator chatter
+       at a threshold). pll_ctrl grew from 225 to 279 flip-flops.
+     - Logic cases logic_chatter_upper and logic_chatter_lower: on the old RTL lock cleared at 26.1 and 27.0 us;
+       on the new one step at 16.02 and 15.84 us, lock held, no recalibration (logic bench, run folder
+       i23logic_logic, 2026-12-25). CI run of commit 9801d0b: 16 cases, no failure; the flow's four slacks met with 2155 cells. In fallback, where no step exists, chatter still recalibrates after
+       the time outside, as SR-1 above reads.
    * - LR-15
      - ss, 1.14 V, -40 C, band 0, no segment, vctrl 0.35 V: the core passes 0.555 mA with 19 mV across its tail,
        and its negative conductance is 1.32 times the tank's loss at 5.57 GHz (1.90 at band 31).

@@ -198,3 +198,9 @@ signoff/pending with the figure of the CI run of commit 97f6ed8 (`.ci/run` on a 
 work beside it for about half of that time. Its benches took 789 to 877 s of CPU a corner (vco), 1040 to 1275
 (model), 873 to 1066 (loop), 634 to 789 (pump, 30 samples), 637 to 678 (jitter), 504 to 514 (ripple) and 368
 (flow), and filter_zero_short's model reruns 810 to 1026 s a corner, on the same decks as the run of aaf1a20.
+
+The CI run of commit 9801d0b (the same decks, with nothing else on the machine, 2026-12-25) took 60 min 52 s of
+wall time and 282 minutes of CPU (275 user, 8 system): 729 to 802 s a corner (vco), 955 to 1134 (model), 792 to 948
+(loop), 580 to 747 (pump, 30 samples), 569 to 614 (jitter), 443 to 464 (ripple), 347 (flow), and 758 to 973 s a
+corner for filter_zero_short's model reruns. The 24 minutes against the run of 97f6ed8 come from the machine, not
+the decks, so the same CI varies by about a tenth with what runs beside it.

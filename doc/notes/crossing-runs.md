@@ -33,7 +33,7 @@ reference spur) are judged at tt, slow and fast only, so the pump's figures here
 | fallback_phase_margin_deg | – | 56.8 | 56.3 | 59.6 | at least 55 |
 | lock_time_us | – | 11.30 | 11.30 | 11.31 | at most 20 |
 | rj_ps (random_jitter) | – | **2.188** | 1.162 | – | at most 1.5 |
-| pn_1mhz_dbc (stretch) | – | -92.3 | -99.8 | – | at most -104 |
+| pn_1mhz_dbc (stretch; the locked output then, design review LR-10) | – | -92.3 | -99.8 | – | at most -104 |
 | dj_pp_ps (supply_jitter) | **2.823** | **2.816** | **3.415** | **2.729** | at most 2 |
 | fallback_dj_pp_ps (stretch) | 2.786 | 2.735 | **3.323** | 2.550 | at most 3 |
 | icp_r_v | – | 12.55 | 11.42 | 14.37 | plan: typical ±7% |
