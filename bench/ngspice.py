@@ -55,6 +55,32 @@ def deck(name, body, includes=()):
     return path
 
 
+def plain_deck(path, name, values, output):
+    """A plain deck of bench/decks filled in for one run: its .param line naming exactly the keys of values, in
+    order, takes their values; the corner's header and the cells' netlist take the place of its own includes of
+    header.spice and of build/; our levels under spice/ are included by their path; and the file that it writes
+    with wrdata, output, is named after the run. Written into the run folder as name.sp."""
+    text = path.read_text()
+    line = re.compile(r"(?m)^\.param " + " ".join(rf"{key}=\S+" for key in values) + "$")
+    if not line.search(text):
+        raise SimulationError(f"{path.name} has no '.param {'= '.join(values)}=' line to fill in")
+    text = line.sub(".param " + " ".join(f"{key}={value}" for key, value in values.items()), text)
+    text, found = re.subn(r"(?m)^\.include header\.spice\n", "", text)
+    if not found:
+        raise SimulationError(f"{path.name} does not include header.spice")
+    text = re.sub(r"(?m)^\.include \.\./\.\./build/\S+\n", "", text)
+    text = re.sub(r"(?m)^\.include \.\./\.\./spice/(\S+)$", lambda match: f'.include "{ROOT / "spice" / match[1]}"',
+                  text)
+    title, rest = text.split("\n", 1)
+    text = "\n".join([title, f'.include "{environment("SIGNOFF_HEADER")}"',
+                      f'.include "{environment("SIGNOFF_NETLIST")}"', rest])
+    if f"wrdata {output}" not in text:
+        raise SimulationError(f"{path.name} writes no {output}")
+    target = folder() / f"{name}.sp"
+    target.write_text(text.replace(f"wrdata {output}", f"wrdata {name}.txt"))
+    return target
+
+
 def supervise(process, minutes, what, group=False):
     """Wait for a child with a time-out; returns its exit code and its own CPU seconds. Past the time-out the child
     (with its process group, for one started in a session of its own) is killed and the run fails."""

@@ -2,11 +2,10 @@
 at the corner's preset codes. The command fills in only the corner's includes, the codes and the ripple, runs the
 two decks side by side (one thread each) and measures what they wrote."""
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 from bench.codes import preset_codes
-from bench.ngspice import ROOT, SimulationError, corner, environment, figure, folder, guarded, run, say
+from bench.ngspice import ROOT, corner, figure, folder, guarded, plain_deck, run, say
 from meas.ripple import ripple_jitter
 from meas.wave import differential_crossings, read_wrdata
 
@@ -19,27 +18,9 @@ MODES = {"segmented": 0, "fallback": 1}
 
 
 def filled(name, band, segments, follow, ripple):
-    """The deck's text with the corner's includes, the codes and the ripple amplitude filled in."""
-    text = DECK.read_text()
-    if not re.search(r"(?m)^\.param band=\S+ segments=\S+ follow=\S+ ripple=\S+$", text):
-        raise SimulationError(f"{DECK.name} has no '.param band= segments= follow= ripple=' line to fill in")
-    text = re.sub(r"(?m)^\.param band=\S+ segments=\S+ follow=\S+ ripple=\S+$",
-                  f".param band={band} segments={segments} follow={follow} ripple={ripple}", text)
-    # the corner's header and the cells' netlist take the place of the deck's own includes of them
-    text, found = re.subn(r"(?m)^\.include header\.spice\n", "", text)
-    if not found:
-        raise SimulationError(f"{DECK.name} does not include header.spice")
-    text = re.sub(r"(?m)^\.include \.\./\.\./build/netlist/\S+\n", "", text)
-    text = re.sub(r"(?m)^\.include \.\./\.\./spice/(\S+)$", lambda match: f'.include "{ROOT / "spice" / match[1]}"', text)
-    title, rest = text.split("\n", 1)
-    text = "\n".join([title, f'.include "{environment("SIGNOFF_HEADER")}"',
-                       f'.include "{environment("SIGNOFF_NETLIST")}"', rest])
-    if "wrdata ripple_tb.txt" not in text:
-        raise SimulationError(f"{DECK.name} writes no ripple_tb.txt")
-    text = text.replace("wrdata ripple_tb.txt", f"wrdata {name}.txt")
-    path = folder() / f"{name}.sp"
-    path.write_text(text)
-    return path
+    """The deck with the corner's includes, the codes and the ripple amplitude filled in."""
+    return plain_deck(DECK, name, {"band": band, "segments": segments, "follow": follow, "ripple": ripple},
+                      "ripple_tb.txt")
 
 
 def edges(name):

@@ -5,8 +5,8 @@ decks one after the other and measures what they wrote."""
 
 import re
 
-from bench.ngspice import (ROOT, SimulationError, corner, environment, figure, folder, guarded, measures,
-                           own_check_end, run, say)
+from bench.ngspice import (ROOT, SimulationError, corner, figure, folder, guarded, measures, own_check_end,
+                           plain_deck, run, say)
 from meas.startup import admittances, start_margin
 
 DECK = ROOT / "bench" / "decks" / "startup_tb.sp"
@@ -37,27 +37,9 @@ def check_level():
 
 
 def filled(name, band, segments, control):
-    """The deck's text with the corner's includes, the codes and the control voltage filled in."""
-    text = DECK.read_text()
-    line = re.compile(r"(?m)^\.param band=\S+ segments=\S+ control=\S+$")
-    if not line.search(text):
-        raise SimulationError(f"{DECK.name} has no '.param band= segments= control=' line to fill in")
-    text = line.sub(f".param band={band} segments={segments} control={control:.4f}", text)
-    # the corner's header and the cells' netlist take the place of the deck's own includes of them
-    text, found = re.subn(r"(?m)^\.include header\.spice\n", "", text)
-    if not found:
-        raise SimulationError(f"{DECK.name} does not include header.spice")
-    text = re.sub(r"(?m)^\.include \.\./\.\./build/\S+\n", "", text)
-    text = re.sub(r"(?m)^\.include \.\./\.\./spice/(\S+)$",
-                  lambda match: f'.include "{ROOT / "spice" / match[1]}"', text)
-    title, rest = text.split("\n", 1)
-    text = "\n".join([title, f'.include "{environment("SIGNOFF_HEADER")}"',
-                      f'.include "{environment("SIGNOFF_NETLIST")}"', rest])
-    if "wrdata startup_tb.txt" not in text:
-        raise SimulationError(f"{DECK.name} writes no startup_tb.txt")
-    path = folder() / f"{name}.sp"
-    path.write_text(text.replace("wrdata startup_tb.txt", f"wrdata {name}.txt"))
-    return path
+    """The deck with the corner's includes, the codes and the control voltage filled in."""
+    return plain_deck(DECK, name, {"band": band, "segments": segments, "control": f"{control:.4f}"},
+                      "startup_tb.txt")
 
 
 def window():
