@@ -14,7 +14,9 @@ and checks, not line by line.
   and level include rewriting and the same wrdata renaming. Both now call bench.ngspice.plain_deck, with its own
   tests (tests/test_plain_deck.py). The four decks that the two benches write at tt (ripple segmented and
   fallback, start-up bottom and top) are byte for byte those of before, written by both versions with the same
-  inputs (scratch folder eq, 2026-12-25), and the tests pass; no CI run has been made on that commit.
+  inputs (scratch folder eq, 2026-12-25), and the tests pass. The CI run of that commit, a559de8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25), ended
+SIGNOFF PASS for the bank and SIGNOFF OPEN for the pll, with the ripple figures unchanged, in 63 min 6 s of wall
+time and 286 minutes of CPU (278 user, 8 system).
 
 ## Not mended
 
@@ -34,7 +36,8 @@ and checks, not line by line.
 
 - CI: the CI run of commit 9801d0b on a clean clone with an empty HOME ended SIGNOFF PASS for the bank and
   SIGNOFF OPEN for the pll in 60 min 52 s of wall time and 282 minutes of CPU, over the 200-minute budget
-  (ci_time in signoff/pending). 14883fb changed documents only. The mend above came after the last CI run.
+  (ci_time in signoff/pending). 14883fb changed documents only, and the CI run of the mend, a559de8, is above; both are over the
+200 minutes of CPU.
 - No analog circuit changed on the main line in this change: the start-up bench is a new bench on today's core,
   the sequencer and the flow constraints are logic, and the jitter bench's change renames figures. So the
   crossings were not rerun as a whole; the start-up bench itself ran at tt, slow, fast and the four crossings at
