@@ -9,14 +9,12 @@ from bench.ngspice import SimulationError, corner, figure, guarded, say
 from meas.tuning import nearest_code
 
 # Band and segment count at 6.000 GHz nearest vctrl 0.6 V, by corner, from the codes bench (bench/crossings.toml) on
-# the bank's joined extraction, 2026-12-24 (run folder codes_pex): band 12 with 3 segments at typical (5.9986 GHz)
-# and band 15 with 3 at fast (5.9990 GHz). At slow it read band 11 with 7 segments at 5.9995 GHz, but the model and
-# loop benches' runs read that code at 6.0067 GHz at 0.6 V, 6.5 MHz higher, so the loop settled at vctrl 0.344 V,
-# under the comparator window, and the model's step response missed the transistors' by 32% (CI run of commit
-# 7235092); slow takes 6 segments, 6.0012 GHz at 0.6 V in the model bench's run. 6 GHz falls three to four band
-# codes lower than on the schematic with its wire loads (15 with 2, 14 with 3, 19 with 2; doc/notes, the bank's
-# extraction in the loop).
-CODES = {"tt": (12, 3), "slow": (11, 6), "fast": (15, 3)}
+# the bank's joined extraction with the regulated core, 2026-12-25 (run folders codes_tt, codes_slow, codes_fast):
+# band 18 with 1 segment at typical (6.0001 GHz), band 15 with 3 at slow (5.9979 GHz) and band 22 with 3 at fast
+# (5.9981 GHz). The regulated core runs 3 to 4 mA and swings more than the tail-fed core did, and its pairs'
+# capacitance with it, so 6 GHz falls four to seven band codes higher than before (12 with 3, 11 with 6 and 15 with
+# 3; doc/notes, the regulated oscillator core).
+CODES = {"tt": (18, 1), "slow": (15, 3), "fast": (22, 3)}
 PUMP_CODE = 8
 
 SCAN = range(32)

@@ -34,14 +34,16 @@ FINE_OFFSETS = measure.fine_offsets(*BAND, 40)
 # the offset of the phase noise figures, a point of FINE_OFFSETS
 FIGURE_OFFSET = 1e6
 
-# Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 5 cycles after the last,
+# Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 8 cycles after the last,
 # read alone before the next, with one doubled differential kick at the phase of the first for the linearity check.
-# Five cycles leave a kick four crossings of its own even when the next kick falls within its guard of a crossing.
+# On the regulated core a kick's phase still moves a few cycles on; read after five cycles, the doubled kick at fast
+# came to 0.904 of twice the single one (CI run of commit ecc6850), after eight 1.004 (doc/notes, the regulated
+# oscillator core). Eight cycles leave a kick seven crossings of its own.
 DIFFERENTIAL_KICKS = 16
 COMMON_KICKS = 8
 KICK_CHARGE = 5e-15
 KICK_SIGMA = 2e-12
-KICK_CYCLES = 5
+KICK_CYCLES = 8
 START_CYCLES = 18
 STEPS_A_CYCLE = 100
 LINEARITY_TOLERANCE = 0.05
@@ -392,6 +394,7 @@ HOLDS = {"outp": "vhold_p", "outn": "vhold_n", "vctrl": "vhold_ctrl"}
 # Sources of the oscillator's noise, by the first pattern that the device's noise vector matches
 OSCILLATOR_SOURCES = [
     ("core pair", r"\.xvco\.xcore\.xm[np][12]\."),
+    ("regulator", r"\.xvco\.xcore\.xreg\."),
     ("tail", r"\.xvco\.xcore\."),
     ("varactors", r"\.xvco\.xbank\.x(mv|rg|cc)"),
     ("bank switches", r"\.xvco\.xbank\.x(msw|rb|cb|mpi|mni|mpo|mno)"),

@@ -6,11 +6,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 from bench.codes import preset_codes
 from bench.ngspice import ROOT, corner, figure, folder, guarded, plain_deck, run, say
-from meas.ripple import ripple_jitter
+from meas.ripple import pushing, ripple_jitter
 from meas.wave import differential_crossings, read_wrdata
 
 DECK = ROOT / "bench" / "decks" / "ripple_tb.sp"
 RIPPLE = "10m"
+RIPPLE_PP = 10e-3
 RIPPLE_HZ = 25e6
 # where the deck starts saving, after the oscillator has settled
 START = 6e-9
@@ -40,10 +41,14 @@ def main():
     results = {}
     for mode in MODES:
         jitter, frequency = ripple_jitter(edges(mode), RIPPLE_HZ, START)
-        results[mode] = jitter
-        say(f"{mode}: {jitter * 1e12:.3f} ps pp less the drift, {frequency / 1e9:.5f} GHz mean")
-    figure("dj_pp_ps", results["segmented"] * 1e12)
-    figure("fallback_dj_pp_ps", results["fallback"] * 1e12)
+        results[mode] = jitter, pushing(jitter, RIPPLE_HZ, frequency, RIPPLE_PP)
+        say(f"{mode}: {jitter * 1e12:.3f} ps pp less the drift, {frequency / 1e9:.5f} GHz mean, "
+            f"{results[mode][1] / 1e6:.1f} MHz/V at {RIPPLE_HZ / 1e6:g} MHz")
+    figure("dj_pp_ps", results["segmented"][0] * 1e12)
+    figure("fallback_dj_pp_ps", results["fallback"][0] * 1e12)
+    # the supply pushing at the ripple's frequency, from the same edges (meas.ripple.pushing)
+    figure("pushing_mhz_per_v", results["segmented"][1] / 1e6)
+    figure("fallback_pushing_mhz_per_v", results["fallback"][1] / 1e6)
     figure("cpu_s", cpu)
 
 

@@ -36,7 +36,8 @@ WORKERS = 2
 # Oxide stress and the tail's margin over saturation (design review, LR-4 and LR-3), read over the settled part of
 # the band-end runs of band 0 (every switch on), 15 and 16 (the MSB's step) and 31 (every switch off): every
 # thin-oxide device of the oscillator level, and the core's PMOS tail, whose Vds less its saturation voltage
-# (PSP's vdss) is the margin
+# (PSP's vdss) is the margin; since the core is regulated the tail is the regulator's pass device, in triode by
+# design, and the margin says how far
 STRESS_BANDS = (0, 15, 16, 31)
 TAIL = "@n.xvco.xcore.xmpt.nsg13_lv_pmos"
 TAIL_VECTORS = (f"{TAIL}[vds]", f"{TAIL}[vdss]")

@@ -72,3 +72,16 @@ def ripple_jitter(edges, ripple_hz, start, least_periods=2, harmonics=2):
             best = squares, errors - columns[:, :4] @ solution[:4]
     residual = best[1]
     return float(residual.max() - residual.min()), float((len(times) - 1) / span)
+
+
+def pushing(jitter_pp, ripple_hz, carrier_hz, ripple_pp):
+    """Supply pushing in Hz/V from a sinusoidal ripple's peak-to-peak edge shift.
+
+    A frequency deviation df at the ripple's frequency fm moves the edges by df / (pi fm f0) peak to peak, so
+    df = jitter_pp pi fm f0, taken over the ripple's amplitude, half its peak-to-peak.
+    """
+    values = {"jitter": jitter_pp, "ripple frequency": ripple_hz, "carrier": carrier_hz, "ripple": ripple_pp}
+    for name, value in values.items():
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value} must be positive")
+    return jitter_pp * np.pi * ripple_hz * carrier_hz / (ripple_pp / 2)

@@ -1,6 +1,6 @@
 import pytest
 
-from bench.codes import candidates, choose, preset_codes
+from bench.codes import CODES, candidates, choose, preset_codes
 from bench.ngspice import SimulationError
 
 
@@ -10,8 +10,9 @@ def corner_environment(monkeypatch, name, **parameters):
 
 
 def test_preset_codes_of_a_locked_corner_ignore_the_parameters(monkeypatch):
+    assert CODES["slow"] != (20, 1)
     corner_environment(monkeypatch, "slow", SIGNOFF_PRESET_BAND="20", SIGNOFF_PRESET_SEGMENTS="1")
-    assert preset_codes() == (11, 6)
+    assert preset_codes() == CODES["slow"]
 
 
 def test_preset_codes_of_a_crossing_come_from_its_parameters(monkeypatch):

@@ -96,3 +96,20 @@ def test_start_after_the_last_edge_fails():
 def test_ripple_frequency_must_be_positive():
     with pytest.raises(MeasureError, match="positive"):
         ripple_jitter(clean_edges(), 0.0, START)
+
+
+def test_pushing_from_a_known_shift():
+    """270 MHz/V under 10 mV pp at 25 MHz moves a 6 GHz clock's edges 2.865 ps pp: 1.35 MHz / (pi 25 MHz 6 GHz)."""
+    from meas.ripple import pushing
+    shift = 1.35e6 / (np.pi * 25e6 * 6e9)
+    assert pushing(shift, 25e6, 6e9, 10e-3) == pytest.approx(270e6, rel=1e-6)
+    assert pushing(2 * shift, 25e6, 6e9, 10e-3) == pytest.approx(540e6, rel=1e-6)
+    assert pushing(shift, 25e6, 6e9, 20e-3) == pytest.approx(135e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [(0, 25e6, 6e9, 1e-2), (1e-12, -25e6, 6e9, 1e-2), (1e-12, 25e6, 6e9, 0),
+                                       (float("nan"), 25e6, 6e9, 1e-2), (1e-12, 25e6, float("inf"), 1e-2)])
+def test_pushing_needs_positive_finite_inputs(arguments):
+    from meas.ripple import pushing
+    with pytest.raises(MeasureError):
+        pushing(*arguments)

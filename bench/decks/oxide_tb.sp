@@ -93,8 +93,9 @@ Ikick outp 0 pulse(0 100u 0.1n 20p 20p 100p 1)
 + v(xvco.xbank.rep_s) v(xvco.xbank.rep_t) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
 + v(xvco.xbank.seg_n3) v(xvco.xbank.seg_n4) v(xvco.xbank.seg_n5) v(xvco.xbank.seg_n6)
 + v(xvco.xbank.seg_n7) v(xvco.xbank.startup_n) v(xvco.xbank.t45) v(xvco.xbank.t68) v(xvco.xbank.t75)
-+ v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.pd)
-+ v(xvco.xcore.startup_n) v(xvco.xcore.tg) v(xvco.xcore.vt)
++ v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.tg)
++ v(xvco.xcore.vt) v(xvco.xcore.well) v(xvco.xcore.xreg.nr) v(xvco.xcore.xreg.startup_n) v(xvco.xcore.xreg.vg)
++ v(xvco.xcore.xreg.vgf) v(xvco.xcore.xreg.vr) v(xvco.xcore.xreg.xr)
 .control
 set num_threads=1
 set wr_singlescale
@@ -118,8 +119,9 @@ wrdata oxide_tb.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(fallback) v(i
 + v(xvco.xbank.rep_s) v(xvco.xbank.rep_t) v(xvco.xbank.seg_n1) v(xvco.xbank.seg_n2)
 + v(xvco.xbank.seg_n3) v(xvco.xbank.seg_n4) v(xvco.xbank.seg_n5) v(xvco.xbank.seg_n6)
 + v(xvco.xbank.seg_n7) v(xvco.xbank.startup_n) v(xvco.xbank.t45) v(xvco.xbank.t68) v(xvco.xbank.t75)
-+ v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.pd)
-+ v(xvco.xcore.startup_n) v(xvco.xcore.tg) v(xvco.xcore.vt)
++ v(xvco.xbank.tap_hi) v(xvco.xbank.tap_lo) v(xvco.xbank.vgate) v(xvco.xbank.vrep) v(xvco.xcore.tg)
++ v(xvco.xcore.vt) v(xvco.xcore.well) v(xvco.xcore.xreg.nr) v(xvco.xcore.xreg.startup_n) v(xvco.xcore.xreg.vg)
++ v(xvco.xcore.xreg.vgf) v(xvco.xcore.xreg.vr) v(xvco.xcore.xreg.xr)
 rusage totcputime
 .endc
 .end

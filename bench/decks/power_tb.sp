@@ -23,7 +23,7 @@
 .include ../../spice/divider.spice
 
 * typical preset codes of the loop, pump code 8
-.param band=12 segments=3
+.param band=18 segments=1
 
 * one supply a block
 Vrefbuf vdd_refbuf 0 {vdd}

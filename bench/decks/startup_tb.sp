@@ -55,8 +55,8 @@ Rfallback fallback_source fallback 1k
 Vslew slew 0 0
 Vpreset preset 0 0
 
-* start-up bypass held high as at power-up: RF shorted, so the tail gate sits at the reference diode's level; at
-* DC this is the level the filtered gate settles to once the bypass opens
+* start-up bypass held high as at power-up: the regulator's reference filter shorted; at DC this is the level the
+* filtered reference settles to once the bypass opens
 Vstartup startup 0 {vdd}
 
 * vctrl as the loop loads it: the loop filter and the window comparators, driven through 100 ohm
@@ -97,7 +97,8 @@ set wr_singlescale
 set wr_vecnames
 save all @n.xcore.xmpt.nsg13_lv_pmos[ids] @n.xcore.xmpt.nsg13_lv_pmos[vds] @n.xcore.xmpt.nsg13_lv_pmos[vdss]
 op
-* the core's current, the tail node and the tail's margin over saturation (PSP gives |Vds| and vdss for a PMOS)
+* the current through the pass device (the core's and the regulator's error amplifier's), the tail node and the
+* pass device's margin over saturation (PSP gives |Vds| and vdss for a PMOS)
 let core_ma = abs(@n.xcore.xmpt.nsg13_lv_pmos[ids]) * 1e3
 let tail_node_v = v(xcore.vt)
 let tail_margin_v = @n.xcore.xmpt.nsg13_lv_pmos[vds] - @n.xcore.xmpt.nsg13_lv_pmos[vdss]
