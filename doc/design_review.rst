@@ -270,20 +270,21 @@ clean-clone CI run of b270adc, and found six more cases.
      - The core pushes 380 MHz/V: 10 mV pp at 25 MHz on vdd moves the tank's edges 4.05 ps pp at tt, against
        2 ps, because the PMOS tail has under 0.2 V across it and sits in triode.
      - Serious
-     - Not mended. The ripple bench now measures the case at every corner in both modes. Split-supply scratch
-       runs put nearly all of the ripple's effect on the core's own supply, through the tail's Vds, while the
-       tail's gate already follows vdd. Of two scratch attempts with a lower tail current and more headroom, the
-       one at 1.4 mA cut the shift by 36% at tt and 44% at slow but missed 2 ps at tt and cost a fifth of the swing,
-       and the one at 1.9 mA did not help at tt, so vco_core is unchanged (doc/notes, supply ripple through the
-       tail). Split-supply runs at tt, slow, fast and slow-cold on the extracted bank then showed the core's
-       supply reaching the frequency through the tail node alone, -270, -184 and -385 MHz/V for a supply step at
-       tt, slow and fast, and the redesign's candidates are weighed in doc/notes, the oscillator core's headroom.
-     - ``ripple`` bench (bench/decks/ripple_tb.sp) in the CI run of commit 44b3f1f: 3.53, 2.44 and 5.18 ps pp
-       segmented and 3.34, 2.34 and 4.78 ps pp in fallback at tt, slow and fast, against 2 and 3 ps. The ``vco``
-       bench prints the tail's least margin over saturation (Vds less PSP's vdss, over the settled part of its
-       band-end runs of bands 0, 15, 16 and 31) as tail_margin_v: -0.030, -0.069 and +0.013 V at tt, slow and
-       fast in the CI run of commit d0f2890, so the tail is in triode at tt and slow. Listed in
-       ``signoff/pending``.
+     - Mended for the rows. The core's PMOS tail is now the pass device of a regulator (vco_reg, on vco_core's
+       sheet) that holds the tail node at a replica of the core's stack: a common-gate PMOS error amplifier from
+       the replica's filtered level to the tail node drives the tail's gate, which is the loop's dominant pole
+       and follows vdd, and the PMOS pairs' well is forward-biased one threshold under the tail node from a 5 uA
+       diode. Its own deck (bench/decks/vco_reg_tb.sp, ``vco_reg``) reads 146 to 400 MHz of unity gain with 77
+       to 90 degrees of margin and -17 to -23 dB from the supply to the tail node at 25 MHz over the corners and
+       crossings (run folders final_vco_reg_CORNER, 2026-12-25). Before it, split-supply runs put the core's supply on the frequency through the tail node
+       alone (-270, -184 and -385 MHz/V at tt, slow and fast) and five candidates were weighed (doc/notes, the
+       oscillator core's headroom; the regulated oscillator core). The pushing left, 105 to 129 MHz/V at 25 MHz,
+       is over the architecture's 50 MHz/V, because the pass device sits in triode and the error amplifier's
+       output conductances turn the gate's swing with vdd into an error at its input.
+     - ``ripple`` bench in the CI run of commit ee875b8: 1.234, 1.110 and 1.372 ps pp segmented and 1.069, 0.973
+       and 1.225 ps pp in fallback at tt, slow and fast, against 2 and 3 ps (2.73, 1.96 and 4.04 segmented in
+       the CI run of commit 9801d0b); pushing_mhz_per_v 116.2, 104.6 and 129.1. The pushing over the
+       architecture's 50 MHz/V is listed in ``signoff/pending`` as supply_pushing.
    * - LR-4
      - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to
        1.66 V with the tank, beyond the thin oxide's 1.32 V.
@@ -406,13 +407,20 @@ clean-clone CI run of b270adc, and found six more cases.
      - ss, 1.14 V, -40 C, band 0, no segment, vctrl 0.35 V: the core passes 0.555 mA with 19 mV across its tail,
        and its negative conductance is 1.32 times the tank's loss at 5.57 GHz (1.90 at band 31).
      - Serious
-     - Not mended yet. A start-up margin bench (bench/decks/startup_tb.sp, ``startup``, also in ``make
-       crossings``) reads -Re(Ycore)/Re(Ytank) where Im(Ytotal) = 0 at both band ends with the start-up bypass
-       held, and a note measures today's core and weighs five candidates (doc/notes, the oscillator core's
-       headroom); it recommends a regulated core supply with a forward-biased PMOS well and wider pairs.
-     - Start-up bench on commit 97f6ed8 (run folders startup_CORNER, 2026-12-25): 1.32 and 1.89 at slow-cold,
-       2.01 and 2.93 at slow, 3.25 and 4.45 at tt, 4.99 and 6.50 at fast, 3.81 and 5.06 at fast_hot, 2.67 and
-       3.62 at slow_best_passives, 3.56 and 5.00 at fast_worst_passives (bottom and top). Listed in
+     - Mended in part. The regulated core (LR-3) holds the tail node at a replica of the stack at about 1.6 mA a
+       side, so the core no longer starves where the thresholds are high, and its reference stays 60 mV under the
+       supply where the replica would rise above it (ss, -40 C), so the pass device never sits at dropout; the
+       PMOS pairs' well is forward-biased 0.4 to 0.55 V from a 5 uA diode, which also bounds the well's forward
+       current. The start-up margin bench (bench/decks/startup_tb.sp, ``startup``, also in ``make crossings``)
+       reads -Re(Ycore)/Re(Ytank) where Im(Ytotal) = 0 at both band ends with the start-up bypass held. The
+       bottom band end at slow and slow-cold still misses 2.5: only a lower stack, the wider pairs with the coil
+       and bank re-centred, lifts it there (doc/notes, the oscillator core's headroom; the regulated oscillator
+       core).
+     - Start-up bench on the regulated core (run folders final_startup_CORNER, 2026-12-25), bottom and top: 3.82
+       and 5.22 at tt, 2.29 and 3.34 at slow, 5.75 and 7.49 at fast, 1.80 and 2.58 at slow-cold, 4.36 and 5.77
+       at fast_hot, 3.05 and 4.13 at slow_best_passives, 4.10 and 5.75 at fast_worst_passives (1.32 and 1.89 at
+       slow-cold, 2.01 and 2.93 at slow and 3.25 and 4.45 at tt on commit 97f6ed8). The core passes 1.13 mA
+       before the swing at slow-cold against 0.555. Slow's and slow-cold's bottom ends are listed in
        ``signoff/pending`` as startup_margin.
    * - LR-18
      - Both modes sat at 2.18 MHz at their worst, and on the extraction at the measured window three of the six
