@@ -37,8 +37,8 @@ FIGURE_OFFSET = 1e6
 # Kicks: 16 differential (+q into outp, -q out of outn) and 8 common (+q into both), each 8 cycles after the last,
 # read alone before the next, with one doubled differential kick at the phase of the first for the linearity check.
 # On the regulated core a kick's phase still moves a few cycles on; read after five cycles, the doubled kick at fast
-# came to 0.904 of twice the single one (CI run of commit ecc6850), after eight 1.004 (doc/notes, the regulated
-# oscillator core). Eight cycles leave a kick seven crossings of its own.
+# came to 0.904 of twice the single one (a CI run of the regulated core before this spacing, 2026-12-25), after
+# eight 1.004 (doc/notes, the regulated oscillator core). Eight cycles leave a kick seven crossings of its own.
 DIFFERENTIAL_KICKS = 16
 COMMON_KICKS = 8
 KICK_CHARGE = 5e-15

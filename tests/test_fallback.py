@@ -61,6 +61,25 @@ def test_fallback_deck_fails_on_a_deck_without_its_lines(tmp_path):
         fallback_deck(path, 1.2)
 
 
+# The cold start's reset
+
+def test_cold_start_deck_gives_the_logic_a_falling_reset_edge_after_time_zero():
+    # d_cosim passes a level to the RTL only on a change, so rst_n must fall after time 0 and stay low until the
+    # supply's ramp has ended, or a domain whose clock starts late is never cleared
+    text = (DECKS / "model_lock.sp").read_text()
+    line = source_line(text, "Vreset")
+    names = {"{vdd}": "1.2", "{ramp}": "1e-6", "{ramp+100p}": "1.0001e-6"}
+    words = [names.get(word, word) for word in re.search(r"pwl\(([^)]*)\)", line)[1].split()]
+    values = [float(word[:-1]) * {"n": 1e-9, "p": 1e-12}[word[-1]] if word[-1] in "np" else float(word)
+              for word in words]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[0] == (0, 1.2)
+    fall = next(time for time, value in points if value == 0)
+    rise = next(time for time, value in points if time > fall and value == 1.2)
+    assert 0 < fall < 1e-7
+    assert rise >= 1e-6
+
+
 # Sources of the mode
 
 def test_mode_lines_follow_fallback():

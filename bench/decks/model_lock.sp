@@ -2,9 +2,10 @@
 * Run from a folder that holds pll_ctrl.vvp (bench.rtl.build), oscillator.osdi (model.build.osdi) and
 * measured.spice, which the model bench writes from its block measurements (subcircuit pll_measured, the ports of
 * pll_model, whose bias follows the bias block's measured settling from time 0), with the project's root on the
-* sourcepath. The supply ramps from 0 in 1 us as in the bias block's run, and rst_n is released at the end of the
-* ramp. The run stops 0.2 us after lock is first set, or at its end. The detector senses edges within 20 ps here,
-* which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) in 6% fewer time points.
+* sourcepath. The supply ramps from 0 in 1 us as in the bias block's run, and rst_n, low from 20 ns, is released at
+* the end of the ramp. The run stops 0.2 us after lock is first set, or at its end. The detector senses edges within
+* 20 ps here, which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) in 6% fewer time
+* points.
 
 .control
 pre_osdi oscillator.osdi
@@ -20,7 +21,11 @@ pre_osdi oscillator.osdi
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 Vreference reference 0 pulse(0 {vdd} 2n 50p 50p 2.6167n 5.3333333n)
 Rreference reference ref_in 50
-Vreset reset 0 pwl(0 0 {ramp} 0 {ramp+100p} {vdd})
+* rst_n falls at 20 ns and rises at the end of the ramp. d_cosim sets its inputs before the RTL's processes wait on
+* them, so a reset held low from time 0 reaches a domain's flops only on that domain's first clock edge; at
+* slow-cold cnt_clk starts after the ramp, and its counter was never cleared (doc/notes, the cold start's reset
+* edge). A silicon clear acts on the level; the falling edge stands in for it, as in the logic bench.
+Vreset reset 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {ramp} 0 {ramp+100p} {vdd})
 Rreset reset rst_n 1k
 Vdetune detune 0 {detune}
 Vwe cfg_we 0 0
