@@ -276,15 +276,18 @@ clean-clone CI run of b270adc, and found six more cases.
        and follows vdd, and the PMOS pairs' well is forward-biased one threshold under the tail node from a 5 uA
        diode. Its own deck (bench/decks/vco_reg_tb.sp, ``vco_reg``) reads 146 to 400 MHz of unity gain with 77
        to 90 degrees of margin and -17 to -23 dB from the supply to the tail node at 25 MHz over the corners and
-       crossings (run folders final_vco_reg_CORNER, 2026-12-25). Before it, split-supply runs put the core's supply on the frequency through the tail node
+       crossings (commit 583aab2, run folders build/signoff/own_CORNER and crossing_CORNER, 2026-12-25). Before it, split-supply runs put the core's supply on the frequency through the tail node
        alone (-270, -184 and -385 MHz/V at tt, slow and fast) and five candidates were weighed (doc/notes, the
        oscillator core's headroom; the regulated oscillator core). The pushing left, 105 to 129 MHz/V at 25 MHz,
        is over the architecture's 50 MHz/V, because the pass device sits in triode and the error amplifier's
        output conductances turn the gate's swing with vdd into an error at its input.
      - ``ripple`` bench in the CI run of commit ee875b8: 1.234, 1.110 and 1.372 ps pp segmented and 1.069, 0.973
        and 1.225 ps pp in fallback at tt, slow and fast, against 2 and 3 ps (2.73, 1.96 and 4.04 segmented in
-       the CI run of commit 9801d0b); pushing_mhz_per_v 116.2, 104.6 and 129.1. The pushing over the
-       architecture's 50 MHz/V is listed in ``signoff/pending`` as supply_pushing.
+       the CI run of commit 9801d0b); pushing_mhz_per_v 116.2, 104.6 and 129.1. ``make crossings`` on commit
+       583aab2: 0.95 to 1.24 ps pp at fast_hot, slow_best_passives and fast_worst_passives, but 3.030 ps pp and
+       285 MHz/V at slow-cold, where the reference is held 60 mV under the supply and the pass device has no range
+       left (doc/notes, crossing runs). The pushing over the architecture's 50 MHz/V is listed in
+       ``signoff/pending`` as supply_pushing, slow-cold's miss as crossing_slow_cold.
    * - LR-4
      - At ff, 1.26 V, -40 C an off band switch has its gate at 0 V while its drain and source swing 0.81 to
        1.66 V with the tank, beyond the thin oxide's 1.32 V.
@@ -413,15 +416,17 @@ clean-clone CI run of b270adc, and found six more cases.
        PMOS pairs' well is forward-biased 0.4 to 0.55 V from a 5 uA diode, which also bounds the well's forward
        current. The start-up margin bench (bench/decks/startup_tb.sp, ``startup``, also in ``make crossings``)
        reads -Re(Ycore)/Re(Ytank) where Im(Ytotal) = 0 at both band ends with the start-up bypass held. The
-       bottom band end at slow and slow-cold still misses 2.5: only a lower stack, the wider pairs with the coil
-       and bank re-centred, lifts it there (doc/notes, the oscillator core's headroom; the regulated oscillator
-       core).
-     - Start-up bench on the regulated core (run folders final_startup_CORNER, 2026-12-25), bottom and top: 3.82
-       and 5.22 at tt, 2.29 and 3.34 at slow, 5.75 and 7.49 at fast, 1.80 and 2.58 at slow-cold, 4.36 and 5.77
+       bottom band end at slow and slow-cold still misses 2.5; a lower stack of wider pairs lifts it only until
+       the coil is re-centred for their capacitance, and a larger current while the core starts is what is left
+       to try (doc/notes, the oscillator core's headroom; the regulated oscillator core).
+     - Start-up bench on the regulated core (commit 583aab2, run folders build/signoff/own_CORNER and
+       crossing_CORNER, 2026-12-25), bottom and top: 3.82 and 5.22 at tt, 2.29 and 3.34 at slow, 5.75 and 7.49 at fast, 1.80 and 2.58 at slow-cold, 4.36 and 5.77
        at fast_hot, 3.05 and 4.13 at slow_best_passives, 4.10 and 5.75 at fast_worst_passives (1.32 and 1.89 at
        slow-cold, 2.01 and 2.93 at slow and 3.25 and 4.45 at tt on commit 97f6ed8). The core passes 1.13 mA
-       before the swing at slow-cold against 0.555. Slow's and slow-cold's bottom ends are listed in
-       ``signoff/pending`` as startup_margin.
+       before the swing at slow-cold against 0.555. A second attempt, both pairs twice as wide, lifted
+       slow-cold's bottom end to 2.46 but moved the bands down by 15%, and the smaller coil that re-centres them
+       would take the gain back (scratch runs w1_CORNER; doc/notes, the regulated oscillator core). Slow's and
+       slow-cold's bottom ends are listed in ``signoff/pending`` as startup_margin.
    * - LR-18
      - Both modes sat at 2.18 MHz at their worst, and on the extraction at the measured window three of the six
        bandwidths fell under 2 MHz (1.793 MHz segmented at fast, 1.756 MHz in fallback at slow).

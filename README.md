@@ -248,17 +248,18 @@ it, and the datasheet's Known limits says each in plain words. In short:
   row for the free-running oscillator's phase noise at 1 MHz is missed: -97.9, -101.3 and -94.6 dBc/Hz at tt, slow
   and fast against -104 (jitter bench estimates in the same run), the regulator's own noise now the largest part.
 - The core's start-up margin is 1.80 at the bottom band end at slow-cold and 2.29 at slow, against the 2.5 that
-  the design review asks (start-up bench on the regulated core, run folders final_startup_CORNER, 2026-12-25;
-  1.32 and 2.01 before), because the complementary pair's two thresholds take most of the 1.14 V supply there;
-  wider pairs with the coil re-centred are the next step.
-- At the crossings of the ranges (`make crossings` on commit d5f1463, before the regulated core and its codes, so
-  not yet rerun on it: schematics, with the loop model for the bandwidth; doc/notes, crossing runs) the slow-cold oscillator starts too slowly for the pump and jitter benches
-  to finish, and the random-jitter estimate at fast-hot and 1.14 V is 2.19 ps against 1.5, mostly from the feedback
-  divider, which is not retimed. The model bench on the extracted bank with the re-centred loop (run folder
-  model_rc4, 2026-12-24; doc/notes, the loop re-centred on the extracted gain) reads the segmented bandwidth at
-  4.104 MHz against at most 4 with fast transistors and worst-case passives, 2.134 MHz at fast-hot, and no figure
-  at slow-cold, where its tuning fit misses by 1.93 MHz against 1.5: over the corners and crossings the
-  segmented bandwidth spans a ratio of 1.93, since the pump's bias current and the filter resistor do not track.
+  the design review asks (start-up bench on the regulated core, commit 583aab2, run folders
+  build/signoff/own_CORNER and crossing_CORNER, 2026-12-25; 1.32 and 2.01 before), because the complementary
+  pair's two thresholds take most of the 1.14 V supply there. Wider pairs lifted it only until the coil is
+  re-centred for their capacitance (scratch runs w1_CORNER; doc/notes, the regulated oscillator core).
+- At the crossings of the ranges (`make crossings` on commit 583aab2, the regulated core; doc/notes, crossing runs)
+  every loop row has a figure for the first time, but slow-cold misses supply_jitter (3.030 ps pp against 2,
+  pushing 285 MHz/V, where the regulator's reference is held 60 mV under the supply) and its jitter bench fails
+  its linearity check; the random-jitter estimate at fast-hot and 1.14 V is 2.13 ps against 1.5, 1.99 ps of it
+  from the feedback divider, which is not retimed; and at fast transistors with worst-case passives one of five
+  cold starts sets cal_fail, because one segment moves the control voltage further than the comparators' window
+  is wide there. The model bench's cold start at slow-cold locked only once its deck gave the logic a reset edge
+  (doc/notes, the model bench's cold start: the reset edge).
 - The tracking step is not slewed (a slewed line is designed, but the bank's floorplan has no room for it yet), the accumulation-mode varactor is not used, the fallback pump's equaliser
   decays a kick only 4.0 to 6.6 times in 10 ns (pump bench on the schematics, `make fallback` on d5f1463), the
   tracking varactor's oxide passes 1.32 V under about 0.32 V of vctrl at fast (bench.oxide on the bank's

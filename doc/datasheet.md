@@ -263,32 +263,30 @@ mismatch samples of the specification's static phase error and spur rows are run
 
 ## Power by block at typical
 
-The table below predates the regulated core. On it the loop's run in lock draws 16.69 mW at typical against 36 mW
-(loop bench, the CI run of commit ee875b8), against 14.95 mW on the tail-fed core: the core now passes about 3.1
-mA before its swing against 2.2, and the regulator about 0.4 mA more (doc/notes, the regulated oscillator core).
-The power deck was started again on the new typical codes but stopped unfinished beside a CI run, so the shares
-below are not yet those of the regulated core. On the tail-fed core the loop drew 14.89 mW at typical. The figures below come from the plain deck
-bench/decks/power_tb.sp, which wires the blocks as the pll level does but gives each its own supply, with the bank
-as its joined extraction. It holds the loop open at the preset (vctrl at 0.6 V, detector reset) on the typical
-preset codes of then (band 12, three segments; the deck now holds band 18 with one) with the reference, the divider and the output buffer running, and
-averages each supply over four reference cycles from 128 ns. The oscillator ran at 6.001 GHz. The run was made at
-tt on the circuit of commit 7235092 (2026-12-24, folder build/power_tt, 68 004 time points). The detector's own
-share in lock, a few picoseconds of pump pulses a cycle, is left out. The pump draws 0.39 mW more than on the
-circuit of commit f908493 (1.071 mW), since its unit went from 420 to 640 uA when the loop was re-centred.
+The figures below come from the plain deck bench/decks/power_tb.sp, which wires the blocks as the pll level does
+but gives each its own supply, with the bank as its joined extraction. It holds the loop open at the preset (vctrl
+at 0.6 V, detector reset) on the typical preset codes (band 18, one segment) with the reference, the divider and
+the output buffer running, and averages each supply over four reference cycles from 128 ns. The oscillator ran at
+6.001 GHz. The run was made at tt on the circuit of commit 583aab2, the regulated core (2026-12-25, folder
+build/power_tt, 64 197 time points). The detector's own share in lock, a few picoseconds of pump pulses a cycle,
+is left out. The total, 16.64 mW, lies beside the loop bench's 16.69 mW for the run in lock (the CI run of commit
+ee875b8). On the tail-fed core (circuit of commit 7235092, band 12 with three segments) the same deck read 14.90
+mW, the oscillator 3.540 mW of it: the regulated core passes about 3.1 mA before its swing against 2.2, and its
+regulator about 0.4 mA more (doc/notes, the regulated oscillator core).
 
 | Block | Power (mW) | Share |
 |---|---|---|
-| outbuf, CML into 100 fF a side | 6.045 | 41% |
-| vco (vco_core and vco_bank) | 3.540 | 24% |
-| divider (div_cml, cml2cmos, four TSPC stages, feedback refbuf, counter stage) | 3.160 | 21% |
-| cp | 1.463 | 10% |
+| outbuf, CML into 100 fF a side | 6.146 | 37% |
+| vco (vco_core with vco_reg, and vco_bank) | 5.152 | 31% |
+| divider (div_cml, cml2cmos, four TSPC stages, feedback refbuf, counter stage) | 3.190 | 19% |
+| cp | 1.463 | 9% |
 | bias | 0.516 | 3% |
-| lpf (its preset divider, off in lock) | 0.067 | 0.5% |
-| vcomp | 0.055 | 0.4% |
+| lpf (its preset divider, off in lock) | 0.067 | 0.4% |
+| vcomp | 0.055 | 0.3% |
 | refbuf (reference side) | 0.043 | 0.3% |
 | tspc_div2 for clk_ctl | 0.006 | |
 | pfd (held reset) | 0.000 | |
-| Total | 14.895 | |
+| Total | 16.637 | |
 
 The control logic pll_ctrl is not in this figure.
 
@@ -344,18 +342,21 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
 - **Start-up margin.** The core's small-signal gain over the tank's loss at its operating point, with the start-up
   bypass held, is 1.80 at the bottom band end at slow-cold (ss, 1.14 V, -40 C; 2.58 at the top) and 2.29 at the
   bottom at slow, against the 2.5 that the design review asks (3.82 and 5.22 at tt, 5.75 and 7.49 at fast;
-  start-up bench on the regulated core, run folders final_startup_CORNER, 2026-12-25; 1.32 and 2.01 on the
+  start-up bench on the regulated core, commit 583aab2, run folders build/signoff/own_CORNER and crossing_CORNER, 2026-12-25; 1.32 and 2.01 on the
   tail-fed core). At ss and -40 C the regulator's reference stays 60 mV under the supply and the pair's two
-  thresholds take most of the rest, so the core passes 1.13 mA before it swings (0.555 mA before). The wider pairs
-  with the coil re-centred are the next step.
-- **The crossings.** These predate the regulated core and its codes. At slow-cold the oscillator started so slowly that the pump and jitter benches stopped there
-  (`make crossings` on commit d5f1463), and the model bench on the extracted bank stops on its tuning fit (1.93 MHz
-  against 1.5), so no loop or jitter figure exists at that crossing; at fast-hot and 1.14 V the random-jitter
-  estimate is 2.19 ps against 1.5, mostly from the feedback divider, which is not retimed; with fast transistors
-  and worst-case passives the jitter bench's linearity check stops it (doc/notes, crossing runs). On the extracted
-  bank with the re-centred loop the segmented bandwidth is 4.104 MHz against at most 4 with fast transistors and
-  worst-case passives, and 2.134 MHz at fast-hot (model bench, run folder model_rc4, 2026-12-24; doc/notes, the
-  loop re-centred on the extracted gain).
+  thresholds take most of the rest, so the core passes 1.13 mA before it swings (0.555 mA before). Pairs twice
+  as wide lifted slow-cold's bottom end to 2.46 but moved the bands 15% down, and the smaller coil that re-centres
+  them takes the gain back (doc/notes, the regulated oscillator core).
+- **The crossings.** On the regulated core (`make crossings` on commit 583aab2, 2026-12-25; doc/notes, crossing
+  runs) every loop row has a figure at all four crossings. At slow-cold (ss, 1.14 V, -40 C) supply_jitter reads
+  3.030 ps pp against 2 and the pushing 285 MHz/V, because the regulator's reference is held 60 mV under the
+  supply and its pass device has no range left, and the jitter bench's linearity check fails (0.907 against 1
+  within 0.05), so random jitter has no figure there. At fast-hot and 1.14 V the random-jitter estimate is 2.13 ps
+  against 1.5, 1.99 ps of it from the feedback divider, which is not retimed. With fast transistors and
+  worst-case passives one of the model bench's five cold starts sets cal_fail: one segment moves the control
+  voltage for 6 GHz from 0.83 to 0.42 V there, further than the comparators' window (0.436 to 0.825 V) is wide.
+  The pump's kick decays 9.86 and 9.95 times in 10 ns at fast-hot and with slow transistors against best-case
+  passives, against the plan's ten.
 - **Accumulation-mode varactor not used.** The kit's sg13_hv_svaricap is a thick-oxide device and stops ngspice
   transients above 50 C, so the segments are sg13_lv_nmos devices with rfmode=1 used as MOS varactors.
 - **Tracking slew not built.** A tracking step switches a segment line at once and moves the locked oscillator by

@@ -110,3 +110,68 @@ comparator window measured at each crossing, and the least margin:
 
 The three misses stay in signoff/pending (doc/notes, the loop re-centred on the extracted gain, for why no
 centring holds both ends).
+
+## On the regulated core
+
+`make crossings` on commit 583aab2 (the regulated core, vco_reg, and the crossings' preset codes retaken on it:
+slow_cold band 16 with 2 segments, fast_hot 15 with 7, slow_best_passives 8 with 5, fast_worst_passives 24 with
+7), 2026-12-25, folders build/signoff/crossing_CORNER, the four crossings at once with two benches each and the
+power deck beside them on 8 cores. It now runs the start-up margin and regulator benches too. The model bench at
+slow_cold and fast_worst_passives ran again with the cold start's reset mended (doc/notes, the model bench's cold
+start: the reset edge; run folders build/signoff/reset_CORNER); its lock times below are from those runs, every
+other figure from the first. Bold is a miss.
+
+| Figure (row or bench) | slow_cold | fast_hot | slow_best_passives | fast_worst_passives | Limit |
+|---|---|---|---|---|---|
+| fmin_ghz (tuning_low) | 5.530 | 5.621 | 5.782 | 5.308 | at most 5.85 |
+| fmax_ghz (tuning_high) | 6.585 | 6.459 | 6.672 | 6.260 | at least 6.15 |
+| overlap_pct (band_overlap) | 34.7 | 116.3 | 80.3 | 71.3 | at least 30 |
+| kvco_mhz_v / fallback_kvco_mhz_v | 20.8 / 149 | 26.7 / 209 | 21.9 / 165 | 26.3 / 203 | |
+| peak_gain_vctrl (V) | withheld: no maximum inside the sweep | 0.648 | 0.642 | 0.592 | plan: 0.5 to 0.7 |
+| tail_margin_v (the pass device) | -0.211 | -0.012 | -0.195 | -0.004 | |
+| oxide_vds_max (V) | 1.173 | 1.176 | 1.173 | 1.300 | 1.32 |
+| div_fmax_ghz | 7.5 | 12.35 | 8.85 | 9.1 | |
+| bandwidth_mhz (loop_bandwidth), worst over the window | 2.035 | 2.347 | 2.231 | 3.859 | 2 to 4 |
+| phase_margin_deg (phase_margin), least | 64.07 | 61.72 | 61.31 | 62.03 | at least 55 |
+| fallback_bandwidth_mhz, worst | 2.125 | 2.325 | 2.275 | 3.410 | 2 to 4 |
+| fallback_phase_margin_deg, least | 64.42 | 60.96 | 60.80 | 63.23 | at least 55 |
+| lock_time_us | 12.12 | 12.09 | 11.31 | **none**: one of five cold starts sets cal_fail (the others 11.23 to 11.31) | at most 20 |
+| rj_ps (random_jitter) | – (linearity 0.907) | **2.134** | 1.171 | 0.720 | at most 1.5 |
+| pn_1mhz_dbc, free-running (stretch) | – | **-97.08** | **-100.45** | **-95.97** | at most -104 |
+| dj_pp_ps (supply_jitter) | **3.030** | 0.951 | 1.235 | 1.132 | at most 2 |
+| fallback_dj_pp_ps (stretch) | 2.824 | 0.881 | 1.113 | 1.011 | at most 3 |
+| pushing_mhz_per_v at 25 MHz | **285.4** | 89.9 | 116.4 | 106.8 | budget 50, never over 150 |
+| icp_r_v | 13.50 | 15.40 | 14.01 | 17.63 | |
+| static_phase_error_ps, nominal | 3.74 | -3.28 | 0.28 | -0.51 | within ±25 |
+| spur_dbc, nominal | -88.6 | -81.8 | -84.5 | -86.1 | at most -42 |
+| kick_decay_ratio | 13.6 | **9.86** | **9.95** | 13.9 | plan: 10 |
+| start-up margin, bottom / top | **1.80** / 2.58 | 4.36 / 5.77 | 3.05 / 4.13 | 4.10 / 5.75 | review: 2.5 |
+| regulator: unity gain (MHz), margin (deg), supply to tail node at 25 MHz (dB) | 156, 89.7, -16.6 | 268, 81.3, -19.9 | 151, 88.2, -17.0 | 374, 76.7, -23.1 | own check: 45 deg |
+
+What moved against the tail-fed core (the table of commit d5f1463 above):
+
+- **Supply jitter** is met at three crossings now (0.95 to 1.24 ps pp against 2.73 to 3.42), but not at slow_cold,
+  where it rose from 2.82 to 3.03 ps pp and the pushing reads 285 MHz/V, over the 150 MHz/V that the issue on the
+  core allows anywhere. There the replica would rise above the supply, so the reference is held 60 mV under it
+  and the pass device runs with 60 mV across it (pass_drop_v 0.060 in the regulator's deck, tail_margin_v -0.211
+  in the vco bench's band-end runs): the loop has no range left and the tail node follows the supply. The same
+  lower stack that the start-up margin needs (the pairs about twice as wide, the coil and bank re-centred) would
+  give it room.
+- **The loop rows** have figures at every crossing for the first time: the tuning fit holds at slow_cold on the
+  new codes, and the segmented bandwidth at fast_worst_passives is 3.859 MHz against 4.104 before.
+- **lock_time** at slow_cold had no figure: the cold start's reset never reached the counter's domain there (the
+  note on the reset edge); mended in the deck. At fast_worst_passives one of the five cold starts (lock_band24,
+  detune -0.0006) ends with cal_fail: its band search settles on band 24, where 6 GHz needs vctrl of about 0.83 V
+  with 6 segments and about 0.42 V with 7, either side of the window (0.436 to 0.825 V there): one segment moves
+  the control voltage further than the window is wide. The loop then sits under the window's low end with 7
+  segments, the sequencer steps down to band 23, vctrl runs to the rail and cal_fail is set at 12.69 us. The
+  other four cold starts lock at 11.23 to 11.31 us.
+- **random_jitter** at fast_hot is 2.13 ps, of which the feedback divider gives 1.99 ps rms (the issue on the
+  divider's noise); at slow_cold the jitter bench's linearity check failed (a doubled kick read 0.907 of twice a
+  single one, against 1 within 0.05), so there is no random-jitter figure there.
+- **kick_decay_ratio** reads 9.86 and 9.95 at fast_hot and slow_best_passives against the plan's 10 (12.1 and
+  16.2 before); the pump is unchanged, so the move comes from the new codes' load on vctrl or the core's supply.
+
+CPU a crossing, from each bench's cpu_s: vco 839 to 1029 s, model 1027 to 1387 s, jitter 651 to 714 s, ripple 426
+to 478 s, pump 21 to 25 s (no samples), start-up 5 to 6 s, regulator 1 to 2 s; the four crossings took 36 minutes
+of wall time on 8 cores.

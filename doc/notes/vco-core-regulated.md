@@ -66,7 +66,8 @@ own resistor's noise, through MNS's gm, is larger than the bias's at any capacit
 The deck holds the core with a 2 ohm resistor in place of the coil, so that it reads the regulator's loop at the
 core's DC load without an oscillation. Since MS is a common-gate stage from vgf to vt, vt follows vgf with T = L / (1
 + L), and a test current into vgf gives L = T / (1 - T). `signoff sim signoff/pll.toml vco_reg` and `signoff sim
-bench/crossings.toml vco_reg` on commit 3d0e669 (RF 400 kOhm; run folders final_vco_reg_CORNER, 2026-12-25):
+bench/crossings.toml vco_reg` on commit 583aab2 (RF 400 kOhm; run folders build/signoff/own_CORNER at tt, slow
+and fast and build/signoff/crossing_CORNER at the crossings, 2026-12-25):
 
 | Corner | vt / vr (V) | Pass drop (V) | Supply current (mA) | Loop gain at 100 kHz | Unity gain | Phase margin | Rejection 1 MHz / 25 MHz | vt after the ramp |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +88,7 @@ was the reference's, -16.7 dB at tt.
 ## Start-up margin, before and after (bench/startup.py)
 
 -Re(Ycore)/Re(Ytank) where Im(Ytotal) = 0 with the bypass held (design review, LR-15). Before: commit 97f6ed8, run
-folders startup_CORNER (the note on the core's headroom); after: this change, run folders final_startup_CORNER,
+folders startup_CORNER (the note on the core's headroom); after: commit 583aab2, run folders build/signoff/own_CORNER and build/signoff/crossing_CORNER,
 2026-12-25. Core current is the pass device's at the operating point before any swing (MS's 260 uA included
 after).
 
@@ -106,6 +107,34 @@ clamped 60 mV under the supply and the stack's thresholds take the rest, so only
 the note on the core's headroom, with the coil and bank re-centred) lifts it; at slow the replica's current could
 rise further, at the rejection's cost. Both stay listed in signoff/pending as startup_margin.
 
+## A second attempt at the start-up margin: wider pairs (not taken)
+
+Scratch runs of the start-up and regulator benches on a worktree of commit 583aab2 with both pairs twice as wide
+(MP1 and MP2 384/0.13 um, MN1 and MN2 144/0.13 um) and the replica twice as wide (MPRP 16 um, MNRN 6 um), so that
+it stays 1/24 of the core and the core keeps its current (scratch folders w1_CORNER, 2026-12-25), bottom and top:
+
+| Corner | Core (mA) | Margin bottom | Margin top | f0 bottom / top (GHz) | Pass drop (V) |
+|---|---|---|---|---|---|
+| tt | 4.01 | 4.21 | 5.30 | 4.819 / 5.440 | 0.238 |
+| slow | 3.12 | 2.75 | 3.62 | 4.816 / 5.519 | 0.189 |
+| fast | 5.11 | 6.04 | 7.33 | 4.825 / 5.365 | 0.304 |
+| slow_cold | 1.99 (1.69 before the swing) | 2.46 | 3.21 | 4.786 / 5.493 | 0.083 |
+| fast_hot | 4.93 | 4.64 | 5.68 | 4.883 / 5.416 | 0.366 |
+| slow_best_passives | 3.54 | 3.76 | 4.67 | 4.990 / 5.567 | 0.174 |
+| fast_worst_passives | 4.34 | 4.31 | 5.52 | 4.667 / 5.327 | 0.324 |
+
+At slow-cold the lower stack does what the note on the core's headroom expected: the replica no longer meets the
+supply, the core passes 1.69 mA before the swing against 1.13, and the bottom margin rises from 1.80 to 2.46. But
+the pairs' capacitance moved the bottom band end from 5.649 to 4.819 GHz at tt, a tank capacitance 1.37 times
+larger, and the top from 6.723 to 5.440 GHz (the band range from 1.19 to 1.13). Bringing the bands back to 6 GHz
+takes a coil 1.37 times smaller (about 0.62 nH), whose loss conductance at the same Q is 1.37 times larger, so the
+margins would fall by the same factor: about 1.80 at slow-cold's bottom, 2.01 at slow's and 3.07 at tt's. The
+pairs' gm grows less than their capacitance at a fixed current, so at every corner but slow-cold wider pairs lose
+margin, and at slow-cold they only break even. Not taken; the margin at slow's and slow-cold's bottom band end
+stays listed. What is left to try is a larger core current only while the core starts (the start-up bypass
+raising the regulator's reference to the supply, with a second phase that lets the reference filter settle before
+the band search), or a coil of higher Q.
+
 ## Codes
 
 The regulated core passes 3.1 mA at tt before the swing against 2.2, and its larger swing adds pair capacitance,
@@ -114,7 +143,8 @@ and from 15 with 3 to 22 with 3 at fast (codes bench, run folders codes_tt, code
 
 ## The jitter bench's kick reading
 
-In the CI run of commit ecc6850 the jitter bench failed at fast: a doubled 10 fC kick read 0.904 of twice the
+In a CI run of this change before the kicks were spaced as below (2026-12-25; its commit was not kept) the jitter
+bench failed at fast: a doubled 10 fC kick read 0.904 of twice the
 single kick at the same phase, against 1 within 0.05. The phase after each kick, read crossing by crossing from
 that run's own waves, kept moving by 0.1 to 0.25 mrad a cycle for the four crossings before the next kick, so the
 geometric tail that the bench adds to the last reading went one way for the single kick and the other for the
@@ -131,21 +161,25 @@ free-running oscillator at 1 MHz), the start-up bench on commit 97f6ed8 (current
 the note on the core's headroom (pushing of a 20 mV core-supply step, read 0.3 to 2 ns after it, which 25 MHz
 ripple sees). After: the regulated core, figures from the CI run of commit ee875b8 (supply jitter, random jitter,
 the oscillator at 1 MHz, and the pushing at 25 MHz from the ripple bench's edges) and the start-up bench on this
-change (run folders final_startup_CORNER). Slow-cold's after figures other than the start-up bench's wait for the
-crossing runs (`make crossings`), listed as crossing_slow_cold in signoff/pending; its before figures are from
-`make crossings` on commit d5f1463, which gave no random jitter or phase noise there.
+change (run folders build/signoff/own_CORNER). Slow-cold's after figures come from `make crossings` on commit
+583aab2 (build/signoff/crossing_slow_cold; doc/notes, crossing runs), whose jitter bench failed its linearity
+check there (a doubled kick read 0.907 of twice a single one), so it has no random jitter or phase noise; its
+before figures are from `make crossings` on commit d5f1463, which gave none either.
 
 | Corner | Core before / after (mA) | Margin bottom before / after | Margin top before / after | Pushing before / after (MHz/V) | Supply jitter before / after (ps pp) | Random jitter before / after (ps) | Oscillator at 1 MHz before / after (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
 | tt | 2.200 / 3.075 | 3.25 / 3.82 | 4.45 / 5.22 | -270 / 116 | 2.73 / 1.234 | 0.810 / 0.642 | -92.4 / -97.9 |
 | slow | 1.586 / 2.169 | 2.01 / 2.29 | 2.93 / 3.34 | -184 / 105 | 1.96 / 1.110 | 1.171 / 1.124 | -96.5 / -101.3 |
 | fast | 3.126 / 4.185 | 4.99 / 5.75 | 6.50 / 7.49 | -385 / 129 | 4.04 / 1.372 | 1.327 / 0.778 | -88.4 / -94.6 |
-| slow_cold | 0.555 / 1.133 | 1.32 / 1.80 | 1.89 / 2.58 | -270 / not run | 2.82 / not run | none / not run | none / not run |
+| slow_cold | 0.555 / 1.133 | 1.32 / 1.80 | 1.89 / 2.58 | -270 / 285 | 2.82 / **3.030** | none / none | none / none |
 
 The pushing before is signed (the frequency falls as the supply rises); after, the ripple bench gives its size.
-supply_jitter and its fallback stretch row are met at every corner (this is the third recorded attempt at the
-row, and the first that meets it); random_jitter keeps its margin; the phase-noise stretch row and the start-up
-margin at slow's and slow-cold's bottom band end are still missed and listed, and the pushing is over the
-architecture's 50 MHz/V. Next: the pairs about twice as wide with the coil and bank re-centred (start-up margin),
+supply_jitter and its fallback stretch row are met at tt, slow and fast and at three of the four crossings (this
+is the third recorded attempt at the row, and the first that meets it at the sign-off corners); at slow-cold the
+reference is held 60 mV under the supply, the pass device has no range left and the tail node follows the supply,
+so supply_jitter misses there (3.030 ps pp) and the pushing, 285 MHz/V, is over the 150 MHz/V allowed at any
+corner. random_jitter keeps its margin at tt, slow and fast; the phase-noise stretch row and the start-up margin at
+slow's and slow-cold's bottom band end are still missed and listed, and the pushing is over the architecture's 50
+MHz/V at every corner. Next: the pairs about twice as wide with the coil and bank re-centred (start-up margin),
 a lower-noise reference and error-amplifier load (phase noise), and a cascoded error amplifier or a pass device
 with headroom (pushing).
