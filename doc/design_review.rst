@@ -281,7 +281,7 @@ clean-clone CI run of b270adc, and found six more cases.
        oscillator core's headroom; the regulated oscillator core). The pushing left, 105 to 129 MHz/V at 25 MHz,
        is over the architecture's 50 MHz/V, because the pass device sits in triode and the error amplifier's
        output conductances turn the gate's swing with vdd into an error at its input.
-     - ``ripple`` bench in the CI run of commit ee875b8: 1.234, 1.110 and 1.372 ps pp segmented and 1.069, 0.973
+     - ``ripple`` bench in the CI run of commit 48eed07: 1.234, 1.110 and 1.372 ps pp segmented and 1.069, 0.973
        and 1.225 ps pp in fallback at tt, slow and fast, against 2 and 3 ps (2.73, 1.96 and 4.04 segmented in
        the CI run of commit 9801d0b); pushing_mhz_per_v 116.2, 104.6 and 129.1. ``make crossings`` on commit
        583aab2: 0.95 to 1.24 ps pp at fast_hot, slow_best_passives and fast_worst_passives, but 3.030 ps pp and

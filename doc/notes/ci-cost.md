@@ -204,3 +204,28 @@ wall time and 282 minutes of CPU (275 user, 8 system): 729 to 802 s a corner (vc
 (loop), 580 to 747 (pump, 30 samples), 569 to 614 (jitter), 443 to 464 (ripple), 347 (flow), and 758 to 973 s a
 corner for filter_zero_short's model reruns. The 24 minutes against the run of 97f6ed8 come from the machine, not
 the decks, so the same CI varies by about a tenth with what runs beside it.
+
+## On the regulated core
+
+The CI run of commit 48eed07 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25, with one
+single-thread scratch run of the jitter bench beside it for about 20 of its 69 minutes) took 69 min 3 s of wall
+time and 315 minutes of CPU (307 user, 8 system), against 282 for 9801d0b on the tail-fed core. Each bench's cpu_s:
+
+| Bench | CPU a corner, 9801d0b (s) | CPU a corner, 48eed07 (s) |
+|---|---|---|
+| vco | 729 to 802 | 809 to 898 |
+| model | 955 to 1134 | 1113 to 1227 |
+| loop | 792 to 948 | 886 to 1016 |
+| jitter | 569 to 614 | 740 to 784 (kicks 8 cycles apart instead of 5) |
+| ripple | 443 to 464 | 455 to 526 |
+| pump (30 samples a corner) | 580 to 747 | 2206 over the 90 samples, about 25 a sample |
+| flow (no corner) | 347 | 342 |
+| filter_zero_short's model reruns | 758 to 973 | 937 to 971 |
+
+The spec check took 2661 s of wall time and the faults 1448 s. The oscillator level costs more a step on the
+regulated core: the first three cases of a vco band-end deck at slow-cold, once with the core of commit 2e21166 and
+once with the regulated core in the same deck (scratch decks cmp_old and cmp_new, 2026-12-25, ngspice's rusage),
+took 2781 time points and 11 113 iterations in 50.8 s against 3199 and 12 384 in 64.6 s: 15% more time points
+and 14% more CPU an iteration, 27% in all. The core's netlist grows from 17 elements to 28 with the regulator, beside the
+bank's extraction of 343 devices and 698 capacitors, and the core's larger swing shortens the steps. No cheaper setting was tried in this round;
+ci_time stays in signoff/pending with this run's figures.

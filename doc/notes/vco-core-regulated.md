@@ -159,7 +159,7 @@ every corner; its tolerance is unchanged.
 Before: the tail-fed core, figures from the CI run of commit 9801d0b (supply jitter, random jitter, the
 free-running oscillator at 1 MHz), the start-up bench on commit 97f6ed8 (current before the swing, margins) and
 the note on the core's headroom (pushing of a 20 mV core-supply step, read 0.3 to 2 ns after it, which 25 MHz
-ripple sees). After: the regulated core, figures from the CI run of commit ee875b8 (supply jitter, random jitter,
+ripple sees). After: the regulated core, figures from the CI run of commit 48eed07 (supply jitter, random jitter,
 the oscillator at 1 MHz, and the pushing at 25 MHz from the ripple bench's edges) and the start-up bench on this
 change (run folders build/signoff/own_CORNER). Slow-cold's after figures come from `make crossings` on commit
 583aab2 (build/signoff/crossing_slow_cold; doc/notes, crossing runs), whose jitter bench failed its linearity
