@@ -27,6 +27,34 @@ dBc/Hz at 1 MHz, 5 dB under each stage, yet twice a stage's integrated jitter, s
 devices are 2 to 8 um wide at 0.13 um (xschem/cml2cmos.sch) and its amplifier node slews at 15.6 V/ns there. The
 CML prescaler is quiet (21 fs).
 
+A second scratch run split the converter by device (scratch folder j16b_fast_hot, the same worktree, 2026-12-25):
+
+| Converter devices | Locked output (fs rms) | At 1 MHz (dBc/Hz) |
+|---|---|---|
+| bias: Mdiode, Mbias_n, Mbias_p (2/0.13 um each, the PMOS gates' pbias) | 997 | -110.5 |
+| drive inverter: Mdrive_n, Mdrive_p (3 and 6/0.13 um, self-biased through 25 kOhm) | 998 | -110.6 |
+| output inverter: Mout_n, Mout_p | 181 | -125.1 |
+| the four rppd resistors | 148 | -117.6 |
+| push devices Mpush_p, Mpush_n | 26 | -128.8 |
+| input amplifiers Mamp_p, Mamp_n | 11 | -138.9 |
+
+Two groups of small devices at 0.13 um set it, both by their flicker: the bias mirror, whose pbias holds every
+PMOS gate of the converter, and the self-biased drive inverter, whose trip point moves with its devices' flicker.
+
+Two scratch variants of the bias mirror alone, the same bench at fast_hot on worktrees of commit 48eed07
+(scratch folders jA_fast_hot and jB_fast_hot, 2026-12-25); the converter's currents were not measured in them, and
+a PMOS diode at a longer length than the devices it sets moves their currents, so these show the direction only:
+
+| Variant | conv bias (fs rms) | conv drive (fs rms) | Locked output (ps rms) |
+|---|---|---|---|
+| as drawn | 997 | 998 | 2.128 |
+| Mdiode and Mbias_n 16/1 um (W/L kept) | 796 | 914 | 1.995 |
+| and Mbias_p 4/0.26 um (W/L kept, four times the area) | 373 | 834 | 1.820 |
+
+The PMOS diode Mbias_p carries most of the bias share. A bias whose PMOS devices all share one longer length
+(the diode and the push and drive devices it sets), with a filter on pbias, and a drive inverter of larger area are
+the converter's part of the change; the stages' part is a retimer or larger stages.
+
 So a retimer clocked from the converter's output, which the issue proposes, would remove the four stages (about
 1.37 ps of the 1.98) but keep the converter's 1.43 ps: the divider's 0.3 ps budget needs the converter redrawn
 for low flicker as well (longer and wider devices, or a converter whose edge is set by the CML signal and not by
