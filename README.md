@@ -266,7 +266,8 @@ it, and the datasheet's Known limits says each in plain words. In short:
 - CI's time. The CI run of commit 48eed07 on the regulated core took 69 min 3 s of wall time and 315 minutes of
   CPU (307 user, 8 system) on 8 cores, with one single-thread scratch run of the jitter bench beside it for about
   20 of those minutes, against 120 minutes and at most 200 minutes of CPU (282 minutes for 9801d0b on the
-  tail-fed core). Per corner the vco bench took 809 to 898 s of CPU, the model 1113 to 1227, the loop 886 to
+  tail-fed core); the CI run of commit deb0bb4, the same circuits and benches with nothing beside it, took 75 min
+  20 s and 347 minutes (341 user, 6 system). Per corner the vco bench took 809 to 898 s of CPU, the model 1113 to 1227, the loop 886 to
   1016, the jitter 740 to 784 and the ripple 455 to 526; the pump 2206 s over its 90 samples, the flow 342 s, and
   the planted fault filter_zero_short reruns the model bench at three corners (937 to 971 s each). A 2-core
   machine would not finish it in 120 minutes (doc/notes, CI's cost).

@@ -229,3 +229,11 @@ took 2781 time points and 11 113 iterations in 50.8 s against 3199 and 12 384 in
 and 14% more CPU an iteration, 27% in all. The core's netlist grows from 17 elements to 28 with the regulator, beside the
 bank's extraction of 343 devices and 698 capacitors, and the core's larger swing shortens the steps. No cheaper setting was tried in this round;
 ci_time stays in signoff/pending with this run's figures.
+
+The CI run of commit deb0bb4 (the same circuits and benches; only documents changed since 48eed07; a clean clone
+with an empty HOME, 8 cores, 2026-12-25, nothing beside it) took 75 min 20 s of wall time and 347 minutes of CPU
+(341 user, 6 system). Every bench was dearer: vco 814 to 898 s a corner, model 1173 to 1319, loop 994 to 1157,
+jitter 740 to 796, ripple 518 to 573, pump 2481 s over its 90 samples, flow 371, and filter_zero_short's model
+reruns 1139 to 1193 s a corner; the spec check took 2758 s and the faults 1720 s. The same decks on the same
+machine thus vary by 5 to 23% a bench in CPU from run to run, so a cost figure names its run and a saving smaller
+than that needs two runs to show.
