@@ -1,6 +1,6 @@
 # Forwarded-clock PLL on SG13G2
 
-CELLS := vco_core vco_bank pfd cp lpf div_cml cml2cmos tspc_div2 bias outbuf vcomp refbuf
+CELLS := vco_core vco_bank pfd cp lpf div_cml cml2cmos tspc_div2 clkgate bias outbuf vcomp refbuf
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 PYTHON ?= python3

@@ -9,7 +9,7 @@ import numpy as np
 
 from bench import oscillator
 from bench.codes import PUMP_CODE
-from bench.ngspice import ROOT, SimulationError, corner, folder, measures, run, say
+from bench.ngspice import ROOT, SimulationError, corner, folder, measures, plain_deck, run, say
 from meas import model as measure
 from meas.loop import check_step, step_offsets
 from meas.pump import BalanceOutside, overlap
@@ -58,6 +58,13 @@ CHARGE_OFFSET = 30e-12
 CHARGE_CYCLES = 2
 CHARGE_TRIES = 4
 CHARGE_REACH = 1e-9
+
+# The divider's restart (bench/decks/divider_restart_tb.sp at 6 GHz): four release phases half an input cycle
+# apart, whose earliest first edge plus the first stage's period (two input cycles) is the latest that a release
+# can give, within half a cycle
+RESTART_RUNS = 4
+RESTART_INPUT = 6e9
+RESTART_PERIOD_CYCLES = 2
 
 # Bias settling: within 1% of the value over 10 to 12 us
 BIAS_FRACTION = 0.01
@@ -129,7 +136,8 @@ def filter_and_loads(band, segments):
 
 
 def detector():
-    """Buffer delay, detector delay to the pump's switches, and the time both switches are on."""
+    """Buffer delay, detector delay to the pump's switches, the time both switches are on, and the control clock's
+    rising edge after the buffered reference's."""
     run(fill("model_pfd", {}))
     wave = read_wrdata(folder() / "pfd_timing.txt")
     half = corner()["vdd"] / 2
@@ -139,9 +147,34 @@ def detector():
     up = measure.edge_delay(reference, crossings(time, wave["v(upb)"], half, "fall"))
     down = measure.edge_delay(feedback, crossings(time, wave["v(dn)"], half, "rise"))
     both = overlap(time, wave["v(upb)"], wave["v(dn)"], half, reference[1])
+    control = measure.trailing_delay(reference, crossings(time, wave["v(clk_ctl)"], half, "rise"))
     say(f"detector: buffer {buffer * 1e12:.1f} ps, reference to up {up * 1e12:.1f} ps, feedback to down "
-        f"{down * 1e12:.1f} ps, overlap {both * 1e12:.1f} ps")
-    return buffer, (up + down) / 2, both
+        f"{down * 1e12:.1f} ps, overlap {both * 1e12:.1f} ps; clk_ctl {control * 1e12:.1f} ps after the reference")
+    return buffer, (up + down) / 2, both, control
+
+
+def restart():
+    """The feedback divider's first fb edge after restart falls at the divider, at its latest, in oscillator cycles
+    at 6 GHz: the earliest of RESTART_RUNS release phases spread over one first-stage period, plus that period,
+    since div_cml is not restarted and a release can just miss the by2 edge that it waits for. Each hold must
+    keep fb and cnt_clk high."""
+    vdd = corner()["vdd"]
+    text, _ = run(plain_deck(DECKS / "divider_restart_tb.sp", "divider_restart", {"runs": RESTART_RUNS}, None))
+    found = measures(text)
+    held = [float(value) for value in re.findall(r"(?m)^held_(?:fb|count)\s*=\s*(\S+)", text)]
+    if "delay_min_ps" not in found or "delay_max_ps" not in found or len(held) != 2 * RESTART_RUNS:
+        raise SimulationError("divider_restart printed no delays, or not a hold of fb and cnt_clk for every run")
+    if min(held) < 0.9 * vdd:
+        raise MeasureError(f"fb or cnt_clk fell to {min(held):.3f} V while restart held the divider")
+    earliest, latest = found["delay_min_ps"] * 1e-12, found["delay_max_ps"] * 1e-12
+    if not 0 < latest - earliest < RESTART_PERIOD_CYCLES / RESTART_INPUT:
+        raise MeasureError(f"the first fb edges spread {(latest - earliest) * 1e12:.1f} ps over the release phases, "
+                           "outside one first-stage period")
+    cycles = earliest * RESTART_INPUT + RESTART_PERIOD_CYCLES
+    say(f"divider restart: first fb edge {earliest * 1e12:.1f} to {latest * 1e12:.1f} ps after restart falls over "
+        f"{RESTART_RUNS} release phases; the model takes the latest as {cycles:.3f} cycles at "
+        f"{RESTART_INPUT / 1e9:.0f} GHz")
+    return cycles
 
 
 def centred(charges_at, balance):
@@ -327,7 +360,7 @@ def measure_blocks(band, segments, full=True):
     vdd = corner()["vdd"]
     tables = pump()
     r, c1, c2, pole = filter_and_loads(band, segments)
-    buffer, delay, both = detector()
+    buffer, delay, both, control = detector()
     up_gain, down_gain, balance = pump_dynamics(tables)
     settled, times, shares = bias()
     high, low, hysteresis, window, _ = comparators()
@@ -339,7 +372,11 @@ def measure_blocks(band, segments, full=True):
     parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
                       overlap=both, buffer_delay=buffer, preset_level=preset_level,
                       preset_resistance=preset_resistance, vc_high=high, vc_low=low,
-                      hysteresis=hysteresis, pump_up_gain=up_gain, pump_down_gain=down_gain, balance=balance)
+                      hysteresis=hysteresis, pump_up_gain=up_gain, pump_down_gain=down_gain, balance=balance,
+                      control_delay=control)
+    # the divider's restart only in the full set: the loop bench's model runs never restart it
+    if full:
+        parameters["restart_cycles"] = restart()
     for mode, prefix in (("segmented", ""), ("fallback", "f")):
         grid, up, down = tables[mode]
         model_grid = np.round(np.arange(0.1, 1.101, 0.1), 6)

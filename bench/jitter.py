@@ -716,7 +716,8 @@ class Stage:
 REFERENCE_PATH = [Stage("xpfd", ("up",), "rise"), Stage("xref_buffer", ("ref",), "rise"),
                   Stage("", ("ref_in",), "rise")]
 FEEDBACK_PATH = [Stage("xpfd", ("dn",), "rise"), Stage("xdivider.xbuffer", ("fb",), "rise"),
-                 Stage("xdivider.xstage4", ("xdivider.by32",)), Stage("xdivider.xstage3", ("xdivider.by16",)),
+                 Stage("xdivider.xstage4", ("xdivider.by32",)), Stage("xdivider.xgate", ("xdivider.last_clock",)),
+                 Stage("xdivider.xstage3", ("xdivider.by16",)),
                  Stage("xdivider.xstage2", ("xdivider.by8",)), Stage("xdivider.xstage1", ("xdivider.by4",)),
                  Stage("xdivider.xconverter", ("xdivider.by2",)),
                  Stage("xdivider.xprescaler", ("xdivider.half_p", "xdivider.half_n")),
@@ -949,7 +950,7 @@ def loop_blocks(band, segments):
     tables = blocks.pump()
     up_gain, down_gain, _ = blocks.pump_dynamics(tables)
     r, c1, c2, pole = blocks.filter_and_loads(band, segments)
-    _, delay, overlap = blocks.detector()
+    _, delay, overlap, _ = blocks.detector()
     return {"tables": tables, "up_gain": up_gain, "down_gain": down_gain, "r": r, "c1": c1, "c2": c2, "pole": pole,
             "delay": delay, "overlap": overlap}
 

@@ -14,8 +14,8 @@ from bench.oscillator import STARTUP_HOLD
 from meas import loop as measure
 from meas.wave import crossings, read_wrdata
 
-LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "pfd", "cp", "lpf", "bias", "outbuf", "vcomp",
-          "refbuf")
+LEAVES = ("vco_core", "vco_bank", "div_cml", "cml2cmos", "tspc_div2", "clkgate", "pfd", "cp", "lpf", "bias", "outbuf",
+          "vcomp", "refbuf")
 LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/divider.spice", "spice/pll.spice")
 
 REFERENCE_HZ = 187.5e6

@@ -11,8 +11,11 @@ from pathlib import Path
 from meas.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+# The kit's standard cells, which a plain deck includes by name from the kit's sourcepath (its .spiceinit)
+STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+                  / "sg13g2_stdcell.spice")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|could not find", re.I | re.M)
+                    r"unable to open|undefined parameter|too (few|many) (parameters|args)|could not find", re.I | re.M)
 
 
 class SimulationError(Exception):
@@ -58,8 +61,9 @@ def deck(name, body, includes=()):
 def plain_deck(path, name, values, output):
     """A plain deck of bench/decks filled in for one run: its .param line naming exactly the keys of values, in
     order, takes their values; the corner's header and the cells' netlist take the place of its own includes of
-    header.spice and of build/; our levels under spice/ are included by their path; and the file that it writes
-    with wrdata, output, is named after the run. Written into the run folder as name.sp."""
+    header.spice and of build/; our levels under spice/ are included by their path, and the kit's standard cells
+    by theirs; and the file that it writes with wrdata, output, is named after the run (None for a deck that only
+    prints). Written into the run folder as name.sp."""
     text = path.read_text()
     line = re.compile(r"(?m)^\.param " + " ".join(rf"{key}=\S+" for key in values) + "$")
     if not line.search(text):
@@ -71,13 +75,16 @@ def plain_deck(path, name, values, output):
     text = re.sub(r"(?m)^\.include \.\./\.\./build/\S+\n", "", text)
     text = re.sub(r"(?m)^\.include \.\./\.\./spice/(\S+)$", lambda match: f'.include "{ROOT / "spice" / match[1]}"',
                   text)
+    text = re.sub(r"(?m)^\.include sg13g2_stdcell\.spice$", lambda match: f'.include "{STANDARD_CELLS}"', text)
     title, rest = text.split("\n", 1)
     text = "\n".join([title, f'.include "{environment("SIGNOFF_HEADER")}"',
                       f'.include "{environment("SIGNOFF_NETLIST")}"', rest])
-    if f"wrdata {output}" not in text:
-        raise SimulationError(f"{path.name} writes no {output}")
+    if output is not None:
+        if f"wrdata {output}" not in text:
+            raise SimulationError(f"{path.name} writes no {output}")
+        text = text.replace(f"wrdata {output}", f"wrdata {name}.txt")
     target = folder() / f"{name}.sp"
-    target.write_text(text.replace(f"wrdata {output}", f"wrdata {name}.txt"))
+    target.write_text(text)
     return target
 
 

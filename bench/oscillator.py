@@ -12,6 +12,10 @@ from bench.ngspice import deck, folder, run, say
 from meas.tuning import settled_frequency
 from meas.wave import MeasureError, read_wrdata
 
+# The settled run at the loop's codes took 26 to 30 minutes of wall time with two to five benches beside it on eight
+# cores (the model bench at tt, fast and slow-cold, 2026-12-26), against the 30 that a deck gets by default
+SETTLED_MINUTES = 60
+
 BIAS = "Xbias ib_vco ib_cp ib_div ib_c2c ib_out ib_cmp ib_bank vdd 0 bias"
 DIODE = "sg13_lv_nmos w=8u l=1u ng=4 m=1 as=1.8p ad=1.2p ps=13.8u pd=9.2u"
 
@@ -170,7 +174,7 @@ tran {step:.3g} {stop:.6g} {FIRST - 1e-9:.6g} {step:.3g}
 wrdata {name}.txt v(outp) v(outn) v(vctrl)
 .endc
 """
-    run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")))
+    run(deck(name, body, includes=("spice/coil.spice", "spice/vco.spice")), minutes=SETTLED_MINUTES)
     wave = read_wrdata(folder() / f"{name}.txt")
     found = []
     for index, (band, segments, control, fallback) in enumerate(points):

@@ -191,10 +191,10 @@ against what is built, by the shortest run that shows it where a run serves.
        segment step; the lock-time sweep covers the initial divider phase.
      - Each tspc_div2 has a restart input (doc/notes, feedback divider restart). The deck
        bench/decks/divider_restart_tb.sp at tt, released from eight phases of the first stage, gives the first
-       feedback edge 34.2 to 36.0 input cycles after restart falls. The loop bench's run in lock holds restart for
-       its first 20 ns. ``logic`` bench, case ``logic_divider_phase`` sweeps the initial divider phase, and the
-       ``model`` bench's lock time is the worst of five cold starts, each from its own start position in the
-       band table and its own initial divider phase.
+       feedback edge 26.6 to 28.3 input cycles after restart falls, the last stage's clock gate taking eight off
+       the first count (LR-19). The loop bench's run in lock holds restart for its first 20 ns. ``logic`` bench,
+       case ``logic_divider_phase`` sweeps the initial divider phase, and the ``model`` bench's lock time is the
+       worst of its cold starts, each from its own place on the code ladder and its own initial divider phase.
    * - SR-6
      - Segmented bandwidth is computed at 0.6 V, the steepest point of the varactor curve, but calibration accepts
        vctrl anywhere from 0.42 to 0.78 V, where the gain is lower; a part calibrated near 0.78 V can fall under
@@ -438,3 +438,8 @@ clean-clone CI run of b270adc, and found six more cases.
        in fallback over the windows of tt, slow and fast, 61.4 degrees or more; at the crossings 2.13 to 4.10 MHz,
        with fast_worst_passives over the row (4.104 MHz) and fast_hot under the 2.2 MHz target, both in
        ``signoff/pending``. CI runs of commits aaf1a20 and 97f6ed8: 3.226, 3.277 and 2.312 MHz segmented and 2.940, 2.530 and 3.032 MHz in fallback at tt, slow and fast, the worst point of each window.
+   * - LR-19
+     - First feedback edge after a restart lagged its reference edge 2 ns; calibration failed at slow.
+     - Serious
+     - clkgate shortens the first divider count eight cycles; sequencer waits 160 cycles.
+     - ``model`` ladder and relock rows (doc/notes, calibration after a divider restart).

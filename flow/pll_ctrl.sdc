@@ -54,5 +54,19 @@ set_false_path -from [get_ports {cfg_addr[*] cfg_wdata[*]}]
 
 # outputs
 # Codes and controls go to the analog macro, which takes them as levels with no clock of its own, and the host
-# reads cfg_rdata as a static register value.
-set_false_path -to [all_outputs]
+# reads cfg_rdata as a static register value. restart and pfd_en are the exception: the divider's first feedback
+# edge and the detector's first comparison follow their release, so the loop model releases them this long after
+# a clk_ctl edge at the pin, the late bound at its slow and typical corners and the early one at fast
+# (bench/model.py), and the routed logic is held between the two: the late bound by the slow Liberty's setup
+# check, the early one by the fast Liberty's hold check. With the clock tree these take its insertion delay in.
+set release_late 1.1
+set release_early 0.3
+set levels {}
+foreach port [all_outputs] {
+    if {[lsearch -exact {restart pfd_en} [get_property $port name]] < 0} {
+        lappend levels $port
+    }
+}
+set_false_path -to $levels
+set_max_delay $release_late -from [get_clocks clk_ctl] -to [get_ports {restart pfd_en}]
+set_min_delay $release_early -from [get_clocks clk_ctl] -to [get_ports {restart pfd_en}]

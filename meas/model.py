@@ -123,6 +123,21 @@ def edge_delay(causes, effects):
     return float(np.mean(delays))
 
 
+def trailing_delay(causes, effects):
+    """Mean delay of each effect edge from the last cause edge before it, for effects that have one: a divider's
+    output edges from the input edges that made them, where not every input edge makes one."""
+    causes, effects = np.asarray(causes, float), np.asarray(effects, float)
+    if len(causes) < 2:
+        raise MeasureError("a trailing delay needs two or more cause edges")
+    delays = [effect - causes[causes < effect][-1] for effect in effects if np.any(causes < effect)]
+    if not delays:
+        raise MeasureError("no effect edge follows a cause edge")
+    period = float(np.median(np.diff(causes)))
+    if np.max(delays) > period / 2:
+        raise MeasureError(f"an effect edge comes {np.max(delays) * 1e9:.3g} ns after its cause, over half a period")
+    return float(np.mean(delays))
+
+
 def settling(time, value, fraction, final_from):
     """Time after which value stays within fraction of its final value (its mean from final_from to the end)."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -162,6 +177,33 @@ def lock_time(time, lock, level):
     if len(rises) == 0 or lock[-1] <= level:
         raise MeasureError("lock is not set at the end of the run")
     return float(rises[-1])
+
+
+def first_lock(time, lock, level):
+    """Time of the first rising crossing of level by the lock flag, or None where it never rises."""
+    rises = crossings(np.asarray(time, float), np.asarray(lock, float), level, "rise")
+    return float(rises[0]) if len(rises) else None
+
+
+def relock_times(time, lock, step, level):
+    """After a step of the oscillator (the step input departing from its first value by over half its final
+    change): the step's time, the first fall of the lock flag after it, and the last rise after that, with lock
+    high at the end. A step that never comes, lock held through it, or lock not set again raises."""
+    time, lock, step = (np.asarray(values, float) for values in (time, lock, step))
+    if not len(time) == len(lock) == len(step) or len(time) < 2:
+        raise MeasureError("the relock reading needs waveforms of one length")
+    change = abs(step[-1] - step[0])
+    departed = np.nonzero(np.abs(step - step[0]) > change / 2)[0] if change > 0 else []
+    if len(departed) == 0:
+        raise MeasureError("the oscillator never stepped")
+    stepped = float(time[departed[0]])
+    falls = [value for value in crossings(time, lock, level, "fall") if value > stepped]
+    if not falls:
+        raise MeasureError("lock held through the step, so no recalibration ran")
+    rises = [value for value in crossings(time, lock, level, "rise") if value > falls[0]]
+    if not rises or lock[-1] <= level:
+        raise MeasureError("lock was not set again after it was lost")
+    return stepped, float(falls[0]), float(rises[-1])
 
 
 def share(vctrl, square, cube, centre=0.6, low=0.42, high=0.78, reach=0.15):

@@ -1,12 +1,13 @@
 * pll_ctrl, the control logic's RTL in Icarus through d_cosim, with CMOS bridges
 * The run folder must hold pll_ctrl.vvp, which bench.rtl.build() compiles there, and ngspice must run in that
 * folder. The bridges take their threshold and levels from the vdd parameter, not from the vdd pin, and refer
-* to ground, so vss must be at 0 V.
+* to ground, so vss must be at 0 V. clock_to_output is the logic's delay from a clk_ctl edge to its outputs at
+* the macro; its default is the late bound that flow/pll_ctrl.sdc holds restart and pfd_en to on the routed logic.
 .subckt pll_ctrl_cosim clk_ctl cnt_clk vc_hi vc_lo rst_n cfg_we cfg_addr0 cfg_addr1 cfg_wdata0 cfg_wdata1
 + cfg_wdata2 cfg_wdata3 cfg_wdata4 cfg_wdata5 cfg_wdata6 cfg_wdata7 band0 band1 band2 band3 band4 seg0 seg1 seg2
 + seg3 seg4 seg5 seg6 fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart lock out_of_range cal_fail
 + cfg_rdata0 cfg_rdata1 cfg_rdata2 cfg_rdata3 cfg_rdata4 cfg_rdata5 cfg_rdata6 cfg_rdata7 vdd vss vdd=1.2
-+ clock_to_output=200p output_edge=50p
++ clock_to_output=1.1n output_edge=50p
 
 * inputs
 * d_cosim takes a module's ports in declaration order, inputs and outputs apart, and each bus from its most

@@ -1,15 +1,17 @@
 * Behavioural loop of the PLL: phase-model oscillator and divider (OpenVAF), XSPICE detector, pump with its measured
 * current against vctrl, filter, window comparators and the control clock. The deck loads the compiled oscillator
 * with pre_osdi (model/build.py). Every parameter is measured by the model bench at its corner; the defaults are the
-* architecture's typical values.
+* architecture's typical values, but for the divider's first edge after restart (restart_cycles, the latest over the
+* release phases, in oscillator cycles) and the control clock's delay from the buffered reference (control_delay),
+* which are the transistor cells' at tt (doc/notes, feedback divider restart).
 .subckt pll_model ref_in fb cnt_clk clk_ctl vctrl vc_hi vc_lo band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3
 + seg4 seg5 seg6 fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart detune vdd vss
 + f_norm=6e9 band_centre=16 cap_centre=1.001667 cap_band=0.014
 + cap_m3=0 cap_m2=0 cap_m1=0 cap_0=0 cap_p1=0 cap_p2=0 cap_p3=0
 + cap_track=0.01 cap_segment=0.0111 shape_square=0 segment_square=0 tap_low=0.375 tap_high=0.625
-+ slew_time=2u restart_cycles=32 phase0=0 bias_pull=0 edge_step=0.5p
++ slew_time=2u restart_cycles=28.58 phase0=0 bias_pull=0 edge_step=0.5p
 + r=30k c1=8p c2_segmented=0.36p c2_fallback=0.36p preset_resistance=6k preset_level=0.5
-+ pfd_delay=60p overlap=150p buffer_delay=40p edge=30p control_delay=100p pump_up_gain=1 pump_down_gain=1 balance=0
++ pfd_delay=60p overlap=150p buffer_delay=40p edge=30p control_delay=113p pump_up_gain=1 pump_down_gain=1 balance=0
 + vc_high=0.78 vc_low=0.42 hysteresis=10m comparator_time=1n
 + up0=0.10m up1=0.30m up2=0.40m up3=0.42m up4=0.42m up5=0.42m up6=0.42m up7=0.42m up8=0.40m up9=0.30m up10=0.10m
 + dn0=0.10m dn1=0.30m dn2=0.40m dn3=0.42m dn4=0.42m dn5=0.42m dn6=0.42m dn7=0.42m dn8=0.40m dn9=0.30m dn10=0.10m

@@ -15,8 +15,13 @@ module pll_ctrl_sequencer #(
     parameter int FIRST_SETTLE = 10,
     parameter int BAND_SETTLE = 5,
     parameter int RESTART_HOLD = 2,
-    parameter int ACQUIRE_WAIT = 94,
-    parameter int SEGMENT_WAIT = 72,
+    // After a restart the loop pulls in the first feedback edge's lag from its reference edge, up to about 1 ns
+    // with the last divider stage's gate (doc/notes, calibration after a divider restart). At slow one tracking
+    // segment closes only about 10 ps of it a reference cycle and vctrl overshoots the window on the way, so the
+    // segment search reads the comparators 160 cycles (1.7 us) after each restart. Fallback's trim has about seven
+    // times the gain and keeps 94.
+    parameter int ACQUIRE_WAIT = 160,
+    parameter int SEGMENT_WAIT = 160,
     parameter int TRIM_WAIT = 94,
     parameter int TRACK_PERSIST = 16,
     parameter int VOTE_BLOCKS = 4,

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from meas.model import (BalanceOutside, Tuning, code_tuning, edge_delay, filter_fit, gain_curve, line_pole, lock_time, pump_charge,
-                        pump_table, settling, shunt_capacitance, trip, tuning_fit)
+from meas.model import (BalanceOutside, Tuning, code_tuning, edge_delay, filter_fit, first_lock, gain_curve, line_pole, lock_time, pump_charge,
+                        pump_table, relock_times, settling, shunt_capacitance, trailing_delay, trip, tuning_fit)
 from meas.wave import MeasureError, read_wrdata
 
 FREQUENCIES = np.logspace(5, 7, 21)
@@ -280,3 +280,48 @@ def test_pump_charge_fails_on_swapped_or_garbled_inputs():
         pump_charge(offsets, charges, 0.0, 0.5e-3)
     with pytest.raises(MeasureError):
         pump_charge((-30e-12, 30e-12, 30e-12), charges, 0.5e-3, 0.5e-3)
+
+
+def test_trailing_delay_of_a_divided_edge():
+    causes = np.arange(4) * 5.33e-9 + 2e-9
+    # a divide-by-2 output rises 97 ps after every other input edge, and once before any input edge
+    assert trailing_delay(causes, causes[::2] + 97e-12) == pytest.approx(97e-12)
+    assert trailing_delay(causes, np.concatenate([[1e-9], causes[1::2] + 97e-12])) == pytest.approx(97e-12)
+    # the effect before its cause (a swapped edge) reads as the previous cause's, over half a period late
+    with pytest.raises(MeasureError, match="half a period"):
+        trailing_delay(causes, causes[1:] - 50e-12)
+    with pytest.raises(MeasureError):
+        trailing_delay(causes, causes[:1] - 1e-9)
+    with pytest.raises(MeasureError):
+        trailing_delay(causes[:1], causes[:1] + 1e-10)
+
+
+def relock_wave(step_at=13e-6, lost_at=14e-6, again_at=25e-6, end=26e-6, step=-0.02):
+    time = np.linspace(0, end, 26001)
+    lock = ((time > 12e-6) & (time < lost_at)) | (time > again_at)
+    return time, lock.astype(float), np.where(time > step_at, step, 0.0)
+
+
+def test_relock_times_of_a_known_run():
+    time, lock, step = relock_wave()
+    stepped, lost, again = relock_times(time, lock, step, 0.5)
+    assert stepped == pytest.approx(13e-6, abs=2e-9)
+    assert lost == pytest.approx(14e-6, abs=2e-9)
+    assert again == pytest.approx(25e-6, abs=2e-9)
+    assert first_lock(time, lock, 0.5) == pytest.approx(12e-6, abs=2e-9)
+    # a step up reads the same
+    assert relock_times(time, lock, -step, 0.5)[0] == pytest.approx(13e-6, abs=2e-9)
+
+
+def test_relock_times_that_did_not_come():
+    time, lock, step = relock_wave()
+    with pytest.raises(MeasureError, match="never stepped"):
+        relock_times(time, lock, np.zeros_like(time), 0.5)
+    held = ((time > 12e-6)).astype(float)
+    with pytest.raises(MeasureError, match="held through"):
+        relock_times(time, held, step, 0.5)
+    with pytest.raises(MeasureError, match="not set again"):
+        relock_times(*relock_wave(again_at=27e-6), 0.5)
+    with pytest.raises(MeasureError, match="one length"):
+        relock_times(time, lock[:-1], step, 0.5)
+    assert first_lock(time, np.zeros_like(time), 0.5) is None

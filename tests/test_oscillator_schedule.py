@@ -34,7 +34,7 @@ def settled_deck(monkeypatch, folder, **keywords):
     written = []
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr(oscillator, "deck", lambda name, body, includes=(): written.append(body))
-    monkeypatch.setattr(oscillator, "run", lambda path: None)
+    monkeypatch.setattr(oscillator, "run", lambda path, minutes=30: None)
     monkeypatch.setattr(oscillator, "read_wrdata", lambda path: (_ for _ in ()).throw(Stopped()))
     with pytest.raises(Stopped):
         oscillator.settled(1.2, [(17, 3, 0.6, 0), (17, 3, 0.78, 0)], **keywords)

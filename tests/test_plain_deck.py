@@ -2,7 +2,7 @@
 
 import pytest
 
-from bench.ngspice import ROOT, SimulationError, plain_deck
+from bench.ngspice import ERRORS, ROOT, STANDARD_CELLS, SimulationError, plain_deck
 
 DECK = """* tiny testbench
 .include header.spice
@@ -55,3 +55,24 @@ def test_keys_in_another_order_fail(run_folder):
 def test_garbled_deck_fails(run_folder, broken, found):
     with pytest.raises(SimulationError, match=found):
         plain_deck(write(run_folder, broken), "case_c", {"band": 1, "segments": 2, "control": 0.5}, "tiny_tb.txt")
+
+
+def test_standard_cells_by_their_path_and_no_output(run_folder):
+    text = DECK.replace(".param band", ".include sg13g2_stdcell.spice\n.param band").replace("wrdata tiny_tb.txt v(outp)",
+                                                                                         "print v(outp)")
+    path = plain_deck(write(run_folder, text), "case_d", {"band": 1, "segments": 2, "control": 0.5}, None)
+    lines = path.read_text().splitlines()
+    assert f'.include "{STANDARD_CELLS}"' in lines
+    assert ".include sg13g2_stdcell.spice" not in lines
+    assert "print v(outp)" in lines
+
+
+@pytest.mark.parametrize("line, bad", [
+    ("alter: too many args.", True),
+    ("Too few parameters for subcircuit type xdut", True),
+    ("Error: no such vector v(out)", True),
+    ("doing analysis at TEMP = 27", False),
+    ("stepped_at = 1.2e-05", False),
+])
+def test_log_lines_that_void_a_run(line, bad):
+    assert bool(ERRORS.search(f"header\n{line}\nfooter")) == bad

@@ -12,6 +12,7 @@ PORTS = {
     "div_cml": "inp inn outp outn ibias vdd vss",
     "cml2cmos": "inp inn out ibias vdd vss",
     "tspc_div2": "clk restart out vdd vss",
+    "clkgate": "in restart out vdd vss",
     "pfd": "ref fb pfd_en up upb dn dnb vdd vss",
     "cp": "up upb dn dnb vctrl icp0 icp1 icp2 icp3 fallback ibias vdd vss",
     "lpf": "vctrl preset fallback vdd vss",

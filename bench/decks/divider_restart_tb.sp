@@ -1,5 +1,7 @@
-* divider restart testbench: first fb edge after restart falls, at eight release phases of a 6 GHz input
+* divider restart testbench: first fb edge after restart falls, at runs release phases of a 6 GHz input
 * Run from a corner folder that holds header.spice (kit models, .temp, .param vdd, rshunt) and the kit's .spiceinit.
+* The model bench runs it with runs=4 and takes the latest first edge as the earliest one plus a first-stage
+* period (two input cycles): div_cml is not restarted, so a release waits up to that long for its by2 edge.
 
 .include header.spice
 .include sg13g2_stdcell.spice
@@ -7,11 +9,15 @@
 .include ../../build/netlist/div_cml.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
+.include ../../build/netlist/clkgate.spice
 .include ../../build/netlist/refbuf.spice
 .include ../../build/netlist/pfd.spice
 .include ../../spice/divider.spice
 
 .param fin=6e9 amplitude=0.4 tank_cm=0.5 hold=2n release=6n
+.param runs=8
+.csparam runs={runs}
+.csparam fin={fin}
 Vsupply vdd 0 {vdd}
 
 * bias block, outputs the deck does not use into diode loads
@@ -45,17 +51,16 @@ Xcount_fall count_fall cnt_clk vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=trap
-let runs = 8
 let delays = vector(runs)
 let offsets = vector(runs)
 let counts = vector(runs)
 let k = 0
 
-* Each run asserts restart from a different divider state and releases it a quarter input cycle later than
-* the run before, so eight runs cover one period of the 3 GHz first stage.
+* Each run asserts restart from a different divider state and releases it 2/runs input cycles later than
+* the run before, so the runs cover one period of the first stage (a quarter cycle apart for eight runs).
 while k < runs
-  let hold_s = 2n + k * 0.29n
-  let release_s = 6n + k * 41.667p
+  let hold_s = 2n + k * 2.32n / runs
+  let release_s = 6n + k * 2 / (fin * runs)
   let stop_s = release_s + 6.5n
   alterparam hold = $&hold_s
   alterparam release = $&release_s
@@ -69,10 +74,10 @@ while k < runs
   meas tran held_count min v(cnt_clk) from=$&settled_s to=$&release_s
   meas tran first_fb when v(fb)=$&half rise=1 td=$&released
   let delays[k] = first_fb - released
-  let counts[k] = floor(first_fb * 6e9) - floor(released * 6e9)
-  let offsets[k] = (first_fb * 6e9 - floor(first_fb * 6e9)) / 6e9
+  let counts[k] = floor(first_fb * fin) - floor(released * fin)
+  let offsets[k] = (first_fb * fin - floor(first_fb * fin)) / fin
   let delay_ps = delays[k] * 1e12
-  let cycles = delays[k] * 6e9
+  let cycles = delays[k] * fin
   let input_edges = counts[k]
   let offset_ps = offsets[k] * 1e12
   print k delay_ps cycles input_edges offset_ps held_fb held_count

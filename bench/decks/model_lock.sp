@@ -5,7 +5,9 @@
 * sourcepath. The supply ramps from 0 in 1 us as in the bias block's run, and rst_n, low from 20 ns, is released at
 * the end of the ramp. The run stops 0.2 us after lock is first set, or at its end. The detector senses edges within
 * 20 ps here, which left the lock time as it was with 10 ps (and 10 ps within a nanosecond of 2 ps) in 6% fewer time
-* points.
+* points. logic_delay is the control logic's delay from a clk_ctl edge to its outputs at the macro (restart among
+* them). With step set, the oscillator steps by that share settle after lock, and the run goes on through the loss of
+* lock to lock again, and stops 0.2 us after that.
 
 .control
 pre_osdi oscillator.osdi
@@ -14,8 +16,10 @@ pre_osdi oscillator.osdi
 .include model/pll_model.spice
 .include model/pll_ctrl.spice
 .include measured.spice
-.param vdd=1.2 detune=0 phase0=0 edge_step=20e-12 ramp=1e-6 stop=25e-6 hold=0.2e-6
-.csparam stop={stop} hold={hold} supply={vdd}
+.param vdd=1.2 detune=0 phase0=0 edge_step=20e-12 ramp=1e-6 stop=25e-6 hold=0.2e-6 logic_delay=200e-12
+.param step=0 settle=0.5e-6
+* the control script's copies take names of their own: after a run, detune also names the node's vector
+.csparam stop={stop} hold={hold} supply={vdd} detune_start={detune} step={step} settle={settle}
 .options method=trap
 
 Vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -27,7 +31,7 @@ Rreference reference ref_in 50
 * edge). A silicon clear acts on the level; the falling edge stands in for it, as in the logic bench.
 Vreset reset 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {ramp} 0 {ramp+100p} {vdd})
 Rreset reset rst_n 1k
-Vdetune detune 0 {detune}
+Vdetune detune 0 pwl(0 {detune} 1 {detune})
 Vwe cfg_we 0 0
 Vaddr0 cfg_addr0 0 0
 Vaddr1 cfg_addr1 0 0
@@ -47,6 +51,7 @@ Xlogic clk_ctl cnt_clk vc_hi vc_lo rst_n cfg_we cfg_addr0 cfg_addr1 cfg_wdata0 c
 + cfg_wdata4 cfg_wdata5 cfg_wdata6 cfg_wdata7 band0 band1 band2 band3 band4 seg0 seg1 seg2 seg3 seg4 seg5 seg6
 + fallback slew startup icp0 icp1 icp2 icp3 preset pfd_en restart lock out_of_range cal_fail cfg_rdata0 cfg_rdata1
 + cfg_rdata2 cfg_rdata3 cfg_rdata4 cfg_rdata5 cfg_rdata6 cfg_rdata7 vdd 0 pll_ctrl_cosim vdd={vdd}
++ clock_to_output={logic_delay}
 Clock lock 0 50f
 Cout_of_range out_of_range 0 50f
 Ccal_fail cal_fail 0 50f
@@ -59,6 +64,25 @@ let half = supply / 2
 stop when v(lock) > $&half
 tran 2n $&stop 0 200p
 let locked_at = time[length(time) - 1]
+* the step: through the loss of lock (lock low) to lock again
+if step ne 0
+  if locked_at lt stop
+    let stepped_at = locked_at + settle
+    let stepped_end = stepped_at + 10n
+    let stepped = detune_start + step
+    alter @vdetune[pwl] = [ 0 $&detune_start $&stepped_at $&detune_start $&stepped_end $&stepped ]
+    delete all
+    stop when v(lock) < $&half
+    resume
+  end
+  let lost_at = time[length(time) - 1]
+  if lost_at lt stop
+    delete all
+    stop when v(lock) > $&half
+    resume
+  end
+  let locked_at = time[length(time) - 1]
+end
 let hold_end = locked_at + hold
 if hold_end lt stop
   delete all
@@ -72,6 +96,7 @@ let cal_fail_bit = v(cal_fail) gt half
 let out_of_range_bit = v(out_of_range) gt half
 let control = v(vctrl)
 let frequency = v(xloop.xmodel.frequency)
-wrdata model_lock.txt band segments lock_bit cal_fail_bit out_of_range_bit control frequency
+let detuned = v(detune)
+wrdata model_lock.txt band segments lock_bit cal_fail_bit out_of_range_bit control frequency detuned
 .endc
 .end

@@ -1,4 +1,5 @@
-* model bench: detector delay and up/down overlap, both inputs through refbuf cells, the pump as its load
+* model bench: detector delay and up/down overlap, both inputs through refbuf cells, the pump as its load, and
+* the control clock's delay from the buffered reference
 * Run from a folder that holds header.spice (kit models, .temp, .param vdd) and cells.spice (the leaf netlists).
 
 .include header.spice
@@ -22,6 +23,11 @@ Rfeedback feedback fb_in 50
 Xref_buffer ref_in ref vdd 0 refbuf
 Xfb_buffer fb_in fb vdd 0 refbuf
 
+* the control clock: the reference's buffer into the divide-by-2 stage, as in the macro, loaded by pll_ctrl's
+* clock pin and the wire to its clock tree's root (an estimate)
+Xcontrol_clock ref 0 clk_ctl vdd 0 tspc_div2
+Cclk_ctl clk_ctl 0 10f
+
 Venable pfd_en 0 pwl(0 0 1n 0 1.05n {vdd})
 Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 
@@ -39,6 +45,6 @@ Xlpf vctrl preset fallback vdd 0 lpf
 set wr_singlescale
 set wr_vecnames
 tran 1p 18.5n 0 4p
-wrdata pfd_timing.txt v(ref_in) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
+wrdata pfd_timing.txt v(ref_in) v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(clk_ctl)
 .endc
 .end

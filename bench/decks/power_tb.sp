@@ -14,6 +14,7 @@
 .include ../../build/netlist/div_cml.spice
 .include ../../build/netlist/cml2cmos.spice
 .include ../../build/netlist/tspc_div2.spice
+.include ../../build/netlist/clkgate.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/outbuf.spice
 .include ../../build/netlist/vcomp.spice

@@ -1,13 +1,13 @@
 title = "Drift out of the window in fallback (SR-1)"
 stimulus = """
-The host writes ctrl (address 0) = 0x05 (fallback) at 0.4 us, so the loop locks in fallback mode. At 11 us the
+The host writes ctrl (address 0) = 0x05 (fallback) at 0.4 us, so the loop locks in fallback mode. At 12.024 us the
 oscillator slows by 1% (60 MHz). The loop follows with vctrl near 0.85 V, above the window, and the 64-cycle
 count still reads 64. Fallback has no tracking step, so vctrl staying outside for the set time must clear lock
-and recalibrate, again in fallback. The run lasts 19 us, into the new band search.
+and recalibrate, again in fallback. The run lasts 20.024 us, into the new band search.
 """
-stop_us = 19.0
+stop_us = 20.024
 sample_ns = 4.0
-detune = [[0.0, 0.0], [11.0, 0.0], [11.01, -0.01]]
+detune = [[0.0, 0.0], [12.024, 0.0], [12.034, -0.01]]
 
 [[write]]
 at_us = 0.4
@@ -17,15 +17,15 @@ data = 0x05
 [[check]]
 kind = "steady"
 signal = "lock"
-from_us = 10.5
-to_us = 15.0
+from_us = 11.524
+to_us = 16.024
 value = 1
 about = "lock holds while vctrl has been outside for less than the set time"
 
 [[check]]
 kind = "value"
 signal = "vc_hi"
-at_us = 14.0
+at_us = 15.024
 value = 1
 about = "vctrl is above the window"
 
@@ -33,16 +33,16 @@ about = "vctrl is above the window"
 kind = "edge"
 signal = "lock"
 edge = "fall"
-after_us = 15.0
-before_us = 19.0
+after_us = 16.024
+before_us = 20.024
 about = "lock clears after the set time outside"
 
 [[check]]
 kind = "edges"
 signal = "preset"
 edge = "rise"
-from_us = 11.0
-to_us = 19.0
+from_us = 12.024
+to_us = 20.024
 value = 1
 about = "one recalibration"
 
@@ -50,7 +50,7 @@ about = "one recalibration"
 kind = "steady"
 signal = "fallback"
 from_us = 1.2
-to_us = 19.0
+to_us = 20.024
 value = 1
 about = "fallback throughout"
 
@@ -58,6 +58,6 @@ about = "fallback throughout"
 kind = "steady"
 signal = "cal_fail"
 from_us = 0.0
-to_us = 19.0
+to_us = 20.024
 value = 0
 about = "cal_fail never set"

@@ -2,9 +2,9 @@ title = "Oscillator out of range, too fast"
 stimulus = """
 The oscillator runs 15% fast from time 0, so even band 0 with every segment at its most capacitance stays above
 6 GHz. The band search clears every bit, counts band 0 once more because no window has measured it, and reads
-over 257. Segment calibration ends on count 0 with vctrl low, and no band move is left. The run lasts 15 us.
+over 257. Segment calibration ends on count 0 with vctrl low, and no band move is left. The run lasts 19 us.
 """
-stop_us = 15.0
+stop_us = 19.0
 detune = [[0.0, 0.15]]
 
 [[check]]
@@ -27,36 +27,36 @@ about = "out_of_range is set after the count on band 0"
 kind = "edge"
 signal = "cal_fail"
 after_us = 10.5
-before_us = 14.5
+before_us = 18.5
 about = "cal_fail is set once the segment search has run out at band 0"
 
 [[check]]
 kind = "steady"
 signal = "cal_fail"
-from_us = 14.5
-to_us = 15.0
+from_us = 18.5
+to_us = 19.0
 value = 1
 about = "cal_fail stays set"
 
 [[check]]
 kind = "steady"
 signal = "pfd_en"
-from_us = 13.6
-to_us = 15.0
+from_us = 17.6
+to_us = 19.0
 value = 1
 about = "the loop stays closed after cal_fail"
 
 [[check]]
 kind = "value"
 signal = "band"
-at_us = 14.8
+at_us = 18.8
 value = 0
 about = "band 0, the slowest"
 
 [[check]]
 kind = "value"
 signal = "segments"
-at_us = 14.8
+at_us = 18.8
 value = 0
 about = "segment count 0, the code nearest the window"
 
@@ -64,7 +64,7 @@ about = "segment count 0, the code nearest the window"
 kind = "steady"
 signal = "lock"
 from_us = 0.0
-to_us = 15.0
+to_us = 19.0
 value = 0
 about = "lock never set"
 
@@ -72,6 +72,6 @@ about = "lock never set"
 kind = "steady"
 signal = "out_of_range"
 from_us = 10.5
-to_us = 15.0
+to_us = 19.0
 value = 1
 about = "out_of_range sticks"

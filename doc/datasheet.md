@@ -38,7 +38,7 @@ joined extraction in every bench and the regulated core (see Results for every r
 | Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V | |
 | Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.46 to 3.21 / 2.46 to 3.11 MHz | 2 to 4 MHz |
 | Phase margin, segmented / fallback | 61.9 / 61.5 deg at the least | at least 55 deg |
-| Lock time from power-up, calibration included | 12.11 us at the most | at most 20 us |
+| Lock time from power-up, calibration included | 14.68 us at the most at tt and fast (model bench on the divider's clock gate and the waits of 160 cycles, runs fix_tt and fix_fast of 2026-12-26); 12.11 us in the CI run of 48eed07, before them | at most 20 us |
 | Random jitter, 10 kHz to 100 MHz (estimate, worse end of the window) | 1.12 ps at the most | at most 1.5 ps |
 | Supply-ripple jitter, 10 mV pp at 25 MHz | 1.37 ps pp at fast (1.23 at tt, 1.11 at slow); pushing 105 to 129 MHz/V at 25 MHz | at most 2 ps pp |
 | Static phase error, mean ± 3 sigma of 30 samples | -14.5 to +18.4 ps | within ±25 ps |
@@ -118,15 +118,20 @@ search's length depending on the oscillator and the trials it needs:
 |---|---|---|
 | Start-up | bias and oscillator settle with their filters bypassed; ends on four edges of cnt_clk/16 seen in the clk_ctl domain, after at least 24 cycles | 0.26 to 1.0 us |
 | Band search | five-step binary search; each step waits 10 cycles (5 after the first), then counts both edges of cnt_clk over 256 reference cycles against 256; a tie stays on the faster band | about 7 us |
-| Acquisition | preset falls, the feedback divider restarts next to a reference edge, the detector is enabled | 1.0 us |
-| Segment search | binary search on the count until vctrl lies inside the comparator window, 72 cycles a trial; an end count with vctrl outside moves the band by one and restarts at the count nearest the old frequency | 0.8 to 2.3 us, one band move 3.3 us more |
+| Acquisition | preset falls, the feedback divider restarts and the detector is enabled on one clk_ctl edge; the divider's first edge lands within about 1 ns of the next reference edge (its last stage's clock gate shortens the first count by eight cycles), and the loop pulls that in | 1.7 us |
+| Segment search | binary search on the count until vctrl lies inside the comparator window, 160 cycles a trial, each after a restart as above; an end count with vctrl outside moves the band by one and restarts at the count nearest the old frequency | 1.7 to 5.1 us, one band move 6.8 us more |
 | Lock | a 32-cycle window (64 reference cycles) reading 63 to 65 with vctrl inside sets lock; a window off by 2 or more is repeated once, and a second such window restarts the calibration | 0.34 us, 0.68 us with the repeat |
 | Tracking | vc_hi or vc_lo held for 16 cycles in a row, or high in at least half of the last four 16-cycle blocks (a comparator that chatters at its threshold), steps the count by one towards the centre, then waits 384 cycles; time outside the window counts towards a recalibration only with no step left that way (the count at its end, fallback or tracking off) | while locked |
 | Watch | two windows in a row off by 2 or more clear lock and rerun the calibration | while locked |
 
-The loop model with the RTL through d_cosim locks from power-up in 12.05 us at its worst over its cold starts
-(model bench at tt, the CI run of commit 9801d0b), in 11.30 us at slow and in 15.49 us at fast, where the cold
-start detuned towards band 1 ended its band search on band 2 and locked after one band move. If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
+The loop model with the RTL through d_cosim, with the divider's first edge, the control clock's delay and the
+logic's release taken from the corner (doc/notes, calibration after a divider restart), locks from power-up in
+11.13 to 14.66 us over its ten cold starts at tt and 11.14 to 14.68 us at fast, and a recalibration after the
+oscillator steps 2 or 4% lower takes 10.09 and 11.81 us from the loss of lock at tt (model bench on the working
+tree of 2026-12-26, run folders fix_tt and fix_fast). The longest path of the sequence, seven restarts with a band
+move, would take 21.7 us with start-up at its 1 us limit, over the 20 us of the specification; the cold starts
+lock in 14.7 us at most at tt and fast, but in up to 19.96 us at the slow-cold crossing after a band move
+(signoff/pending, lock_time_longest_path). If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
 If the last band move also fails, the loop stays closed on the code that left vctrl nearest the window and
 cal_fail is set until a recalibrate or a count error.
 
@@ -352,9 +357,14 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
   3.030 ps pp against 2 and the pushing 285 MHz/V, because the regulator's reference is held 60 mV under the
   supply and its pass device has no range left, and the jitter bench's linearity check fails (0.907 against 1
   within 0.05), so random jitter has no figure there. At fast-hot and 1.14 V the random-jitter estimate is 2.13 ps
-  against 1.5, 1.99 ps of it from the feedback divider, which is not retimed. With fast transistors and
-  worst-case passives one of the model bench's five cold starts sets cal_fail: one segment moves the control
-  voltage for 6 GHz from 0.83 to 0.42 V there, further than the comparators' window (0.436 to 0.825 V) is wide.
+  against 1.5, 1.99 ps of it from the feedback divider, which is not retimed. On the divider's clock gate and the
+  waits of 160 cycles every cold start of the model bench locks at slow-cold (in up to 19.96 us, after a band
+  move) and with fast transistors and worst-case passives, where the relock case's 4% step puts 6 GHz above the
+  top of the range (model bench, run folders fix_slow_cold and fix_fast_worst_passives, 2026-12-26).
+- **Longest path of the calibration.** Seven restarts with a band move, each followed by 160 cycles of wait, would
+  take about 21.7 us from power-up, over the 20 us of the specification; the cold starts lock in 14.7 us at most
+  at tt and fast and 19.96 us at slow-cold. Shorter waits read vctrl above the window at slow on codes that then
+  lock (doc/notes, calibration after a divider restart).
   The pump's kick decays 9.86 and 9.95 times in 10 ns at fast-hot and with slow transistors against best-case
   passives, against the plan's ten.
 - **Accumulation-mode varactor not used.** The kit's sg13_hv_svaricap is a thick-oxide device and stops ngspice

@@ -2,7 +2,8 @@
 
 The control logic restarts the feedback divider when it enables the detector and after each segment step, so
 that acquisition starts from a known phase. restart is a CMOS level from the logic and goes to the four TSPC
-stages of the feedback chain and to the counter stage. The control-clock stage ties it to vss.
+stages of the feedback chain, to the counter stage and to the last stage's clock gate (clkgate). The
+control-clock stage ties it to vss.
 
 ## How it works
 
@@ -15,48 +16,65 @@ While restart is high, every tspc_div2 holds its output high. Two devices do thi
 | Minvert_n/p, Mdelay_n/p | 0.5/1 um inverters | make restart_b and restart_late inside the cell |
 
 Mhold_second is driven by restart_b and Mhold_first by restart_late, one inverter later. On release the pull-up
-on the second node lets go first, and the first node is freed only after that, so the two never fight. In the
-stages behind the first one the clock sits high during restart, and the held state is static with no current.
-In the first stage, which keeps running at fvco/2, Mhold_first fights the two 2 um PMOS in series while the
+on the second node lets go first, and the first node is freed only after that, so the two never fight. The held
+state needs the stage's clock high: with the clock low the latch's clocked NMOS is off and state floats. In the
+stages behind the first one the clock is the stage before's output, held high, and the held state is static with no
+current. In the first stage, which keeps running at fvco/2, Mhold_first fights the two 2 um PMOS in series while the
 clock is low. It holds the node under 0.25 V at every corner, at a cost of about 0.1 mA during restart.
 
-With all four outputs high, the ripple chain counts down from 15. by32 falls on the 8th rising edge of the
-first stage's clock after the release and rises on the 16th. The first rising fb edge therefore comes on the
-16th rising edge of by2 after the release, which is 32 input cycles after the first usable edge, plus the
-latency of the chain. The counter stage holds cnt_clk high and toggles from the first fb edge on.
+The last stage takes its clock from clkgate, a NAND of by16 and restart's inverse: by16 inverted while restart is
+low, high while restart is high. The last stage therefore toggles on by16's falling edges. The chain still divides
+by 32, but its first cycle after a restart is shorter. With all four outputs high the first three stages count down
+from 7, by16 first falls on the 4th rising edge of by2 after the release, by32 falls then and rises on the 12th.
+The first rising fb edge therefore comes on the 12th rising edge of by2 after the release, 24 input cycles after the
+first usable edge, plus the latency of the chain, instead of the 16th (32 cycles) with a plain chain. The eight
+cycles, 1.33 ns at 6 GHz, take up most of the time by which the release lags the reference edge that the detector
+compares the first fb edge with (doc/notes, calibration after a divider restart). The counter stage holds cnt_clk
+high and toggles from the first fb edge on.
 
 Note that asserting restart drives fb and cnt_clk high. If fb was low, the detector sees a rising fb edge at
-the assertion, so the logic should assert restart while the detector is held reset.
+the assertion, so the logic asserts restart while the detector is held reset.
 
-The behavioural view (behav/tspc_div2.spice) holds both latches high while restart is high, so it gives the
-same count.
+The behavioural views (behav/tspc_div2.spice, behav/clkgate.spice) hold both latches high and the gate's output
+high while restart is high, so they give the same count.
 
 ## Release at eight phases
 
-Deck bench/decks/divider_restart_tb.sp at tt holds the whole divider level (div_cml, cml2cmos, four TSPC stages,
-the fb buffer and the counter stage) on the bias block. A 6 GHz sine of 0.8 V peak differential through 100 Ohm
-per side stands in for the tank, restart comes from a kit sg13g2_buf_2 with 50 ps edges at its input, fb loads a
-pfd and cnt_clk loads two sg13g2_buf_1. Each run asserts restart from a different divider state and releases it
-a quarter input cycle after the run before, so the eight runs span one period of the first stage. Run from a
-corner folder with netlists of the working tree on 2026-12-22, started from commit e552555 (4 minutes of CPU).
+Deck bench/decks/divider_restart_tb.sp holds the whole divider level (div_cml, cml2cmos, four TSPC stages, the
+clock gate, the fb buffer and the counter stage) on the bias block. A 6 GHz sine of 0.8 V peak differential
+through 100 Ohm per side stands in for the tank, restart comes from a kit sg13g2_buf_2 with 50 ps edges at its
+input, fb loads a pfd and cnt_clk loads two sg13g2_buf_1. Each run asserts restart from a different divider state
+and releases it a quarter input cycle after the run before, so the eight runs span one period of the first stage.
+Run by hand from corner folders with netlists of the working tree on 2026-12-26 (commit 9cb38ef with the clock
+gate; scratch folders rs_tt, rs_slow and rs_fast of a copy of the tree, 3.5 minutes of CPU a corner). At tt:
 
 | Run | Delay from restart's fall to fb (ps) | Input cycles | Input edges counted | fb after its input edge (ps) |
 |---|---|---|---|---|
-| 0 | 5707.3 | 34.24 | 34 | 146.85 |
-| 1 | 5999.0 | 35.99 | 36 | 146.92 |
-| 2 | 5957.4 | 35.74 | 35 | 146.93 |
-| 3 | 5915.7 | 35.49 | 35 | 146.93 |
-| 4 | 5874.0 | 35.24 | 35 | 146.92 |
-| 5 | 5832.3 | 34.99 | 35 | 146.93 |
-| 6 | 5790.7 | 34.74 | 34 | 146.92 |
-| 7 | 5749.0 | 34.49 | 34 | 146.93 |
+| 0 | 4429.9 | 26.58 | 27 | 40.01 |
+| 1 | 4721.7 | 28.33 | 29 | 40.13 |
+| 2 | 4680.0 | 28.08 | 28 | 40.13 |
+| 3 | 4638.3 | 27.83 | 28 | 40.13 |
+| 4 | 4596.7 | 27.58 | 28 | 40.13 |
+| 5 | 4555.0 | 27.33 | 28 | 40.14 |
+| 6 | 4513.3 | 27.08 | 27 | 40.13 |
+| 7 | 4471.7 | 26.83 | 27 | 40.13 |
 
-The delay spreads over 292 ps, which is less than the two input cycles of one first-stage period, as it must
-be: div_cml is not restarted, so the release picks the next usable by2 edge. The fb edge lands on the input's
-edge grid at the same place in every run (spread 0.08 ps). At tt the first fb edge comes 34.2 to 36.0 input
-cycles after restart falls through half supply at the divider, 5.71 to 6.00 ns. Of this, about 0.6 ns is the
-latency from the 16th by2 edge through the four stages and the fb buffer. fb and cnt_clk stayed at vdd through
-every hold.
+The delay spreads over 292 ps, less than the two input cycles of one first-stage period, as it must be: div_cml is
+not restarted, so the release picks the next usable by2 edge. The fb edge lands on the input's edge grid at the same
+place in every run (spread 0.13 ps). fb and cnt_clk stayed at the supply through every hold. Over the corners:
+
+| Corner | First fb edge after restart falls (ps) | Input cycles | With a plain chain (ps), same deck | Shorter by (cycles) |
+|---|---|---|---|---|
+| tt | 4429.9 to 4721.7 | 26.58 to 28.33 | 5707.3 to 5999.0 | 7.66 |
+| slow | 4711.6 to 5003.2 | 28.27 to 30.02 | 5963.6 to 6255.3 | 7.51 |
+| fast | 4224.3 to 4516.0 | 25.35 to 27.10 | 5518.3 to 5810.0 | 7.76 |
+
+The plain chain's figures are the same deck on commit 9cb38ef (scratch folders rs_CORNER, 2026-12-26). The gate
+adds 40 to 80 ps to the chain, so the first edge comes 7.5 to 7.8 cycles sooner rather than 8.
+
+The model bench runs the deck with four release phases half a cycle apart at its corner and gives the model the
+latest first edge, the earliest of the four plus one first-stage period (two input cycles): 28.58 cycles at tt,
+30.27 at slow and 27.35 at fast from the figures above.
 
 ## Release near a clock edge
 

@@ -32,11 +32,14 @@ clears the bit, so a tie stays on the faster band. The search ends on band 0 or 
 sticky out_of_range.
 
 The loop is then closed. preset falls and the feedback divider is restarted: restart is high and pfd_en low for
-two cycles, and both change on one clk_ctl edge, so the first feedback edge comes 32 oscillator cycles later,
-next to a reference edge. The same restart follows every step of the segment search and every band move. After
-1.0 us of acquisition the segment search starts at count 4 with bounds 0 and 7: vc_hi moves the lower bound up
-and vc_lo the upper bound down, the next trial is the upper middle of what remains, and each trial waits 72
-cycles (0.77 us). When the bounds cross with vctrl still outside, the band moves by one towards vctrl and the
+two cycles, and both change on one clk_ctl edge. The divider's first feedback edge comes about 27 to 30 oscillator
+cycles after restart falls (its last stage's gate shortens the first count by eight), so it lands within about
+1 ns of the reference edge after the release, however late the routed logic releases restart inside its
+constraint (doc/notes, calibration after a divider restart). The same restart follows every step of the segment
+search and every band move. After 1.7 us of acquisition the segment search starts at count 4 with bounds 0 and 7:
+vc_hi moves the lower bound up and vc_lo the upper bound down, the next trial is the upper middle of what remains,
+and each trial waits 160 cycles (1.7 us), the slowest pull-in of that lag at the corners and crossings with vctrl's
+overshoot. When the bounds cross with vctrl still outside, the band moves by one towards vctrl and the
 search starts again with full bounds at the count nearest the old frequency (four counts a band, so count 7 on
 band 16 becomes count 3 on band 17). In fallback mode there is no segment search: the band moves by one on the
 comparators, with 1.0 us after each move, at most twice.
@@ -109,8 +112,8 @@ takes it. The activity divider's top bit and the acknowledge each pass a two-flo
 | count time-out after the gate | 32 | 341 ns |
 | PRESET_WAIT | 32 | 341 ns |
 | RESTART_HOLD | 2 | 21 ns |
-| ACQUIRE_WAIT, TRIM_WAIT | 94 | 1.0 us |
-| SEGMENT_WAIT | 72 | 0.77 us |
+| ACQUIRE_WAIT, SEGMENT_WAIT | 160 | 1.7 us |
+| TRIM_WAIT | 94 | 1.0 us |
 | TRACK_PERSIST, TRACK_WAIT | 16, 384 | 171 ns, 4.1 us |
 | VOTE_BLOCKS of TRACK_PERSIST | 4 (64 cycles) | 0.68 us |
 | INSIDE_SETTLE, OUTSIDE_LIMIT | 64, 512 | 0.68 us, 5.5 us |
