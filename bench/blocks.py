@@ -320,16 +320,18 @@ def tuning(band, segments, window, full=True):
     gain_controls = np.array(window_controls(window, WINDOW_POINTS))
     other = segments - 1 if segments else segments + 1
     near, far = neighbours(band)
-    # the loop's codes over the window, the neighbouring segment count, fallback and the band next in bit 0, in
-    # one run; the other neighbouring band in a second run beside it
+    # three runs side by side: the loop's codes over the window, then the neighbouring segment count; fallback, led
+    # from that count's control as it would follow it in one run, then the band next in bit 0; and the other
+    # neighbouring band on its own. The band next in bit 0 read 2.5 MHz lower at tt in a run of its own from the
+    # operating point than after the step of bit 0 (scratch run v_model, 2026-12-26), so it keeps its step.
     codes = [(band, segments, v, False) for v in segmented_controls] + [(band, other, TABLE_CONTROL, False)]
-    codes += [(band, segments, v, True) for v in fallback_controls]
-    codes.append((near, segments, TABLE_CONTROL, False))
-    runs = [(codes, "tuning", TUNING_DWELL, segmented_controls[1] - segmented_controls[0])]
+    runs = [(codes, "tuning", TUNING_DWELL, segmented_controls[1] - segmented_controls[0]),
+            ([(band, segments, v, True) for v in fallback_controls] + [(near, segments, TABLE_CONTROL, False)],
+             "tuning_fallback", TUNING_DWELL, fallback_controls[0] - TABLE_CONTROL)]
     if far is not None:
         runs.append(([(far, segments, TABLE_CONTROL, False)], "tuning_band", TUNING_DWELL, 0.0,
                      oscillator.STEP, BAND_OPTIONS))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         found = list(pool.map(lambda item: oscillator.settled(vdd, *item), runs))
     points = [(*point, value) for run_points, values in zip((item[0] for item in runs), found)
               for point, value in zip(run_points, values)]
@@ -358,15 +360,21 @@ def measure_blocks(band, segments, full=True):
     """Every block measurement the model takes, at this corner: a dict of pll_model parameters, and the pieces
     that the loop's equations use. Without full, the oscillator is measured at these codes alone (see tuning)."""
     vdd = corner()["vdd"]
-    tables = pump()
+    # the oscillator's runs, the longest, go beside the other blocks' decks once the window and the filter's taps
+    # that they need are read
     r, c1, c2, pole = filter_and_loads(band, segments)
-    buffer, delay, both, control = detector()
-    up_gain, down_gain, balance = pump_dynamics(tables)
-    settled, times, shares = bias()
     high, low, hysteresis, window, _ = comparators()
-    _, _, preset_level, preset_resistance = filter_operating_points()
-    say(f"preset: {preset_level:.4f} of the supply through {preset_resistance / 1e3:.2f} kOhm")
-    fit, gains, points, gain_controls = tuning(band, segments, window, full)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        oscillator_runs = pool.submit(tuning, band, segments, window, full)
+        tables = pump()
+        buffer, delay, both, control = detector()
+        up_gain, down_gain, balance = pump_dynamics(tables)
+        settled, times, shares = bias()
+        _, _, preset_level, preset_resistance = filter_operating_points()
+        say(f"preset: {preset_level:.4f} of the supply through {preset_resistance / 1e3:.2f} kOhm")
+        # the divider's restart only in the full set: the loop bench's model runs never restart it
+        restart_cycles = restart() if full else None
+        fit, gains, points, gain_controls = oscillator_runs.result()
 
     parameters = fit.parameters()
     parameters.update(r=r, c1=c1, c2_segmented=c2["segmented"], c2_fallback=c2["fallback"], pfd_delay=delay,
@@ -374,9 +382,8 @@ def measure_blocks(band, segments, full=True):
                       preset_resistance=preset_resistance, vc_high=high, vc_low=low,
                       hysteresis=hysteresis, pump_up_gain=up_gain, pump_down_gain=down_gain, balance=balance,
                       control_delay=control)
-    # the divider's restart only in the full set: the loop bench's model runs never restart it
     if full:
-        parameters["restart_cycles"] = restart()
+        parameters["restart_cycles"] = restart_cycles
     for mode, prefix in (("segmented", ""), ("fallback", "f")):
         grid, up, down = tables[mode]
         model_grid = np.round(np.arange(0.1, 1.101, 0.1), 6)

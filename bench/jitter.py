@@ -7,6 +7,7 @@ import argparse
 import math
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -619,6 +620,12 @@ TANK_OHMS = 100
 EDGE_STEPS = 50
 EDGE_STOP = 14e-9
 EDGE_FIRST = 2e-9
+# The edge run releases restart this many oscillator cycles after its first reference edge, the cycles that the
+# divider's last-stage gate takes off the first count, so that each feedback edge comes 0.2 to 1 ns after its
+# reference edge and the detector's up and dn each rise to a full pulse. Released on the reference edge itself, the
+# feedback edge led by 0.48 ns at slow and up was a runt of 30 ps, whose edge read 2.7 ps of white jitter (CI run of
+# commit ce3143b, jitter/slow; doc/notes, calibration after a divider restart).
+RELEASE_CYCLES = 8
 EDGE_SWEEP = "dec 5 1e3 1e12"
 PUMP_SWEEP = f"dec 3 {OFFSETS[0]:g} 1e9"
 # the pump's white level for folding is its mean density over 100 MHz to 1 GHz, above its flicker corner
@@ -678,13 +685,14 @@ def edge_circuit(vdd, vctrl, middle, swing, frequency, fallback=False):
     """Reference and feedback paths as in the loop: the reference through refbuf, the divider level driven by a
     tank-like differential sine, the detector with the pump and filter as its load."""
     high = 1 / REFERENCE_HZ / 2 - REFERENCE_EDGE
+    release = EDGE_FIRST + RELEASE_CYCLES / frequency
     return [f"Vsupply vdd 0 {vdd}", BIAS, *loads("ib_vco", "ib_out", "ib_cmp", "ib_bank").split("\n"),
             f"Vtank_p tank_p_source 0 sin({middle:.5g} {swing:.5g} {frequency:.9g})",
             f"Vtank_n tank_n_source 0 sin({middle:.5g} {-swing:.5g} {frequency:.9g})",
             f"Rtank_p tank_p_source tank_p {TANK_OHMS}", f"Rtank_n tank_n_source tank_n {TANK_OHMS}",
             # restart held through the operating point, where the TSPC stages have no state of their own, and
-            # released at the first reference edge as the control logic releases it
-            f"Vrestart restart 0 pwl(0 {vdd} {EDGE_FIRST:.4g} {vdd} {EDGE_FIRST + REFERENCE_EDGE:.4g} 0)",
+            # released RELEASE_CYCLES after the first reference edge
+            f"Vrestart restart 0 pwl(0 {vdd} {release:.4g} {vdd} {release + REFERENCE_EDGE:.4g} 0)",
             "Xdivider tank_p tank_n fb cnt_clk restart ib_div ib_c2c vdd 0 divider",
             f"Vreference reference 0 pulse(0 {vdd} {EDGE_FIRST:.4g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
             f"{high:.6e} {1 / REFERENCE_HZ:.9e})",
@@ -1116,11 +1124,14 @@ def main():
     budget = Budget()
     _, _, _, window, _ = blocks.comparators()
     controls = tuning_controls(window)
-    tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments, controls, fallback)
+    # the loop's block decks need no oscillator run, so they go beside the oscillator's part
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_done = pool.submit(loop_blocks, band, segments)
+        tuning, vctrl, sensitivity, oscillator = oscillator_part(budget, vdd, band, segments, controls, fallback)
+        pieces = blocks_done.result()
     lagged = parked_share() if fallback else 0.0
     if fallback:
         say(f"fallback: {lagged * 100:.1f}% of the varactor width follows vctrl through the segment lines")
-    pieces = loop_blocks(band, segments)
     voltages = {"6 GHz point": vctrl, ENDS[0]: controls[0], ENDS[-1]: controls[-1]}
     points = {name: loop_point(pieces, value, tuning, fallback, lagged) for name, value in voltages.items()}
     pump = pump_noise(budget, vdd, vctrl, fallback)

@@ -41,7 +41,8 @@ LOCK_BANDS = (None, 1, 8, 24, 30)
 LOCK_PHASES = (0.1, 0.3, 0.5, 0.7, 0.9)
 LOCK_STOP = 25e-6
 RELOCK_STOP = 80e-6
-SIMULTANEOUS = 2
+# cases run side by side, the relock cases, the longest, first
+SIMULTANEOUS = 4
 LOCK_MINUTES = 10
 RELOCK_MINUTES = 20
 # The control logic's outputs (restart and the detector's enable among them) follow a clk_ctl edge by a delay
@@ -242,8 +243,11 @@ def lock_time(parameters, fit, fallback=False):
     program, compiled = rtl.build(folder()), osdi(folder())
     delay = logic_delay()
     runs = lock_cases(fit, fallback)
+    order = sorted(range(len(runs)), key=lambda index: runs[index][3] == 0)
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
-        results = list(pool.map(lambda item: lock_run(parameters, *item, delay, program, compiled, fallback), runs))
+        started = {index: pool.submit(lock_run, parameters, *runs[index], delay, program, compiled, fallback)
+                   for index in order}
+        results = [started[index].result() for index in range(len(runs))]
     times = [result[0] if step else result for (_, _, _, step), result in zip(runs, results)]
     relocks = [result[1] for (_, _, _, step), result in zip(runs, results) if step]
     worst_lock = worst_ladder = worst_relock = None

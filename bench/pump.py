@@ -4,6 +4,7 @@
 import argparse
 import math
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -269,6 +270,14 @@ def main():
     if fallback:
         say("pump bench in fallback mode: every segment follows vctrl, the pump at an eighth")
 
+    # The oscillator's gain runs, one deck a control voltage, go beside the detector's and pump's decks, which do
+    # not need them
+    band, segments = preset_codes()
+    gain_pool = ThreadPoolExecutor(max_workers=len(CONTROLS))
+    gain_runs = [gain_pool.submit(started, vdd, band, segments, [control], f"started{index}", fallback)
+                 for index, control in enumerate(CONTROLS)]
+    gain_pool.shutdown(wait=False)
+
     up, down, resistor = pump_current(vdd, fallback)
     icp = (up + down) / 2
     say(f"pump at 0.6 V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, "
@@ -327,10 +336,12 @@ def main():
         f"{ratios['v(xcp.pgate)']:.1f} times, rep - vctrl {ratios['error']:.1f}, dump {ratios['v(xcp.dump)']:.1f}")
     figure(f"{prefix}kick_decay_ratio", ratios["v(xcp.pgate)"])
 
-    band, segments = preset_codes()
-    frequencies, cpu = started(vdd, band, segments, CONTROLS, fallback=fallback)
-    SPENT.append(cpu)
-    say(f"started: {cpu:.1f} s CPU")
+    frequencies = []
+    for index, run in enumerate(gain_runs):
+        (frequency,), cpu = run.result()
+        frequencies.append(frequency)
+        SPENT.append(cpu)
+        say(f"started{index}: {cpu:.1f} s CPU")
     kvco = gain(frequencies, CONTROLS)
     say(f"oscillator band {band}, {segments} segments{', fallback' if fallback else ''}: "
         f"{frequencies[0] / 1e9:.4f} GHz at {CONTROLS[0]} V, "

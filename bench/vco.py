@@ -31,7 +31,8 @@ STOP = 2.6e-9
 SETTLED = 1.4e-9
 LEAST_EDGES = 6
 STEP = 3.3e-12
-WORKERS = 2
+# decks side by side: the cases are runs of their own from their operating points, so more decks cost no more CPU
+WORKERS = 4
 
 # Oxide stress and the tail's margin over saturation (design review, LR-4 and LR-3), read over the settled part of
 # the band-end runs of band 0 (every switch on), 15 and 16 (the MSB's step) and 31 (every switch off): every

@@ -75,6 +75,10 @@ The model bench on the working tree of 2026-12-26 (`signoff sim signoff/pll.toml
 |---|---|---|---|---|---|---|
 | tt | 1.1 ns | 28.58 cycles | 10 of 10 | 14.66 us | 14.66 us | 11.81 us (10.09 for the 4% step) |
 | fast | 0.3 ns | 27.60 cycles | 10 of 10 | 14.68 us | 14.65 us | 13.55 us (the same for either step) |
+| slow | 1.1 ns | 30.52 cycles | 10 of 10 | 16.43 us | 16.43 us | 10.07 us (10.05 for the 4% step) |
+
+The slow row, and the same figures at tt and fast, come from the CI run of commit ce3143b (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-26), stopped after its spec check; the CI system's own run of that commit did not finish within its 120 minutes (doc/notes, CI's cost, fifth round).
 
 At the crossings (`signoff sim bench/crossings.toml model --corner CORNER --samples 0`, run folders
 build/signoff/fix_slow_cold and fix_fast_worst_passives): at slow-cold every cold start locks, ladder5 at 19.96 us
@@ -119,3 +123,9 @@ them inside.
 - Waits of 128 cycles, which would fit the longest path in 20 us (signoff/pending, lock_time_longest_path): the
   model bench at slow did not finish, as its tuning run ran past 30 minutes under the load of five benches (scratch
   run w128_slow); the reads above show that 128 cycles (1.37 us) would find vctrl above the window in both cases.
+- The jitter bench's edge run with restart released on its first reference edge, as before the gate: in the CI
+  run of commit ce3143b random_jitter read 1.915 ps at slow, against 1.5, because the first feedback edge now led
+  its reference edge by 0.48 ns and the detector's up was a runt of 30 ps, whose edge read 2.7 ps of white jitter.
+  The edge run now releases restart eight oscillator cycles after that edge, the cycles that the gate takes off,
+  and reads 0.950 ps at slow (`signoff sim signoff/pll.toml jitter --corner slow`, run folder
+  build/signoff/jit_slow2, 2026-12-26, on the tree of ce3143b with that change).

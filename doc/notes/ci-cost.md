@@ -237,3 +237,35 @@ jitter 740 to 796, ripple 518 to 573, pump 2481 s over its 90 samples, flow 371,
 reruns 1139 to 1193 s a corner; the spec check took 2758 s and the faults 1720 s. The same decks on the same
 machine thus vary by 5 to 23% a bench in CPU from run to run, so a cost figure names its run and a saving smaller
 than that needs two runs to show.
+
+## Fifth round: over the CI system's 120 minutes
+
+The CI system's run of commit ce3143b gave no verdict within its 120 minutes: its spec check took 6920 s, and the
+jitter bench at tt ran past its 40-minute time-out. On a clean clone here (`.ci/run` with an empty HOME, 8 cores,
+2026-12-26, stopped after the spec check) the same spec check took 6226 s, and every bench took 2.0 to 2.4 times
+the CPU of the same decks in the CI run of deb0bb4: vco 1758 to 1964 s a corner, model 2885 to 3174, loop 2453 to
+2837, jitter 1540 to 1642, ripple 998 to 1064, the pump 4510 s over its 90 samples and the flow 1064. The model
+bench's cold starts and restart deck of ce3143b add only a part of that (about 800 s a corner at this speed). One
+pump sample's oscillator deck alone took 35.4 s of CPU, and 56 to 58 s with seven more samples beside it (scratch
+folders speed1 and pumpspeed, 2026-12-26). The faults would have rerun the model bench at three corners after the
+spec check, about 50 minutes more.
+
+signoff starts the benches in the order of the specification's rows, eight at a time, so the three loop benches
+started 56 minutes into the spec check, once the vco, model, jitter, ripple and pump runs before them had left
+their slots, and took 45 minutes more, the last 35 of them with three or four cores busy. Their run in lock
+(1520 s of CPU at tt) cannot start before the settling run that gives its state. So this round shortens the wall
+time of each bench before them without new start-ups, and leaves the decks as they were:
+
+| Change | Check | Figures | Wall time | Taken |
+|---|---|---|---|---|
+| vco: four decks side by side instead of two (each case is a run of its own from its operating point) | v2_vco at tt | tuning_low 5.52744 GHz, band_overlap 68.781%, kvco 23.891 MHz/V, as in the CI run of ce3143b | 14 min against 26 | yes |
+| pump: the two gain runs in decks of their own, beside the detector and pump decks | v2_pump at tt, 30 samples | static_phase_error 15.07458 ps and reference_spur -82.3726 dBc, as before (pumpspeed) | 62.5 s of CPU a sample against 69.5, eight at once | yes |
+| model and loop: the oscillator's runs beside the other block decks and the restart deck; model: its 255 ns run split in two (the window and the next segment count; fallback and the band next in bit 0), one start-up more; the cold starts four at a time, the relock cases first | v_model at tt, v_model_slow at slow | the window's points as before; fallback 0.5 to 0.6 MHz higher at slow, read about 100 ns earlier after the bypass; lock_time 16.39 us at slow (16.43), ladder_lock_time 14.67 (16.43: ladder7 now locks on band 31 with four segments at 11.20 us), relock_time 10.07 (10.07); at tt, with the band next in bit 0 in a run of its own (next row), 14.66, 14.66 and 11.82 us (14.66, 14.66 and 11.81) | 28 min against 49 at slow | yes |
+| model: the band next in bit 0 in a run of its own from the operating point | v_model at tt | 6.03213 GHz against 6.03461 after the step of bit 0 | | no: 2.5 MHz lower, so it keeps its step |
+| jitter: the loop's block decks beside the oscillator part | v_jitter at tt | | about 3.5 min less | yes |
+| jitter and loop: each tuning point in a run of its own | v_jitter, v_loop at tt | gain 23.40 against 23.19 MHz/V (jitter), 22.93 against 22.58 (loop) | jitter 29 min | no: each run has its own 60 ns start-up, so the jitter bench took 2817 s of CPU against 1641 |
+| filter_zero_short only with `signoff run --release` | | | about 50 min less after the spec check | yes (signoff/pending, fault_filter_zero_short) |
+
+The vco and jitter benches may now take 60 minutes. The scratch runs ran four or five benches at once, so their
+wall and CPU times are those of that load and not CI's. ci_time stays in signoff/pending: CI still needs about 600
+minutes of CPU at this machine's speed, against 200.
