@@ -38,8 +38,8 @@ joined extraction in every bench and the regulated core (see Results for every r
 | Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V | |
 | Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.46 to 3.21 / 2.46 to 3.11 MHz | 2 to 4 MHz |
 | Phase margin, segmented / fallback | 61.9 / 61.5 deg at the least | at least 55 deg |
-| Lock time from power-up, calibration included | 14.68 us at the most at tt and fast (model bench on the divider's clock gate and the waits of 160 cycles, runs fix_tt and fix_fast of 2026-12-26); 12.11 us in the CI run of 48eed07, before them | at most 20 us |
-| Random jitter, 10 kHz to 100 MHz (estimate, worse end of the window) | 1.12 ps at the most | at most 1.5 ps |
+| Lock time from power-up, calibration included | 16.39 us at slow, 14.66 at tt and 14.68 at fast (model bench, the CI run of 7bfb15e on a clean clone, 2026-12-26); 12.11 us in the CI run of 48eed07, before the divider's clock gate and the waits of 160 cycles | at most 20 us |
+| Random jitter, 10 kHz to 100 MHz (estimate, worse end of the window) | 0.950 ps at the most (the CI run of 7bfb15e; 1.12 in that of 48eed07) | at most 1.5 ps |
 | Supply-ripple jitter, 10 mV pp at 25 MHz | 1.37 ps pp at fast (1.23 at tt, 1.11 at slow); pushing 105 to 129 MHz/V at 25 MHz | at most 2 ps pp |
 | Static phase error, mean ± 3 sigma of 30 samples | -14.5 to +18.4 ps | within ±25 ps |
 | Reference spur, 30 samples | -80.6 dBc at the most | at most -42 dBc |
@@ -128,9 +128,10 @@ The loop model with the RTL through d_cosim, with the divider's first edge, the 
 logic's release taken from the corner (doc/notes, calibration after a divider restart), locks from power-up in
 11.13 to 14.66 us over its ten cold starts at tt and 11.14 to 14.68 us at fast, and a recalibration after the
 oscillator steps 2 or 4% lower takes 10.09 and 11.81 us from the loss of lock at tt (model bench on the working
-tree of 2026-12-26, run folders fix_tt and fix_fast). The longest path of the sequence, seven restarts with a band
+tree of 2026-12-26, run folders fix_tt and fix_fast); at slow its cold starts lock in 16.39 us at most and the
+recalibration takes 10.07 us (the CI run of 7bfb15e on a clean clone, 2026-12-26). The longest path of the sequence, seven restarts with a band
 move, would take 21.7 us with start-up at its 1 us limit, over the 20 us of the specification; the cold starts
-lock in 14.7 us at most at tt and fast, but in up to 19.96 us at the slow-cold crossing after a band move
+lock in 16.39 us at most at the three corners, but in up to 19.96 us at the slow-cold crossing after a band move
 (signoff/pending, lock_time_longest_path). If the band search ends on band 0 or 31 with the count more than one away, out_of_range is set.
 If the last band move also fails, the loop stays closed on the code that left vctrl nearest the window and
 cal_fail is set until a recalibrate or a count error.
@@ -141,17 +142,17 @@ Every row of the specification at each corner. The corners are typical (tt, 1.2 
 1.14 V, 125 C, worst-case passives, coil Q 10) and fast (ff, 1.26 V, -40 C, best-case passives, coil Q 12). Source says
 where the figure comes from: the schematics with the bank as its joined extraction (every analog block on
 transistors), the extracted bank alone, the loop model on block runs at the same corner, the RTL, or the routed
-netlist of the logic's flow. The figures come from the CI run of commit 9801d0b (`.ci/run`
-on a clean clone with an empty HOME, 2026-12-25, on the 8-core machine; run folders build/signoff/pll/spec and
+netlist of the logic's flow. The figures come from the CI run of commit 7bfb15e (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-26, on the 8-core machine; run folders build/signoff/pll/spec and
 build/signoff/bank/spec of that clone), and the tables were written from those folders by bench/results_table.py.
 The status is the sign-off's own; a row that is missed stands in signoff/pending (see Known limits). That run ended
-SIGNOFF PASS for the bank, and the pll's spec check ended OPEN with 23 of its 24 items met (supply_jitter failed
-and is pending), and the pll ended SIGNOFF OPEN: all three of its planted faults were caught (filter_zero_short by
-loop_bandwidth at 1.515 to 1.712 MHz, pump_source_fingers and band_search_sense by their own checks), and the bank's
-layout fault by its LVS. Since then filter_zero_short runs only with `signoff run --release`, not in CI (signoff/pending, fault_filter_zero_short). A dash is a corner that the row does not hold, because the specification sets it at typical or no
+SIGNOFF PASS for the bank and for the pll, with spec 26 of 26 items: its two planted faults in CI were caught
+(pump_source_fingers and band_search_sense by their own checks), and the bank's layout fault by its LVS.
+filter_zero_short runs only with `signoff run --release`, not in CI (signoff/pending, fault_filter_zero_short); the
+CI run of commit 9801d0b caught it by loop_bandwidth at 1.515 to 1.712 MHz. A dash is a corner that the row does not hold, because the specification sets it at typical or no
 corner bears on it.
 
-<!-- generated by bench/results_table.py from the CI run of commit 48eed07 -->
+<!-- generated by bench/results_table.py from the CI run of commit 7bfb15e -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | tuning_low: lowest frequency over bands, segments and control window | at most 5.85 GHz | 5.527 | 5.541 | 5.491 | schematic, bank extracted | met on the schematic |
@@ -159,29 +160,29 @@ corner bears on it.
 | band_overlap: least overlap of adjacent bands, in percent of the band step | at least 30 % | 68.78 | 42.64 | 114.4 | schematic, bank extracted | met on the schematic |
 | loop_bandwidth: closed-loop bandwidth, segmented mode | 2 to 4 MHz | 2.461 | 2.499 | 3.214 | loop model on block runs, bank extracted | met on the schematic |
 | phase_margin: phase margin, segmented mode | at least 55 deg | 63.46 | 64.1 | 61.92 | loop model on block runs, bank extracted | met on the schematic |
-| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.702 | 2.461 | 3.108 | loop model on block runs, bank extracted | met on the schematic |
-| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 63.31 | 64.71 | 61.51 | loop model on block runs, bank extracted | met on the schematic |
-| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 12.1 | 12.11 | 12.06 | loop model on block runs, bank extracted | met on the schematic |
-| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.642 | 1.124 | 0.7777 | schematic noise, bank extracted, loop model | met on the schematic |
+| fallback_bandwidth: closed-loop bandwidth, fallback mode | 2 to 4 MHz | 2.692 | 2.469 | 3.097 | loop model on block runs, bank extracted | met on the schematic |
+| fallback_phase_margin: phase margin, fallback mode | at least 55 deg | 63.32 | 64.71 | 61.49 | loop model on block runs, bank extracted | met on the schematic |
+| lock_time: power-up to lock, band search and segment calibration included | at most 20 us | 14.66 | 16.39 | 14.68 | loop model on block runs, bank extracted | met on the schematic |
+| random_jitter: integrated random jitter 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.6209 | 0.9501 | 0.776 | schematic noise, bank extracted, loop model | met on the schematic |
 | phase_noise_1mhz: oscillator phase noise at 1 MHz offset, estimate | at most -104 dBc/Hz (stretch) | -97.94 | -101.3 | -94.62 | schematic noise, bank extracted, loop model | missed on the schematic (stretch) |
 | supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, segmented mode | at most 2 ps | 1.234 | 1.11 | 1.372 | schematic, bank extracted | met on the schematic |
 | fallback_supply_jitter: jitter from 10 mV pp 25 MHz supply ripple, fallback mode | at most 3 ps (stretch) | 1.069 | 0.9728 | 1.225 | schematic, bank extracted | met on the schematic (stretch) |
 | static_phase_error: static phase error at the detector inputs, untrimmed, mean and 3 sigma | within ±25 ps | -11.06 to 15.07 (mean ∓ 3sigma of 30 samples) | -14.51 to 18.43 (mean ∓ 3sigma of 30 samples) | -10.91 to 10.29 (mean ∓ 3sigma of 30 samples) | schematic, bank extracted | met on the schematic |
 | reference_spur: reference spur from the control-voltage ripple and the oscillator gain | at most -42 dBc | -88.87 to -82.37 (30 samples) | -89.37 to -80.62 (30 samples) | -87.3 to -82.19 (30 samples) | schematic, bank extracted | met on the schematic |
-| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 5.241 | – | – | schematic, bank extracted, two runs | met on the schematic |
-| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 5.241 | 10.22 | 3.615 | schematic, bank extracted, two runs | met on the schematic |
-| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 7.661 | 10.25 | 7.852 | schematic, bank extracted, two runs | met on the schematic |
-| power: supply power of the locked loop on transistors | at most 36 mW | 16.69 | – | – | schematic, bank extracted, two runs | met on the schematic |
+| lock_typical: largest phase error over the last ten reference cycles, typical | at most 25 ps | 4.886 | – | – | schematic, bank extracted, two runs | met on the schematic |
+| lock_corners: largest phase error over the last ten reference cycles | at most 25 ps | 4.886 | 10.19 | 3.169 | schematic, bank extracted, two runs | met on the schematic |
+| model_agreement: largest gap between model and transistor phase-step responses, in percent of the step | at most 20 % | 7.724 | 8.249 | 7.229 | schematic, bank extracted, two runs | met on the schematic |
+| power: supply power of the locked loop on transistors | at most 36 mW | 16.7 | – | – | schematic, bank extracted, two runs | met on the schematic |
 | logic_bench: failed cases of the self-checking bench around the loop model | at most 0 | 0 | – | – | RTL | met |
 | logic_cases: cases run by the self-checking bench | at least 8 | 16 | – | – | RTL | met |
 | logic_reset: outputs still unknown after reset in Icarus | at most 0 | 0 | – | – | RTL | met |
-| slack_slow_setup: worst setup slack, slow Liberty, 5% derate | at least 0 ns | 0.2881 | – | – | routed netlist | met |
-| slack_slow_hold: worst hold slack, slow Liberty, 5% derate | at least 0 ns | 0.359 | – | – | routed netlist | met |
-| slack_fast_setup: worst setup slack, fast Liberty, 5% derate | at least 0 ns | 1.224 | – | – | routed netlist | met |
-| slack_fast_hold: worst hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0906 | – | – | routed netlist | met |
+| slack_slow_setup: worst setup slack, slow Liberty, 5% derate | at least 0 ns | 0.0825 | – | – | routed netlist | met |
+| slack_slow_hold: worst hold slack, slow Liberty, 5% derate | at least 0 ns | 0.3709 | – | – | routed netlist | met |
+| slack_fast_setup: worst setup slack, fast Liberty, 5% derate | at least 0 ns | 0.6291 | – | – | routed netlist | met |
+| slack_fast_hold: worst hold slack, fast Liberty, 5% derate | at least 0 ns | 0.0968 | – | – | routed netlist | met |
 | route_violations: detailed-route violations after the stock flow | at most 0 | 0 | – | – | routed netlist | met |
 
-<!-- generated by bench/results_table.py from the CI run of commit 48eed07 -->
+<!-- generated by bench/results_table.py from the CI run of commit 7bfb15e -->
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | bank_q: least quality factor of the bank's differential admittance at 6 GHz over all 32 band codes, segments at the window's centre | at least 30 | 34.35 | 31.18 | 32.39 | extracted layout | met |
@@ -384,8 +385,10 @@ Every item below stands in signoff/pending, which CI prints, and each figure nam
   (slow) under its value at 1 us, 100 ns after power-up (vco_drift_tb.sp on the schematics of commit 2092499; doc/notes, start-up drift of
   the filtered bias nodes); the vco bench measures each case 1.4 to 2.6 ns after its own operating point, so
   it reads a few MHz low, and a settled run reads the gain between 0.55 and 0.65 V as 34.4 or 26.7 MHz/V at tt, with its points rising or falling (doc/notes, the pump bench's gain runs).
-- CI's time. CI took 60 min 52 s of wall time and 282 minutes of CPU (275 user, 8 system) on 8 cores (CI run of
-  commit 9801d0b), against 120 minutes and at most 200 minutes of CPU (doc/notes, CI's cost).
+- CI's time. CI needs about 600 minutes of CPU on this machine, against at most 200: its benches took 2.0 to 2.4
+  times the CPU of the same decks a day earlier, and CI of commit ce3143b gave no verdict within the CI system's
+  120 minutes; the benches' runs now go side by side, and the planted fault filter_zero_short runs only at a
+  release (signoff/pending, ci_time and fault_filter_zero_short; doc/notes, CI's cost).
 - **The control logic's flow** meets its four slacks and routes clean (see Results), with one fanout violator of
   9 against 8 at each Liberty corner, where detailed routing added an antenna diode to a net of eight loads; no
   row reads it (doc/notes, the band counter's adder in half a cycle).

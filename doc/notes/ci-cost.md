@@ -263,9 +263,21 @@ time of each bench before them without new start-ups, and leaves the decks as th
 | model and loop: the oscillator's runs beside the other block decks and the restart deck; model: its 255 ns run split in two (the window and the next segment count; fallback and the band next in bit 0), one start-up more; the cold starts four at a time, the relock cases first | v_model at tt, v_model_slow at slow | the window's points as before; fallback 0.5 to 0.6 MHz higher at slow, read about 100 ns earlier after the bypass; lock_time 16.39 us at slow (16.43), ladder_lock_time 14.67 (16.43: ladder7 now locks on band 31 with four segments at 11.20 us), relock_time 10.07 (10.07); at tt, with the band next in bit 0 in a run of its own (next row), 14.66, 14.66 and 11.82 us (14.66, 14.66 and 11.81) | 28 min against 49 at slow | yes |
 | model: the band next in bit 0 in a run of its own from the operating point | v_model at tt | 6.03213 GHz against 6.03461 after the step of bit 0 | | no: 2.5 MHz lower, so it keeps its step |
 | jitter: the loop's block decks beside the oscillator part | v_jitter at tt | | about 3.5 min less | yes |
-| jitter and loop: each tuning point in a run of its own | v_jitter, v_loop at tt | gain 23.40 against 23.19 MHz/V (jitter), 22.93 against 22.58 (loop) | jitter 29 min | no: each run has its own 60 ns start-up, so the jitter bench took 2817 s of CPU against 1641 |
+| jitter: each tuning point in a run of its own | v_jitter at tt | gain 23.40 against 23.19 MHz/V | 29 min | no: each run has its own 60 ns start-up, so the bench took 2817 s of CPU against 1641, while the machine is full |
+| loop: each tuning point in a run of its own | v_loop at tt, v3_loop_slow at slow | gain 22.93 against 22.58 MHz/V at tt | | yes, after the CI run of 7bfb15e (below): the loop benches start last, with cores to spare, and this run heads their chain |
 | filter_zero_short only with `signoff run --release` | | | about 50 min less after the spec check | yes (signoff/pending, fault_filter_zero_short) |
 
 The vco and jitter benches may now take 60 minutes. The scratch runs ran four or five benches at once, so their
-wall and CPU times are those of that load and not CI's. ci_time stays in signoff/pending: CI still needs about 600
+wall and CPU times are those of that load and not CI's.
+
+The CI run of commit 7bfb15e (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-26, with one scratch
+run of the loop bench at slow beside its last 40 minutes) ended SIGNOFF PASS for the bank and the pll (spec 26 of
+26 items in 5914 s, faults 2 of 2 in 154 s, filter_zero_short planted only at a release) in 102 min 24 s of wall
+time and 616 minutes of CPU (606 user, 10 system). A corner took 1683 to 1846 s of CPU in the vco bench, 3162 to
+3471 in the model, 1857 to 2289 in the loop, 1490 to 1581 in the jitter and 991 to 1138 in the ripple; the pump
+took 5310 s over its 90 samples and the flow 752. The machine was full until the loop benches started, 59 minutes
+into the spec check, and had three to five benches on its eight cores for the 40 minutes that they took. So the
+loop bench's three tuning points now run side by side, which took its tuning from 14 minutes to 9 (scratch run
+v3_loop_slow, at about 600 s more CPU, on cores that stand idle then), with phase_error_ps 10.209 at slow against
+10.191 in that CI run and model_error_pct 8.19 against 8.25. ci_time stays in signoff/pending: CI still needs about 600
 minutes of CPU at this machine's speed, against 200.
