@@ -35,8 +35,8 @@ joined extraction in every bench and the regulated core (see Results for every r
 | Output | 6.000 GHz, 32 times a 187.5 MHz reference, differential CML into 100 fF a side | |
 | Supply, temperature | 1.2 V ±5%, -40 to 125 C, sg13_lv devices | |
 | Tuning range over bands, segments and window | covers 5.541 to 6.272 GHz at every corner (5.491 to 6.610 GHz over the three) | at most 5.85 and at least 6.15 GHz |
-| Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V | |
-| Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.46 to 3.21 / 2.46 to 3.11 MHz | 2 to 4 MHz |
+| Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V, read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt | |
+| Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.46 to 3.21 / 2.46 to 3.11 MHz on the model bench's own gains, read 60 to 150 ns after start, before the bias filters settle (20.4 to 25.2 MHz/V over the window at tt in the CI run of 7bfb15e, against the settled run's 26.7 to 34.4), so they read low | 2 to 4 MHz |
 | Phase margin, segmented / fallback | 61.9 / 61.5 deg at the least | at least 55 deg |
 | Lock time from power-up, calibration included | 16.39 us at slow, 14.66 at tt and 14.68 at fast (model bench, the CI run of 7bfb15e on a clean clone, 2026-12-26); 12.11 us in the CI run of 48eed07, before the divider's clock gate and the waits of 160 cycles | at most 20 us |
 | Random jitter, 10 kHz to 100 MHz (estimate, worse end of the window) | 0.950 ps at the most (the CI run of 7bfb15e; 1.12 in that of 48eed07) | at most 1.5 ps |
@@ -99,12 +99,13 @@ effect through a full recalibration, either by the recalibrate bit or by a loss 
 capacitance) or the 0.75 V tap (low capacitance) by the thermometer code seg[6:0]. A code step moves the frequency
 by what the tracking segment sweeps across the control window, so adjacent codes overlap and calibration always
 finds a code with vctrl inside the window. Kvco at 0.6 V is 25.7 MHz/V at tt, 25.7 at slow and 24.2 at fast with
-the pump at 8 units, 640 uA (vco bench with the bank extracted, the CI run of commit 9801d0b).
+the pump at 8 units, 640 uA (vco bench with the bank extracted, the CI run of commit 9801d0b), read 1.4 to 2.6 ns
+after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt.
 
 **Fallback (mode 1).** Every segment follows vctrl and the pump's unit drops to about a seventh by mirror ratio
-(99 against 691 uA at 0.6 V at tt, model bench), so the bandwidth holds with about seven times the gain (186 to
-194 MHz/V in the same run). There is no segment search: after the band search the band is
-trimmed on the comparators with the loop closed, at most twice. Fallback is the safe setting when the segment
+(99 against 691 uA at 0.6 V at tt, model bench) against about seven times the gain (186 to 194 MHz/V in the same
+run, read before the bias filters settle), so Icp·Kvco stays near that of segmented mode on those readings. There
+is no segment search: after the band search the band is trimmed on the comparators with the loop closed, at most twice. Fallback is the safe setting when the segment
 calibration cannot settle, at the cost of supply and noise sensitivity (see the comparison below).
 
 ## Start-up and calibration
@@ -213,7 +214,7 @@ From the CI run of commit 48eed07, with the bank as its joined extraction and th
 | Highest divider input (GHz) | 11.4 | 9.1 | 9.5 |
 | Free-running oscillator phase noise at 1 MHz (dBc/Hz, estimate) | -97.9 | -101.3 | -94.6 |
 | Supply pushing at 25 MHz (MHz/V, ripple bench), segmented / fallback | 116.2 / 101.0 | 104.6 / 91.8 | 129.1 / 115.4 |
-| Bias settling from a supply ramp, to 1% (us, model) | 1.32 | 1.43 | 1.23 |
+| Bias settling to 1%, from the start of a 1 us supply ramp (us, model) | 1.32 | 1.43 | 1.23 |
 | Settling run / run in lock: largest offset (ps) | 1.08 / 5.24 | 4.58 / 10.22 | 2.50 / 3.61 |
 | Power of the locked loop (mW, run in lock) | 16.69 | 14.50 | 19.02 |
 
@@ -239,7 +240,7 @@ modes side by side) says what each difference comes from.
 
 | Figure | Mode | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Kvco at 0.6 V (MHz/V) | segmented | 23.9 | 23.6 | 25.5 | CI (vco) |
+| Kvco at 0.6 V (MHz/V), read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt | segmented | 23.9 | 23.6 | 25.5 | CI (vco) |
 | | fallback | 177 | 175 | 192 | CI (vco) |
 | Bandwidth, worst point of the window (MHz) | segmented | 2.461 | 2.499 | 3.214 | CI (model) |
 | | fallback | 2.702 | 2.461 | 3.108 | CI (model) |
@@ -259,9 +260,9 @@ modes side by side) says what each difference comes from.
 | Static phase error, no mismatch (ps) | segmented | +0.10 | +0.20 | -2.07 | N (pump) |
 | | fallback | -10.9 | -4.9 | -23.1 | F (pump) |
 
-On the CI run of commit 48eed07 both modes hold their bandwidth within 2.4 to 3.3 MHz at the worst point of
-each corner's window with 61 degrees of margin or more; fallback's pump runs at about a seventh of the normal
-unit against about seven times the gain. The F and N rows come from the earlier loop: there fallback locked 1.5 to
+On the CI run of commit 48eed07 both modes have 61 degrees of margin or more at the worst point of each corner's
+window; their bandwidths above rest on the model bench's own gains, read before the bias filters settle, so they
+read low; fallback's pump runs at about a seventh of the normal unit against about seven times the gain. The F and N rows come from the earlier loop: there fallback locked 1.5 to
 4.2 us sooner, its spur was 17 to 18 dB higher and its static phase error reached -23.1 ps at fast without
 mismatch, because the same offsets act on a current several times smaller. The supply-ripple jitter is about the
 same in both modes, since the ripple reaches the tank through the core's regulated supply rather than through vctrl. The
