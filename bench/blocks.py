@@ -307,10 +307,8 @@ def tuning(band, segments, window, full=True):
     at those codes only."""
     vdd = corner()["vdd"]
     if not full:
-        # each point in a run of its own, side by side: the loop bench runs last, with cores to spare, and this
-        # run heads its longest chain (doc/notes, CI's cost, fifth round)
         codes = [(band, segments, control, False) for control in CODE_CONTROLS]
-        points = [(*point, value) for point, value in zip(codes, oscillator.settled_each(vdd, codes, "tuning"))]
+        points = [(*point, value) for point, value in zip(codes, oscillator.settled(vdd, codes, "tuning"))]
         low, high, _, _ = filter_operating_points()
         fit = measure.code_tuning(points, band, segments, vdd, low, high)
         for point in points:

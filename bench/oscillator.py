@@ -6,8 +6,6 @@ move over hundreds of nanoseconds once the bypass is released, so over a point's
 settled oscillator keeps them (doc/notes, the oscillator's drift after start-up).
 """
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from bench.ngspice import deck, folder, run, say
@@ -183,18 +181,6 @@ wrdata {name}.txt v(outp) v(outn) v(vctrl)
         label = f"band {band}, {segments} segments, {control} V{', fallback' if fallback else ''}"
         found.append(measured(wave, ends[index] - MEASURED, ends[index], control, label, name))
     return found
-
-
-def settled_each(vdd, points, name="oscillator", dwell=DWELL, lead=0.0):
-    """settled() with each point in a run of its own, the runs side by side: the first point led by lead, as in
-    settled(), and each later one led from the previous point's control, so that it lags its ramp as it would in
-    one run of the whole list. The result is the list's, in the wall time of one start-up and one point, at the
-    CPU of a start-up more a point."""
-    points = [tuple(point) for point in points]
-    leads = [lead] + [point[2] - previous[2] for previous, point in zip(points, points[1:])]
-    items = [([point], f"{name}_{index}", dwell, value) for index, (point, value) in enumerate(zip(points, leads))]
-    with ThreadPoolExecutor(max_workers=len(items) or 1) as pool:
-        return [found for run_found in pool.map(lambda item: settled(vdd, *item), items) for found in run_found]
 
 
 def frequencies(vdd, band, segments, controls, name="oscillator"):

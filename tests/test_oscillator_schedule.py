@@ -52,20 +52,3 @@ def test_settled_takes_a_step_and_options(monkeypatch, tmp_path):
     assert ".options klu\n.control" in body
     words = body.split("\ntran ")[1].split()
     assert words[0] == "5e-12" and words[3] == "5e-12"
-
-
-def test_settled_each_leads_each_point_from_the_one_before(monkeypatch):
-    seen = []
-
-    def fake(vdd, points, name, dwell, lead):
-        seen.append((name, points, dwell, lead))
-        return [points[0][2] * 10]
-
-    monkeypatch.setattr(oscillator, "settled", fake)
-    found = oscillator.settled_each(1.2, [(17, 3, 0.45, 0), (17, 3, 0.6, 0), (17, 3, 0.4, 1)], "tuning", 15e-9, 0.05)
-    assert found == pytest.approx([4.5, 6.0, 4.0])
-    by_name = {name: (points, dwell, lead) for name, points, dwell, lead in seen}
-    assert sorted(by_name) == ["tuning_0", "tuning_1", "tuning_2"]
-    assert by_name["tuning_0"] == ([(17, 3, 0.45, 0)], 15e-9, 0.05)
-    assert by_name["tuning_1"][2] == pytest.approx(0.15)
-    assert by_name["tuning_2"][0] == [(17, 3, 0.4, 1)] and by_name["tuning_2"][2] == pytest.approx(-0.2)

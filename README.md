@@ -287,8 +287,7 @@ it, and the datasheet's Known limits says each in plain words. In short:
   reruns the model bench at three corners, runs only with `signoff run --release`; the oscillator's runs at the
   loop's codes go side by side with each other and with the other block decks, and the model bench's cold starts
   run four at a time. The CI run of commit 7bfb15e here ended SIGNOFF PASS in 102 min 24 s of wall time and 616
-  minutes of CPU (2026-12-26); the loop bench's tuning points now run side by side, as the loop benches start last
-  with cores to spare. CI stays over its 200 minutes of CPU, and a 2-core machine would not finish it in 120
+  minutes of CPU (2026-12-26). CI stays over its 200 minutes of CPU, and a 2-core machine would not finish it in 120
   minutes (signoff/pending, ci_time and fault_filter_zero_short; doc/notes, CI's cost).
 
 ## Layout of the repository

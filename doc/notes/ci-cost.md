@@ -264,7 +264,7 @@ time of each bench before them without new start-ups, and leaves the decks as th
 | model: the band next in bit 0 in a run of its own from the operating point | v_model at tt | 6.03213 GHz against 6.03461 after the step of bit 0 | | no: 2.5 MHz lower, so it keeps its step |
 | jitter: the loop's block decks beside the oscillator part | v_jitter at tt | | about 3.5 min less | yes |
 | jitter: each tuning point in a run of its own | v_jitter at tt | gain 23.40 against 23.19 MHz/V | 29 min | no: each run has its own 60 ns start-up, so the bench took 2817 s of CPU against 1641, while the machine is full |
-| loop: each tuning point in a run of its own | v_loop at tt, v3_loop_slow at slow | gain 22.93 against 22.58 MHz/V at tt | | yes, after the CI run of 7bfb15e (below): the loop benches start last, with cores to spare, and this run heads their chain |
+| loop: each tuning point in a run of its own | v_loop at tt, v3_loop_slow at slow | gain 22.93 against 22.58 MHz/V at tt | | no: in the CI run of 4027680 the machine was still full when the loop benches started (below) |
 | filter_zero_short only with `signoff run --release` | | | about 50 min less after the spec check | yes (signoff/pending, fault_filter_zero_short) |
 
 The vco and jitter benches may now take 60 minutes. The scratch runs ran four or five benches at once, so their
@@ -276,8 +276,11 @@ run of the loop bench at slow beside its last 40 minutes) ended SIGNOFF PASS for
 time and 616 minutes of CPU (606 user, 10 system). A corner took 1683 to 1846 s of CPU in the vco bench, 3162 to
 3471 in the model, 1857 to 2289 in the loop, 1490 to 1581 in the jitter and 991 to 1138 in the ripple; the pump
 took 5310 s over its 90 samples and the flow 752. The machine was full until the loop benches started, 59 minutes
-into the spec check, and had three to five benches on its eight cores for the 40 minutes that they took. So the
-loop bench's three tuning points now run side by side, which took its tuning from 14 minutes to 9 (scratch run
-v3_loop_slow, at about 600 s more CPU, on cores that stand idle then), with phase_error_ps 10.209 at slow against
-10.191 in that CI run and model_error_pct 8.19 against 8.25. ci_time stays in signoff/pending: CI still needs about 600
+into the spec check, and had three to five benches on its eight cores for the 40 minutes that they took. The
+loop bench's three tuning points were then run side by side, which took its tuning from 14 minutes to 9 in a
+scratch run with cores to spare (v3_loop_slow, at about 600 s more CPU; phase_error_ps 10.209 at slow against
+10.191, model_error_pct 8.19 against 8.25). The CI run of commit 4027680, which has it, ended SIGNOFF PASS in
+106 min 5 s and 685 minutes of CPU (675 user, 10 system); its spec check took 6216 s against 5914 and ended 26 of 26: the loop benches started 60.5 minutes in, while the pump's last samples,
+the logic and the flow still filled the machine, and reached their run in lock 19 minutes later against 17, so
+the extra start-ups only cost CPU there, and the loop bench is back to one tuning run. ci_time stays in signoff/pending: CI still needs about 600
 minutes of CPU at this machine's speed, against 200.
