@@ -1,4 +1,4 @@
-"""Detector, pump and filter held in lock, then a two-point oscillator gain run."""
+"""Detector, pump and filter held in lock, and beside those runs a two-point oscillator gain run."""
 
 
 import argparse

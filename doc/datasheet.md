@@ -35,7 +35,7 @@ joined extraction in every bench and the regulated core (see Results for every r
 | Output | 6.000 GHz, 32 times a 187.5 MHz reference, differential CML into 100 fF a side | |
 | Supply, temperature | 1.2 V ±5%, -40 to 125 C, sg13_lv devices | |
 | Tuning range over bands, segments and window | covers 5.541 to 6.272 GHz at every corner (5.491 to 6.610 GHz over the three) | at most 5.85 and at least 6.15 GHz |
-| Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V, read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt | |
+| Kvco at 0.6 V, segmented / fallback | 23.6 to 25.5 / 175 to 192 MHz/V, read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt (schematic, signoff/pending, settled_gain) | |
 | Loop bandwidth, segmented / fallback, worst point of each corner's window | 2.46 to 3.21 / 2.46 to 3.11 MHz on the model bench's own gains, read 60 to 150 ns after start, before the bias filters settle (20.4 to 25.2 MHz/V over the window at tt in the CI run of 7bfb15e, against the settled run's 26.7 to 34.4), so they read low | 2 to 4 MHz |
 | Phase margin, segmented / fallback | 61.9 / 61.5 deg at the least | at least 55 deg |
 | Lock time from power-up, calibration included | 16.39 us at slow, 14.66 at tt and 14.68 at fast (model bench, the CI run of 7bfb15e on a clean clone, 2026-12-26); 12.11 us in the CI run of 48eed07, before the divider's clock gate and the waits of 160 cycles | at most 20 us |
@@ -100,7 +100,7 @@ capacitance) or the 0.75 V tap (low capacitance) by the thermometer code seg[6:0
 by what the tracking segment sweeps across the control window, so adjacent codes overlap and calibration always
 finds a code with vctrl inside the window. Kvco at 0.6 V is 25.7 MHz/V at tt, 25.7 at slow and 24.2 at fast with
 the pump at 8 units, 640 uA (vco bench with the bank extracted, the CI run of commit 9801d0b), read 1.4 to 2.6 ns
-after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt.
+after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt (schematic, signoff/pending, settled_gain).
 
 **Fallback (mode 1).** Every segment follows vctrl and the pump's unit drops to about a seventh by mirror ratio
 (99 against 691 uA at 0.6 V at tt, model bench) against about seven times the gain (186 to 194 MHz/V in the same
@@ -240,7 +240,7 @@ modes side by side) says what each difference comes from.
 
 | Figure | Mode | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Kvco at 0.6 V (MHz/V), read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt | segmented | 23.9 | 23.6 | 25.5 | CI (vco) |
+| Kvco at 0.6 V (MHz/V), read 1.4 to 2.6 ns after start, before the bias filters settle; a settled run reads 26.7 to 34.4 MHz/V at tt (schematic, signoff/pending, settled_gain) | segmented | 23.9 | 23.6 | 25.5 | CI (vco) |
 | | fallback | 177 | 175 | 192 | CI (vco) |
 | Bandwidth, worst point of the window (MHz) | segmented | 2.461 | 2.499 | 3.214 | CI (model) |
 | | fallback | 2.702 | 2.461 | 3.108 | CI (model) |
